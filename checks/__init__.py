@@ -1,0 +1,1 @@
+"""AGIL sign-off checks: each module judges one gate or figure."""
