@@ -1,0 +1,89 @@
+# AGIL: build every cell from source (`make`) and run the tests (`make test`).
+# Both first install what they use (`make setup`, idempotent).
+
+CELLS      := cml_latch
+BUILD      := build
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PY         := python3
+VENV       := $(BUILD)/venv
+KPEX_VENV  := $(BUILD)/kpex-venv
+AGIL       := $(BUILD)/bin/agil
+KLAYOUT    := klayout -zz -r
+# pinned versions of what the project installs from PyPI
+PYTEST_VER := 8.3.4
+KPEX_VER   := 0.6.12
+PY312      ?= /root/.pyenv/versions/3.12.1/bin/python
+JOBS       ?= 2
+
+.PHONY: all setup test cells unmet clean $(CELLS)
+.DELETE_ON_ERROR:
+
+all: setup cells unmet
+
+cells: $(CELLS)
+
+# ---- set-up: apt packages, the test venv, the klayout-pex venv, the C++ build
+APT_PKGS := build-essential cmake libboost-dev libboost-graph-dev libgtest-dev iverilog
+setup: $(BUILD)/.apt $(VENV)/.ok $(KPEX_VENV)/.ok $(AGIL)
+
+$(BUILD)/.apt:
+	@mkdir -p $(BUILD)
+	@if ! dpkg -s $(APT_PKGS) >/dev/null 2>&1; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PKGS); fi
+	@touch $@
+
+$(VENV)/.ok: $(BUILD)/.apt
+	$(PY) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest==$(PYTEST_VER)
+	@touch $@
+
+$(KPEX_VENV)/.ok:
+	$(PY312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install -q klayout-pex==$(KPEX_VER)
+	@touch $@
+
+$(AGIL): $(BUILD)/.apt $(shell find parsers placer router writer agil -name '*.cpp' -o -name '*.hpp' 2>/dev/null) CMakeLists.txt
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/cmake -j$(JOBS)
+
+# ---- one cell, from its hand schematic, placement and the template to signed-off views
+define CELL_RULES
+$(1): $(BUILD)/$(1)/signoff.ok
+
+$(BUILD)/$(1)/devices.txt: cells/$(1)/$(1).spice $(AGIL)
+	@mkdir -p $$(@D)
+	$(AGIL) devices $$< > $$@
+
+$(BUILD)/$(1)/footprints.txt: $(BUILD)/$(1)/devices.txt klayout/footprints.py
+	$(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
+
+$(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/slice.tmpl $(BUILD)/$(1)/footprints.txt $(AGIL)
+	$(AGIL) layout --netlist cells/$(1)/$(1).spice --place cells/$(1)/$(1).place \
+	  --template template/slice.tmpl --footprints $(BUILD)/$(1)/footprints.txt \
+	  --out $$@ --match $(BUILD)/$(1)/match.txt
+
+$(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
+	$(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
+
+$(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds
+	$(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1)
+	@touch $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+unmet:
+	@$(PY) -m checks.unmet --build $(BUILD)
+
+# The unmet list is printed whatever the tests say; the tests' status is the exit.
+test: setup cells
+	@status=0; \
+	ctest --test-dir $(BUILD)/cmake --output-on-failure || status=1; \
+	$(VENV)/bin/python -m pytest -q || status=1; \
+	$(PY) -m checks.unmet --build $(BUILD); \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)/cml_latch $(BUILD)/cmake $(BUILD)/bin

@@ -1,0 +1,106 @@
+"""Extraction gate: klayout-pex 2.5D on the cell's GDS; the extracted netlist
+keeps every schematic device (model and parameters) and every port.
+
+python3 -m checks.pex --gds G --schematic S --cell C --out-dir D
+Writes D/<cell>.pex.spice and D/pex.json; exits 1 on a miss.
+klayout-pex runs the kit's LVS first; its verdict is read from its log.
+Wire resistance is not extracted (the RC modes stop on npn13G2 cells, see
+the kit notes): the netlist carries coupling capacitances only.
+"""
+import argparse
+import collections
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from checks import netlist
+from checks.kit import KitError, pdk_root
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KPEX_VERSION = "0.6.12"
+
+
+def kpex_exe():
+    exe = os.environ.get("AGIL_KPEX") or str(ROOT / "build" / "kpex-venv" / "bin" / "kpex")
+    if not os.access(exe, os.X_OK):
+        raise KitError(f"{exe}: klayout-pex is not installed (.ci/run installs it)")
+    return exe
+
+
+def compare(schematic, extracted):
+    """Problems found between the hand schematic and the extracted subckt."""
+    problems = []
+    want = collections.Counter(d.key() for d in schematic.devices)
+    got = collections.Counter(d.key() for d in extracted.devices)
+    for key in sorted(set(want) | set(got), key=str):
+        if want[key] != got[key]:
+            problems.append(f"device {key[0]} {dict(key[1])}: schematic {want[key]}, extracted {got[key]}")
+    missing = [p for p in schematic.ports if p not in extracted.ports]
+    if missing:
+        problems.append(f"ports missing from the extracted netlist: {' '.join(missing)}")
+    return problems
+
+
+def lvs_matched(log_text):
+    return "Congratulations! Netlists match." in log_text
+
+
+def run(gds, schematic_path, cell, out_dir):
+    out_dir = pathlib.Path(out_dir)
+    result = {"gate": "extraction", "cell": cell, "tool": f"klayout-pex {KPEX_VERSION} --2.5D",
+              "verdict": "fail", "problems": []}
+    try:
+        if not pathlib.Path(gds).is_file():
+            raise KitError(f"{gds}: no GDS")
+        schematic = netlist.one(schematic_path, cell)
+        exe = kpex_exe()
+        work = out_dir / "kpex"
+        shutil.rmtree(work, ignore_errors=True)
+        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
+        cmd = [exe, "--pdk", "ihp_sg13g2", "--gds", str(gds), "--schematic", str(schematic_path),
+               "--cell", cell, "--2.5D", "--blackbox", "true", "--out-dir", str(work)]
+        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=1800)
+        (out_dir / "kpex.out").write_text(proc.stdout + proc.stderr)
+        if proc.returncode != 0:
+            raise KitError(f"kpex exited {proc.returncode} (see {out_dir / 'kpex.out'})")
+        found = list(work.glob(f"{cell}__{cell}/{cell}_k25d_pex_netlist.spice"))
+        logs = list(work.glob(f"{cell}__{cell}/{cell}_lvs.log"))
+        if len(found) != 1 or len(logs) != 1:
+            raise KitError(f"kpex left no netlist or no LVS log under {work}")
+        if not lvs_matched(logs[0].read_text(errors="replace")):
+            result["problems"].append("the kit's LVS inside kpex did not report a match")
+        extracted = netlist.one(found[0], cell)
+        result["problems"] += compare(schematic, extracted)
+        result["devices"] = len(extracted.devices)
+        result["couplings"] = len(extracted.caps)
+        result["coupling_total_fF"] = round(sum(c[3] for c in extracted.caps) * 1e15, 3)
+        shutil.copy(found[0], out_dir / f"{cell}.pex.spice")
+        result["netlist"] = str(out_dir / f"{cell}.pex.spice")
+    except (KitError, netlist.NetlistError, OSError, subprocess.TimeoutExpired) as e:
+        result["problems"].append(str(e))
+    if not result["problems"]:
+        result["verdict"] = "pass"
+    (out_dir / "pex.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--schematic", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--out-dir", required=True)
+    a = ap.parse_args(argv)
+    pathlib.Path(a.out_dir).mkdir(parents=True, exist_ok=True)
+    r = run(a.gds, a.schematic, a.cell, a.out_dir)
+    print(f"extraction {a.cell}: {r['verdict'].upper()}")
+    for p in r["problems"]:
+        print(f"  {p}")
+    return 0 if r["verdict"] == "pass" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

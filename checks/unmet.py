@@ -1,0 +1,86 @@
+"""The one list of unmet items: every cell, figure, view and fault of the
+specification not yet built, and every measured figure that missed its
+limit (with its value and the run that measured it).
+
+python3 -m checks.unmet --build build     prints the list; always exits 0
+(the gates, not this list, fail CI). A cell whose sign-off summary is
+missing is listed as such, never taken as met.
+"""
+import argparse
+import json
+import pathlib
+import sys
+
+# Built so far: C2 (cml_latch). Everything else of the specification, with why.
+NOT_BUILT = [
+    ("cell", "C1 Gilbert gain cell (4.7)", "not drawn yet: issue 2 builds the flow on C2 first (1.1)"),
+    ("cell", "C3 master-slave D flip-flop (4.6)", "not drawn yet: waits for C2 to pass every check"),
+    ("cell", "C4 CML output driver with preamp (4.8)", "not drawn yet"),
+    ("cell", "C5 bias mirror (4.9)", "not drawn yet; the latch benches bias VB from an ideal 1 mA mirror reference instead"),
+    ("cell", "C6 100 ohm differential termination (4.10)", "not drawn yet"),
+    ("cell", "D1 comparator channel (1.2, 4.11) and its block LEF", "needs C1, C3-C6"),
+    ("cell", "N1 emitter-follower level shift with calibration inputs", "next release (1.3)"),
+    ("cell", "N2 CML XOR", "next release (1.3)"),
+    ("cell", "N3 CML AND", "next release (1.3)"),
+    ("cell", "N4 divide-by-2", "next release (1.3)"),
+    ("cell", "N5 clock-return buffer", "next release (1.3)"),
+    ("cell", "N6 Monte Carlo input offset per channel (4.12)", "next release (1.3)"),
+    ("cell", "N7 8-channel array with a length-matched clock spine", "next release (1.3)"),
+    ("fault", "F8 two inputs of an asymmetric cell swapped, or an inner node cut",
+     "no asymmetric cell is built yet (C1/C4/C5); F2 covers an inner cut on the latch"),
+    ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
+    ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
+     "not built: the measured delays are in reports/cml_latch.md only"),
+    ("view", "cml_latch one-page datasheet (1.4)", "not built: reports/cml_latch.md holds the measured table"),
+    ("figure", "wire resistance in HBT cells (2.4)",
+     "klayout-pex 2.5D gives coupling capacitance only; its RC modes stop on npn13G2 (layer emwind_drw 33/0 missing from its technology data)"),
+    ("step", "router length balancing (5.4)",
+     "not built: pairs are matched by mirrored routing only; a pair the mirror cannot match fails the match gate"),
+    ("figure", "5.5 width beside a hand-placed first version", "no hand-placed first version of the latch was drawn"),
+    ("check", "5.7 electromigration of rails, routes and vias",
+     "not built; routes are 200 nm single-via wires while latch nets carry up to 1 mA (Via1 limit 0.4 mA per via in the process specification, 2.15)"),
+    ("check", "5.2 abutment arrays of every cell pair", "only cml_latch with itself: no other cell exists"),
+    ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
+    ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),
+]
+
+
+def figure_rows(build):
+    rows = []
+    build = pathlib.Path(build)
+    cells = sorted(p.parent.name for p in build.glob("*/signoff.json"))
+    for cell_dir in sorted(p for p in build.iterdir() if (p / "layout.txt").exists() or
+                           (p / "devices.txt").exists()) if build.is_dir() else []:
+        if cell_dir.name not in cells:
+            rows.append(("run", f"{cell_dir.name} sign-off", "no signoff.json: the run did not finish, nothing of it counts as met"))
+    for cell in cells:
+        data = json.loads((build / cell / "signoff.json").read_text())
+        run = data.get("run", "unknown run")
+        for f in data.get("figures", []):
+            if f.get("verdict") != "met":
+                rows.append(("figure", f"{cell} {f['name']} ({f.get('corner', '-')})",
+                             f"{f.get('value')} {f.get('unit', '')}, limit {f.get('limit')}: "
+                             f"{f.get('verdict')} (run: {run})"))
+        for g in data.get("gates", []):
+            if g.get("verdict") != "pass":
+                rows.append(("gate", f"{cell} {g['name']}", f"{g.get('verdict')}: {g.get('reason', '')} (run: {run})"))
+    return rows
+
+
+def rows(build):
+    return [*NOT_BUILT, *figure_rows(build)]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--build", default="build")
+    a = ap.parse_args(argv)
+    rs = rows(a.build)
+    print(f"UNMET LIST: {len(rs)} rows (no release while it holds a row)")
+    for kind, what, why in rs:
+        print(f"- [{kind}] {what}: {why}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
