@@ -69,7 +69,7 @@ $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 	$(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
 
 $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds
-	$(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1)
+	$(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
 	@touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))

@@ -13,11 +13,16 @@ import subprocess
 
 from checks import kit
 
+# Lines that mean a run did not give a converged answer. A gmin-stepping
+# failure alone is not here: ngspice then tries source stepping, and only
+# when that fails too ('source stepping failed', then the 'Transient op'
+# fallback) is the op taken as not converged. A singular matrix (a floating
+# node) fails at once.
 FAIL_PATTERNS = [
     r"^error", r"\berror:", r"simulation\(s\) aborted", r"timestep too small",
-    r"singular matrix", r"no convergence", r"gmin stepping failed",
-    r"source stepping failed", r"fatal", r"could not find", r"unknown subckt",
-    r"unknown model", r"no such variable",
+    r"singular matrix", r"no convergence", r"source stepping failed",
+    r"transient op started", r"iteration limit", r"fatal", r"could not find",
+    r"unknown subckt", r"unknown model", r"no such variable", r"no writable vector",
 ]
 SOA_PATTERN = re.compile(r"has exceeded", re.IGNORECASE)
 
@@ -53,10 +58,11 @@ def run(deck_text, folder, name="deck"):
                OMP_NUM_THREADS="1")
     try:
         p = subprocess.run([kit.tool("ngspice"), "-b", f"{name}.sp"], cwd=folder, env=env,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except kit.KitError as e:
         raise SimError(str(e))
-    log = p.stdout
+    # kept apart: lines of the two streams interleave mid-line when merged
+    log = p.stdout + "\n--- stderr ---\n" + p.stderr
     (folder / f"{name}.log").write_text(log)
     check_log(log, p.returncode, folder / f"{name}.log")
     return log

@@ -131,6 +131,8 @@ def build(path):
         sub = ly.create_cell(pcell, LIB, pcell_params(path, no, pcell, params))
         if sub is None:
             raise LayoutError(f"{path}:{no}: {dev}: {pcell} could not be created")
+        if sub.bbox().empty():   # the kit PCell raised: KLayout leaves the cell empty
+            raise LayoutError(f"{path}:{no}: {dev}: {pcell} {params} did not evaluate (empty cell)")
         t = pya.Trans(x, y) * (pya.Trans.M90 if orient == "MY" else pya.Trans.R0)
         top.insert(pya.CellInstArray(sub.cell_index(), t))
     for layer, b, _net in shapes:
@@ -164,9 +166,10 @@ def main():
             os.remove(tmp)
 
 
-try:
-    main()
-except LayoutError as e:
-    sys.stderr.write(f"{e}\n")
-    sys.stderr.flush()
-    sys.exit(1)
+if __name__ == "__main__":   # klayout -r runs it as __main__; lef.py imports parse()
+    try:
+        main()
+    except LayoutError as e:
+        sys.stderr.write(f"{e}\n")
+        sys.stderr.flush()
+        sys.exit(1)

@@ -1,0 +1,192 @@
+"""Judges for the benches and the DC proof: pure Python on numbers.
+
+Limits come from spec.yaml (checks/spec.py), never from here. Gates
+(function, swing, DC proof) return pass False on a miss; figures (tail,
+delays, toggle rate) return figure rows whose verdict is 'met' or 'unmet'
+(an unmet figure is listed, not a CI failure). A value that is missing,
+None or not finite is never taken as met: it makes the gate fail or the
+figure 'undecided' (listed as unmet).
+"""
+import math
+
+from checks import spec
+
+
+def device_limits(path=None):
+    return spec.section("3 device limits", path)
+
+
+def figure_limits(path=None):
+    return spec.section("4 figures", path)
+
+
+def number(x):
+    """x as a float, or None when it is missing, not a number or not finite."""
+    if isinstance(x, bool) or x is None:
+        return None
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        return None
+    return v if math.isfinite(v) else None
+
+
+def figure(name, corner, value, unit, limit, met):
+    v = number(value)
+    verdict = "undecided" if v is None else ("met" if met(v) else "unmet")
+    return {"name": name, "corner": corner, "value": v, "unit": unit, "limit": limit,
+            "verdict": verdict}
+
+
+# ---- 4.3 function: bit for bit against the Verilog model
+def judge_function(reference, measured):
+    ref, got = list(reference or []), list(measured or [])
+    ok_values = all(b in (0, 1) for b in ref + got)
+    mism = [i for i, (a, b) in enumerate(zip(ref, got)) if a != b]
+    ok = bool(ref) and len(ref) == len(got) and ok_values and not mism
+    reason = ("" if ok else
+              "no samples" if not ref else
+              f"{len(got)} samples against {len(ref)} from the model" if len(ref) != len(got) else
+              "a sample is not 0/1" if not ok_values else
+              f"{len(mism)} of {len(ref)} samples differ from the model (first at {mism[0]})")
+    return {"pass": ok, "samples": len(ref), "mismatches": mism[:20], "n_mismatches": len(mism),
+            "reason": reason}
+
+
+# ---- 4.1 swing gate: every output at every corner within swing_se
+def judge_swing(swings, corners, limits=None):
+    """swings: {corner: {output: volts}}; corners: the corners that must be there."""
+    lo, hi = (limits or figure_limits())["swing_se"]
+    misses, values = [], []
+    for c in corners:
+        outs = (swings or {}).get(c)
+        if not outs:
+            misses.append(f"{c}: no swing measured")
+            continue
+        for out, v in sorted(outs.items()):
+            x = number(v)
+            if x is None:
+                misses.append(f"{c} {out}: no value")
+                continue
+            values.append((x, c, out))
+            if not lo <= x <= hi:
+                misses.append(f"{c} {out}: {x * 1e3:.1f} mV outside {lo * 1e3:.0f}..{hi * 1e3:.0f} mV")
+    least = min(values) if values else None
+    most = max(values) if values else None
+    row = lambda t: None if t is None else {"value": t[0], "corner": t[1], "output": t[2]}
+    return {"pass": not misses and bool(values), "misses": misses, "limit": [lo, hi],
+            "least": row(least), "greatest": row(most)}
+
+
+# ---- 4.2 tail current figure
+def judge_tail(currents, nominal, corners, limits=None):
+    """currents: {corner: amps, or a list of amps (one per operating point)};
+    the value furthest from nominal is judged, within tail_tolerance
+    (inclusive). Any missing value makes the corner undecided."""
+    tol = (limits or figure_limits())["tail_tolerance"]
+    rows = []
+    for c in corners:
+        got = (currents or {}).get(c)
+        vals = [number(v) for v in (got if isinstance(got, (list, tuple)) else [got])]
+        worst = None if not vals or None in vals else max(vals, key=lambda v: abs(v - nominal))
+        rows.append(figure("tail current", c, worst, "A",
+                           [nominal * (1 - tol), nominal * (1 + tol)],
+                           lambda v: abs(v - nominal) <= tol * nominal))
+    return rows
+
+
+# ---- 4.5 delays: the largest of both edges per kind, judged at slow
+def judge_delays(delays, corners, limits=None):
+    """delays: {corner: {'clk_to_q': {edge: s}, 'd_to_q': {edge: s}}}.
+    Returns (figure rows at the judged corner, largest {corner: {kind: value}})."""
+    lat = (limits or figure_limits())["latch"]
+    limit = {"clk_to_q": lat["clk_to_q_max_slow"], "d_to_q": lat["d_to_q_max_slow"]}
+    rows, largest = [], {}
+    for c in corners:
+        largest[c] = {}
+        for kind in ("clk_to_q", "d_to_q"):
+            edges = ((delays or {}).get(c) or {}).get(kind) or {}
+            vals = [number(edges.get(e)) for e in ("rise", "fall")]
+            worst = None if None in vals else max(vals)
+            largest[c][kind] = worst
+            if c == "slow":
+                rows.append(figure(kind.replace("_", " "), c, worst, "s", limit[kind],
+                                   lambda v, k=kind: 0 < v <= limit[k]))
+    return rows, largest
+
+
+# ---- 4.4 toggle rate: bisection with a fixed number of steps
+def bisect(passes, lo, hi, steps):
+    """Highest passing frequency found by `steps` bisections of [lo, hi].
+    lo is tried first: when it fails the result is None. hi is taken as
+    failing (never run); the answer is at most hi*(1 - 2**-steps)."""
+    trials = [(lo, bool(passes(lo)))]
+    if not trials[0][1]:
+        return None, trials
+    good, bad = lo, hi
+    for _ in range(steps):
+        mid = (good + bad) / 2
+        ok = bool(passes(mid))
+        trials.append((mid, ok))
+        if ok:
+            good = mid
+        else:
+            bad = mid
+    return good, trials
+
+
+def judge_toggle(fmax, corner, floor):
+    """A C2 toggle rate has no limit in the specification (4.6 is C3's); it is
+    met when found at or above the function gate's rate (floor)."""
+    return figure("maximum toggle rate", corner, fmax, "Hz", floor, lambda v: v >= floor)
+
+
+# ---- section 3: DC proof
+def judge_dc_proof(records, points, states, devices, soa=None, limits=None):
+    """records: dicts with point, state, device, nx, vce, ic (one per HBT,
+    point and state); points/states/devices: what must all be there;
+    soa: ngspice 'has exceeded' lines. Any missing or non-numeric value
+    leaves the proof undecided, which fails."""
+    lim = limits or device_limits()
+    vmax, vmin = lim["vce_max"], lim["vce_min_conducting"]
+    icon, icmax = lim["conducting_ic"], lim["ic_max_per_nx"]
+    seen, misses, undecided = {}, [], []
+    for r in records or []:
+        seen[(r.get("point"), r.get("state"), r.get("device"))] = r
+    worst_hi = worst_lo = worst_ic = None
+    for p in points:
+        for s in states:
+            for d in devices:
+                r = seen.get((p, s, d))
+                where = f"{d} at {p}, {s}"
+                if r is None:
+                    undecided.append(f"{where}: no value")
+                    continue
+                vce, ic, nx = number(r.get("vce")), number(r.get("ic")), number(r.get("nx"))
+                if vce is None or ic is None or nx is None or nx < 1:
+                    undecided.append(f"{where}: vce {r.get('vce')}, ic {r.get('ic')}, nx {r.get('nx')}")
+                    continue
+                tag = {"device": d, "point": p, "state": s}
+                if worst_hi is None or vce > worst_hi["value"]:
+                    worst_hi = dict(tag, value=vce)
+                if not vce < vmax:
+                    misses.append(f"{where}: V_CE {vce:.4f} V not below {vmax} V")
+                if ic >= icon:
+                    if worst_lo is None or vce < worst_lo["value"]:
+                        worst_lo = dict(tag, value=vce, ic=ic)
+                    if not vce >= vmin:
+                        misses.append(f"{where}: V_CE {vce:.4f} V below {vmin} V at I_C {ic:.3e} A")
+                per_nx = ic / nx
+                if worst_ic is None or per_nx > worst_ic["value"]:
+                    worst_ic = dict(tag, value=per_nx, nx=nx)
+                if not ic <= icmax * nx:
+                    misses.append(f"{where}: I_C {ic:.4e} A above {icmax} A x Nx {nx:g}")
+    soa = list(soa or [])
+    for line in soa:
+        misses.append(f"SOA: {line}")
+    if not points or not states or not devices:
+        undecided.append("nothing to prove (no points, states or devices)")
+    return {"pass": not misses and not undecided, "misses": misses, "undecided": undecided,
+            "vce_max": worst_hi, "vce_min_conducting": worst_lo, "ic_per_nx_max": worst_ic,
+            "limits": {"vce_max": vmax, "vce_min_conducting": vmin,
+                       "conducting_ic": icon, "ic_max_per_nx": icmax}}

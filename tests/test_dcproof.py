@@ -1,0 +1,143 @@
+"""DC proof: the judge on synthetic records (each limit just past, at one of
+six points while the other five pass; worst values in both orders;
+undecided proofs fail), the record extraction on a garbled op, and one
+real proof run on the schematic form."""
+import json
+
+import pytest
+
+from benches import bench
+from checks import dcproof, figures, spec
+
+LIM = spec.section("3 device limits")
+VMAX, VMIN = LIM["vce_max"], LIM["vce_min_conducting"]
+ICON, ICMAX = LIM["conducting_ic"], LIM["ic_max_per_nx"]
+POINTS = [f"p{i}" for i in range(6)]
+STATES = ["s0", "s1"]
+DEVICES = {"Q1": 1, "Q7": 2}
+
+
+def records(change=None):
+    """Every device passing (V_CE 1.0 V, 1 mA), with change[(point, device)]
+    = dict of overrides."""
+    out = []
+    for p in POINTS:
+        for s in STATES:
+            for d, nx in DEVICES.items():
+                r = {"point": p, "state": s, "device": d, "nx": nx, "vce": 1.0, "ic": 1e-3}
+                r.update((change or {}).get((p, s, d), {}))
+                out.append(r)
+    return out
+
+
+def judge(recs, soa=None):
+    return figures.judge_dc_proof(recs, POINTS, STATES, list(DEVICES), soa)
+
+
+def test_all_pass():
+    r = judge(records())
+    assert r["pass"] and not r["misses"] and not r["undecided"]
+
+
+def test_vce_1601_at_one_point_fails():
+    assert VMAX == 1.6
+    r = judge(records({("p3", "s1", "Q7"): {"vce": 1.601}}))
+    assert not r["pass"] and len(r["misses"]) == 1 and "p3" in r["misses"][0]
+    assert r["vce_max"] == {"device": "Q7", "point": "p3", "state": "s1", "value": 1.601}
+
+
+def test_vce_exactly_max_fails_strictly_below_passes():
+    assert not judge(records({("p0", "s0", "Q1"): {"vce": VMAX}}))["pass"]
+    assert judge(records({("p0", "s0", "Q1"): {"vce": VMAX - 1e-6}}))["pass"]
+
+
+def test_vce_0399_conducting_fails_and_off_passes():
+    assert VMIN == 0.40 and ICON == 10e-6
+    assert not judge(records({("p5", "s0", "Q1"): {"vce": 0.399}}))["pass"]
+    assert not judge(records({("p5", "s0", "Q1"): {"vce": 0.399, "ic": ICON}}))["pass"]
+    assert judge(records({("p5", "s0", "Q1"): {"vce": 0.399, "ic": 9.9e-6}}))["pass"]
+    assert judge(records({("p5", "s0", "Q1"): {"vce": VMIN}}))["pass"]
+
+
+def test_ic_just_past_3ma_times_nx():
+    eps = 1 + 1e-6
+    assert not judge(records({("p1", "s1", "Q1"): {"ic": ICMAX * 1 * eps}}))["pass"]
+    assert judge(records({("p1", "s1", "Q1"): {"ic": ICMAX * 1}}))["pass"]
+    assert not judge(records({("p1", "s1", "Q7"): {"ic": ICMAX * 2 * eps}}))["pass"]
+    assert judge(records({("p1", "s1", "Q7"): {"ic": ICMAX * 2 / eps}}))["pass"]
+
+
+@pytest.mark.parametrize("first", ["Q1", "Q7"])
+def test_worst_values_both_orders(first):
+    other = "Q7" if first == "Q1" else "Q1"
+    r = judge(records({("p2", "s0", first): {"vce": 1.5, "ic": 2e-3},
+                       ("p4", "s1", other): {"vce": 1.2},
+                       ("p0", "s1", first): {"vce": 0.45, "ic": 0.5e-3},
+                       ("p3", "s0", other): {"vce": 0.55, "ic": 0.5e-3},
+                       ("p1", "s0", other): {"vce": 0.2, "ic": 1e-6}}))
+    assert r["pass"]
+    assert (r["vce_max"]["value"], r["vce_max"]["device"], r["vce_max"]["point"]) == (1.5, first, "p2")
+    lo = r["vce_min_conducting"]
+    assert (lo["value"], lo["device"], lo["point"]) == (0.45, first, "p0")   # not the 0.2 V off device
+    hi_ic = r["ic_per_nx_max"]
+    assert hi_ic["value"] == (2e-3 if first == "Q1" else 1e-3)
+
+
+def test_missing_point_is_undecided():
+    recs = [r for r in records() if r["point"] != "p4"]
+    r = judge(recs)
+    assert not r["pass"] and r["undecided"] and not r["misses"]
+
+
+@pytest.mark.parametrize("bad", [{"vce": None}, {"ic": None}, {"vce": float("nan")},
+                                 {"nx": None}, {"ic": "x"}])
+def test_device_without_value_is_undecided(bad):
+    r = judge(records({("p0", "s0", "Q1"): bad}))
+    assert not r["pass"] and len(r["undecided"]) == 1
+
+
+def test_soa_message_fails():
+    line = "Instance: q.x1.xq7.qnpn13g2 Model: x |Vce|=1.7 has exceeded Vce_max=1.6"
+    r = judge(records(), soa=[line])
+    assert not r["pass"] and "SOA" in r["misses"][0]
+
+
+def test_nothing_to_prove_fails():
+    assert not figures.judge_dc_proof([], [], [], [])["pass"]
+
+
+def test_records_of_garbled_op_leave_values_missing():
+    cell = bench.Cell(bench.DEFAULT_NETLIST)
+    recs = dcproof.records_of(cell, {"v(qp)": 0.0}, "p", "s")
+    assert len(recs) == len(cell.hbts) and all(r["vce"] is None or r["ic"] is None for r in recs)
+    assert not figures.judge_dc_proof(recs, ["p"], ["s"], [h["name"] for h in cell.hbts])["pass"]
+
+
+def test_real_proof_on_schematic(tmp_path):
+    """Six points x six states on the schematic form, through the CLI."""
+    code = dcproof.main(["--out", str(tmp_path)])
+    res = json.loads((tmp_path / "dcproof.json").read_text())
+    assert code == 0 and res["pass"], res.get("reason") or res.get("misses")
+    n = len(spec.section("2 corners")["dc_proof_points"]) * len(dcproof.STATES) * 7
+    assert len(res["records"]) == n and res["form"] == "schematic, converted"
+    assert VMIN <= res["vce_min_conducting"]["value"] < res["vce_max"]["value"] < VMAX
+    # the tail takes the extra rail voltage: the largest V_CE is the tail's at -3.3 V
+    assert res["vce_max"]["device"] == "XQ7" and "VEE -3.3" in res["vce_max"]["point"]
+
+
+def test_overstressed_point_fails_on_both_witnesses(tmp_path):
+    """VEE -5.0 V (a test input, not a proof point): the tail's V_CE from the
+    node voltages and ngspice's own SOA line agree, and both fail the proof."""
+    cell = bench.Cell(bench.DEFAULT_NETLIST)
+    p = {"hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "temp": 27, "vee": -5.0}
+    recs, soa, errors = dcproof.prove_point(cell, p, tmp_path)
+    assert not errors and soa
+    st = dcproof.state_label(1, 1, 1)
+    line = next(m for m in soa if st in m and "q.x1.xq7." in m)
+    soa_vce = float(line.split("|Vce|=")[1].split()[0])
+    rec = next(r for r in recs if r["device"] == "XQ7" and r["state"] == st)
+    assert rec["vce"] == pytest.approx(soa_vce, abs=1e-3) and rec["vce"] > VMAX
+    label, states = dcproof.point_label(p), [dcproof.state_label(*s) for s in dcproof.STATES]
+    names = [h["name"] for h in cell.hbts]
+    assert not figures.judge_dc_proof(recs, [label], states, names, soa)["pass"]
+    assert not figures.judge_dc_proof(recs, [label], states, names, [])["pass"]

@@ -1,0 +1,63 @@
+"""checks/xor.py (spec 5.6): a cell equal to a kit cell on Activ, GatPoly and
+Metal1 fails; missing or empty inputs fail."""
+import pathlib
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from checks import xor
+from checks.kit import klayout_env
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "klayout"
+
+
+@pytest.fixture(scope="module")
+def kcase_gds(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("kcase") / "kcase.gds"
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
+                    "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],
+                   env=klayout_env(), check=True)
+    return gds
+
+
+def test_kcase_differs_from_every_kit_cell(kcase_gds, tmp_path):
+    r = xor.run(kcase_gds, "kcase", tmp_path)
+    assert r["verdict"] == "pass", r["problems"]
+    assert r["kit_cells"] > 50 and r["closest"]["cell"].startswith("sg13g2_")
+
+
+def test_copy_of_a_kit_cell_fails(tmp_path):
+    # the three layers of sg13g2_inv_1, moved away from the origin
+    kit = db.Layout()
+    kit.read(str(xor.kit_gds()))
+    src = kit.cell("sg13g2_inv_1")
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    top = ly.create_cell("kcopy")
+    for layer, dt in ((1, 0), (5, 0), (8, 0)):
+        reg = db.Region(src.begin_shapes_rec(kit.layer(layer, dt)))
+        top.shapes(ly.layer(layer, dt)).insert(reg.moved(5000, 7000))
+    top.shapes(ly.layer(10, 0)).insert(db.Box(0, 0, 1000, 1000))   # other layers do not count
+    gds = tmp_path / "kcopy.gds"
+    ly.write(str(gds))
+    r = xor.run(gds, "kcopy", tmp_path)
+    assert r["verdict"] == "fail"
+    assert r["closest"]["cell"] == "sg13g2_inv_1"
+    assert "sg13g2_inv_1" in r["problems"][0]
+
+
+def test_empty_kit_library_fails(kcase_gds, tmp_path):
+    empty = tmp_path / "empty.gds"
+    db.Layout().write(str(empty))
+    r = xor.run(kcase_gds, "kcase", tmp_path, kit=empty)
+    assert r["verdict"] == "fail" and "no cells" in r["problems"][0]
+
+
+def test_missing_inputs_fail(kcase_gds, tmp_path, monkeypatch):
+    assert xor.run(tmp_path / "none.gds", "kcase", tmp_path)["verdict"] == "fail"
+    assert xor.run(kcase_gds, "kcase", tmp_path, kit=tmp_path / "none.gds")["verdict"] == "fail"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    r = xor.run(kcase_gds, "kcase", tmp_path)
+    assert r["verdict"] == "fail" and "not installed" in r["problems"][0]
