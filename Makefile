@@ -45,7 +45,7 @@ $(KPEX_VENV)/.ok:
 	$(KPEX_VENV)/bin/python -m pip install -q klayout-pex==$(KPEX_VER)
 	@touch $@
 
-$(AGIL): $(BUILD)/.apt $(shell find parsers placer router writer agil -name '*.cpp' -o -name '*.hpp' 2>/dev/null) CMakeLists.txt
+$(AGIL): $(BUILD)/.apt $(shell find parsers placer router writer agil -name '*.cpp' -o -name '*.h' 2>/dev/null) CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/cmake -j$(JOBS)
 

@@ -52,7 +52,8 @@ class Cell:
         self.text, self.converted = netlist.sim_form(sub)
         self.sub = netlist.parse(self.text, CELL["name"])
         want = {p.upper() for p in CELL["ports"]}
-        have = [p.upper() for p in self.sub.ports]
+        # klayout-pex makes the substrate a port of its own: sub!, tied to VEE
+        have = [p.upper() for p in self.sub.ports if p.upper() != "SUB!"]
         if sorted(have) != sorted(want):
             raise netlist.NetlistError(f"{self.path}: ports {self.sub.ports}, expected {CELL['ports']}")
         self.hbts = self.sub.hbts()
@@ -63,6 +64,7 @@ class Cell:
     def instance(self, name, nodes):
         """An X line; nodes maps port name (any case) to a bench node."""
         up = {k.upper(): v for k, v in nodes.items()}
+        up.setdefault("SUB!", up["VEE"])   # the substrate sits at the cell's VEE
         return f"{name} {' '.join(up[p.upper()] for p in self.sub.ports)} {self.sub.name}"
 
     def node_vector(self, node, inst="x1", top=None):

@@ -96,9 +96,11 @@ def port_order(schematic, cell, ports, pins=None):
     return problems
 
 
-def mismatches(lvsdb):
+def mismatches(lvsdb, devices=None):
     """The devices, nets and pins LVS did not match, by schematic name where
-    there is one, read from the .lvsdb cross-reference."""
+    there is one, read from the .lvsdb cross-reference. KLayout names a
+    schematic device without its element letter (RL1 -> L1): `devices` maps
+    (class, that name) back to the schematic's name."""
     import klayout.db as db
     ncr = db.NetlistCrossReference
     names = {ncr.Match: None, ncr.Mismatch: "mismatch", ncr.NoMatch: "no match",
@@ -116,7 +118,10 @@ def mismatches(lvsdb):
                 a, b = p.first(), p.second()
                 name = (b or a).expanded_name()
                 if kind == "device":
-                    name = f"{(b or a).device_class().name} {name}"
+                    cls = (b or a).device_class().name
+                    if b and devices:
+                        name = devices.get((cls.upper(), name), name)
+                    name = f"{cls} {name}"
                 side = "schematic" if b else "layout"
                 found.append(f"{kind} {name} ({side}): {status}")
     return found
@@ -172,7 +177,9 @@ def run(gds, schematic, cell, ports_file, run_dir):
                                       drivers[0].read_text(errors="replace"))
         lvsdb = run_dir / f"{base}.lvsdb"
         if result["problems"] and lvsdb.is_file():
-            result["mismatches"] = mismatches(lvsdb)
+            names = {(d.model.upper(), d.name[1:]): d.name
+                     for d in netlist.one(schematic, cell).devices}
+            result["mismatches"] = mismatches(lvsdb, names)
     except (LvsError, KitError, netlist.NetlistError, OSError, RuntimeError,
             subprocess.TimeoutExpired) as e:
         result["problems"].append(str(e))

@@ -29,11 +29,12 @@ class Device:
     def __init__(self, name, nodes, model, params, line):
         self.name, self.nodes, self.model, self.params, self.line = name, nodes, model, params, line
 
-    def key(self):
-        """Model and numeric parameters, for comparing devices across netlists."""
+    def key(self, only=None):
+        """Model and numeric parameters, for comparing devices across netlists;
+        `only` keeps just those parameter names."""
         nums = {}
         for k, v in self.params.items():
-            if k.lower() in ("m", "a", "p"):
+            if k.lower() in ("m", "a", "p") or (only is not None and k.lower() not in only):
                 continue  # multiplicity 1 everywhere here; tap area/perimeter are LVS-only
             try:
                 nums[k.lower()] = round(number(v), 15)

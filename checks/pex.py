@@ -31,10 +31,13 @@ def kpex_exe():
 
 
 def compare(schematic, extracted):
-    """Problems found between the hand schematic and the extracted subckt."""
+    """Problems found between the hand schematic and the extracted subckt.
+    Devices are compared on the parameters the schematic gives (klayout-pex
+    adds others, such as rppd's ps=0)."""
     problems = []
+    names = {k for d in schematic.devices for k, _ in d.key()[1]}
     want = collections.Counter(d.key() for d in schematic.devices)
-    got = collections.Counter(d.key() for d in extracted.devices)
+    got = collections.Counter(d.key(names) for d in extracted.devices)
     for key in sorted(set(want) | set(got), key=str):
         if want[key] != got[key]:
             problems.append(f"device {key[0]} {dict(key[1])}: schematic {want[key]}, extracted {got[key]}")

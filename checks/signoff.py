@@ -112,6 +112,7 @@ def signoff(cell, build, jobs):
         return name, code, read_json(out)
 
     def array_drc():
+        array_gds.parent.mkdir(parents=True, exist_ok=True)
         code = run(klayout_cmd("array.py", gds=gds, layout=layout, out=array_gds),
                    build / "logs" / "array.txt")
         if code != 0:

@@ -1,0 +1,151 @@
+// Drawing the routes as boxes and centreline segments, and an independent
+// check of the result (spacing between nets, every net connected) over all
+// drawn metal, so a router slip stops the run instead of reaching GDS.
+#include <functional>
+#include <map>
+#include <numeric>
+
+#include "parsers/rules.h"
+#include "router/router.h"
+
+namespace agil {
+
+namespace {
+
+const Layer kMetal[3] = {Layer::Metal1, Layer::Metal2, Layer::Metal3};
+const Layer kVia[2] = {Layer::Via1, Layer::Via2};
+
+struct Run {
+  int m, a, b;  // metal, first and last node
+};
+
+// maximal straight runs of unit edges
+std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
+  std::vector<Run> runs;
+  for (int m = 0; m < 3; ++m)
+    for (int step : {1, g.NX}) {
+      auto has = [&](int a) { return r.edges[m].count({a, a + step}) > 0; };
+      for (auto& e : r.edges[m]) {
+        if (e.second - e.first != step || (e.first - step >= 0 && has(e.first - step))) continue;
+        int b = e.second;
+        while (has(b)) b += step;
+        runs.push_back({m, e.first, b});
+      }
+    }
+  return runs;
+}
+
+}  // namespace
+
+std::vector<DrawnShape> drawRoutes(const RouteResult& r) {
+  const GridInfo& g = r.grid;
+  std::vector<DrawnShape> out;
+  for (auto& n : r.nets) {
+    for (auto& run : runsOf(n, g)) {
+      int h = g.hw[run.m];
+      out.push_back({kMetal[run.m], mkbox(g.x(run.a) - h, g.y(run.a) - h, g.x(run.b) + h, g.y(run.b) + h), n.net});
+    }
+    for (int v = 0; v < 2; ++v)
+      for (int p : n.vias[v]) {
+        int x = g.x(p), y = g.y(p), c = rules::kCut / 2, d = rules::kPad / 2;
+        out.push_back({kVia[v], mkbox(x - c, y - c, x + c, y + c), n.net});
+        out.push_back({kMetal[v], mkbox(x - d, y - d, x + d, y + d), n.net});
+        out.push_back({kMetal[v + 1], mkbox(x - d, y - d, x + d, y + d), n.net});
+      }
+    for (auto& s : n.stubs) {
+      out.push_back({kMetal[s.layer], g.square(s.layer, s.node), n.net});
+      if (s.len > 0) out.push_back({kMetal[s.layer], s.box, n.net});
+    }
+  }
+  return out;
+}
+
+std::vector<Segment> routeSegments(const RouteResult& r) {
+  const GridInfo& g = r.grid;
+  std::vector<Segment> out;
+  for (auto& n : r.nets) {
+    for (auto& run : runsOf(n, g))
+      out.push_back({n.net, kMetal[run.m], g.x(run.a), g.y(run.a), g.x(run.b), g.y(run.b)});
+    for (auto& s : n.stubs)
+      if (s.len > 0) out.push_back({n.net, kMetal[s.layer], s.x0, s.y0, s.x1, s.y1});
+  }
+  return out;
+}
+
+std::vector<std::string> checkRoutes(const Placed& placed, const RouteResult& r) {
+  struct S {
+    Layer layer;
+    Box box;
+    std::string net;
+    int inst;          // device instance, -1 otherwise
+    std::string term;  // device terminal / target label
+    bool routed;
+  };
+  std::vector<S> all;
+  for (auto& s : placed.shapes) all.push_back({s.layer, s.box, s.net, s.inst, s.term, false});
+  for (auto& s : placed.rails) all.push_back({s.layer, s.box, s.net, -1, "rail " + s.net, false});
+  for (auto& s : placed.pins) all.push_back({s.layer, s.box, s.net, -1, "pin " + s.net, false});
+  for (auto& d : drawRoutes(r)) all.push_back({d.layer, d.box, d.net, -1, "", true});
+  std::vector<std::string> problems;
+  auto name = [](const S& s) {
+    return std::string(layerName(s.layer)) + " " + (s.net.empty() ? "(no net)" : s.net) + " (" +
+           std::to_string(X0(s.box)) + "," + std::to_string(Y0(s.box)) + ")-(" + std::to_string(X1(s.box)) + "," +
+           std::to_string(Y1(s.box)) + ")";
+  };
+  for (size_t i = 0; i < all.size(); ++i)
+    for (size_t j = i + 1; j < all.size(); ++j) {
+      const S &a = all[i], &b = all[j];
+      if (a.layer != b.layer || (!a.routed && !b.routed)) continue;
+      if (!a.net.empty() && a.net == b.net) continue;
+      int m = metalIndex(a.layer);
+      int s = m >= 0 ? rules::spacing(m, rules::isWide(m, a.box) || rules::isWide(m, b.box)) : rules::kCutSpace;
+      if (m < 0 && overlaps(a.box, b.box)) s = 0;  // a cut on a cut is caught as a short below
+      if (overlaps(grown(a.box, s), b.box) || (s == 0 && overlaps(a.box, b.box)))
+        problems.push_back("spacing: " + name(a) + " and " + name(b));
+    }
+  // connectivity: same net, same layer and touching, or a via on the metals around it
+  std::vector<int> parent(all.size());
+  std::iota(parent.begin(), parent.end(), 0);
+  std::function<int(int)> find = [&](int a) { return parent[a] == a ? a : parent[a] = find(parent[a]); };
+  auto adjacent = [](Layer via, Layer metal) {
+    return (via == Layer::Via1 && (metal == Layer::Metal1 || metal == Layer::Metal2)) ||
+           (via == Layer::Via2 && (metal == Layer::Metal2 || metal == Layer::Metal3));
+  };
+  for (size_t i = 0; i < all.size(); ++i)
+    for (size_t j = i + 1; j < all.size(); ++j) {
+      const S &a = all[i], &b = all[j];
+      if (a.net.empty() || a.net != b.net) continue;
+      bool join = false;
+      if (a.inst >= 0 && a.inst == b.inst && a.term == b.term) join = true;  // inside the PCell
+      int ix = std::min(X1(a.box), X1(b.box)) - std::max(X0(a.box), X0(b.box));
+      int iy = std::min(Y1(a.box), Y1(b.box)) - std::max(Y0(a.box), Y0(b.box));
+      bool touch = ix >= 0 && iy >= 0 && (ix > 0 || iy > 0);
+      if (a.layer == b.layer && touch) join = true;
+      if ((adjacent(a.layer, b.layer) || adjacent(b.layer, a.layer)) && ix > 0 && iy > 0) join = true;
+      if (join) parent[find(static_cast<int>(i))] = find(static_cast<int>(j));
+    }
+  for (auto& n : r.nets) {
+    int root = -1;
+    bool split = false;
+    for (size_t i = 0; i < all.size(); ++i) {
+      // the net's terminals, pins and rails must all be in one piece with its routes
+      if (all[i].net != n.net || (all[i].term.empty() && !all[i].routed)) continue;
+      int f = find(static_cast<int>(i));
+      if (root < 0) root = f;
+      split |= f != root;
+    }
+    if (split) problems.push_back("net " + n.net + ": not connected");
+  }
+  // every net with two or more things to join was routed
+  std::map<std::string, int> count;
+  for (auto& t : r.targets) ++count[t.net];
+  for (auto& [net, c] : count) {
+    if (c < 2) continue;
+    bool found = false;
+    for (auto& n : r.nets) found |= n.net == net;
+    if (!found) problems.push_back("net " + net + ": not routed");
+  }
+  return problems;
+}
+
+}  // namespace agil

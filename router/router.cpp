@@ -1,0 +1,641 @@
+#include <algorithm>
+#include <boost/graph/astar_search.hpp>
+#include <boost/graph/filtered_graph.hpp>
+#include <boost/property_map/function_property_map.hpp>
+#include <limits>
+
+#include "parsers/rules.h"
+#include "router/router_impl.h"
+#include "writer/match.h"
+
+namespace agil {
+
+namespace {
+
+const int kLayerOf[5] = {0, 1, 2, 1, 1};  // vertex group -> metal: M1, M2, M3, M2 after Via1 up, M2 after Via2 down
+const bool kHorizontal[3] = {false, true, false};  // preferred directions: M1 vertical, M2 horizontal, M3 vertical
+
+int floorDiv(int a, int b) { return a >= 0 ? a / b : -((-a + b - 1) / b); }
+
+// shapes of one net join when they overlap or share an edge
+bool connects(const Box& a, const Box& b) {
+  int ix = std::min(X1(a), X1(b)) - std::max(X0(a), X0(b));
+  int iy = std::min(Y1(a), Y1(b)) - std::max(Y0(a), Y0(b));
+  return ix >= 0 && iy >= 0 && (ix > 0 || iy > 0);
+}
+
+}  // namespace
+
+long long NetRoute::length(int g) const {
+  long long len = 0;
+  for (int m = 0; m < 3; ++m) len += static_cast<long long>(edges[m].size()) * g;
+  for (auto& s : stubs) len += s.len;
+  return len;
+}
+
+Router::Router(const Placed& placed, const Place& place, const Template& t)
+    : placed_(placed), place_(place), tmpl_(t) {
+  GridInfo& g = res.grid;
+  g.g = static_cast<int>(t.grid);
+  g.W = placed.width;
+  g.H = placed.height;
+  g.NX = g.W / g.g + 1;
+  g.NY = g.H / g.g + 1;
+  for (int m = 0; m < 3; ++m) g.hw[m] = static_cast<int>(t.wire_width[m] / 2);
+  NP_ = g.NX * g.NY;
+  for (int m = 0; m < 3; ++m) {
+    wireHits_[m].resize(NP_);
+    padHits_[m].resize(NP_);
+  }
+  for (auto& c : cutHits_) c.resize(NP_);
+
+  std::map<std::string, int> byLabel;
+  for (auto& term : placed.terms) {
+    byLabel[term.label()] = static_cast<int>(res.targets.size());
+    Target tg{term.label(), term.net, {}};
+    for (auto& [l, b] : term.shapes) tg.shapes.push_back({metalIndex(l), b});
+    res.targets.push_back(tg);
+  }
+  for (auto& r : placed.rails) {
+    byLabel["rail " + r.net] = static_cast<int>(res.targets.size());
+    res.targets.push_back({"rail " + r.net, r.net, {{metalIndex(r.layer), r.box}}});
+  }
+  auto layerIdx = [](Layer l) {
+    if (l == Layer::Via1) return 3;
+    if (l == Layer::Via2) return 4;
+    return metalIndex(l);
+  };
+  for (auto& s : placed.shapes) {
+    int li = layerIdx(s.layer);
+    if (li < 0) continue;  // Metal4/5 and upper vias: the router does not go there
+    addObs(li, s.box, s.net.empty() ? -1 : netId(s.net), s.term.empty() ? -1 : byLabel.at(s.term));
+  }
+  for (auto& r : placed.rails) addObs(layerIdx(r.layer), r.box, netId(r.net), byLabel.at("rail " + r.net));
+  for (auto& p : placed.pins) addObs(layerIdx(p.layer), p.box, netId(p.net), byLabel.at("pin " + p.net));
+
+  // the ways onto each target: nodes on it, or within half a pitch with a straight stub
+  access_.resize(res.targets.size());
+  for (size_t ti = 0; ti < res.targets.size(); ++ti) {
+    for (auto& [m, b] : res.targets[ti].shapes) {
+    if (m < 0) continue;
+    int hw = g.hw[m], half = g.g / 2;
+    for (int iy = std::max(0, floorDiv(Y0(b) - half, g.g)); iy <= std::min(g.NY - 1, floorDiv(Y1(b) + half, g.g)); ++iy)
+      for (int ix = std::max(0, floorDiv(X0(b) - half, g.g)); ix <= std::min(g.NX - 1, floorDiv(X1(b) + half, g.g));
+           ++ix) {
+        int p = g.node(ix, iy);
+        if (!g.valid(p)) continue;
+        int x = g.x(p), y = g.y(p);
+        bool inX = x >= X0(b) && x <= X1(b), inY = y >= Y0(b) && y <= Y1(b);
+        if (inX && inY) {
+          access_[ti].push_back({m, p, 0, mkbox(x, y, x + 1, y + 1), x, y});
+        } else if (inX && x >= X0(b) + hw && x <= X1(b) - hw) {
+          int e = y < Y0(b) ? Y0(b) : Y1(b);
+          if (std::abs(e - y) <= half)
+            access_[ti].push_back({m, p, std::abs(e - y), mkbox(x - hw, std::min(y, e), x + hw, std::max(y, e)), x, e});
+        } else if (inY && y >= Y0(b) + hw && y <= Y1(b) - hw) {
+          int e = x < X0(b) ? X0(b) : X1(b);
+          if (std::abs(e - x) <= half)
+            access_[ti].push_back({m, p, std::abs(e - x), mkbox(std::min(x, e), y - hw, std::max(x, e), y + hw), e, y});
+        }
+      }
+    }
+  }
+  buildGraph();
+}
+
+int Router::netId(const std::string& n) {
+  auto it = netIds_.find(n);
+  if (it != netIds_.end()) return it->second;
+  int id = static_cast<int>(netIds_.size());
+  netIds_[n] = id;
+  return id;
+}
+
+std::vector<int> Router::targetsOf(const std::string& net) const {
+  std::vector<int> out;
+  for (size_t i = 0; i < res.targets.size(); ++i)
+    if (res.targets[i].net == net) out.push_back(static_cast<int>(i));
+  return out;
+}
+
+void Router::addObs(int layer, const Box& b, int net, int owner) {
+  const GridInfo& g = res.grid;
+  int id = static_cast<int>(obs_.size());
+  bool wide = layer < 3 && rules::isWide(layer, b);
+  obs_.push_back({layer, b, net, owner, wide});
+  // nodes whose square (or pad, or cut) grown by the spacing overlaps the box
+  auto mark = [&](std::vector<std::vector<int>>& hits, int d) {
+    int ix0 = std::max(0, floorDiv(X0(b) - d, g.g) + 1), ix1 = std::min(g.NX - 1, -floorDiv(-(X1(b) + d), g.g) - 1);
+    int iy0 = std::max(0, floorDiv(Y0(b) - d, g.g) + 1), iy1 = std::min(g.NY - 1, -floorDiv(-(Y1(b) + d), g.g) - 1);
+    for (int iy = iy0; iy <= iy1; ++iy)
+      for (int ix = ix0; ix <= ix1; ++ix) hits[g.node(ix, iy)].push_back(id);
+  };
+  if (layer < 3) {
+    int s = rules::spacing(layer, wide);
+    mark(wireHits_[layer], s + g.hw[layer]);
+    mark(padHits_[layer], s + rules::kPad / 2);
+  } else {
+    mark(cutHits_[layer - 3], rules::kCutSpace + rules::kCut / 2);
+  }
+}
+
+bool Router::wireLegal(int net, int m, int p, int exceptOwner) const {
+  if (!res.grid.valid(p)) return false;
+  Box sq = res.grid.square(m, p);
+  for (int id : wireHits_[m][p]) {
+    const Obs& o = obs_[id];
+    if (o.net != net) return false;
+    if (connects(sq, o.box)) continue;
+    // a same-net shape near but apart would leave a notch, unless it is the
+    // terminal this node reaches through its stub
+    if (exceptOwner >= 0 && o.owner == exceptOwner) continue;
+    return false;
+  }
+  return true;
+}
+
+bool Router::padLegal(int net, int m, int p) const {
+  const GridInfo& g = res.grid;
+  Box pad = mkbox(g.x(p) - rules::kPad / 2, g.y(p) - rules::kPad / 2, g.x(p) + rules::kPad / 2, g.y(p) + rules::kPad / 2);
+  for (int id : padHits_[m][p]) {
+    const Obs& o = obs_[id];
+    if (o.net != net || !connects(pad, o.box)) return false;
+  }
+  return true;
+}
+
+bool Router::viaLegal(int net, int v, int p, const NetRoute& tree) const {
+  if (!res.grid.valid(p) || !cutHits_[v][p].empty()) return false;
+  if (tree.vias[1 - v].count(p)) return false;  // no stacked Via1+Via2 (Metal2 min area)
+  return padLegal(net, v, p) && padLegal(net, v + 1, p);
+}
+
+bool Router::stubLegal(int net, int target, const Access& a) const {
+  if (a.len == 0) return true;
+  for (const Obs& o : obs_) {
+    if (o.layer != a.layer || !overlaps(grown(a.box, rules::spacing(a.layer, o.wide)), o.box)) continue;
+    if (o.net != net) return false;
+    if (connects(a.box, o.box) || o.owner == target) continue;
+    return false;
+  }
+  return true;
+}
+
+bool Router::accessLegal(int net, int target, const Access& a) const {
+  return wireLegal(net, a.layer, a.node, target) && stubLegal(net, target, a);
+}
+
+void Router::buildGraph() {
+  const GridInfo& g = res.grid;
+  int NP = NP_;
+  G_ = Graph(5 * NP + 2);
+  int S = 5 * NP, T = 5 * NP + 1;
+  for (int p = 0; p < NP; ++p) {
+    if (!g.valid(p)) continue;
+    int ix = p % g.NX, iy = p / g.NX;
+    const int dx[4] = {1, -1, 0, 0}, dy[4] = {0, 0, 1, -1};
+    for (int k = 0; k < 4; ++k) {
+      int q = g.node(ix + dx[k], iy + dy[k]);
+      if (!g.valid(q)) continue;
+      bool horiz = dy[k] == 0;
+      for (int grp = 0; grp < 5; ++grp) {
+        int m = kLayerOf[grp];
+        uint8_t kind = horiz == kHorizontal[m] ? E_PREF : E_NONPREF;
+        int to = (m == 1 ? 1 : grp) * NP + q;  // planar moves on Metal2 land on the plain Metal2 vertex
+        boost::add_edge(grp * NP + p, to, EdgeP{kind}, G_);
+      }
+    }
+    boost::add_edge(0 * NP + p, 3 * NP + p, EdgeP{E_VIA1}, G_);  // Metal1 up
+    boost::add_edge(1 * NP + p, 0 * NP + p, EdgeP{E_VIA1}, G_);  // Metal2 down
+    boost::add_edge(1 * NP + p, 2 * NP + p, EdgeP{E_VIA2}, G_);  // Metal2 up
+    boost::add_edge(2 * NP + p, 4 * NP + p, EdgeP{E_VIA2}, G_);  // Metal3 down
+    for (int grp = 0; grp < 3; ++grp) boost::add_edge(S, grp * NP + p, EdgeP{E_SRC}, G_);
+    for (int grp = 0; grp < 5; ++grp) boost::add_edge(grp * NP + p, T, EdgeP{E_DST}, G_);
+  }
+}
+
+Query Router::makeQuery(int net, const NetRoute& tree, const std::vector<int>& srcTargets, int goal) const {
+  const GridInfo& g = res.grid;
+  Query q;
+  q.net = net;
+  for (int m = 0; m < 3; ++m) {
+    q.state[m].assign(NP_, BLOCKED);
+    q.src[m].assign(NP_, -1);
+    q.dst[m].assign(NP_, -1);
+    for (int p = 0; p < NP_; ++p)
+      if (wireLegal(net, m, p, -1)) q.state[m][p] = FREE;
+  }
+  for (int v = 0; v < 2; ++v) {
+    q.via[v].assign(NP_, 0);
+    for (int p = 0; p < NP_; ++p) q.via[v][p] = viaLegal(net, v, p, tree);
+  }
+  auto fb = forbid.find(tree.net);
+  if (fb != forbid.end())
+    for (auto& [m, p] : fb->second) q.state[m][p] = BLOCKED;
+  for (int m = 0; m < 3; ++m)
+    for (auto& e : tree.edges[m]) q.src[m][e.first] = q.src[m][e.second] = 0;
+  for (int v = 0; v < 2; ++v)
+    for (int p : tree.vias[v]) q.src[v][p] = q.src[v + 1][p] = 0;
+  for (auto& s : tree.stubs) {
+    q.src[s.layer][s.node] = 0;
+    if (q.state[s.layer][s.node] == BLOCKED && wireLegal(net, s.layer, s.node, s.target))
+      q.state[s.layer][s.node] = SOURCE_ONLY;
+  }
+  for (int t : srcTargets)
+    for (auto& a : access_[t]) {
+      if (!accessLegal(net, t, a)) continue;
+      if (q.state[a.layer][a.node] == BLOCKED) q.state[a.layer][a.node] = SOURCE_ONLY;
+      int& c = q.src[a.layer][a.node];
+      if (c < 0 || c > a.len) c = a.len;
+    }
+  for (auto& a : access_[goal]) {
+    if (!accessLegal(net, goal, a)) continue;
+    if (q.state[a.layer][a.node] == BLOCKED) q.state[a.layer][a.node] = GOAL_ONLY;
+    int& c = q.dst[a.layer][a.node];
+    if (c < 0 || c > a.len) c = a.len;
+    q.goals.push_back({g.x(a.node), g.y(a.node), a.len});
+  }
+  return q;
+}
+
+// ---- A* on the grid graph
+
+struct EdgeOk {
+  const Router* r = nullptr;
+  const Query* q = nullptr;
+  bool operator()(const Graph::edge_descriptor& e) const {
+    const Graph& G = r->G_;
+    int NP = r->NP_;
+    int u = static_cast<int>(boost::source(e, G)), v = static_cast<int>(boost::target(e, G));
+    uint8_t k = G[e].kind;
+    if (k == E_SRC) return q->src[kLayerOf[v / NP]][v % NP] >= 0;
+    if (k == E_DST) return q->dst[kLayerOf[u / NP]][u % NP] >= 0;
+    int pu = u % NP, pv = v % NP;
+    uint8_t su = q->state[kLayerOf[u / NP]][pu], sv = q->state[kLayerOf[v / NP]][pv];
+    if (!(su == FREE || su == SOURCE_ONLY) || !(sv == FREE || sv == GOAL_ONLY)) return false;
+    if (k == E_VIA1) return q->via[0][pu];
+    if (k == E_VIA2) return q->via[1][pu];
+    return true;
+  }
+};
+
+struct EdgeWeight {
+  const Router* r = nullptr;
+  const Query* q = nullptr;
+  long operator()(const Graph::edge_descriptor& e) const {
+    const Graph& G = r->G_;
+    int NP = r->NP_, g = r->res.grid.g;
+    int u = static_cast<int>(boost::source(e, G)), v = static_cast<int>(boost::target(e, G));
+    switch (G[e].kind) {
+      case E_PREF: return g;
+      case E_NONPREF: return 3 * g;  // allowed, but the preferred direction wins
+      case E_VIA1:
+      case E_VIA2: return g;
+      case E_SRC: return q->src[kLayerOf[v / NP]][v % NP];
+      default: return q->dst[kLayerOf[u / NP]][u % NP];
+    }
+  }
+};
+
+namespace {
+
+using FG = boost::filtered_graph<Graph, EdgeOk>;
+using Vertex = Graph::vertex_descriptor;
+
+struct Found {};
+
+struct GoalVisitor : boost::default_astar_visitor {
+  Vertex goal;
+  explicit GoalVisitor(Vertex g) : goal(g) {}
+  template <class Gr>
+  void examine_vertex(Vertex u, const Gr&) {
+    if (u == goal) throw Found();
+  }
+};
+
+// Manhattan distance plus the goal's stub: never more than the real cost
+struct Heuristic : boost::astar_heuristic<FG, long> {
+  const Query* q;
+  const GridInfo* g;
+  int NP;
+  Heuristic(const Query* q_, const GridInfo* g_, int np) : q(q_), g(g_), NP(np) {}
+  long operator()(Vertex v) const {
+    if (static_cast<int>(v) >= 5 * NP) return 0;
+    int p = static_cast<int>(v) % NP, x = g->x(p), y = g->y(p);
+    long best = std::numeric_limits<long>::max() / 4;
+    for (auto& gl : q->goals) best = std::min<long>(best, std::abs(x - gl[0]) + std::abs(y - gl[1]) + gl[2]);
+    return best;
+  }
+};
+
+}  // namespace
+
+bool Router::search(const Query& q, Path& path) const {
+  if (q.goals.empty()) return false;
+  FG fg(G_, EdgeOk{this, &q});
+  size_t nv = boost::num_vertices(G_);
+  Vertex S = 5 * NP_, T = 5 * NP_ + 1;
+  std::vector<Vertex> pred(nv);
+  std::vector<long> dist(nv), rank(nv);
+  std::vector<boost::default_color_type> color(nv);
+  auto idx = boost::get(boost::vertex_index, fg);
+  auto weight = boost::make_function_property_map<Graph::edge_descriptor, long>(EdgeWeight{this, &q});
+  try {
+    boost::astar_search(fg, S, Heuristic(&q, &res.grid, NP_),
+                        boost::visitor(GoalVisitor(T))
+                            .predecessor_map(boost::make_iterator_property_map(pred.begin(), idx))
+                            .distance_map(boost::make_iterator_property_map(dist.begin(), idx))
+                            .rank_map(boost::make_iterator_property_map(rank.begin(), idx))
+                            .color_map(boost::make_iterator_property_map(color.begin(), idx))
+                            .weight_map(weight));
+  } catch (Found&) {
+    path.clear();
+    for (Vertex v = pred[T]; v != S; v = pred[v])
+      path.push_back({kLayerOf[v / NP_], static_cast<int>(v % NP_)});
+    std::reverse(path.begin(), path.end());
+    return true;
+  }
+  return false;
+}
+
+static bool treeHas(const NetRoute& t, int m, int p) {
+  for (auto& e : t.edges[m])
+    if (e.first == p || e.second == p) return true;
+  if ((m < 2 && t.vias[m].count(p)) || (m > 0 && t.vias[m - 1].count(p))) return true;
+  for (auto& s : t.stubs)
+    if (s.layer == m && s.node == p) return true;
+  return false;
+}
+
+static Stub makeStub(const GridInfo& g, const Access& a, int target) {
+  return Stub{a.layer, a.node, target, a.len, a.box, g.x(a.node), g.y(a.node), a.x1, a.y1};
+}
+
+void Router::addPath(NetRoute& tree, NetRoute& delta, const Path& path, const std::vector<int>& srcTargets, int goal,
+                     const Query& q) const {
+  const GridInfo& g = res.grid;
+  auto addStub = [&](int m, int p, const std::vector<int>& targets) {
+    const Access* best = nullptr;
+    int bestT = -1;
+    for (int t : targets)
+      for (auto& a : access_[t])
+        if (a.layer == m && a.node == p && (!best || a.len < best->len) && accessLegal(q.net, t, a)) {
+          best = &a;
+          bestT = t;
+        }
+    if (!best) return;
+    Stub s = makeStub(g, *best, bestT);
+    tree.stubs.push_back(s);
+    delta.stubs.push_back(s);
+  };
+  if (!treeHas(tree, path.front().first, path.front().second))
+    addStub(path.front().first, path.front().second, srcTargets);
+  for (size_t i = 0; i + 1 < path.size(); ++i) {
+    auto [m1, p1] = path[i];
+    auto [m2, p2] = path[i + 1];
+    if (m1 == m2) {
+      std::pair<int, int> e{std::min(p1, p2), std::max(p1, p2)};
+      tree.edges[m1].insert(e);
+      delta.edges[m1].insert(e);
+    } else {
+      int v = std::min(m1, m2);
+      tree.vias[v].insert(p1);
+      delta.vias[v].insert(p1);
+    }
+  }
+  addStub(path.back().first, path.back().second, {goal});
+}
+
+void Router::registerRoute(const NetRoute& r) {
+  const GridInfo& g = res.grid;
+  int net = netId(r.net);
+  for (int m = 0; m < 3; ++m)
+    for (auto& e : r.edges[m]) {
+      Box a = g.square(m, e.first), b = g.square(m, e.second);
+      addObs(m, mkbox(std::min(X0(a), X0(b)), std::min(Y0(a), Y0(b)), std::max(X1(a), X1(b)), std::max(Y1(a), Y1(b))),
+             net, -1);
+    }
+  for (int v = 0; v < 2; ++v)
+    for (int p : r.vias[v]) {
+      int x = g.x(p), y = g.y(p), c = rules::kCut / 2, d = rules::kPad / 2;
+      addObs(3 + v, mkbox(x - c, y - c, x + c, y + c), net, -1);
+      addObs(v, mkbox(x - d, y - d, x + d, y + d), net, -1);
+      addObs(v + 1, mkbox(x - d, y - d, x + d, y + d), net, -1);
+    }
+  for (auto& s : r.stubs) {
+    addObs(s.layer, g.square(s.layer, s.node), net, -1);
+    if (s.len > 0) addObs(s.layer, s.box, net, -1);
+  }
+}
+
+static long boxDist(const Box& a, const Box& b) {
+  long dx = std::max({0, X0(b) - X1(a), X0(a) - X1(b)});
+  long dy = std::max({0, Y0(b) - Y1(a), Y0(a) - Y1(b)});
+  return dx + dy;
+}
+
+bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* mirrorNet,
+                      const std::map<int, int>* mirrorTarget) {
+  const GridInfo& g = res.grid;
+  out = NetRoute();
+  out.net = net;
+  std::vector<int> tg = targetsOf(net);
+  if (tg.size() < 2) return true;  // nothing to connect
+  for (int t : tg)
+    if (access_[t].empty()) {
+      failure = "net " + net + ": " + res.targets[t].label + " has no grid node within reach on Metal1-3";
+      return false;
+    }
+  // start from the rail, else the pin, else the first terminal
+  int start = tg[0];
+  for (int t : tg)
+    if (res.targets[t].label.rfind("pin ", 0) == 0) start = t;
+  for (int t : tg)
+    if (res.targets[t].label.rfind("rail ", 0) == 0) start = t;
+  std::vector<int> done{start};
+  int id = netId(net);
+  while (done.size() < tg.size()) {
+    int next = -1;
+    long best = 0;
+    for (int t : tg) {
+      if (std::find(done.begin(), done.end(), t) != done.end()) continue;
+      long d = std::numeric_limits<long>::max();
+      for (int c : done)
+        for (auto& a : res.targets[t].shapes)
+          for (auto& b : res.targets[c].shapes) d = std::min(d, boxDist(a.second, b.second));
+      if (next < 0 || d < best) {
+        next = t;
+        best = d;
+      }
+    }
+    Query q = makeQuery(id, out, done, next);
+    if (mirrorNet) {
+      // the mirror image must be free for the other leg too
+      bool ok = true;
+      NetRoute mt = mirrorRoute(out, g, *mirrorTarget, access_, ok);
+      std::vector<int> mdone;
+      for (int t : done) mdone.push_back(mirrorTarget->at(t));
+      Query qn = makeQuery(netId(*mirrorNet), mt, mdone, mirrorTarget->at(next));
+      // a leg whose terminals all lie on one side stays on that side
+      bool left = true, right = true;
+      for (int t : tg)
+        for (auto& s : res.targets[t].shapes) {
+          left &= X1(s.second) < g.W / 2;
+          right &= X0(s.second) > g.W / 2;
+        }
+      for (int m = 0; m < 3; ++m)
+        for (int p = 0; p < NP_; ++p) {
+          int mp = g.mirror(p);
+          uint8_t a = q.state[m][p], b = qn.state[m][mp], s = BLOCKED;
+          if (a == FREE && b == FREE) s = FREE;
+          else if (a != BLOCKED && b != BLOCKED && a != SOURCE_ONLY && b != SOURCE_ONLY) s = GOAL_ONLY;
+          else if (a != BLOCKED && b != BLOCKED && a != GOAL_ONLY && b != GOAL_ONLY) s = SOURCE_ONLY;
+          if ((left && g.x(p) >= g.W / 2) || (right && g.x(p) <= g.W / 2)) s = BLOCKED;
+          q.state[m][p] = s;
+          if (qn.src[m][mp] < 0) q.src[m][p] = -1;
+          if (qn.dst[m][mp] < 0) q.dst[m][p] = -1;
+        }
+      for (int v = 0; v < 2; ++v)
+        for (int p = 0; p < NP_; ++p) q.via[v][p] = q.via[v][p] && qn.via[v][g.mirror(p)];
+      q.goals.clear();
+      for (int m = 0; m < 3; ++m)
+        for (int p = 0; p < NP_; ++p)
+          if (q.dst[m][p] >= 0) q.goals.push_back({g.x(p), g.y(p), q.dst[m][p]});
+    }
+    Path path;
+    if (!search(q, path)) {
+      failure = "net " + net + ": no free path to " + res.targets[next].label;
+      failedNet = net;
+      return false;
+    }
+    NetRoute delta;
+    delta.net = net;
+    addPath(out, delta, path, done, next, q);
+    registerRoute(delta);
+    done.push_back(next);
+  }
+  return true;
+}
+
+std::vector<std::pair<int, int>> Router::badNodes(const NetRoute& t) const {
+  auto it = netIds_.find(t.net);
+  int net = it == netIds_.end() ? -2 : it->second;
+  std::map<std::pair<int, int>, int> nodes;  // (metal, node) -> stub target or -1
+  for (int m = 0; m < 3; ++m)
+    for (auto& e : t.edges[m]) {
+      nodes.emplace(std::make_pair(m, e.first), -1);
+      nodes.emplace(std::make_pair(m, e.second), -1);
+    }
+  for (int v = 0; v < 2; ++v)
+    for (int p : t.vias[v]) {
+      nodes.emplace(std::make_pair(v, p), -1);
+      nodes.emplace(std::make_pair(v + 1, p), -1);
+    }
+  for (auto& s : t.stubs) nodes[{s.layer, s.node}] = s.target;
+  std::set<std::pair<int, int>> bad;
+  for (auto& [k, owner] : nodes)
+    if (!wireLegal(net, k.first, k.second, owner)) bad.insert(k);
+  for (int v = 0; v < 2; ++v)
+    for (int p : t.vias[v])
+      if (!viaLegal(net, v, p, t)) {
+        bad.insert({v, p});
+        bad.insert({v + 1, p});
+      }
+  for (auto& s : t.stubs) {
+    Access a{s.layer, s.node, s.len, s.box, s.x1, s.y1};
+    if (!stubLegal(net, s.target, a)) bad.insert({s.layer, s.node});
+  }
+  return std::vector<std::pair<int, int>>(bad.begin(), bad.end());
+}
+
+std::vector<std::string> Router::defaultOrder() const {
+  std::vector<std::string> order, seen;
+  for (auto& p : place_.pairs) {
+    order.push_back(p.p);
+    seen.push_back(p.p);
+    seen.push_back(p.n);
+  }
+  std::vector<std::string> rails;
+  for (auto& t : res.targets) {
+    if (std::find(seen.begin(), seen.end(), t.net) != seen.end()) continue;
+    seen.push_back(t.net);
+    (isRailNet(t.net) ? rails : order).push_back(t.net);
+  }
+  order.insert(order.end(), rails.begin(), rails.end());
+  return order;
+}
+
+bool Router::run(const std::vector<std::string>& order) {
+  for (auto& net : order) {
+    const PairLine* pair = nullptr;
+    for (auto& p : place_.pairs)
+      if (p.p == net || p.n == net) pair = &p;
+    if (pair) {
+      if (!routePair(*pair)) return false;
+      continue;
+    }
+    NetRoute r;
+    if (!routeNet(net, r, nullptr, nullptr)) return false;
+    if (targetsOf(net).size() >= 2) res.nets.push_back(r);
+  }
+  return true;
+}
+
+RouteResult routeCell(const Placed& placed, const Place& place, const Template& t) {
+  // Start over, a bounded number of times: after a failed net with that net
+  // first; after a pair whose legs came out unequal with the nodes where its
+  // mirror image collided closed to its P leg, so P crosses elsewhere.
+  // The best complete result is kept (fewest pairs past tolerance, then the
+  // least total mismatch); the match check judges it afterwards.
+  std::vector<std::string> order;
+  std::string lastFailure;
+  std::map<std::string, std::set<std::pair<int, int>>> forbid;
+  RouteResult best;
+  std::pair<int, long long> bestScore{-1, 0};
+  for (int attempt = 0; attempt < 12; ++attempt) {
+    Router r(placed, place, t);
+    r.forbid = forbid;
+    if (order.empty()) order = r.defaultOrder();
+    if (r.run(order)) {
+      std::pair<int, long long> score{0, 0};
+      for (auto& pr : place.pairs) {
+        long long a = -1, b = -1;
+        for (auto& n : r.res.nets) {
+          if (n.net == pr.p) a = n.length(r.res.grid.g);
+          if (n.net == pr.n) b = n.length(r.res.grid.g);
+        }
+        score.first += std::llabs(a - b) > matchTolerance(a, b);
+        score.second += std::llabs(a - b);
+      }
+      if (bestScore.first < 0 || score < bestScore) {
+        bestScore = score;
+        best = r.res;
+        best.tries = attempt + 1;
+      }
+      if (score.second == 0 || r.retry.empty()) break;
+      bool grew = false;
+      for (auto& [net, nodes] : r.retry)
+        for (auto& n : nodes) grew |= forbid[net].insert(n).second;
+      if (!grew) break;
+      continue;
+    }
+    if (bestScore.first >= 0) break;
+    lastFailure = r.failure;
+    std::string first = r.failedNet;
+    for (auto& p : place.pairs)
+      if (p.n == first) first = p.p;
+    auto it = std::find(order.begin(), order.end(), first);
+    if (it == order.end() || it == order.begin()) break;
+    order.erase(it);
+    order.insert(order.begin(), first);
+  }
+  if (bestScore.first >= 0) {
+    if (best.tries > 1)
+      best.notes.push_back("routed on pass " + std::to_string(best.tries) +
+                           " (earlier passes: a net unrouted or a pair's legs unequal)");
+    return best;
+  }
+  fail("routing failed: " + lastFailure);
+}
+
+}  // namespace agil

@@ -1,0 +1,104 @@
+"""The fixed fault list of specification 7 on the latch, every run.
+
+Each fault is a patch in tests/faults/ (its first lines say it is a
+deliberate test bug). A test copies the repository's tracked files, applies
+the patch to the copy, rebuilds from the copy what the patch touches, and
+asserts that the named gate fails for the named reason. The main build
+(`make`) must have run: its layout, GDS and LEF are the unpatched inputs.
+F8 and F10 are on the unmet list (no asymmetric cell, no Liberty yet).
+"""
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from checks import lef, lvs, drc
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELL = "cml_latch"
+BUILD = ROOT / "build" / CELL
+FAULTS = ROOT / "tests" / "faults"
+SPICE = pathlib.Path("cells") / CELL / f"{CELL}.spice"
+VERILOG = pathlib.Path("cells") / CELL / f"{CELL}.v"
+
+
+def need(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: the main build (`make`) must run before the fault tests")
+    return path
+
+
+def patched_copy(tmp_path, fault):
+    """A copy of the tracked files with the fault's patch applied."""
+    src = tmp_path / "src"
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True,
+                           check=True).stdout.decode().split("\0")
+    for f in filter(None, files):
+        if (ROOT / f).is_file():
+            (src / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, src / f)
+    patch = FAULTS / f"{fault}.patch"
+    head = patch.read_text().splitlines()[0]
+    assert head.startswith(f"Deliberate test bug {fault.split('_')[0]} "), head
+    p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)],
+                       cwd=src, capture_output=True, text=True)
+    assert p.returncode == 0, f"{patch.name} does not apply: {p.stdout}{p.stderr}"
+    return src
+
+
+def env():
+    e = dict(os.environ)
+    e["KLAYOUT_PATH"] = str(pathlib.Path(e.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return e
+
+
+def assemble(src, layout, gds):
+    p = subprocess.run(["klayout", "-zz", "-r", str(src / "klayout" / "assemble.py"),
+                        "-rd", f"layout={layout}", "-rd", f"gds={gds}"],
+                       env=env(), capture_output=True, text=True)
+    assert p.returncode == 0 and gds.is_file(), p.stdout + p.stderr
+    return gds
+
+
+def lvs_of(tmp_path, gds, schematic):
+    return lvs.run(gds, schematic, CELL, ROOT / VERILOG, tmp_path / "lvs")
+
+
+def test_unpatched_copy_passes_lvs(tmp_path):
+    """The control: the same steps without a patch pass, so a failure below is the fault's."""
+    gds = assemble(ROOT, need(BUILD / "layout.txt"), tmp_path / f"{CELL}.gds")
+    r = lvs_of(tmp_path, gds, ROOT / SPICE)
+    assert r["verdict"] == "pass", r["problems"]
+
+
+@pytest.mark.parametrize("fault, names", [
+    ("F2_cut_cross_coupled_collector", ["net Q_N"]),
+    ("F3_remove_tail_contact", ["RE", "net ES"]),
+    ("F4_nx_minus_one", ["Q7"]),
+    ("F7_only_contact_removed", ["net VB"]),
+])
+def test_layout_fault_fails_lvs_naming_it(tmp_path, fault, names):
+    src = patched_copy(tmp_path, fault)
+    gds = assemble(src, need(BUILD / "layout.txt"), tmp_path / f"{CELL}.gds")
+    r = lvs_of(tmp_path, gds, ROOT / SPICE)
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert all(n in said for n in names), said
+
+
+def test_F11_wl_just_past_tolerance_fails_lvs_alone(tmp_path):
+    src = patched_copy(tmp_path, "F11_wl_past_lvs_tolerance")
+    r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), src / SPICE)
+    assert r["verdict"] == "fail"
+    assert any("RPPD" in m and "RL1" in m and "parameters differ" in m
+               for m in r.get("mismatches", [])), r.get("mismatches")
+
+
+def test_F12_ports_swapped_fails_lvs_alone(tmp_path):
+    src = patched_copy(tmp_path, "F12_ports_swapped_subckt")
+    r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), src / SPICE)
+    assert r["verdict"] == "fail"
+    assert any("differ from the interface" in p and "D_N D_P" in p for p in r["problems"]), r["problems"]
