@@ -113,9 +113,15 @@ def mismatches(lvsdb, devices=None):
                             ("pin", x.each_pin_pair(cp))):
             for p in pairs:
                 status = names.get(p.status(), str(p.status()))
+                a, b = p.first(), p.second()
+                if not (a and b):   # the xref can call a one-sided pin a match
+                    status = "missing in the " + ("layout" if b else "schematic")
+                elif kind == "net" and not a.expanded_name().startswith("$") and \
+                        a.expanded_name().upper() != b.expanded_name().upper():
+                    # matched by topology, but the layout's label names another net
+                    status = f"labelled {a.expanded_name()} in the layout"
                 if status is None:
                     continue
-                a, b = p.first(), p.second()
                 name = (b or a).expanded_name()
                 if kind == "device":
                     cls = (b or a).device_class().name
@@ -124,6 +130,23 @@ def mismatches(lvsdb, devices=None):
                     name = f"{cls} {name}"
                 side = "schematic" if b else "layout"
                 found.append(f"{kind} {name} ({side}): {status}")
+    return found
+
+
+def device_map(lvsdb, schematic_sub):
+    """Layout device name -> schematic device name, from an .lvsdb of a run
+    that matched (KLayout drops the element letter: Q7 is '7' of NPN13G2)."""
+    import klayout.db as db
+    names = {(d.model.upper(), d.name[1:]): d.name for d in schematic_sub.devices}
+    data = db.LayoutVsSchematic()
+    data.read(str(lvsdb))
+    x, found = data.xref(), {}
+    for cp in x.each_circuit_pair():
+        for p in x.each_device_pair(cp):
+            a, b = p.first(), p.second()
+            if a and b:
+                found[a.expanded_name()] = names.get((b.device_class().name.upper(), b.expanded_name()),
+                                                     b.expanded_name())
     return found
 
 

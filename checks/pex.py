@@ -16,7 +16,7 @@ import shutil
 import subprocess
 import sys
 
-from checks import netlist
+from checks import lvs, netlist
 from checks.kit import KitError, pdk_root
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -77,6 +77,10 @@ def run(gds, schematic_path, cell, out_dir):
             result["problems"].append("the kit's LVS inside kpex did not report a match")
         extracted = netlist.one(found[0], cell)
         result["problems"] += compare(schematic, extracted)
+        # extracted device X$3 is layout device $3; name it as the schematic does
+        lvsdb = list(work.glob(f"{cell}__{cell}/{cell}.lvsdb*"))
+        if len(lvsdb) == 1:
+            result["names"] = {"X" + k: v for k, v in lvs.device_map(lvsdb[0], schematic).items()}
         result["devices"] = len(extracted.devices)
         result["couplings"] = len(extracted.caps)
         result["coupling_total_fF"] = round(sum(c[3] for c in extracted.caps) * 1e15, 3)

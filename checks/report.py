@@ -46,7 +46,11 @@ def write(cell, s, path):
              "| corner | least single-ended swing | tail current | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |",
              "|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(r) + " |" for r in rows]
-    vmax, vmin = dc.get("vce_max") or {}, dc.get("vce_min_conducting") or {}
+    vmax, vmin = dict(dc.get("vce_max") or {}), dict(dc.get("vce_min_conducting") or {})
+    names = (s.get("results", {}).get("extraction") or {}).get("names", {})
+    for v in (vmax, vmin):
+        if v.get("device") in names:   # extracted X$n -> the schematic's name
+            v["device"] = f"{names[v['device']]} ({v['device']} extracted)"
     lines += ["", "DC proof over the six points of specification 2.3 and every logic state:"]
     if vmax:
         lines.append(f"- largest V_CE {vmax['value']:.3f} V: {vmax['device']}, {vmax['point']}, {vmax['state']}")

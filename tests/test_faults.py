@@ -7,6 +7,7 @@ asserts that the named gate fails for the named reason. The main build
 (`make`) must have run: its layout, GDS and LEF are the unpatched inputs.
 F8 and F10 are on the unmet list (no asymmetric cell, no Liberty yet).
 """
+import json
 import os
 import pathlib
 import shutil
@@ -15,7 +16,7 @@ import sys
 
 import pytest
 
-from checks import lef, lvs, drc
+from checks import drc, lef, lvs, pex
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "cml_latch"
@@ -76,9 +77,9 @@ def test_unpatched_copy_passes_lvs(tmp_path):
 
 @pytest.mark.parametrize("fault, names", [
     ("F2_cut_cross_coupled_collector", ["net Q_N"]),
-    ("F3_remove_tail_contact", ["RE", "net ES"]),
+    ("F3_remove_tail_contact", ["net ES"]),
     ("F4_nx_minus_one", ["Q7"]),
-    ("F7_only_contact_removed", ["net VB"]),
+    ("F7_only_contact_removed", ["pin VB"]),
 ])
 def test_layout_fault_fails_lvs_naming_it(tmp_path, fault, names):
     src = patched_copy(tmp_path, fault)
@@ -102,3 +103,71 @@ def test_F12_ports_swapped_fails_lvs_alone(tmp_path):
     r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), src / SPICE)
     assert r["verdict"] == "fail"
     assert any("differ from the interface" in p and "D_N D_P" in p for p in r["problems"]), r["problems"]
+
+
+def test_F9_lef_pin_off_its_shape_fails_the_lef_check(tmp_path):
+    src = patched_copy(tmp_path, "F9_lef_pin_off_shape")
+    r = lef.run(CELL, need(BUILD / f"{CELL}.gds"), need(BUILD / "layout.txt"),
+                ROOT / "template" / "slice.tmpl", src / "lef" / f"{CELL}.lef", tmp_path / "lef")
+    assert r["verdict"] == "fail"
+    assert any(p.startswith("pin D_P: LEF Metal2 rect") and "not on a D_P pin shape" in p
+               for p in r["problems"]), r["problems"]
+
+
+def agil_layout(src, tmp_path):
+    """The copy's inputs through the project's (unpatched) agil build."""
+    out = tmp_path / "layout.txt"
+    p = subprocess.run([str(need(ROOT / "build" / "bin" / "agil")), "layout",
+                        "--netlist", str(src / SPICE), "--place", str(src / "cells" / CELL / f"{CELL}.place"),
+                        "--template", str(src / "template" / "slice.tmpl"),
+                        "--footprints", str(need(BUILD / "footprints.txt")),
+                        "--out", str(out), "--match", str(tmp_path / "match.txt")],
+                       capture_output=True, text=True)
+    return p, out
+
+
+def test_F6_spacing_cut_below_its_rule_fails_drc(tmp_path):
+    src = patched_copy(tmp_path, "F6_spacing_below_rule")
+    p, layout = agil_layout(src, tmp_path)
+    assert p.returncode == 0, p.stderr
+    gds = assemble(src, layout, tmp_path / f"{CELL}.gds")
+    r = drc.run(gds, CELL, tmp_path / "drc")
+    assert r["verdict"] == "fail"
+    assert set(r["rules"]) == {"pSD.b"}, r["rules"]
+
+
+def test_F1_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
+    """The copy's layout is generated from the patched schematic, so its
+    wiring swaps D with CLK; LVS against the cell's own schematic must fail
+    on those nets."""
+    src = patched_copy(tmp_path, "F1_swap_d_clk")
+    p, layout = agil_layout(src, tmp_path)
+    assert p.returncode == 0, p.stderr
+    gds = assemble(src, layout, tmp_path / f"{CELL}.gds")
+    r = lvs_of(tmp_path, gds, ROOT / SPICE)
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert all(f"net {n} " in said for n in ("D_P", "D_N", "CLK_P", "CLK_N")), said
+
+
+def test_F5_leg_just_past_tolerance_fails_the_match_check(tmp_path):
+    """The copy's agil is built from the patched writer; its own match check
+    must fail on Q_P/Q_N by exactly 1 nm, while the other pairs pass."""
+    src = patched_copy(tmp_path, "F5_leg_past_tolerance")
+    jobs = os.environ.get("JOBS", "2")
+    for cmd in (["cmake", "-S", str(src), "-B", str(tmp_path / "cmake"), "-DCMAKE_BUILD_TYPE=Release"],
+                ["cmake", "--build", str(tmp_path / "cmake"), "-j", jobs, "--target", "agil"]):
+        b = subprocess.run(cmd, capture_output=True, text=True)
+        assert b.returncode == 0, b.stdout + b.stderr
+    out = tmp_path / "layout.txt"
+    p = subprocess.run([str(src / "build" / "bin" / "agil"), "layout", "--netlist", str(src / SPICE),
+                        "--place", str(src / "cells" / CELL / f"{CELL}.place"),
+                        "--template", str(src / "template" / "slice.tmpl"),
+                        "--footprints", str(need(BUILD / "footprints.txt")),
+                        "--out", str(out), "--match", str(tmp_path / "match.txt")],
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and not out.exists(), p.stderr
+    rows = {w[1]: w for w in (l.split() for l in (tmp_path / "match.txt").read_text().splitlines())}
+    assert rows["Q_P"][-1] == "FAIL" and int(rows["Q_P"][7]) == int(rows["Q_P"][9]) + 1, rows
+    assert rows["D_P"][-1] == "PASS" and rows["CLK_P"][-1] == "PASS", rows
+    assert "pair Q_P Q_N mismatch" in p.stderr

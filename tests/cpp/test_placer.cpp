@@ -43,8 +43,8 @@ TEST(Placer, ColumnsRowsAndMirror) {
   EXPECT_EQ(inst(p, "RB").x, 11000);
   EXPECT_TRUE(inst(p, "RB").my);
   EXPECT_EQ(inst(p, "RA").x + inst(p, "RB").x, p.width);  // symmetric about x = 7000
-  // ptap1 at col 0.5: bbox centre 390 on x = 7000 -> 6610, snapped to 6500
-  EXPECT_EQ(inst(p, "RT").x, 6500);
+  // ptap1 at col 0.5: bbox centre 390 on x = 7000 -> 6610 (x keeps the 5 nm grid)
+  EXPECT_EQ(inst(p, "RT").x, 6610);
   EXPECT_EQ(inst(p, "RT").y, 4500);
   // mirrored terminal boxes of RA and RB are mirror images
   for (auto& t : p.terms)
@@ -60,14 +60,15 @@ TEST(Placer, ColumnsRowsAndMirror) {
   EXPECT_EQ(p.rails[2].layer, Layer::Metal3);
 }
 
-TEST(Placer, TiesSnapAwayFromTheAxisAndStaySymmetric) {
-  // bbox 0..500: both origins land on ties (3250, 10750)
+TEST(Placer, XSnapsToTheManufacturingGridAndStaysSymmetric) {
+  // bbox 0..503: RA's origin 3500 - 251 = 3249 -> 3250; RB, mirrored, 10751 -> 10750
   auto d = tempDir();
-  auto fp = edited(casePath("fp.txt"), d, 5, "bbox 0 -610 500 1510");
+  auto fp = edited(casePath("fp.txt"), d, 5, "bbox 0 -610 503 1510");
   Inputs in = load(casePath("pairx.spice"), casePath("pairx.place"), fp);
   Placed p = placeCell(in.n, in.p, in.t, in.f);
-  EXPECT_EQ(inst(p, "RA").x, 3000);
-  EXPECT_EQ(inst(p, "RB").x, 11000);
+  EXPECT_EQ(inst(p, "RA").x, 3250);
+  EXPECT_EQ(inst(p, "RB").x, 10750);
+  EXPECT_EQ(inst(p, "RA").x + inst(p, "RB").x, p.width);
 }
 
 TEST(Placer, MirrorGroupMustBeSymmetric) {
@@ -80,7 +81,7 @@ TEST(Placer, MirrorGroupMustBeSymmetric) {
             place + ":8: mirror RA RB: not at mirrored columns/rows (same row, col a + col b = 1, dx opposite, one of them mirror)");
   // the placed geometry itself, checked again by the placer
   EXPECT_EQ(errorOf([&] { placeCell(in.n, pl, in.t, in.f); }),
-            place + ":8: mirror RA RB: origins (3000,9000) and (11500,9000) are not symmetric about x = 7000");
+            place + ":8: mirror RA RB: origins (3000,9000) and (11300,9000) are not symmetric about x = 7000");
 }
 
 TEST(Placer, BboxesMustNotOverlap) {
@@ -95,7 +96,7 @@ TEST(Placer, BboxMustBeInsideTheCell) {
   auto place = edited(casePath("obst.place"), d, 3, "row t y 20500");
   Inputs in = load(casePath("obst.spice"), place);
   EXPECT_EQ(errorOf([&] { placeCell(in.n, in.p, in.t, in.f); }),
-            place + ":5: RT: bbox (2970,20470)-(3810,21310) outside the cell 7000x21000");
+            place + ":5: RT: bbox (3080,20470)-(3920,21310) outside the cell 7000x21000");
 }
 
 TEST(Placer, OnePtap1PerCell) {

@@ -121,7 +121,7 @@ TEST(Router, LayoutTextFollowsTheFormat) {
   std::getline(in, line);
   EXPECT_EQ(line, "inst RB rppd 11000 9000 MY w=1u l=0.9u b=0");
   std::getline(in, line);
-  EXPECT_EQ(line, "inst RT ptap1 6500 4500 R0");
+  EXPECT_EQ(line, "inst RT ptap1 6610 4500 R0");
   EXPECT_NE(text.find("pin Metal1 0 20250 14000 21750 GND\n"), std::string::npos);
   EXPECT_NE(text.find("pin Metal1 0 -750 14000 750 VEE\n"), std::string::npos);
   EXPECT_NE(text.find("pin Metal3 0 1750 14000 2250 VB\n"), std::string::npos);

@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 5daadb7da0e9 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit f2729b5e4c41 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
@@ -10,8 +10,8 @@ below is from that run.
 | slow | 314.7 mV | 0.989 mA | 9.39 ps | 6.36 ps | 41.2 GHz |
 
 DC proof over the six points of specification 2.3 and every logic state:
-- largest V_CE 1.425 V: X$3, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
-- least V_CE of a conducting HBT 0.499 V: X$9 at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
+- largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
+- least V_CE of a conducting HBT 0.499 V: Q1 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
 
 Gates:
 
