@@ -6,32 +6,16 @@ kit's subcircuits, plus C and R parasitics). ngspice reads the kit's devices
 only as subcircuits, so `sim_form` turns each Q line and each R line with a
 kit model into an X line; everything else is kept as it is.
 """
-import re
+from checks import netlist
 
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
 RES_MODELS = {"rppd", "rsil", "rhigh"}
 TAP_MODELS = {"ptap1", "ntap1"}
 
 
-class NetlistError(Exception):
-    pass
-
-
-def logical_lines(text):
-    """(line number, text) of each logical line: '+' continuations joined,
-    comments (leading '*', inline ';') dropped."""
-    out = []
-    for n, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not out:
-                raise NetlistError(f"line {n}: continuation without a line")
-            out[-1] = (out[-1][0], out[-1][1] + " " + line.lstrip()[1:])
-        else:
-            out.append((n, line.strip()))
-    return out
+# one SPICE reader for the project: checks/netlist.py
+NetlistError = netlist.NetlistError
+logical_lines = netlist.logical_lines
 
 
 def split_params(tokens):
@@ -48,13 +32,10 @@ def split_params(tokens):
 
 def spice_number(text):
     """A SPICE number with an optional scale suffix ('900n', '0.9u', '9e-07')."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*",
-                     text.strip(), re.IGNORECASE)
-    if not m:
-        raise NetlistError(f"not a number: {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9, "t": 1e12}
-    return float(m.group(1)) * scale.get((m.group(2) or "").lower(), 1.0)
+    try:
+        return netlist.number(text)
+    except ValueError as e:
+        raise NetlistError(str(e))
 
 
 class Subckt:

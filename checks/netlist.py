@@ -50,27 +50,29 @@ class Subckt:
         self.caps = []  # (name, a, b, farads)
 
 
-def logical_lines(path):
-    with open(path) as f:
-        raw = f.read().splitlines()
+def logical_lines(text, where="line"):
+    """(line number, text) of each logical line: '+' continuations joined,
+    comments (a leading '*', anything after ';') dropped."""
     lines = []
-    for n, text in enumerate(raw, 1):
-        s = text.strip()
+    for n, raw in enumerate(text.splitlines(), 1):
+        s = raw.split(";")[0].strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+"):
             if not lines:
-                raise NetlistError(f"{path}:{n}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + s[1:])
+                raise NetlistError(f"{where}:{n}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + s[1:].strip())
             continue
-        lines.append((n, s.split(";")[0].strip()))
+        lines.append((n, s))
     return lines
 
 
 def read(path):
     """All subcircuits of a file, by name."""
     subckts, cur = {}, None
-    for n, s in logical_lines(path):
+    with open(path) as f:
+        text = f.read()
+    for n, s in logical_lines(text, path):
         words = s.split()
         head = words[0].lower()
         where = f"{path}:{n}"

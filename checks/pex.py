@@ -21,6 +21,9 @@ from checks.kit import KitError, pdk_root
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KPEX_VERSION = "0.6.12"
+# The kit ships one parasitic technology; every figure corner uses this
+# extraction (specification 2.4; tests/test_pex.py holds it to spec.yaml).
+RC_TECHNOLOGY = "typical_rc"
 
 
 def kpex_exe():
@@ -54,6 +57,7 @@ def lvs_matched(log_text):
 def run(gds, schematic_path, cell, out_dir):
     out_dir = pathlib.Path(out_dir)
     result = {"gate": "extraction", "cell": cell, "tool": f"klayout-pex {KPEX_VERSION} --2.5D",
+              "rc": RC_TECHNOLOGY,
               "verdict": "fail", "problems": []}
     try:
         if not pathlib.Path(gds).is_file():

@@ -73,10 +73,13 @@ def match_gate(build):
         w = line.split()
         if not w or w[0].startswith("#"):
             continue
-        if w[0] != "pair" or len(w) != 11:
+        try:
+            if w[0] != "pair" or len(w) != 11 or w[10] not in ("PASS", "FAIL"):
+                raise ValueError(line)
+            pairs.append({"p": w[1], "n": w[2], "len_p": int(w[4]), "len_n": int(w[5]),
+                          "mismatch": int(w[7]), "tol": int(w[9]), "verdict": w[10]})
+        except ValueError:
             return [{"name": "match", "verdict": "fail", "reason": f"unreadable line '{line}'"}], []
-        pairs.append({"p": w[1], "n": w[2], "len_p": int(w[4]), "len_n": int(w[5]),
-                      "mismatch": int(w[7]), "tol": int(w[9]), "verdict": w[10]})
     if not pairs:
         return [{"name": "match", "verdict": "fail", "reason": "no pair measured"}], []
     bad = [p for p in pairs if p["verdict"] != "PASS" or p["mismatch"] > p["tol"]]

@@ -58,3 +58,11 @@ def test_lvs_log_without_verdict_is_no_match():
     assert not pex.lvs_matched("INFO : Netlists don't match.\n")
     assert not pex.lvs_matched("")
     assert pex.lvs_matched("INFO : Congratulations! Netlists match.\n")
+
+
+def test_every_corner_pairs_with_the_one_extraction_the_spec_names():
+    from checks import spec
+    pairs = spec.section("2 corners")["corner_rc_pairs"]
+    block = spec.section("6 views and block")["6.3 block"]["corner_rc_pairs"]
+    assert set(pairs) >= {"typical", "slow"} and set(pairs.values()) == {pex.RC_TECHNOLOGY}
+    assert set(block.values()) == {pex.RC_TECHNOLOGY}
