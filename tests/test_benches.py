@@ -62,21 +62,34 @@ def test_wrong_ports_rejected(tmp_path):
 
 
 # ---- garbled ngspice output never passes
-def test_raw_good_and_truncated():
-    d = spice.read_raw(CASES / "op_good.raw")
+@pytest.fixture(scope="module")
+def raws(tmp_path_factory):
+    """Raw files written by ngspice from tests/cases/benches/raw_case.sp."""
+    d = tmp_path_factory.mktemp("raws")
+    spice.run((CASES / "raw_case.sp").read_text(), d, "raw_case")
+    text = (d / "tran_good.raw").read_text()
+    (d / "tran_truncated.raw").write_text(text[: len(text) - 80])
+    return d
+
+
+def test_raw_good_and_truncated(raws):
+    d = spice.read_raw(raws / "op_good.raw")
     assert d["v(b)"] == [0.5]
-    assert len(spice.read_raw(CASES / "tran_good.raw")["time"]) == 59
+    header = (raws / "tran_good.raw").read_text().split("No. Points:")[1].split()[0]
+    assert len(spice.read_raw(raws / "tran_good.raw")["time"]) == int(header) > 10
     with pytest.raises(spice.SimError):
-        spice.read_raw(CASES / "tran_truncated.raw")
+        spice.read_raw(raws / "tran_truncated.raw")
     with pytest.raises(spice.SimError):
-        spice.read_raw(CASES / "no_such.raw")
+        spice.read_raw(raws / "no_such.raw")
     with pytest.raises(spice.SimError):
         spice.vector(d, "v(qp)")
 
 
-def test_nonconverged_op_log_fails():
-    with pytest.raises(spice.SimError):
-        spice.check_log((CASES / "op_nonconverged.log").read_text(), 0)
+def test_nonconverged_op_log_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="singular matrix"):
+        spice.run((CASES / "nonconverge.sp").read_text(), tmp_path, "nonconverge")
+    with pytest.raises(spice.SimError, match="singular matrix"):
+        spice.check_log((tmp_path / "nonconverge.log").read_text(), 0)
     with pytest.raises(spice.SimError):
         spice.check_log("fine\n", 1)
     spice.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0)

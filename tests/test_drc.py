@@ -25,18 +25,18 @@ def fake_run(tmp_path, lyrdb, output=DONE):
 
 
 def test_zero_items_pass(tmp_path):
-    problems, per_file, total = fake_run(tmp_path, "clean.lyrdb")
+    problems, per_file, total = fake_run(tmp_path, "clean_report.xml")
     assert problems == [] and total == 0
 
 
 def test_one_item_in_one_category_fails(tmp_path):
-    problems, per_file, total = fake_run(tmp_path, "one_item.lyrdb")
+    problems, per_file, total = fake_run(tmp_path, "one_item_report.xml")
     assert total == 1 and per_file["k_kcase_full.lyrdb"]["rules"] == {"M1.b": 1}
     assert problems
 
 
 def test_truncated_lyrdb_fails(tmp_path):
-    text = (CASES / "clean.lyrdb").read_text()
+    text = (CASES / "clean_report.xml").read_text()
     (tmp_path / "k_kcase_full.lyrdb").write_text(text[: len(text) // 2])
     problems, _, _ = fake_run(tmp_path, None)
     assert any("not a readable report database" in p for p in problems)
@@ -54,12 +54,12 @@ def test_missing_lyrdb_fails(tmp_path):
 
 
 def test_unfinished_run_fails(tmp_path):
-    problems, _, _ = fake_run(tmp_path, "clean.lyrdb", output="Traceback (most recent call last):\n")
+    problems, _, _ = fake_run(tmp_path, "clean_report.xml", output="Traceback (most recent call last):\n")
     assert any("did not finish" in p for p in problems)
 
 
 def test_missing_deck_log_fails(tmp_path):
-    shutil.copy(CASES / "clean.lyrdb", tmp_path / "k_kcase_full.lyrdb")
+    shutil.copy(CASES / "clean_report.xml", tmp_path / "k_kcase_full.lyrdb")
     (tmp_path / "k_kcase_main.log").write_text("completed in 3 seconds\n")
     problems, _, _ = drc.judge(tmp_path, "k.gds", "kcase", 0, DONE)
     assert any("sg13g2_maximal" in p for p in problems)

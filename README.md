@@ -23,13 +23,47 @@ Graph, GoogleTest, Icarus Verilog), a venv with pytest, and klayout-pex
 ## Template numbers (template/slice.tmpl, specification 5.1)
 | number | value | why |
 |---|---|---|
-| routing grid | 500 nm on Metal1-3 | a 200 nm wire and a 290 nm via pad (50 nm enclosure all round) beside another keep Mn.b 210 nm; the npn13G2 terminals (C and B bars, E plate) fall on it when the device origin does |
+| routing grid | 500 nm on Metal1-3 | a 200 nm wire and a 290 nm via pad (50 nm enclosure all round) beside another keep Mn.b 210 nm; with a device origin's y on it, the npn13G2 C and B bars sit a 250 nm stub from a grid row, and they and the E plate are wide enough for any x |
 | slice height | 21.0 um, rail centre to rail centre | two npn13G2 rows (7.11 um boxes) plus the load resistors and the VB rail between 1.5 um rails |
-| column pitch | 7.0 um | one npn13G2 Nx=1 (6.70 um box) a column with 0.3 um between boxes, and a 3.5 um column centre on the grid |
+| column pitch | 7.5 um | one npn13G2 Nx=1 (6.70 um box) a column; the 0.8 um between boxes keeps pSD.b (0.31 um) inside a cell and across abutted cells, which a 7.0 um pitch (0.3 um) broke in DRC |
 | VEE and GND rails | Metal1, 1.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail; 1.5 mA at the process specification's 1 mA/um for Metal1 |
 | VB rail | its own Metal3 track at y = 2.0 um, 0.5 um wide, full cell width | the bias never shares a supply rail; abutting cells chain it |
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
+| LEF site | AGILSite, 0.5 x 21.0 um | the routing grid by the slice height |
 | substrate taps | one ptap1 in every cell, tied to VEE | the npn13G2 substrate ring has no metal; sub! reaches VEE only through a ptap1 |
+
+## The latch (C2)
+`cells/cml_latch/`: a clocked input pair Q1/Q2 and a cross-coupled hold pair
+Q3/Q4 over the clock pair Q5/Q6 and an npn13G2 tail Q7 (Nx=2, base VB) with
+an rppd emitter resistor; rppd loads of 300 ohm give 300 mV at the 1 mA
+tail. Interface levels: D and Q high 0 V, low -0.3 V; CLK one V_BE lower
+(high -0.85 V, low -1.15 V); VB from a 1 mA mirror reference (an npn13G2
+Nx=2 over the same emitter resistor; the benches' stand-in for C5). The
+measured table of the last committed run is reports/cml_latch.md, which
+names the run (command and commit) that made every number in it.
+
+## Gates (each fails `make` on a miss; checks/signoff.py runs them)
+1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on a 2 x 2 abutment array (second row flipped, rails shared).
+2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs; plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb.
+3. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters and every port.
+4. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread): function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list.
+5. DC proof of specification 3 at the six points of 2.3 and every logic state, from ngspice operating points, with `.option warn=1` SOA messages as a second witness.
+6. Match: each differential pair's routed leg lengths, measured by `agil` on the layout it wrote, within min(500 nm, 1 % of the shorter leg).
+7. LEF: lef/cml_latch.lef equals the regenerated one, and every LEF pin rectangle lies on a same-net pin shape of the GDS.
+8. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
+
+## Faults (tests/faults/, specification 7)
+Each is a patch that tests/test_faults.py applies to a copy of the tracked
+files; the test rebuilds what the patch touches and asserts the named gate
+fails for the named reason: F1 (layout wired with D and CLK swapped: LVS
+names the D and CLK nets), F2 (Q_N cut: LVS), F3 (the tail resistor's
+upper contact removed: LVS, net ES), F4 (Q7 drawn with Nx=1: LVS), F5 (Q_P
+1 nm past the match tolerance: agil's match check, the other pairs pass),
+F6 (Q3/Q4 500 nm closer to Q1/Q2: DRC pSD.b alone), F7 (VB's only Via2
+removed: LVS, pin VB), F9 (a LEF pin moved off its shape: LEF check, D_P),
+F11 (RL1 1e-5 longer in the schematic: LVS alone, RL1), F12 (D_P and D_N
+swapped in the .subckt line: LVS alone, port order). F8 and F10 are on the
+unmet list.
 
 ## Layout of the repository
 - `cells/<cell>/`: hand schematic (`.spice`, in the form the kit's LVS reads), symbolic placement (`.place`), Verilog model (`.v`).

@@ -63,5 +63,18 @@ and Vn.c/c1). M1.b 180, Mn.b 210; wide-metal spacing M1.e 220 and Mn.e 240
 next to the rails. A node is blocked for a net when its wire square or via
 pad, grown by the layer's spacing, touches a shape of another net.
 Preferred directions: Metal1 vertical, Metal2 horizontal, Metal3 vertical
-(VB rail horizontal on Metal3). No stacked Via1+Via2 on one node (keeps
-Metal2 area above Mn.d 0.144 um2).
+(VB rail horizontal on Metal3), as a cost, not a hard rule. No stacked
+Via1+Via2 on one node (keeps Metal2 area above Mn.d 0.144 um2).
+Device origins: y on the routing grid (the npn13G2 C and B bars then sit a
+stub away from a grid row); x on the 5 nm manufacturing grid with the bbox
+centred in its column, so every column keeps 400 nm to the cell edge and
+abutted cells keep pSD.b (310 nm) between their rings.
+
+## Differential pairs and the match check
+For `pair P N` the router routes P, then N as P's mirror image about the
+cell's vertical axis. Where the mirror collides with P (the cross-coupled
+Q_P/Q_N both cross the axis) the colliding straight run moves one to three
+tracks and the choice with the least mismatch is kept; if the legs still
+differ the cell is routed again with those spots closed (at most 12
+passes). No further length balancing (meanders) is built: a pair the
+mirror cannot match fails the match check.
