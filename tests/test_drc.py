@@ -79,16 +79,6 @@ def test_no_kit_fails(tmp_path, monkeypatch):
 
 
 # ---- real runs of the kit's deck
-@pytest.fixture(scope="module")
-def kcase_gds(tmp_path_factory):
-    d = tmp_path_factory.mktemp("kcase")
-    gds = d / "kcase.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
-                    "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],
-                   env=klayout_env(), check=True)
-    return gds
-
-
 def test_kit_drc_kcase_passes(kcase_gds, tmp_path):
     r = drc.run(kcase_gds, "kcase", tmp_path)
     assert r["verdict"] == "pass", r["problems"]

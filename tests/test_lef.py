@@ -7,19 +7,9 @@ import subprocess
 import pytest
 
 from checks import lef
-from checks.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
-
-
-@pytest.fixture(scope="module")
-def kcase_gds(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("kcase") / "kcase.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
-                    "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],
-                   env=klayout_env(), check=True)
-    return gds
 
 
 def check(gds, committed, out):

@@ -2,12 +2,10 @@
 the kit's run_lvs.py on the hand case (about 5 s each): a match, a W/L
 change of one step (F11) and two swapped ports (F12)."""
 import pathlib
-import subprocess
 
 import pytest
 
 from checks import lvs
-from checks.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
@@ -45,15 +43,6 @@ def test_interface_is_the_verilog_header_in_order():
 def test_missing_gds_fails(tmp_path):
     r = lvs.run(tmp_path / "none.gds", CASES / "kcase.spice", "kcase", CASES / "kcase.v", tmp_path)
     assert r["verdict"] == "fail" and "no GDS" in r["problems"][0]
-
-
-@pytest.fixture(scope="module")
-def kcase_gds(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("kcase") / "kcase.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
-                    "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],
-                   env=klayout_env(), check=True)
-    return gds
 
 
 def test_kit_lvs_kcase_matches(kcase_gds, tmp_path):

@@ -1,25 +1,14 @@
 """checks/xor.py (spec 5.6): a cell equal to a kit cell on Activ, GatPoly and
 Metal1 fails; missing or empty inputs fail."""
 import pathlib
-import subprocess
 
 import klayout.db as db
 import pytest
 
 from checks import xor
-from checks.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
-
-
-@pytest.fixture(scope="module")
-def kcase_gds(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("kcase") / "kcase.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
-                    "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],
-                   env=klayout_env(), check=True)
-    return gds
 
 
 def test_kcase_differs_from_every_kit_cell(kcase_gds, tmp_path):
