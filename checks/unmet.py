@@ -35,7 +35,8 @@ NOT_BUILT = [
     ("figure", "wire resistance in HBT cells (2.4)",
      "klayout-pex 2.5D gives coupling capacitance only; its RC modes stop on npn13G2 (layer emwind_drw 33/0 missing from its technology data)"),
     ("step", "router length balancing (5.4)",
-     "not built: pairs are matched by mirrored routing only; a pair the mirror cannot match fails the match gate"),
+     "not built: pairs are matched by mirrored routing with track shifts where the mirror collides; "
+     "no meanders are added, so a pair that routing alone cannot match fails the match gate"),
     ("figure", "5.5 width beside a hand-placed first version", "no hand-placed first version of the latch was drawn"),
     ("check", "5.7 electromigration of rails, routes and vias",
      "not built; routes are 200 nm single-via wires while latch nets carry up to 1 mA (Via1 limit 0.4 mA per via in the process specification, 2.15)"),

@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit f2729b5e4c41 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 2b0f1f865a71)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
