@@ -3,6 +3,8 @@ the run (command and commit) that made it."""
 import pathlib
 import subprocess
 
+from checks import spec
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -31,11 +33,15 @@ def write(cell, s, path):
     tail = {f["corner"]: f["value"] for f in data("benches.tail").get("figures", [])}
     toggle = {f["corner"]: f["value"] for f in data("benches.toggle").get("figures", [])}
     dc = data("checks.dcproof")
+    corners = spec.section("2 corners")["figure_corners"]
     rows = []
     for corner in ("typical", "slow"):
         sw = swing.get(corner, {})
         least = min(sw.values()) if sw else None
-        rows.append([corner, fmt(least, "mV", 1e3, 1), fmt(tail.get(corner), "mA", 1e3, 3),
+        i = tail.get(corner)
+        power = None if i is None else i * abs(corners[corner]["vee"])
+        rows.append([corner, fmt(least, "mV", 1e3, 1), fmt(i, "mA", 1e3, 3),
+                     fmt(power, "mW", 1e3, 2),
                      fmt(delays.get(corner, {}).get("clk_to_q"), "ps", 1e12, 2),
                      fmt(delays.get(corner, {}).get("d_to_q"), "ps", 1e12, 2),
                      fmt(toggle.get(corner), "GHz", 1e-9, 1)])
@@ -43,8 +49,8 @@ def write(cell, s, path):
              f"Run: `{s['run']}`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire",
              "resistance) of the generated layout. Written by checks/signoff.py; every number",
              "below is from that run.", "",
-             "| corner | least single-ended swing | tail current | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |",
-             "|---|---|---|---|---|---|"]
+             "| corner | least single-ended swing | tail current | power (tail x abs(VEE)) | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |",
+             "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(r) + " |" for r in rows]
     vmax, vmin = dict(dc.get("vce_max") or {}), dict(dc.get("vce_min_conducting") or {})
     names = (s.get("results", {}).get("extraction") or {}).get("names", {})
@@ -66,6 +72,18 @@ def write(cell, s, path):
     for f in s["figures"]:
         lines.append(f"- {f['name']} ({f.get('corner')}): {f.get('value'):.4g} {f.get('unit', '')}, "
                      f"limit {f.get('limit')}: {f.get('verdict')}")
+    if s.get("size_nm"):
+        w, h = (v / 1000 for v in s["size_nm"])
+        lines += ["", "Beside the kit's cells and the source comparator:", "",
+                  f"- area {w:.2f} x {h:.2f} um = {w * h:.0f} um2 (this run's layout). The kit's "
+                  "sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns "
+                  "and 0.077 pJ a transition (its typical Liberty at 1.2 V, as the kit notes give it); "
+                  f"two of these latches, a master-slave flip-flop (C3, not built yet), would take "
+                  f"{2 * w * h:.0f} um2 and twice the power in the table.",
+                  "- the source comparator (Ryman et al., \"A SiGe 8-Channel Comparator for Application "
+                  "in a Synthetic Aperture Radiometer\", Sec. III.B, Table I) drew 48 mW a channel at "
+                  "4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; "
+                  "the paper gives no figure for its latch alone."]
     if s.get("pairs"):
         lines += ["", "Routed differential pairs (match check on the routed geometry):", ""]
         lines += [f"- {p['p']}/{p['n']}: {p['len_p']} / {p['len_n']} nm, mismatch {p['mismatch']} nm, "

@@ -168,7 +168,12 @@ def signoff(cell, build, jobs):
         gates += [dict(g) for g in data.get("gates", [])]
         figures += [dict(f) for f in data.get("figures", [])]
 
-    summary = {"cell": cell, "run": report.run_id(), "gates": gates, "figures": figures,
+    size = None
+    if layout.is_file():
+        first = layout.read_text().split("\n", 1)[0].split()
+        if len(first) == 4 and first[0] == "cell":
+            size = [int(first[2]), int(first[3])]
+    summary = {"cell": cell, "run": report.run_id(), "gates": gates, "figures": figures, "size_nm": size,
                "pairs": pairs,
                "results": {k: v[1] for k, v in results.items()},
                "benches": {k: v[1] for k, v in bench_data.items()}}
