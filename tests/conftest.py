@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "klayout"
 
 @pytest.fixture(scope="session")
 def kcase_gds(tmp_path_factory):
-    """The hand-written test cell kcase, assembled once from its layout.txt."""
+    """The test cell kcase (written for the tests), assembled once from its layout.txt."""
     gds = tmp_path_factory.mktemp("kcase") / "kcase.gds"
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "assemble.py"),
                     "-rd", f"layout={CASES / 'kcase.layout.txt'}", "-rd", f"gds={gds}"],

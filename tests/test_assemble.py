@@ -1,4 +1,4 @@
-"""klayout/assemble.py and klayout/array.py on the hand case tests/cases/klayout."""
+"""klayout/assemble.py and klayout/array.py on the test cell kcase tests/cases/klayout."""
 import pathlib
 import subprocess
 

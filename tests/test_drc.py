@@ -1,5 +1,5 @@
-"""checks/drc.py: the verdict reader on hand-made run dirs, and a few real
-runs of the kit's run_drc.py on the hand case (about 12 s each)."""
+"""checks/drc.py: the verdict reader on run dirs made up by the tests, and a few real
+runs of the kit's run_drc.py on the test cell kcase."""
 import pathlib
 import shutil
 import subprocess

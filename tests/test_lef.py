@@ -1,4 +1,4 @@
-"""klayout/lef.py and checks/lef.py on the hand case: the committed LEF
+"""klayout/lef.py and checks/lef.py on the test cell kcase: the committed LEF
 (tests/cases/klayout/kcase.lef) equals the regenerated one, and a LEF pin
 moved off its shape fails, naming the pin (F9)."""
 import pathlib

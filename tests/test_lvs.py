@@ -1,5 +1,5 @@
 """checks/lvs.py: the verdict reader, the port-order check, and real runs of
-the kit's run_lvs.py on the hand case (about 5 s each): a match, a W/L
+the kit's run_lvs.py on the test cell kcase: a match, a W/L
 change of one step (F11) and two swapped ports (F12)."""
 import pathlib
 

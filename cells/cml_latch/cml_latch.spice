@@ -1,4 +1,4 @@
-* cml_latch: CML D latch (specification cell C2), written by hand.
+* cml_latch: CML D latch (specification cell C2): its schematic, written directly in SPICE, not generated.
 * Transparent while CLK_P > CLK_N: the input pair Q1/Q2 steers the tail
 * current; otherwise the cross-coupled hold pair Q3/Q4 keeps the state.
 * Three-level stack: data/hold pairs, clock pair Q5/Q6, tail Q7 with

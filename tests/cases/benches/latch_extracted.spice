@@ -1,5 +1,5 @@
-* cml_latch in the form klayout-pex 0.6.12 writes (test input, written by
-* hand from the schematic: X$ device names, \$ net names, ports in another
+* cml_latch in the form klayout-pex 0.6.12 writes (a test input written for
+* the tests from the schematic: X$ device names, \$ net names, ports in another
 * order, coupling capacitors Cext_*). Not an extraction result.
 .SUBCKT cml_latch VEE GND VB Q_N Q_P CLK_N CLK_P D_N D_P
 X$1 GND Q_N sub! rppd w=1e-06 l=9e-07 ps=1.8e-07 b=0 m=1

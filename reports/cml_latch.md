@@ -1,13 +1,13 @@
 # cml_latch: measured table
 
-Run: `make (commit 2b0f1f865a71)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit f6b854a70b26)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
-| corner | least single-ended swing | tail current | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |
-|---|---|---|---|---|---|
-| typical | 302.5 mV | 1.009 mA | 7.03 ps | 5.16 ps | 53.0 GHz |
-| slow | 314.7 mV | 0.989 mA | 9.39 ps | 6.36 ps | 41.2 GHz |
+| corner | least single-ended swing | tail current | power (tail x abs(VEE)) | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |
+|---|---|---|---|---|---|---|
+| typical | 302.5 mV | 1.009 mA | 3.33 mW | 7.03 ps | 5.16 ps | 53.0 GHz |
+| slow | 314.7 mV | 0.989 mA | 2.47 mW | 9.39 ps | 6.36 ps | 41.2 GHz |
 
 DC proof over the six points of specification 2.3 and every logic state:
 - largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
@@ -35,6 +35,11 @@ Figures judged against the specification:
 - d to q (slow): 6.357e-12 s, limit 2e-11: met
 - maximum toggle rate (typical): 5.305e+10 Hz, limit 10000000000.0: met
 - maximum toggle rate (slow): 4.117e+10 Hz, limit 10000000000.0: met
+
+Beside the kit's cells and the source comparator:
+
+- area 30.00 x 21.00 um = 630 um2 (this run's layout). The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ a transition (its typical Liberty at 1.2 V, as the kit notes give it); two of these latches, a master-slave flip-flop (C3, not built yet), would take 1260 um2 and twice the power in the table.
+- the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch alone.
 
 Routed differential pairs (match check on the routed geometry):
 
