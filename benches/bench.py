@@ -18,7 +18,7 @@ import pathlib
 import sys
 
 from benches import netlist, spice
-from checks import spec
+from checks import lvs, spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
@@ -27,7 +27,8 @@ DEFAULT_NETLIST = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
 # (tests/test_benches.py reads that header to keep these equal).
 CELL = {
     "name": "cml_latch",
-    "ports": ["D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VB", "GND", "VEE"],
+    # the interface is the Verilog model's module header (as the LVS step reads it)
+    "ports": lvs.read_ports(ROOT / "cells" / "cml_latch" / "cml_latch.v"),
     "d_high": 0.0, "d_low": -0.3,
     "clk_high": -0.85, "clk_low": -1.15,
     "tail_nominal": 1.0e-3,

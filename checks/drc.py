@@ -17,7 +17,7 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
-from checks import spec
+from checks import gate, spec
 from checks.kit import KitError, drc_script, klayout_env, python_exe
 
 TIMEOUT = 3600   # a hung run is a fail, not a wait
@@ -172,12 +172,8 @@ def main(argv=None):
     ap.add_argument("--threads", type=int, default=2)
     a = ap.parse_args(argv)
     r = run(a.gds, a.topcell, a.run_dir, a.threads)
-    print(f"drc {a.topcell}: {r['verdict'].upper()} ({r['items']} items)")
-    for rule, n in r["rules"].items():
-        print(f"  rule {rule}: {n}")
-    for p in r["problems"]:
-        print(f"  {p}")
-    return 0 if r["verdict"] == "pass" else 1
+    return gate.report(f"drc {a.topcell} ({r['items']} items)", r,
+                       [f"rule {rule}: {n}" for rule, n in r["rules"].items()])
 
 
 if __name__ == "__main__":

@@ -16,6 +16,8 @@ import sys
 
 import klayout.db as db
 
+from checks import gate
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WRITER = ROOT / "klayout" / "lef.py"
 LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
@@ -153,10 +155,7 @@ def main(argv=None):
         ap.add_argument(k, required=True)
     a = ap.parse_args(argv)
     r = run(a.cell, a.gds, a.layout, a.template, a.lef, a.out_dir)
-    print(f"lef {a.cell}: {r['verdict'].upper()}")
-    for p in r["problems"]:
-        print(f"  {p}")
-    return 0 if r["verdict"] == "pass" else 1
+    return gate.report(f"lef {a.cell}", r)
 
 
 if __name__ == "__main__":

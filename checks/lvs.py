@@ -26,7 +26,7 @@ import re
 import subprocess
 import sys
 
-from checks import netlist
+from checks import gate, netlist
 from checks.kit import KitError, klayout_env, lvs_script, python_exe
 
 TIMEOUT = 3600   # a hung run is a fail, not a wait
@@ -222,10 +222,7 @@ def main(argv=None):
     ap.add_argument("--run-dir", required=True)
     a = ap.parse_args(argv)
     r = run(a.gds, a.schematic, a.cell, a.ports, a.run_dir)
-    print(f"lvs {a.cell}: {r['verdict'].upper()}")
-    for p in r["problems"] + r.get("mismatches", []):
-        print(f"  {p}")
-    return 0 if r["verdict"] == "pass" else 1
+    return gate.report(f"lvs {a.cell}", r, r.get("mismatches", []))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ import shutil
 import subprocess
 import sys
 
-from checks import lvs, netlist
+from checks import gate, lvs, netlist
 from checks.kit import KitError, pdk_root
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -107,10 +107,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     pathlib.Path(a.out_dir).mkdir(parents=True, exist_ok=True)
     r = run(a.gds, a.schematic, a.cell, a.out_dir)
-    print(f"extraction {a.cell}: {r['verdict'].upper()}")
-    for p in r["problems"]:
-        print(f"  {p}")
-    return 0 if r["verdict"] == "pass" else 1
+    return gate.report(f"extraction {a.cell}", r)
 
 
 if __name__ == "__main__":

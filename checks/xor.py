@@ -12,7 +12,7 @@ import json
 import pathlib
 import sys
 
-from checks import spec
+from checks import gate, spec
 from checks.kit import KitError, pdk_root
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "klayout"))
@@ -61,11 +61,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     r = run(a.gds, a.cell, a.out_dir, a.kit)
     c = r.get("closest")
-    print(f"kit_xor {a.cell}: {r['verdict'].upper()}"
-          + (f" (closest {c['cell']}: {c['xor_um2']})" if c else ""))
-    for p in r["problems"]:
-        print(f"  {p}")
-    return 0 if r["verdict"] == "pass" else 1
+    return gate.report(f"kit_xor {a.cell}", r, [f"closest {c['cell']}: {c['xor_um2']}"] if c else [])
 
 
 if __name__ == "__main__":

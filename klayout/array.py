@@ -7,9 +7,13 @@
 # abut like to like (GND on GND). Exits 1 with a message on any error and
 # leaves no output file.
 import os
+import pathlib
 import sys
 
 import pya
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from assemble import write_gds  # noqa: E402
 
 
 class ArrayError(Exception):
@@ -86,15 +90,7 @@ def main():
     if os.path.exists(out):
         os.remove(out)
     ly, name = build(g.split(","), l.split(","))
-    tmp = out + ".tmp"
-    opt = pya.SaveLayoutOptions()
-    opt.format = "GDS2"
-    try:
-        ly.write(tmp, opt)
-        os.replace(tmp, out)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    write_gds(ly, out)
     print(f"array top cell: {name}")
 
 

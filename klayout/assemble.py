@@ -145,6 +145,19 @@ def build(path):
     return ly
 
 
+def write_gds(ly, path):
+    """Write through a temporary name, so a failed write leaves no file."""
+    tmp = path + ".tmp"
+    opt = pya.SaveLayoutOptions()
+    opt.format = "GDS2"
+    try:
+        ly.write(tmp, opt)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
+
+
 def main():
     layout = globals().get("layout")
     gds = globals().get("gds")
@@ -154,16 +167,7 @@ def main():
         os.remove(gds)   # a failed run must leave no GDS, not a stale one
     if not os.path.isfile(layout):
         raise LayoutError(f"{layout}: no such file")
-    ly = build(layout)
-    tmp = gds + ".tmp"
-    opt = pya.SaveLayoutOptions()
-    opt.format = "GDS2"
-    try:
-        ly.write(tmp, opt)
-        os.replace(tmp, gds)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    write_gds(build(layout), gds)
 
 
 if __name__ == "__main__":   # klayout -r runs it as __main__; lef.py imports parse()
