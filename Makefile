@@ -18,7 +18,7 @@ KPEX_VER   := 0.6.12
 PY312      ?= /root/.pyenv/versions/3.12.1/bin/python
 JOBS       ?= 2
 
-.PHONY: all setup test cells unmet clean $(CELLS)
+.PHONY: all setup test cells unmet clean spec $(CELLS)
 .DELETE_ON_ERROR:
 
 all: setup cells unmet
@@ -68,7 +68,7 @@ $(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/s
 $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 	$(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
 
-$(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds
+$(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml
 	$(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
 	@touch $$@
 endef
@@ -76,6 +76,15 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)
+
+# The specification: a byte-for-byte copy of ../shared/spec, made by this
+# target and committed, so that a clone runs on its own; tests/test_readers.py
+# fails, naming the file, when ../shared/spec is there and differs.
+SHARED_SPEC ?= ../shared/spec
+spec:
+	@test -d $(SHARED_SPEC) || { echo "$(SHARED_SPEC): no specification to copy"; exit 1; }
+	rm -f spec/*
+	for f in $(SHARED_SPEC)/*; do install -m 644 "$$f" spec/; done
 
 # The unmet list is printed whatever the tests say; the tests' status is the exit.
 test: setup cells

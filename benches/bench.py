@@ -18,7 +18,7 @@ import pathlib
 import sys
 
 from benches import netlist, spice
-from checks import lvs, spec
+from readers import spec, verilog
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
@@ -28,7 +28,7 @@ DEFAULT_NETLIST = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
 CELL = {
     "name": "cml_latch",
     # the interface is the Verilog model's module header (as the LVS step reads it)
-    "ports": lvs.read_ports(ROOT / "cells" / "cml_latch" / "cml_latch.v"),
+    "ports": verilog.read_ports(ROOT / "cells" / "cml_latch" / "cml_latch.v"),
     "d_high": 0.0, "d_low": -0.3,
     "clk_high": -0.85, "clk_low": -1.15,
     "tail_nominal": 1.0e-3,
@@ -39,7 +39,7 @@ LOAD = ("Q_P/Q_N drive D_P/D_N of a second instance of the same netlist, "
         "clocked in antiphase (slave of a master-slave pair)")
 TAIL_DEFINITION = "the cell's VEE pin current, i(VIEE), positive out of the pin"
 
-EXIT_PASS, EXIT_MISS, EXIT_ERROR = 0, 1, 2
+EXIT_PASS, EXIT_ERROR = 0, 2   # measured; could not run
 
 
 class Cell:
@@ -108,6 +108,7 @@ def deck(cell, corner, sources, control, extra="", load=True):
         "set num_threads=1",
         "set filetype=ascii",
         control,
+        "print mean(v(vee))",   # the rail as ngspice saw it, for checks/corners.py
         ".endc",
         ".end",
         "",
@@ -166,7 +167,8 @@ def common_args(parser, bench, corners=True):
 
 def main_wrapper(fn, args, bench):
     """Runs fn(args) -> (result dict, exit code); any error -> exit 2 with the
-    error in the JSON. A check that can't run never passes."""
+    error in the JSON. A bench measures; the checks judge what it wrote, and
+    a bench that could not run is never judged a pass."""
     try:
         result, code = fn(args)
     except Exception as e:
@@ -174,12 +176,8 @@ def main_wrapper(fn, args, bench):
         code = EXIT_ERROR
     result.setdefault("bench", bench)
     path = write_result(args.out, bench, result)
-    status = {EXIT_PASS: "PASS", EXIT_MISS: "FAIL", EXIT_ERROR: "ERROR"}[code]
-    if code == EXIT_PASS and "figures" in result:
-        status = f"JUDGED, {len(result.get('unmet', []))} unmet"
+    status = {0: "DONE", 1: "FAIL", 2: "ERROR"}.get(code, f"EXIT {code}")
     print(f"{bench}: {status} ({path})")
     if "error" in result:
         print(result["error"], file=sys.stderr)
-    for u in result.get("unmet", []):
-        print(f"unmet: {u}")
     return code

@@ -1,4 +1,4 @@
-"""CLK->Q and D->Q figures (specification 4.5).
+"""CLK->Q and D->Q bench (specification 4.5).
 
 python3 -m benches.delay [--netlist N] [--out D] [--corner C]...
 One transient a corner (time step at most 0.25 ps), stated load
@@ -10,16 +10,15 @@ apart:
   CLK falls at 500 ps, D rises at 550 ps, CLK rises at 600 ps -> CLK->Q, Q rise.
 Delay = time of the 50 % crossing of v(Q_P)-v(Q_N) minus that of the
 input's differential (D_P-D_N or CLK_P-CLK_N), both found on the simulated
-waveforms. The largest of both edges is judged at slow against spec.yaml;
-typical is reported. Writes D/delay.json; exit 0 when judged (misses are
-listed in 'unmet'), 2 could not run.
+waveforms. Writes D/delay.json with both edges of both arcs a corner (the
+figures are checks/figures.judge_delays: the largest edge, judged at slow);
+exit 0 measured, 2 could not run.
 """
 import argparse
 import pathlib
 import sys
 
 from benches import bench, function, spice, stimulus
-from checks import figures
 
 STEP = 100e-12
 EDGE = 10e-12
@@ -81,16 +80,8 @@ def run(args):
     delays, notes = {}, {}
     for n, c in corners.items():
         delays[n], notes[n] = run_corner(cell, c, pathlib.Path(args.out) / n)
-    rows, largest = figures.judge_delays(delays, list(corners))
-    unmet = [f"{r['name']} ({r['corner']}): {r['value']} s, limit {r['limit']}: {r['verdict']}"
-             for r in rows if r["verdict"] != "met"]
-    for n in corners:
-        for kind, v in largest[n].items():
-            if v is None:
-                unmet.append(f"{kind} ({n}): not measured ({'; '.join(notes[n])})")
     return {"bench": "delay", "netlist": str(cell.path), "form": cell.form, "load": bench.LOAD,
-            "edge_s": EDGE, "delays_s": delays, "largest_s": largest, "notes": notes,
-            "figures": rows, "unmet": unmet, "pass": True}, bench.EXIT_PASS
+            "edge_s": EDGE, "delays_s": delays, "notes": notes}, bench.EXIT_PASS
 
 
 def main(argv=None):

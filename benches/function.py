@@ -1,9 +1,10 @@
-"""Function gate (specification 4.3): PRBS-7 through the latch, sampled, bit
-for bit against the cell's Verilog model run by iverilog on the same stimulus.
+"""Function bench (specification 4.3): PRBS-7 through the latch, sampled,
+and the cell's Verilog model run by iverilog on the same stimulus.
 
 python3 -m benches.function [--netlist N] [--out D] [--corner C]... [--freq F]
-Writes D/function.json; exit 0 pass, 1 a mismatch at any corner, 2 could
-not run. Default corners: typical and slow (spec.yaml figure corners).
+Writes D/function.json with both bit sequences per corner (the gate is
+checks/figures.judge_function); exit 0 measured, 2 could not run.
+Default corners: typical and slow (spec.yaml figure corners).
 --freq defaults to the bench's stated test rate, 10 GHz (benches/bench.py).
 Stimulus and sample instants: benches/stimulus.py. Sampled value: 1 when
 v(Q_P) > v(Q_N) at the sample instant (linear interpolation of the
@@ -14,7 +15,7 @@ import pathlib
 import sys
 
 from benches import bench, spice, stimulus
-from checks import figures, spec
+from readers import spec
 
 MODEL = bench.ROOT / "cells" / "cml_latch" / "cml_latch.v"
 
@@ -70,9 +71,14 @@ def check(cell, corner, freq, folder, bits=None):
     t, qp, qn = data["time"], spice.vector(data, "v(qp)"), spice.vector(data, "v(qn)")
     diffs = [interp(t, qp, ts) - interp(t, qn, ts) for ts, _ in stim.samples]
     got = [1 if d > 0 else 0 for d in diffs]
-    result = figures.judge_function(ref, got)
-    result.update(freq=freq, min_margin_v=min(abs(d) for d in diffs), bits=len(stim.bits))
-    return result
+    return {"freq": freq, "bits": len(stim.bits), "reference": ref, "measured": got,
+            "equal": equal(ref, got), "min_margin_v": min(abs(d) for d in diffs)}
+
+
+def equal(ref, got):
+    """The measured bits are the model's, every one of them (the toggle
+    bisection's criterion; the gate itself is checks/figures.judge_function)."""
+    return bool(ref) and list(ref) == list(got)
 
 
 def run(args):
@@ -81,12 +87,8 @@ def run(args):
     out = pathlib.Path(args.out)
     per = dict(bench.parallel(lambda it: (it[0], check(cell, it[1], args.freq, out / it[0])),
                               corners.items()))
-    ok = all(r["pass"] for r in per.values())
-    return {"bench": "function", "pass": ok, "netlist": str(cell.path), "form": cell.form,
-            "freq": args.freq, "load": bench.LOAD, "corners": per,
-            "gates": [{"name": f"function ({n})", "verdict": "pass" if r["pass"] else "fail",
-                       "reason": r["reason"]} for n, r in per.items()]}, \
-        bench.EXIT_PASS if ok else bench.EXIT_MISS
+    return {"bench": "function", "netlist": str(cell.path), "form": cell.form,
+            "freq": args.freq, "load": bench.LOAD, "corners": per}, bench.EXIT_PASS
 
 
 def main(argv=None):

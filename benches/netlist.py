@@ -6,7 +6,7 @@ kit's subcircuits, plus C and R parasitics). ngspice reads the kit's devices
 only as subcircuits, so `sim_form` turns each Q line and each R line with a
 kit model into an X line; everything else is kept as it is.
 """
-from checks import netlist
+from readers import netlist
 
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
 RES_MODELS = {"rppd", "rsil", "rhigh"}

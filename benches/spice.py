@@ -11,7 +11,7 @@ import re
 import shutil
 import subprocess
 
-from checks import kit
+from readers import kit
 
 # Lines that mean a run did not give a converged answer. A gmin-stepping
 # failure alone is not here: ngspice then tries source stepping, and only

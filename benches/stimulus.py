@@ -13,7 +13,10 @@ Times are the 50 % points of linear edges of T/10 (0-100 %).
 import pathlib
 import subprocess
 
-from checks import kit
+from readers import kit
+
+SAMPLE_PHASES = (0.4, 0.9)   # sample instants after a clock rise, in periods
+EDGE_FRACTION = 0.1          # input edges (0-100 %) as a fraction of the period
 
 
 def prbs7(nbits, seed):
@@ -103,8 +106,8 @@ def prbs_stimulus(freq, bits):
     d = [(fs(T + k * T - T / 4), bits[k]) for k in range(1, n) if bits[k] != bits[k - 1]]
     samples = []
     for k in range(n):
-        samples += [(fs(T + k * T + 0.4 * T), k), (fs(T + k * T + 0.9 * T), k)]
-    stim = Stimulus(T, T / 10, clk, d, bits[0], samples, fs(T + n * T))
+        samples += [(fs(T + k * T + ph * T), k) for ph in SAMPLE_PHASES]
+    stim = Stimulus(T, T * EDGE_FRACTION, clk, d, bits[0], samples, fs(T + n * T))
     stim.freq, stim.bits = freq, list(bits)
     return stim
 

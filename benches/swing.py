@@ -1,18 +1,16 @@
-"""Swing gate (specification 4.1): single-ended swing of Q_P and Q_N.
+"""Swing bench (specification 4.1): single-ended swing of Q_P and Q_N.
 
 python3 -m benches.swing [--netlist N] [--out D] [--corner C]...
 Swing of an output = its DC level with D high minus with D low (Q_P) or
 with D low minus D high (Q_N), the latch transparent (CLK high), the stated
-load (benches/bench.py) in place. Writes D/swing.json with the least and
-greatest swing over outputs and corners; exit 0 pass, 1 a swing outside
-spec.yaml's swing_se at any corner, 2 could not run.
+load (benches/bench.py) in place. Writes D/swing.json (the gate is
+checks/figures.judge_swing); exit 0 measured, 2 could not run.
 """
 import argparse
 import pathlib
 import sys
 
 from benches import bench, dcop
-from checks import figures
 
 
 def levels(cell, corner, folder):
@@ -31,12 +29,8 @@ def run(args):
     cell = bench.Cell(args.netlist)
     corners = bench.figure_corners(args.corner)
     measured = {n: swings(levels(cell, c, pathlib.Path(args.out) / n)) for n, c in corners.items()}
-    verdict = figures.judge_swing(measured, list(corners))
-    return {"bench": "swing", "pass": verdict["pass"], "netlist": str(cell.path), "form": cell.form,
-            "load": bench.LOAD, "swing_v": measured, **verdict,
-            "gates": [{"name": "swing", "verdict": "pass" if verdict["pass"] else "fail",
-                       "reason": "; ".join(verdict["misses"])}]}, \
-        bench.EXIT_PASS if verdict["pass"] else bench.EXIT_MISS
+    return {"bench": "swing", "netlist": str(cell.path), "form": cell.form,
+            "load": bench.LOAD, "swing_v": measured}, bench.EXIT_PASS
 
 
 def main(argv=None):

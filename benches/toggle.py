@@ -5,15 +5,34 @@ model) still holds, by bisection with a fixed number of steps.
 python3 -m benches.toggle [--netlist N] [--out D] [--corner C]... [--lo F] [--hi F] [--steps N]
 Per corner: the function check at --lo (the stated test rate) first; then
 --steps bisections of [lo, hi], hi taken as failing (never run). Input
-edges scale with the period (T/10). Writes D/toggle.json; exit 0 when
-judged (an unmet figure is listed in 'unmet'), 2 could not run.
+edges scale with the period (T/10). A step passes when every sampled bit
+equals the model's (benches/function.equal). Writes D/toggle.json (the
+figure is checks/figures.judge_toggle); exit 0 measured, 2 could not run.
 """
 import argparse
 import pathlib
 import sys
 
 from benches import bench, function
-from checks import figures
+
+
+def bisect(passes, lo, hi, steps):
+    """Highest passing frequency found by `steps` bisections of [lo, hi].
+    lo is tried first: when it fails the result is None. hi is taken as
+    failing (never run); the answer is at most hi*(1 - 2**-steps)."""
+    trials = [(lo, bool(passes(lo)))]
+    if not trials[0][1]:
+        return None, trials
+    good, bad = lo, hi
+    for _ in range(steps):
+        mid = (good + bad) / 2
+        ok = bool(passes(mid))
+        trials.append((mid, ok))
+        if ok:
+            good = mid
+        else:
+            bad = mid
+    return good, trials
 
 
 def run(args):
@@ -28,21 +47,15 @@ def run(args):
 
         def passes(f):
             done.append(f)
-            return function.check(cell, c, f, folder / f"step{len(done) - 1}", bits)["pass"]
+            return function.check(cell, c, f, folder / f"step{len(done) - 1}", bits)["equal"]
 
-        fmax, trials = figures.bisect(passes, args.lo, args.hi, args.steps)
+        fmax, trials = bisect(passes, args.lo, args.hi, args.steps)
         return n, {"fmax_hz": fmax, "trials": [{"freq_hz": f, "pass": ok} for f, ok in trials],
                    "bracketed": any(not ok for _, ok in trials)}
 
     per = dict(bench.parallel(corner, corners.items()))
-    rows = [figures.judge_toggle(per[n]["fmax_hz"], n, args.lo) for n in corners]
-    unmet = [f"{r['name']} ({r['corner']}): {r['value']} Hz, limit {r['limit']}: {r['verdict']}"
-             for r in rows if r["verdict"] != "met"]
-    unmet += [f"maximum toggle rate ({n}): every step passed, the rate may lie above "
-              f"--hi {args.hi:g} Hz" for n, r in per.items() if not r["bracketed"]]
     return {"bench": "toggle", "netlist": str(cell.path), "form": cell.form, "load": bench.LOAD,
-            "lo_hz": args.lo, "hi_hz": args.hi, "steps": args.steps, "corners": per,
-            "figures": rows, "unmet": unmet, "pass": True}, bench.EXIT_PASS
+            "lo_hz": args.lo, "hi_hz": args.hi, "steps": args.steps, "corners": per}, bench.EXIT_PASS
 
 
 def main(argv=None):

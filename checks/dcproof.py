@@ -18,8 +18,10 @@ import pathlib
 import sys
 
 from benches import bench, dcop, spice
-from checks import figures, spec
+from checks import figures
+from readers import spec
 
+EXIT_MISS = 1   # a miss or an undecided proof (0 pass, 2 could not run)
 STATES = [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]
 
 
@@ -79,7 +81,7 @@ def run(args):
             "devices": [h["name"] for h in cell.hbts], "errors": errors, "records": records,
             **verdict, "gates": [{"name": "DC proof", "verdict": "pass" if ok else "fail",
                                   "reason": reason}]}, \
-        bench.EXIT_PASS if ok else bench.EXIT_MISS
+        bench.EXIT_PASS if ok else EXIT_MISS
 
 
 def main(argv=None):

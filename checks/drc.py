@@ -17,8 +17,9 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
-from checks import gate, spec
-from checks.kit import KitError, drc_script, klayout_env, python_exe
+from checks import gate
+from readers import spec
+from readers.kit import KitError, drc_script, klayout_env, python_exe
 
 TIMEOUT = 3600   # a hung run is a fail, not a wait
 
@@ -125,6 +126,7 @@ def run(gds, topcell, run_dir, threads=2):
     run_dir = pathlib.Path(run_dir)
     result = {"gate": "drc", "cell": topcell, "gds": str(gds), "verdict": "fail",
               "problems": [], "items": None, "rules": {}, "reports": {}}
+    run_dir.mkdir(parents=True, exist_ok=True)   # the verdict is written whatever happens
     try:
         if not pathlib.Path(gds).is_file():
             raise DrcError(f"{gds}: no GDS")
@@ -132,7 +134,6 @@ def run(gds, topcell, run_dir, threads=2):
         script = drc_script()
         if not script.is_file():
             raise KitError(f"{script}: the kit's run_drc.py is missing")
-        run_dir.mkdir(parents=True, exist_ok=True)
         stem = pathlib.Path(gds).stem
         for pat in (f"{stem}_{topcell}_*.lyrdb", f"{stem}_{topcell}_*.log", "drc_run_*.log"):
             for old in run_dir.glob(pat):
@@ -159,8 +160,7 @@ def run(gds, topcell, run_dir, threads=2):
         result["problems"].append(str(e))
     if not result["problems"]:
         result["verdict"] = "pass"
-    if run_dir.is_dir():
-        (run_dir / "drc.json").write_text(json.dumps(result, indent=1) + "\n")
+    (run_dir / "drc.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 

@@ -1,15 +1,22 @@
 """Judges for the benches and the DC proof: pure Python on numbers.
 
-Limits come from spec.yaml (checks/spec.py), never from here. Gates
-(function, swing, DC proof) return pass False on a miss; figures (tail,
-delays, toggle rate) return figure rows whose verdict is 'met' or 'unmet'
-(an unmet figure is listed, not a CI failure). A value that is missing,
-None or not finite is never taken as met: it makes the gate fail or the
-figure 'undecided' (listed as unmet).
+The benches (benches/) measure and write numbers; these functions judge
+them. Limits come from the specification (readers/spec.py), never from
+here. Gates (function, swing, DC proof) return pass False on a miss;
+figures (tail, delays, toggle rate) return figure rows whose verdict is
+'met' or 'unmet' (an unmet figure is listed, not a CI failure). A value
+that is missing, None or not finite is never taken as met: it makes the
+gate fail or the figure 'undecided' (listed as unmet).
+
+Which limits are inclusive: swing 250..450 mV both ends in; tail current
+within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most
+their limit; toggle rate at or above its floor; DC proof V_CE strictly
+below 1.6 V, V_CE >= 0.40 V and I_C <= 3 mA x Nx (tests/test_figures.py
+and tests/test_dcproof.py hold each side).
 """
 import math
 
-from checks import spec
+from readers import spec
 
 
 def device_limits(path=None):
@@ -32,8 +39,9 @@ def number(x):
 
 
 def figure(name, corner, value, unit, limit, met):
+    """A figure row; without a value or a limit it is undecided, never met."""
     v = number(value)
-    verdict = "undecided" if v is None else ("met" if met(v) else "unmet")
+    verdict = "undecided" if v is None or limit is None else ("met" if met(v) else "unmet")
     return {"name": name, "corner": corner, "value": v, "unit": unit, "limit": limit,
             "verdict": verdict}
 
@@ -82,16 +90,20 @@ def judge_swing(swings, corners, limits=None):
 def judge_tail(currents, nominal, corners, limits=None):
     """currents: {corner: amps, or a list of amps (one per operating point)};
     the value furthest from nominal is judged, within tail_tolerance
-    (inclusive). Any missing value makes the corner undecided."""
+    (inclusive: exactly 15 % off is met). The relative deviation is rounded
+    to 1e-12 before the comparison, so that 1.15 mA against 1 mA is not
+    lost to binary rounding; ngspice resolves currents far more coarsely.
+    Any missing value makes the corner undecided."""
     tol = (limits or figure_limits())["tail_tolerance"]
+    nom = number(nominal)
     rows = []
     for c in corners:
         got = (currents or {}).get(c)
         vals = [number(v) for v in (got if isinstance(got, (list, tuple)) else [got])]
-        worst = None if not vals or None in vals else max(vals, key=lambda v: abs(v - nominal))
+        worst = None if not vals or None in vals or not nom else max(vals, key=lambda v: abs(v - nom))
         rows.append(figure("tail current", c, worst, "A",
-                           [nominal * (1 - tol), nominal * (1 + tol)],
-                           lambda v: abs(v - nominal) <= tol * nominal))
+                           None if not nom else [nom * (1 - tol), nom * (1 + tol)],
+                           lambda v: round(abs(v / nom - 1), 12) <= tol))
     return rows
 
 
@@ -115,30 +127,12 @@ def judge_delays(delays, corners, limits=None):
     return rows, largest
 
 
-# ---- 4.4 toggle rate: bisection with a fixed number of steps
-def bisect(passes, lo, hi, steps):
-    """Highest passing frequency found by `steps` bisections of [lo, hi].
-    lo is tried first: when it fails the result is None. hi is taken as
-    failing (never run); the answer is at most hi*(1 - 2**-steps)."""
-    trials = [(lo, bool(passes(lo)))]
-    if not trials[0][1]:
-        return None, trials
-    good, bad = lo, hi
-    for _ in range(steps):
-        mid = (good + bad) / 2
-        ok = bool(passes(mid))
-        trials.append((mid, ok))
-        if ok:
-            good = mid
-        else:
-            bad = mid
-    return good, trials
-
-
+# ---- 4.4 toggle rate (found by benches/toggle.py's bisection)
 def judge_toggle(fmax, corner, floor):
     """A C2 toggle rate has no limit in the specification (4.6 is C3's); it is
-    met when found at or above the function gate's rate (floor)."""
-    return figure("maximum toggle rate", corner, fmax, "Hz", floor, lambda v: v >= floor)
+    met when found at or above the function gate's rate (floor, inclusive)."""
+    fl = number(floor)
+    return figure("maximum toggle rate", corner, fmax, "Hz", fl, lambda v: v >= fl)
 
 
 # ---- section 3: DC proof
@@ -190,3 +184,40 @@ def judge_dc_proof(records, points, states, devices, soa=None, limits=None):
             "vce_max": worst_hi, "vce_min_conducting": worst_lo, "ic_per_nx_max": worst_ic,
             "limits": {"vce_max": vmax, "vce_min_conducting": vmin,
                        "conducting_ic": icon, "ic_max_per_nx": icmax}}
+
+
+# ---- the benches' results as gate rows and figure rows
+def gate_row(name, ok, reason=""):
+    return {"name": name, "verdict": "pass" if ok else "fail", "reason": reason}
+
+
+def judge_benches(data, corners):
+    """data: {bench: its JSON, or None when it could not run}; corners: the
+    figure corners that must all be there. Returns (gate rows, figure rows,
+    {'swing': swing verdict, 'largest_delays': {corner: {kind: s}}})."""
+    data = {k: v or {} for k, v in (data or {}).items()}
+    gates, rows = [], []
+    per = (data.get("function") or {}).get("corners") or {}
+    for c in corners:
+        r = per.get(c)
+        if not r:
+            gates.append(gate_row(f"function ({c})", False, "no result at this corner"))
+            continue
+        j = judge_function(r.get("reference"), r.get("measured"))
+        gates.append(gate_row(f"function ({c})", j["pass"], j["reason"]))
+    sw = judge_swing((data.get("swing") or {}).get("swing_v"), corners)
+    gates.append(gate_row("swing", sw["pass"], "; ".join(sw["misses"])))
+    tail = data.get("tail") or {}
+    cur = tail.get("current_a") or {}
+    rows += judge_tail({c: list(v.values()) for c, v in cur.items() if isinstance(v, dict)},
+                       tail.get("nominal"), corners)
+    delay_rows, largest = judge_delays((data.get("delay") or {}).get("delays_s"), corners)
+    rows += delay_rows
+    tg = data.get("toggle") or {}
+    for c in corners:
+        r = (tg.get("corners") or {}).get(c) or {}
+        f = judge_toggle(r.get("fmax_hz"), c, tg.get("lo_hz"))
+        if r and not r.get("bracketed"):
+            f["note"] = "every bisection step passed: the rate may lie above its upper end"
+        rows.append(f)
+    return gates, rows, {"swing": sw, "largest_delays": largest}

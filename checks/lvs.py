@@ -18,6 +18,17 @@ Writes D/lvs.json; prints the verdict; exits 0 on pass, 1 on fail.
   schematic's .subckt ports, in order, must equal the cell's interface,
   the module header of its Verilog model (cells/C/C.v). The pin labels of
   the GDS top cell must be the same set of names.
+
+Array LVS (run_array): python3 -m checks.lvs --array-top C_array --gds A
+--schematic cells/C/C.spice --cell C --run-dir D [--template T]
+runs the kit's run_lvs.py on the 2 x 2 abutment array A (klayout/array.py)
+against a flat schematic written to D/C_array.spice from the cell's hand
+schematic: the rails the abutment joins (from the template's rail facts
+and the array's arrangement) are shared nets, the substrate one net. The
+array has no top-level labels, so run_lvs.py runs with the kit's
+--ignore_top_ports_mismatch (no top-level port names to compare); the
+devices and nets are compared as in the cell LVS. Same verdict reading;
+writes D/lvs.json with gate "LVS array".
 """
 import argparse
 import json
@@ -26,8 +37,10 @@ import re
 import subprocess
 import sys
 
-from checks import gate, netlist
-from checks.kit import KitError, klayout_env, lvs_script, python_exe
+from checks import gate
+from readers import netlist
+from readers.kit import KitError, klayout_env, lvs_script, python_exe
+from readers.verilog import VerilogError, read_ports
 
 TIMEOUT = 3600   # a hung run is a fail, not a wait
 TOLERANCE = None  # W/L tolerance of the LVS setup: none, exact match
@@ -36,34 +49,11 @@ STATUS = re.compile(r"\|\s*Status\s*\|\s*(\S+)\s*\|")
 LABEL_LAYERS = ((8, 25), (10, 25), (30, 25))   # Metal1-3 pin text
 
 
+TEMPLATE = pathlib.Path(__file__).resolve().parent.parent / "template" / "slice.tmpl"
+
+
 class LvsError(Exception):
     pass
-
-
-MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;", re.S)
-PORT = re.compile(r"^(?:(?:input|output|inout)\s+)?(?:(?:wire|reg|logic)\s+)?(\w+)$")
-
-
-def read_ports(path):
-    """The cell's interface: the port list of its Verilog model's module
-    header (ANSI style), in order."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LvsError(f"{path}: no Verilog model")
-    text = re.sub(r"//[^\n]*", "", path.read_text())
-    m = MODULE.search(text)
-    if not m:
-        raise LvsError(f"{path}: no 'module NAME (...);' header")
-    line = text[:m.start()].count("\n") + 1
-    ports = []
-    for item in m.group(2).split(","):
-        pm = PORT.match(item.strip())
-        if not pm:
-            raise LvsError(f"{path}:{line}: cannot read port '{item.strip()}'")
-        if pm.group(1) in ports:
-            raise LvsError(f"{path}:{line}: port {pm.group(1)} listed twice")
-        ports.append(pm.group(1))
-    return ports
 
 
 def layout_pins(gds, cell):
@@ -165,6 +155,45 @@ def verdict(lvs_log, driver_log):
     return problems
 
 
+def kit_lvs(gds, schematic, topcell, run_dir, result, extra=()):
+    """Run the kit's run_lvs.py (--run_mode=deep, plus `extra`) on `topcell`
+    of `gds` against `schematic`; the problems read from its two logs are
+    added to result["problems"]. Returns the .lvsdb path."""
+    script = lvs_script()
+    if not script.is_file():
+        raise KitError(f"{script}: the kit's run_lvs.py is missing")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    # outputs are named after the GDS file (kit notes), not the top cell
+    base = pathlib.Path(gds).name.split(".")[0]
+    for pat in (f"{base}.log", f"{base}.lvsdb", f"{base}_extracted.cir", "lvs_run_*.log"):
+        for old in run_dir.glob(pat):
+            old.unlink()   # a stale log must not be read as this run's
+    cmd = [python_exe(), str(script), f"--layout={pathlib.Path(gds).resolve()}",
+           f"--netlist={pathlib.Path(schematic).resolve()}", f"--topcell={topcell}",
+           f"--run_dir={run_dir.resolve()}", "--run_mode=deep", *extra]
+    result["command"] = " ".join(cmd)
+    proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
+                          timeout=TIMEOUT)
+    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
+    lvs_log = run_dir / f"{base}.log"
+    drivers = sorted(run_dir.glob("lvs_run_*.log"))
+    if not lvs_log.is_file() or len(drivers) != 1:
+        raise LvsError(f"run_lvs.py left no {lvs_log.name} or not one lvs_run_*.log "
+                       f"(exit {proc.returncode}, see run_lvs.out)")
+    result["problems"] += verdict(lvs_log.read_text(errors="replace"),
+                                  drivers[0].read_text(errors="replace"))
+    return run_dir / f"{base}.lvsdb"
+
+
+def finish(result, run_dir):
+    """Verdict from the problems; writes run_dir/lvs.json whatever happened."""
+    if not result["problems"]:
+        result["verdict"] = "pass"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "lvs.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
 def run(gds, schematic, cell, ports_file, run_dir):
     run_dir = pathlib.Path(run_dir)
     result = {"gate": "lvs", "cell": cell, "verdict": "fail", "problems": [],
@@ -175,42 +204,147 @@ def run(gds, schematic, cell, ports_file, run_dir):
                 raise LvsError(f"{p}: no {what}")
         ports = read_ports(ports_file)
         result["problems"] += port_order(schematic, cell, ports, layout_pins(gds, cell))
-        script = lvs_script()
-        if not script.is_file():
-            raise KitError(f"{script}: the kit's run_lvs.py is missing")
-        run_dir.mkdir(parents=True, exist_ok=True)
-        # outputs are named after the GDS file (kit notes), not the top cell
-        base = pathlib.Path(gds).name.split(".")[0]
-        for pat in (f"{base}.log", f"{base}.lvsdb", f"{base}_extracted.cir", "lvs_run_*.log"):
-            for old in run_dir.glob(pat):
-                old.unlink()   # a stale log must not be read as this run's
-        cmd = [python_exe(), str(script), f"--layout={pathlib.Path(gds).resolve()}",
-               f"--netlist={pathlib.Path(schematic).resolve()}", f"--topcell={cell}",
-               f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-        result["command"] = " ".join(cmd)
-        proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
-                              timeout=TIMEOUT)
-        (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
-        lvs_log = run_dir / f"{base}.log"
-        drivers = sorted(run_dir.glob("lvs_run_*.log"))
-        if not lvs_log.is_file() or len(drivers) != 1:
-            raise LvsError(f"run_lvs.py left no {lvs_log.name} or not one lvs_run_*.log "
-                           f"(exit {proc.returncode}, see run_lvs.out)")
-        result["problems"] += verdict(lvs_log.read_text(errors="replace"),
-                                      drivers[0].read_text(errors="replace"))
-        lvsdb = run_dir / f"{base}.lvsdb"
+        lvsdb = kit_lvs(gds, schematic, cell, run_dir, result)
         if result["problems"] and lvsdb.is_file():
             names = {(d.model.upper(), d.name[1:]): d.name
                      for d in netlist.one(schematic, cell).devices}
             result["mismatches"] = mismatches(lvsdb, names)
+    except (LvsError, KitError, VerilogError, netlist.NetlistError, OSError, RuntimeError,
+            subprocess.TimeoutExpired) as e:
+        result["problems"].append(str(e))
+    return finish(result, run_dir)
+
+
+# ---- LVS of the 2 x 2 abutment array (klayout/array.py, specification 5.2)
+#
+# The arrangement klayout/array.py builds: two columns a row, each cell
+# abutting the next at the cell width; row 0 as drawn at y = 0, row 1
+# mirrored about X and placed at y = 2 x slice_height.
+ARRAY_ROWS, ARRAY_COLS = 2, 2
+# The template's rail facts (template/slice.tmpl, README "Template numbers"):
+# the nets drawn as full-width rails, and where a rail's centre sits in the
+# cell: the GND rail on the top edge (slice_height), the VEE rail on the
+# bottom edge (0), the VB rail on its Metal3 track (vb_y). Signal pins lie
+# inside the cell and reach no edge.
+ARRAY_RAILS = (("GND", "slice_height"), ("VEE", 0), ("VB", "vb_y"))
+# The substrate terminal of each kit device (node index in its SPICE line,
+# docs/flow.md "SPICE node order"); cap_cmim has none.
+SUBSTRATE_NODE = {"npn13G2": 3, "rppd": 2, "rsil": 2, "rhigh": 2, "ptap1": 1}
+# The array has no top-level labels, so its top-level layout nets have no
+# names; the kit deck's strict port mode (flag_missing_ports) would compare
+# the names of the schematic top circuit's pins (simplify turns every named
+# net of a pinless top circuit into a pin) with those unnamed nets. The
+# kit's own switch turns only that name check off; devices, nets and their
+# connections are still compared one to one.
+ARRAY_LVS_OPTIONS = ("--ignore_top_ports_mismatch",)
+
+
+def template_numbers(path):
+    """{key: int} of the numeric 'key value' lines of the slice template."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LvsError(f"{path}: no template")
+    numbers = {}
+    for raw in path.read_text().splitlines():
+        words = raw.split("#")[0].split()
+        if len(words) >= 2:
+            try:
+                numbers[words[0]] = int(words[1])
+            except ValueError:
+                pass   # a named value (a layer, a site, a policy)
+    return numbers
+
+
+def array_nets(sub, template):
+    """How the abutment joins the cell's nets: (rail net -> array net name
+    per row, the substrate net names). A rail reaches the cell's left and
+    right edges, so the cells of a row share it; rails of the two rows are
+    one net where they land on the same y (row 1: y -> 2 x height - y)."""
+    nums = template_numbers(template)
+    rails = {}
+    for net, where in ARRAY_RAILS:
+        if isinstance(where, str) and where not in nums:
+            raise LvsError(f"{template}: no numeric '{where}' (the {net} rail)")
+        rails[net] = nums[where] if isinstance(where, str) else where
+    if "slice_height" not in nums:
+        raise LvsError(f"{template}: no numeric 'slice_height'")
+    h = nums["slice_height"]
+    missing = [n for n in rails if n not in sub.ports]
+    if missing:
+        raise LvsError(f".subckt {sub.name}: the rail net(s) {' '.join(missing)} are not ports")
+    joined = {}
+    for net, y in rails.items():
+        ys = [y if r == 0 else 2 * h - y for r in range(ARRAY_ROWS)]
+        if len(set(ys)) == 1:
+            joined[net] = [net] * ARRAY_ROWS          # one net through the array
+        else:
+            joined[net] = [f"{net}_row{r}" for r in range(ARRAY_ROWS)]   # one net a row
+    substrate = set()
+    for d in sub.devices:
+        if d.model in SUBSTRATE_NODE:
+            substrate.add(d.nodes[SUBSTRATE_NODE[d.model]])
+    if len(substrate) > 1:
+        raise LvsError(f".subckt {sub.name}: more than one substrate net {sorted(substrate)}")
+    return joined, substrate
+
+
+def write_array_schematic(schematic, cell, top, template, out):
+    """Write the flat schematic of the 2 x 2 array `top` of `cell` to `out`:
+    every device of the cell's hand schematic once per instance (named
+    <device>_r<row>c<col>), its nets prefixed r<row>c<col>_, except the rail
+    nets, which take the array net the abutment makes (array_nets), and the
+    substrate net, which stays one net for the whole array (the substrate
+    is one body; every ptap1 ties its row's VEE to it). The top subckt has
+    no ports: the array has no top-level labels. Returns {(class, KLayout
+    device name): schematic device name} for the mismatch report."""
+    sub = netlist.one(schematic, cell)
+    joined, substrate = array_nets(sub, template)
+    lines = [f"* {top}: the {ARRAY_ROWS} x {ARRAY_COLS} abutment array of {cell}, written by "
+             f"checks/lvs.py from {pathlib.Path(schematic).name}",
+             "* (row 1 mirrored about X at 2 x height); the rails the abutment joins:",
+             *[f"*   {net}: {' '.join(names)}" for net, names in joined.items()],
+             f"* substrate: {' '.join(sorted(substrate)) or '(none)'}, one net for the array",
+             f".subckt {top}"]
+    names = {}
+    for r in range(ARRAY_ROWS):
+        for c in range(ARRAY_COLS):
+            tag = f"r{r}c{c}"
+            for d in sub.devices:
+                nodes = [joined[n][r] if n in joined else n if n in substrate else f"{tag}_{n}"
+                         for n in d.nodes]
+                name = f"{d.name}_{tag}"
+                names[(d.model.upper(), name[1:].upper())] = name
+                params = [f"{k}={v}" for k, v in d.params.items()]
+                lines.append(" ".join([name, *nodes, d.model, *params]))
+    lines.append(f".ends {top}")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
+    return names
+
+
+def run_array(gds, top, schematic, cell, run_dir, template=TEMPLATE):
+    """LVS of the abutment array `top` in `gds` (klayout/array.py's output)
+    against the array schematic written from the cell's hand schematic
+    (run_dir/<top>.spice). Returns {gate: "LVS array", verdict, problems,
+    ...} and writes run_dir/lvs.json."""
+    run_dir = pathlib.Path(run_dir)
+    result = {"gate": "LVS array", "cell": top, "gds": str(gds), "verdict": "fail",
+              "problems": [], "tolerance": "none (exact W/L match)",
+              "options": list(ARRAY_LVS_OPTIONS)}
+    try:
+        for p, what in ((gds, "array GDS"), (schematic, "schematic"), (template, "template")):
+            if not pathlib.Path(p).is_file():
+                raise LvsError(f"{p}: no {what}")
+        run_dir.mkdir(parents=True, exist_ok=True)
+        sch = run_dir / f"{top}.spice"
+        names = write_array_schematic(schematic, cell, top, template, sch)
+        result["schematic"] = str(sch)
+        lvsdb = kit_lvs(gds, sch, top, run_dir, result, ARRAY_LVS_OPTIONS)
+        if result["problems"] and lvsdb.is_file():
+            result["mismatches"] = mismatches(lvsdb, names)
     except (LvsError, KitError, netlist.NetlistError, OSError, RuntimeError,
             subprocess.TimeoutExpired) as e:
         result["problems"].append(str(e))
-    if not result["problems"]:
-        result["verdict"] = "pass"
-    if run_dir.is_dir():
-        (run_dir / "lvs.json").write_text(json.dumps(result, indent=1) + "\n")
-    return result
+    return finish(result, run_dir)
 
 
 def main(argv=None):
@@ -218,9 +352,17 @@ def main(argv=None):
     ap.add_argument("--gds", required=True)
     ap.add_argument("--schematic", required=True)
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--ports", required=True, help="the interface: the Verilog model cells/C/C.v")
+    ap.add_argument("--ports", help="the interface: the Verilog model cells/C/C.v (cell LVS)")
     ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--array-top", help="array LVS: the top cell of the abutment array in --gds "
+                    "(klayout/array.py's output); --schematic and --cell are the cell's")
+    ap.add_argument("--template", default=str(TEMPLATE), help="array LVS: the slice template")
     a = ap.parse_args(argv)
+    if a.array_top:
+        r = run_array(a.gds, a.array_top, a.schematic, a.cell, a.run_dir, a.template)
+        return gate.report(f"lvs array {a.array_top}", r, r.get("mismatches", []))
+    if not a.ports:
+        ap.error("--ports is required for the cell LVS")
     r = run(a.gds, a.schematic, a.cell, a.ports, a.run_dir)
     return gate.report(f"lvs {a.cell}", r, r.get("mismatches", []))
 

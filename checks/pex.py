@@ -16,8 +16,9 @@ import shutil
 import subprocess
 import sys
 
-from checks import gate, lvs, netlist
-from checks.kit import KitError, pdk_root
+from checks import gate, lvs
+from readers import netlist
+from readers.kit import KitError, pdk_root
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KPEX_VERSION = "0.6.12"
@@ -51,7 +52,8 @@ def compare(schematic, extracted):
 
 
 def lvs_matched(log_text):
-    return "Congratulations! Netlists match." in log_text
+    """kpex's own LVS matched: its log says so and never says otherwise."""
+    return "Congratulations! Netlists match." in log_text and "don't match" not in log_text
 
 
 def run(gds, schematic_path, cell, out_dir):
@@ -76,7 +78,7 @@ def run(gds, schematic_path, cell, out_dir):
         found = list(work.glob(f"{cell}__{cell}/{cell}_k25d_pex_netlist.spice"))
         logs = list(work.glob(f"{cell}__{cell}/{cell}_lvs.log"))
         if len(found) != 1 or len(logs) != 1:
-            raise KitError(f"kpex left no netlist or no LVS log under {work}")
+            raise KitError(f"kpex left no netlist ({len(found)}) or no LVS log ({len(logs)}) under {work}")
         if not lvs_matched(logs[0].read_text(errors="replace")):
             result["problems"].append("the kit's LVS inside kpex did not report a match")
         extracted = netlist.one(found[0], cell)

@@ -1,33 +1,45 @@
 """Sign-off of one cell: every gate and figure on its generated layout.
 
 python3 -m checks.signoff --cell C --build build/C [--jobs N]
-Runs, each in its own run folder under build/C: DRC of the cell and of an
-abutment array, LVS with the port-order check, LEF regeneration and pin
-check, the kit-cell XOR, klayout-pex extraction, then the benches on the
-extracted netlist (function, swing, DC proof; tail, delays, toggle rate).
-The router's match check ran when the layout was made; its match.txt is
-read here. Writes build/C/signoff.json and reports/C.md; exits 1 when any
-gate failed or could not run (a missing result is a failure, never a pass).
+Runs, each in its own run folder under build/C: DRC of the cell, the
+abutment array (DRC and LVS), LVS with the port-order check, the pin-label
+check, LEF regeneration and pin check, the kit-cell XOR, the pair match on
+the drawn GDS and the router's own match.txt, klayout-pex extraction; then
+the benches on the extracted netlist (function, swing, tail, delays, toggle
+rate, DC proof) and the check that every bench deck applied its corner.
+The benches measure; checks/figures.py judges what they wrote.
+
+The roll-up (rollup) passes only when every gate of REQUIRED is there with
+a verdict and every gate row passes: a gate that raised, could not run,
+wrote no result or no verdict fails with its message, never a traceback.
+Writes build/C/signoff.json and reports/C.md (a report that cannot be
+written is a failing gate); exits 1 on any failure.
 """
 import argparse
 import concurrent.futures as cf
 import json
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
+import traceback
 
-from checks import report
+from checks import figures, report
+from readers import spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PY = sys.executable
+VERDICTS = ("pass", "fail")
+# Every gate a cell's sign-off must hold; the roll-up fails on any one missing.
+REQUIRED = ["DRC cell", "DRC array", "LVS", "LVS array", "pin labels", "extraction", "LEF",
+            "kit XOR", "match (router)", "match (drawn)", "function (typical)",
+            "function (slow)", "swing", "DC proof", "corners applied"]
+BENCHES = ["function", "swing", "tail", "delay", "toggle"]
 
 
-def klayout_cmd(script, **defs):
-    cmd = ["klayout", "-zz", "-r", str(ROOT / "klayout" / script)]
-    for k, v in defs.items():
-        cmd += ["-rd", f"{k}={v}"]
-    return cmd
+def row(name, ok, reason=""):
+    return {"name": name, "verdict": "pass" if ok else "fail", "reason": reason}
 
 
 def run(cmd, log):
@@ -37,7 +49,8 @@ def run(cmd, log):
                                             / "ihp-sg13g2" / "libs.tech" / "klayout"),
                PYTHONPATH=str(ROOT))
     with open(log, "w") as f:
-        return subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
+        return subprocess.run([str(c) for c in cmd], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
+                              env=env).returncode
 
 
 def read_json(path):
@@ -50,25 +63,26 @@ def read_json(path):
 def verdicts(name, data, code):
     """Gate rows from one step's JSON; no JSON or a crash is a failure."""
     if data is None:
-        return [{"name": name, "verdict": "fail", "reason": f"no result (exit {code})"}]
+        return [row(name, False, f"could not run: no result (exit {code})")]
     if "gates" in data:
         rows = [dict(g) for g in data["gates"]]
     else:
         ok = data.get("verdict") == "pass"
         why = "; ".join(str(p) for p in data.get("problems", []) or data.get("reasons", []))
-        rows = [{"name": name, "verdict": "pass" if ok else "fail", "reason": why}]
-    if code != 0 and all(r["verdict"] == "pass" for r in rows):
-        rows.append({"name": name, "verdict": "fail", "reason": f"exit {code} with a passing result"})
+        rows = [row(name, ok, why)]
+    if code != 0 and all(r.get("verdict") == "pass" for r in rows):
+        rows.append(row(name, False, f"exit {code} with a passing result"))
     if data.get("error"):
-        rows.append({"name": name, "verdict": "fail", "reason": str(data["error"])})
+        rows.append(row(name, False, f"could not run: {data['error']}"))
     return rows
 
 
 def match_gate(build):
+    """The router's own pair check, read from its match.txt (second witness)."""
     path = build / "match.txt"
     if not path.is_file():
-        return [{"name": "match", "verdict": "fail", "reason": "no match.txt"}], []
-    rows, pairs = [], []
+        return [row("match (router)", False, "could not run: no match.txt")], []
+    pairs = []
     for line in path.read_text().splitlines():
         w = line.split()
         if not w or w[0].startswith("#"):
@@ -79,106 +93,193 @@ def match_gate(build):
             pairs.append({"p": w[1], "n": w[2], "len_p": int(w[4]), "len_n": int(w[5]),
                           "mismatch": int(w[7]), "tol": int(w[9]), "verdict": w[10]})
         except ValueError:
-            return [{"name": "match", "verdict": "fail", "reason": f"unreadable line '{line}'"}], []
+            return [row("match (router)", False, f"unreadable line '{line}'")], []
     if not pairs:
-        return [{"name": "match", "verdict": "fail", "reason": "no pair measured"}], []
+        return [row("match (router)", False, "no pair measured")], []
     bad = [p for p in pairs if p["verdict"] != "PASS" or p["mismatch"] > p["tol"]]
     reason = "; ".join(f"{p['p']}/{p['n']} {p['mismatch']} nm > {p['tol']} nm" for p in bad)
-    rows.append({"name": "match", "verdict": "fail" if bad else "pass", "reason": reason})
-    return rows, pairs
+    return [row("match (router)", not bad, reason)], pairs
 
 
-def signoff(cell, build, jobs):
-    build = pathlib.Path(build)
-    gds, layout = build / f"{cell}.gds", build / "layout.txt"
-    spice = ROOT / "cells" / cell / f"{cell}.spice"
-    array_gds = build / "array" / f"{cell}_array.gds"
-    steps = {
-        "DRC cell": ([PY, "-m", "checks.drc", "--gds", gds, "--topcell", cell,
-                      "--run-dir", build / "drc", "--threads", "1"], build / "drc" / "drc.json"),
-        "LVS": ([PY, "-m", "checks.lvs", "--gds", gds, "--schematic", spice, "--cell", cell,
-                 "--ports", ROOT / "cells" / cell / f"{cell}.v", "--run-dir", build / "lvs"],
-                build / "lvs" / "lvs.json"),
-        "LEF": ([PY, "-m", "checks.lef", "--cell", cell, "--gds", gds, "--layout", layout,
-                 "--template", ROOT / "template" / "slice.tmpl", "--lef", ROOT / "lef" / f"{cell}.lef",
-                 "--out-dir", build / "lef"], build / "lef" / "lef.json"),
-        "kit XOR": ([PY, "-m", "checks.xor", "--gds", gds, "--cell", cell, "--out-dir", build / "xor"],
-                    build / "xor" / "xor.json"),
-        "extraction": ([PY, "-m", "checks.pex", "--gds", gds, "--schematic", spice, "--cell", cell,
-                        "--out-dir", build / "pex"], build / "pex" / "pex.json"),
-    }
-    results = {}
+def rollup(gates, required=REQUIRED):
+    """(pass, rows added): fails on a required gate missing from the results,
+    on a row without a known verdict, and on any failing row."""
+    added, ok = [], True
+    names = [g.get("name") for g in gates]
+    for name in required:
+        if name not in names:
+            added.append(row(name, False, "missing from the results: this gate never ran"))
+    for g in gates:
+        if g.get("verdict") not in VERDICTS:
+            added.append(row(str(g.get("name")), False, f"no verdict (got {g.get('verdict')!r})"))
+    for g in gates + added:
+        ok &= g.get("verdict") == "pass"
+    return ok and not added, added
 
-    def do(name):
-        cmd, out = steps[name]
-        code = run([str(c) for c in cmd], build / "logs" / f"{name.replace(' ', '_')}.txt")
-        return name, code, read_json(out)
 
-    def array_drc():
-        array_gds.parent.mkdir(parents=True, exist_ok=True)
-        code = run(klayout_cmd("array.py", gds=gds, layout=layout, out=array_gds),
-                   build / "logs" / "array.txt")
-        if code != 0:
-            return "DRC array", code, None
-        cmd = [PY, "-m", "checks.drc", "--gds", array_gds, "--topcell", f"{cell}_array",
-               "--run-dir", build / "drc_array", "--threads", "1"]
-        code = run([str(c) for c in cmd], build / "logs" / "DRC_array.txt")
-        return "DRC array", code, read_json(build / "drc_array" / "drc.json")
+class Signoff:
+    """One cell's run: paths, the steps' results, and the steps themselves."""
 
-    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futs = [pool.submit(do, n) for n in steps] + [pool.submit(array_drc)]
-        for f in cf.as_completed(futs):
-            name, code, data = f.result()
-            results[name] = (code, data)
+    def __init__(self, cell, build, jobs):
+        self.cell, self.build, self.jobs = cell, pathlib.Path(build), max(1, jobs)
+        self.gds, self.layout = self.build / f"{cell}.gds", self.build / "layout.txt"
+        self.spice = ROOT / "cells" / cell / f"{cell}.spice"
+        self.verilog = ROOT / "cells" / cell / f"{cell}.v"
+        self.place = ROOT / "cells" / cell / f"{cell}.place"
+        self.results, self.benches, self.pairs = {}, {}, []
 
-    # Benches on the extracted netlist: two ngspice processes each (one a corner).
-    pex = results["extraction"][1]
-    netlist = (pex or {}).get("netlist")
-    benches = ["benches.function", "benches.swing", "checks.dcproof",
-               "benches.tail", "benches.delay", "benches.toggle"]
-    bench_data = {}
-    if pex and pex.get("verdict") == "pass" and netlist:
+    def step(self, name, module, args, out):
+        code = run([PY, "-m", module, *args], self.build / "logs" / f"{name.replace(' ', '_')}.txt")
+        data = read_json(out)
+        self.results[name] = data
+        return verdicts(name, data, code)
+
+    # ---- the layout gates (independent of each other)
+    def drc_cell(self):
+        return self.step("DRC cell", "checks.drc", ["--gds", self.gds, "--topcell", self.cell,
+                         "--run-dir", self.build / "drc", "--threads", "1"], self.build / "drc" / "drc.json")
+
+    def array(self):
+        """The 2 x 2 abutment array, built from the cell's GDS as written
+        (klayout/array.py, plain Python: no PCell re-evaluation), through
+        DRC and through LVS against the array schematic."""
+        out = self.build / "array"
+        out.mkdir(parents=True, exist_ok=True)
+        gds, top = out / f"{self.cell}_array.gds", f"{self.cell}_array"
+        code = run([PY, ROOT / "klayout" / "array.py", "--gds", self.gds, "--layout", self.layout,
+                    "--out", gds], self.build / "logs" / "array.txt")
+        if code != 0 or not gds.is_file():
+            why = f"could not run: klayout/array.py exited {code} (logs/array.txt)"
+            return [row("DRC array", False, why), row("LVS array", False, why)]
+        rows = self.step("DRC array", "checks.drc", ["--gds", gds, "--topcell", top, "--run-dir",
+                         self.build / "drc_array", "--threads", "1"],
+                         self.build / "drc_array" / "drc.json")
+        return rows + self.step("LVS array", "checks.lvs", ["--array-top", top, "--gds", gds,
+                                "--schematic", self.spice, "--cell", self.cell, "--run-dir",
+                                self.build / "lvs_array"], self.build / "lvs_array" / "lvs.json")
+
+    def lvs(self):
+        return self.step("LVS", "checks.lvs", ["--gds", self.gds, "--schematic", self.spice, "--cell",
+                         self.cell, "--ports", self.verilog, "--run-dir", self.build / "lvs"],
+                         self.build / "lvs" / "lvs.json")
+
+    def pins(self):
+        out = self.build / "pins"
+        return self.step("pin labels", "checks.pins", ["--gds", self.gds, "--cell", self.cell,
+                         "--schematic", self.spice, "--ports", self.verilog, "--layout", self.layout,
+                         "--footprints", self.build / "footprints.txt", "--out-dir", out],
+                         out / "pins.json")
+
+    def lef(self):
+        out = self.build / "lef"
+        return self.step("LEF", "checks.lef", ["--cell", self.cell, "--gds", self.gds, "--layout",
+                         self.layout, "--template", ROOT / "template" / "slice.tmpl", "--lef",
+                         ROOT / "lef" / f"{self.cell}.lef", "--out-dir", out], out / "lef.json")
+
+    def xor(self):
+        out = self.build / "xor"
+        return self.step("kit XOR", "checks.xor", ["--gds", self.gds, "--cell", self.cell,
+                         "--out-dir", out], out / "xor.json")
+
+    def match_drawn(self):
+        out = self.build / "match"
+        return self.step("match (drawn)", "checks.match", ["--gds", self.gds, "--cell", self.cell,
+                         "--place", self.place, "--out-dir", out], out / "match.json")
+
+    def match_router(self):
+        rows, self.pairs = match_gate(self.build)
+        return rows
+
+    def extraction(self):
+        out = self.build / "pex"
+        return self.step("extraction", "checks.pex", ["--gds", self.gds, "--schematic", self.spice,
+                         "--cell", self.cell, "--out-dir", out], out / "pex.json")
+
+    # ---- the benches on the extracted netlist, then their judges
+    def run_benches(self):
+        pex = self.results.get("extraction") or {}
+        netlist = pex.get("netlist")
+        if pex.get("verdict") != "pass" or not netlist:
+            return [row(b, False, "could not run: no extracted netlist")
+                    for b in BENCHES + ["DC proof"]]
+        shutil.rmtree(self.build / "benches", ignore_errors=True)   # no stale decks
+
         def bench(mod):
             short = mod.split(".")[1]
-            out = build / "benches" / short
-            code = run([PY, "-m", mod, "--netlist", netlist, "--out", str(out)],
-                       build / "logs" / f"{short}.txt")
-            return mod, code, read_json(out / f"{short}.json")
-        with cf.ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as pool:
-            for mod, code, data in pool.map(bench, benches):
-                bench_data[mod] = (code, data)
+            out = self.build / "benches" / short
+            code = run([PY, "-m", mod, "--netlist", netlist, "--out", out],
+                       self.build / "logs" / f"{short}.txt")
+            return short, code, read_json(out / f"{short}.json")
 
-    gates, figures = [], []
-    for name in ["DRC cell", "DRC array", "LVS", "extraction", "LEF", "kit XOR"]:
-        code, data = results[name]
-        gates += verdicts(name, data, code)
-    match_rows, pairs = match_gate(build)
-    gates += match_rows
-    for mod in benches:
-        short = mod.split(".")[1]
-        if mod not in bench_data:
-            gates.append({"name": short, "verdict": "fail",
-                          "reason": "not run: no extracted netlist"})
-            continue
-        code, data = bench_data[mod]
-        if data is None or data.get("error") or code not in (0, 1):
-            gates.append({"name": short, "verdict": "fail",
-                          "reason": f"could not run (exit {code}): {(data or {}).get('error', '')}"})
-            continue
-        gates += [dict(g) for g in data.get("gates", [])]
-        figures += [dict(f) for f in data.get("figures", [])]
+        mods = [f"benches.{b}" for b in BENCHES] + ["checks.dcproof"]
+        rows = []
+        with cf.ThreadPoolExecutor(max_workers=max(1, self.jobs // 2)) as pool:
+            for short, code, data in pool.map(bench, mods):
+                self.benches[short] = data
+                if data is None or data.get("error") or code not in (0, 1):
+                    rows.append(row(short if short != "dcproof" else "DC proof", False,
+                                    f"could not run (exit {code}): {(data or {}).get('error', '')}"))
+                    self.benches[short] = None
+                elif short == "dcproof":
+                    rows += [dict(g) for g in data.get("gates", [])]
+        corners = list(spec.section("2 corners")["figure_corners"])
+        gates, self.figures, self.judged = figures.judge_benches(self.benches, corners)
+        return rows + gates
 
-    size = None
+    def corners(self):
+        out = self.build / "corners"
+        return self.step("corners applied", "checks.corners", ["--benches", self.build / "benches",
+                         "--out", out], out / "corners.json")
+
+    def guarded(self, name, fn):
+        """A step's rows; an exception becomes a failing row with its message."""
+        try:
+            return fn()
+        except Exception as e:   # a step that raised fails its gate, never the run
+            tb = traceback.format_exception_only(type(e), e)[-1].strip()
+            return [row(name, False, f"could not run: raised {tb}")]
+
+    def run(self):
+        self.figures, self.judged = [], {}
+        layout_steps = [("DRC cell", self.drc_cell), ("DRC array", self.array), ("LVS", self.lvs),
+                        ("pin labels", self.pins), ("LEF", self.lef), ("kit XOR", self.xor),
+                        ("match (drawn)", self.match_drawn), ("match (router)", self.match_router),
+                        ("extraction", self.extraction)]
+        gates = []
+        with cf.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for rows in pool.map(lambda s: self.guarded(*s), layout_steps):
+                gates += rows
+        gates += self.guarded("benches", self.run_benches)
+        gates += self.guarded("corners applied", self.corners)
+        return gates
+
+
+def size_of(layout):
     if layout.is_file():
         first = layout.read_text().split("\n", 1)[0].split()
         if len(first) == 4 and first[0] == "cell":
-            size = [int(first[2]), int(first[3])]
-    summary = {"cell": cell, "run": report.run_id(), "gates": gates, "figures": figures, "size_nm": size,
-               "pairs": pairs,
-               "results": {k: v[1] for k, v in results.items()},
-               "benches": {k: v[1] for k, v in bench_data.items()}}
-    (build / "signoff.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    report.write(cell, summary, ROOT / "reports" / f"{cell}.md")
+            return [int(first[2]), int(first[3])]
+    return None
+
+
+def signoff(cell, build, jobs, runner=Signoff):
+    s = runner(cell, build, jobs)
+    gates = s.guarded("sign-off", s.run)
+    summary = {"cell": cell, "run": report.run_id(), "gates": gates,
+               "figures": getattr(s, "figures", []), "size_nm": size_of(s.layout),
+               "pairs": s.pairs, "results": s.results, "benches": s.benches,
+               "judged": getattr(s, "judged", {})}
+    ok, added = rollup(gates)
+    summary["gates"] = gates + added
+    summary["verdict"] = "pass" if ok else "fail"
+    try:
+        report.write(cell, summary, ROOT / "reports" / f"{cell}.md")
+    except Exception as e:   # the report's own failure is a gate, named in signoff.json
+        summary["gates"].append(row("report", False, f"could not write reports/{cell}.md: "
+                                                     f"{type(e).__name__}: {e}"))
+        summary["verdict"] = "fail"
+    s.build.mkdir(parents=True, exist_ok=True)
+    (s.build / "signoff.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
     return summary
 
 
@@ -189,13 +290,12 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     a = ap.parse_args(argv)
     s = signoff(a.cell, a.build, a.jobs)
-    failed = [g for g in s["gates"] if g["verdict"] != "pass"]
     for g in s["gates"]:
-        print(f"{a.cell} {g['name']}: {g['verdict'].upper()} {g.get('reason', '')}")
+        print(f"{a.cell} {g['name']}: {str(g.get('verdict')).upper()} {g.get('reason', '')}")
     for f in s["figures"]:
         print(f"{a.cell} figure {f['name']} ({f.get('corner')}): {f.get('value')} {f.get('unit', '')} "
               f"limit {f.get('limit')}: {f.get('verdict')}")
-    return 1 if failed else 0
+    return 0 if s["verdict"] == "pass" else 1
 
 
 if __name__ == "__main__":

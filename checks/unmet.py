@@ -13,8 +13,8 @@ import sys
 
 # Built so far: C2 (cml_latch). Everything else of the specification, with why.
 NOT_BUILT = [
-    ("cell", "C1 Gilbert gain cell (4.7)", "not drawn yet: issue 2 builds the flow on C2 first (1.1)"),
-    ("cell", "C3 master-slave D flip-flop (4.6)", "not drawn yet: waits for C2 to pass every check"),
+    ("cell", "C1 Gilbert gain cell (4.7)", "not drawn yet (issue 10)"),
+    ("cell", "C3 master-slave D flip-flop (4.6)", "not drawn yet (issue 6)"),
     ("cell", "C4 CML output driver with preamp (4.8)", "not drawn yet"),
     ("cell", "C5 bias mirror (4.9)", "not drawn yet; the latch benches bias VB from an ideal 1 mA mirror reference instead"),
     ("cell", "C6 100 ohm differential termination (4.10)", "not drawn yet"),
@@ -39,7 +39,9 @@ NOT_BUILT = [
      "no meanders are added, so a pair that routing alone cannot match fails the match gate"),
     ("figure", "5.5 width beside a hand-placed first version", "no hand-placed first version of the latch was drawn"),
     ("check", "5.7 electromigration of rails, routes and vias",
-     "not built; routes are 200 nm single-via wires while latch nets carry up to 1 mA (Via1 limit 0.4 mA per via in the process specification, 2.15)"),
+     "not built; routes are 200 nm single-via wires while latch nets carry up to 1 mA, and the "
+     "kit's \"SG13G2 Process Specification\", 2.15 \"Maximum Current Densities\" (spec.yaml 5.7) "
+     "allows 0.36 mA on a Metal1 line that narrow and 0.4 mA a Via1 cut"),
     ("check", "5.2 abutment arrays of every cell pair", "only cml_latch with itself: no other cell exists"),
     ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
     ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),

@@ -12,8 +12,9 @@ import json
 import pathlib
 import sys
 
-from checks import gate, spec
-from checks.kit import KitError, pdk_root
+from checks import gate
+from readers import spec
+from readers.kit import KitError, pdk_root
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "klayout"))
 import xor_kit  # noqa: E402

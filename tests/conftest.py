@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from checks.kit import klayout_env
+from readers.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"

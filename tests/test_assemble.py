@@ -1,11 +1,12 @@
 """klayout/assemble.py and klayout/array.py on the test cell kcase tests/cases/klayout."""
 import pathlib
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
-from checks.kit import klayout_env
+from readers.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
@@ -65,8 +66,9 @@ def test_pair_array_abuts_like_to_like(tmp_path):
     gds_b = tmp_path / "kcaseb.gds"
     assert klayout("assemble.py", layout=lay_b, gds=gds_b).returncode == 0
     out = tmp_path / "pair.gds"
-    p = klayout("array.py", gds=f"{gds_a},{gds_b}", layout=f"{CASES / 'kcase.layout.txt'},{lay_b}",
-                out=out)
+    p = subprocess.run([sys.executable, str(ROOT / "klayout" / "array.py"), "--gds", f"{gds_a},{gds_b}",
+                        "--layout", f"{CASES / 'kcase.layout.txt'},{lay_b}", "--out", str(out)],
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     ly = db.Layout()
     ly.read(str(out))

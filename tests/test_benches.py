@@ -11,7 +11,8 @@ import subprocess
 import pytest
 
 from benches import bench, delay, function, netlist, spice, stimulus, swing, tail, toggle
-from checks import dcproof, kit, spec
+from checks import dcproof, figures
+from readers import kit, spec
 
 CASES = pathlib.Path(__file__).parent / "cases" / "benches"
 SCHEMATIC = bench.DEFAULT_NETLIST
@@ -136,17 +137,19 @@ def load(path, name):
 
 def test_function_gate_typical(tmp_path):
     assert function.main(["--out", str(tmp_path), "--corner", "typical"]) == 0
-    r = load(tmp_path, "function")
-    assert r["pass"] and r["corners"]["typical"]["samples"] == 254
-    assert r["corners"]["typical"]["n_mismatches"] == 0
+    r = load(tmp_path, "function")["corners"]["typical"]
+    assert len(r["measured"]) == len(r["reference"]) == 254 and r["equal"]
+    assert figures.judge_function(r["reference"], r["measured"])["pass"]
 
 
 def test_function_gate_catches_inverted_clock(tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text(SCHEMATIC.read_text().replace("Q5 ED CLK_P", "Q5 ED CLK_N")
                    .replace("Q6 EH CLK_N", "Q6 EH CLK_P"))
-    assert function.main(["--netlist", str(bad), "--out", str(tmp_path), "--corner", "typical"]) == 1
-    assert load(tmp_path, "function")["corners"]["typical"]["n_mismatches"] > 0
+    assert function.main(["--netlist", str(bad), "--out", str(tmp_path), "--corner", "typical"]) == 0
+    r = load(tmp_path, "function")["corners"]["typical"]
+    assert not r["equal"]
+    assert figures.judge_function(r["reference"], r["measured"])["n_mismatches"] > 0
 
 
 def test_wrong_kit_is_an_error_not_a_pass(tmp_path, monkeypatch):
@@ -249,7 +252,9 @@ def test_tail_against_emitter_current(tmp_path, independent_dc):
     assert tail.main(["--out", str(tmp_path), "--corner", "typical"]) == 0
     r = load(tmp_path, "tail")
     assert r["current_a"]["typical"]["d1"] == pytest.approx(ie, rel=2e-3)
-    assert r["figures"][0]["value"] == pytest.approx(ie, rel=2e-3)
+    row = figures.judge_tail({"typical": list(r["current_a"]["typical"].values())}, r["nominal"],
+                             ["typical"])[0]
+    assert row["value"] == pytest.approx(ie, rel=2e-3)
 
 
 def test_swing_against_plain_op(tmp_path, independent_dc):
@@ -293,15 +298,19 @@ Bdout dout 0 V = v(out_p) - v(out_n)
     got = r["delays_s"]["typical"]["d_to_q"]
     assert got["fall"] == pytest.approx(fall, abs=0.03e-12)
     assert got["rise"] == pytest.approx(rise, abs=0.03e-12)
-    assert r["largest_s"]["typical"]["d_to_q"] == pytest.approx(max(fall, rise), abs=0.03e-12)
+    _, largest = figures.judge_delays(r["delays_s"], ["typical"])
+    assert largest["typical"]["d_to_q"] == pytest.approx(max(fall, rise), abs=0.03e-12)
 
 
 def test_function_gate_fails_when_one_corner_fails(tmp_path, monkeypatch):
-    """Gate logic only: the per-corner check is replaced by synthetic verdicts."""
+    """Gate logic only: the per-corner transient is replaced by synthetic bits
+    (one wrong at slow), then the bench's JSON is judged as sign-off does."""
     def fake(cell, corner, freq, folder, bits=None):
-        ok = corner["hbt"] == "hbt_typ"
-        return {"pass": ok, "reason": "" if ok else "1 of 254 samples differ", "samples": 254}
+        ref = [0, 1, 1, 0]
+        got = ref if corner["hbt"] == "hbt_typ" else [0, 1, 0, 0]
+        return {"reference": ref, "measured": got, "equal": ref == got}
     monkeypatch.setattr(function, "check", fake)
-    assert function.main(["--out", str(tmp_path)]) == 1
-    gates = {g["name"]: g["verdict"] for g in load(tmp_path, "function")["gates"]}
-    assert gates == {"function (typical)": "pass", "function (slow)": "fail"}
+    assert function.main(["--out", str(tmp_path)]) == 0
+    gates, _, _ = figures.judge_benches({"function": load(tmp_path, "function")}, ["typical", "slow"])
+    by = {g["name"]: g["verdict"] for g in gates if g["name"].startswith("function")}
+    assert by == {"function (typical)": "pass", "function (slow)": "fail"}

@@ -3,11 +3,16 @@ six points while the other five pass; worst values in both orders;
 undecided proofs fail), the record extraction on a garbled op, and one
 real proof run on the schematic form."""
 import json
+import pathlib
 
 import pytest
 
 from benches import bench
-from checks import dcproof, figures, spec
+from checks import dcproof, figures
+from readers import spec
+from tests.built import need
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LIM = spec.section("3 device limits")
 VMAX, VMIN = LIM["vce_max"], LIM["vce_min_conducting"]
@@ -113,16 +118,53 @@ def test_records_of_garbled_op_leave_values_missing():
     assert not figures.judge_dc_proof(recs, ["p"], ["s"], [h["name"] for h in cell.hbts])["pass"]
 
 
+# Written out here from specification 2.3 and the latch's logic, not taken
+# from the code: a state or point the proof loop dropped must be seen.
+WANT_POINTS = [f"{h}/{r}/{c} {t} C VEE {v} V"
+               for h, r, c, t in [("hbt_typ", "res_typ", "cap_typ", 27),
+                                  ("hbt_wcs", "res_wcs", "cap_wcs", 125),
+                                  ("hbt_bcs", "res_bcs", "cap_bcs", -40)]
+               for v in (-2.5, -3.3)]
+WANT_STATES = ["CLK high, D high, Q high", "CLK high, D low, Q low",     # transparent: Q = D
+               "CLK low, D high, Q high", "CLK low, D high, Q low",      # holding either state
+               "CLK low, D low, Q high", "CLK low, D low, Q low"]        # with D either way
+
+
+def coverage(res, n_hbt=7):
+    """Problems of a dcproof.json's coverage against the lists above."""
+    seen = {}
+    for r in res["records"]:
+        seen.setdefault((r["point"], r["state"]), set()).add(r["device"])
+    want = {(p, s) for p in WANT_POINTS for s in WANT_STATES}
+    problems = [f"{k} missing" for k in sorted(want - set(seen))]
+    problems += [f"{k}: {len(v)} HBTs" for k, v in seen.items() if len(v) != n_hbt]
+    problems += [f"{k} not asked for" for k in sorted(set(seen) - want)]
+    return problems
+
+
+def test_coverage_counter_sees_a_dropped_state():
+    recs = [{"point": p, "state": s, "device": f"Q{i}"} for p in WANT_POINTS
+            for s in WANT_STATES if s != "CLK low, D low, Q high" for i in range(7)]
+    assert coverage({"records": recs}) == [f"{(p, 'CLK low, D low, Q high')} missing"
+                                           for p in sorted(WANT_POINTS)]
+
+
 def test_real_proof_on_schematic(tmp_path):
     """Six points x six states on the schematic form, through the CLI."""
     code = dcproof.main(["--out", str(tmp_path)])
     res = json.loads((tmp_path / "dcproof.json").read_text())
     assert code == 0 and res["pass"], res.get("reason") or res.get("misses")
-    n = len(spec.section("2 corners")["dc_proof_points"]) * len(dcproof.STATES) * 7
-    assert len(res["records"]) == n and res["form"] == "schematic, converted"
+    assert coverage(res) == [] and len(res["records"]) == 6 * 6 * 7
+    assert res["form"] == "schematic, converted"
     assert VMIN <= res["vce_min_conducting"]["value"] < res["vce_max"]["value"] < VMAX
     # the tail takes the extra rail voltage: the largest V_CE is the tail's at -3.3 V
     assert res["vce_max"]["device"] == "XQ7" and "VEE -3.3" in res["vce_max"]["point"]
+
+
+def test_built_latchs_proof_covers_every_point_and_state():
+    """The main build's proof on the extracted netlist (build/cml_latch)."""
+    res = json.loads(need(ROOT / "build" / "cml_latch" / "benches" / "dcproof" / "dcproof.json").read_text())
+    assert res["pass"] and coverage(res) == [], coverage(res)[:5]
 
 
 def test_overstressed_point_fails_on_both_witnesses(tmp_path):

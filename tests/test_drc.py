@@ -3,12 +3,13 @@ runs of the kit's run_drc.py on the test cell kcase."""
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
 from checks import drc
-from checks.kit import klayout_env
+from readers.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
@@ -87,9 +88,8 @@ def test_kit_drc_kcase_passes(kcase_gds, tmp_path):
 
 def test_kit_drc_array_passes(kcase_gds, tmp_path):
     out = tmp_path / "karr.gds"
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "klayout" / "array.py"),
-                    "-rd", f"gds={kcase_gds}", "-rd", f"layout={CASES / 'kcase.layout.txt'}",
-                    "-rd", f"out={out}"], env=klayout_env(), check=True)
+    subprocess.run([sys.executable, str(ROOT / "klayout" / "array.py"), "--gds", str(kcase_gds),
+                    "--layout", str(CASES / "kcase.layout.txt"), "--out", str(out)], check=True)
     r = drc.run(out, "kcase_array", tmp_path / "run")
     assert r["verdict"] == "pass", r["problems"]
 

@@ -7,16 +7,15 @@ asserts that the named gate fails for the named reason. The main build
 (`make`) must have run: its layout, GDS and LEF are the unpatched inputs.
 F8 and F10 are on the unmet list (no asymmetric cell, no Liberty yet).
 """
-import json
 import os
 import pathlib
-import shutil
 import subprocess
-import sys
 
 import pytest
 
 from checks import drc, lef, lvs, pex
+from tests import built
+from tests.built import need
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "cml_latch"
@@ -26,28 +25,8 @@ SPICE = pathlib.Path("cells") / CELL / f"{CELL}.spice"
 VERILOG = pathlib.Path("cells") / CELL / f"{CELL}.v"
 
 
-def need(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: the main build (`make`) must run before the fault tests")
-    return path
-
-
-def patched_copy(tmp_path, fault):
-    """A copy of the tracked files with the fault's patch applied."""
-    src = tmp_path / "src"
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True,
-                           check=True).stdout.decode().split("\0")
-    for f in filter(None, files):
-        if (ROOT / f).is_file():
-            (src / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / f, src / f)
-    patch = FAULTS / f"{fault}.patch"
-    head = patch.read_text().splitlines()[0]
-    assert head.startswith(f"Deliberate test bug {fault.split('_')[0]} "), head
-    p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)],
-                       cwd=src, capture_output=True, text=True)
-    assert p.returncode == 0, f"{patch.name} does not apply: {p.stdout}{p.stderr}"
-    return src
+def fault_copy(tmp_path, fault):
+    return built.patched_copy(tmp_path, FAULTS / f"{fault}.patch", fault.split("_")[0])
 
 
 def env():
@@ -82,7 +61,7 @@ def test_unpatched_copy_passes_lvs(tmp_path):
     ("F7_only_contact_removed", ["pin VB"]),
 ])
 def test_layout_fault_fails_lvs_naming_it(tmp_path, fault, names):
-    src = patched_copy(tmp_path, fault)
+    src = fault_copy(tmp_path, fault)
     gds = assemble(src, need(BUILD / "layout.txt"), tmp_path / f"{CELL}.gds")
     r = lvs_of(tmp_path, gds, ROOT / SPICE)
     assert r["verdict"] == "fail"
@@ -91,22 +70,33 @@ def test_layout_fault_fails_lvs_naming_it(tmp_path, fault, names):
 
 
 def test_F11_wl_just_past_tolerance_fails_lvs_alone(tmp_path):
-    src = patched_copy(tmp_path, "F11_wl_past_lvs_tolerance")
+    src = fault_copy(tmp_path, "F11_wl_past_lvs_tolerance")
     r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), src / SPICE)
     assert r["verdict"] == "fail"
     assert any("RPPD" in m and "RL1" in m and "parameters differ" in m
                for m in r.get("mismatches", [])), r.get("mismatches")
 
 
+def test_F11_passing_side_a_change_within_the_setups_rounding_matches(tmp_path):
+    """Beside F11 (RL1 1e-5 longer fails): RL1 1e-6 longer still matches."""
+    sch = tmp_path / f"{CELL}.spice"
+    text = (ROOT / SPICE).read_text()
+    line = next(l for l in text.splitlines() if l.startswith("RL1 "))
+    assert " l=0.9u " in line
+    sch.write_text(text.replace(line, line.replace(" l=0.9u ", " l=0.9000009u ")))
+    r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), sch)
+    assert r["verdict"] == "pass", r["problems"]
+
+
 def test_F12_ports_swapped_fails_lvs_alone(tmp_path):
-    src = patched_copy(tmp_path, "F12_ports_swapped_subckt")
+    src = fault_copy(tmp_path, "F12_ports_swapped_subckt")
     r = lvs_of(tmp_path, need(BUILD / f"{CELL}.gds"), src / SPICE)
     assert r["verdict"] == "fail"
     assert any("differ from the interface" in p and "D_N D_P" in p for p in r["problems"]), r["problems"]
 
 
 def test_F9_lef_pin_off_its_shape_fails_the_lef_check(tmp_path):
-    src = patched_copy(tmp_path, "F9_lef_pin_off_shape")
+    src = fault_copy(tmp_path, "F9_lef_pin_off_shape")
     r = lef.run(CELL, need(BUILD / f"{CELL}.gds"), need(BUILD / "layout.txt"),
                 ROOT / "template" / "slice.tmpl", src / "lef" / f"{CELL}.lef", tmp_path / "lef")
     assert r["verdict"] == "fail"
@@ -127,7 +117,7 @@ def agil_layout(src, tmp_path):
 
 
 def test_F6_spacing_cut_below_its_rule_fails_drc(tmp_path):
-    src = patched_copy(tmp_path, "F6_spacing_below_rule")
+    src = fault_copy(tmp_path, "F6_spacing_below_rule")
     p, layout = agil_layout(src, tmp_path)
     assert p.returncode == 0, p.stderr
     gds = assemble(src, layout, tmp_path / f"{CELL}.gds")
@@ -140,7 +130,7 @@ def test_F1_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
     """The copy's layout is generated from the patched schematic, so its
     wiring swaps D with CLK; LVS against the cell's own schematic must fail
     on those nets."""
-    src = patched_copy(tmp_path, "F1_swap_d_clk")
+    src = fault_copy(tmp_path, "F1_swap_d_clk")
     p, layout = agil_layout(src, tmp_path)
     assert p.returncode == 0, p.stderr
     gds = assemble(src, layout, tmp_path / f"{CELL}.gds")
@@ -153,7 +143,7 @@ def test_F1_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
 def test_F5_leg_just_past_tolerance_fails_the_match_check(tmp_path):
     """The copy's agil is built from the patched writer; its own match check
     must fail on Q_P/Q_N by exactly 1 nm, while the other pairs pass."""
-    src = patched_copy(tmp_path, "F5_leg_past_tolerance")
+    src = fault_copy(tmp_path, "F5_leg_past_tolerance")
     jobs = os.environ.get("JOBS", "2")
     for cmd in (["cmake", "-S", str(src), "-B", str(tmp_path / "cmake"), "-DCMAKE_BUILD_TYPE=Release"],
                 ["cmake", "--build", str(tmp_path / "cmake"), "-j", jobs, "--target", "agil"]):

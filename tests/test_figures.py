@@ -3,7 +3,9 @@ each side, worst/least/greatest with unequal inputs in both orders, and
 missing values never passing. Limits are read from spec.yaml here too."""
 import pytest
 
-from checks import figures, spec
+from benches.toggle import bisect
+from checks import figures
+from readers import spec
 
 FIG = spec.section("4 figures")
 LO, HI = FIG["swing_se"]
@@ -83,6 +85,18 @@ def test_tail_each_side(i, verdict):
     assert [r["verdict"] for r in rows] == [verdict]
 
 
+@pytest.mark.parametrize("i,verdict", [
+    (1.15e-3, "met"), (0.85e-3, "met"),                       # exactly 15 % off: inclusive
+    (1.15e-3 * (1 + 1e-9), "unmet"), (0.85e-3 * (1 - 1e-9), "unmet")])
+def test_tail_exactly_at_the_tolerance_is_met(i, verdict):
+    assert TOL == 0.15   # the cases are written for the specification's 15 %
+    assert figures.judge_tail({"slow": [i]}, NOM, ["slow"])[0]["verdict"] == verdict
+
+
+def test_tail_without_a_nominal_is_undecided():
+    assert figures.judge_tail({"slow": [NOM]}, None, ["slow"])[0]["verdict"] == "undecided"
+
+
 def test_tail_one_corner_unmet_other_met():
     rows = figures.judge_tail({"typical": NOM, "slow": NOM * 1.2}, NOM, ["typical", "slow"])
     assert [(r["corner"], r["verdict"]) for r in rows] == [("typical", "met"), ("slow", "unmet")]
@@ -154,23 +168,32 @@ def test_bisect_finds_edge_in_fixed_steps():
         calls.append(f)
         return f <= 37.3e9
 
-    best, trials = figures.bisect(passes, 10e9, 200e9, 7)
+    best, trials = bisect(passes, 10e9, 200e9, 7)
     assert len(calls) == 8 == len(trials)          # lo, then exactly 7 steps
     assert best <= 37.3e9 < best + (200e9 - 10e9) / 2 ** 7
     assert all(ok == (f <= 37.3e9) for f, ok in trials)
 
 
 def test_bisect_lo_failing_gives_none():
-    best, trials = figures.bisect(lambda f: False, 10e9, 200e9, 7)
+    best, trials = bisect(lambda f: False, 10e9, 200e9, 7)
     assert best is None and len(trials) == 1
     assert figures.judge_toggle(best, "slow", 10e9)["verdict"] == "undecided"
 
 
 def test_bisect_all_passing_stays_below_hi():
-    best, trials = figures.bisect(lambda f: True, 10e9, 200e9, 7)
+    best, trials = bisect(lambda f: True, 10e9, 200e9, 7)
     assert best < 200e9 and all(ok for _, ok in trials)
 
 
 def test_toggle_judge():
     assert figures.judge_toggle(50e9, "slow", 10e9)["verdict"] == "met"
     assert figures.judge_toggle(9.9e9, "slow", 10e9)["verdict"] == "unmet"
+
+
+def test_toggle_exactly_at_its_floor_is_met():
+    """The floor is inclusive: a bisection whose every step above lo failed
+    returns lo itself, and that is met; a hair below is not."""
+    best, _ = bisect(lambda f: f <= 10e9, 10e9, 200e9, 7)
+    assert best == 10e9 and figures.judge_toggle(best, "slow", 10e9)["verdict"] == "met"
+    assert figures.judge_toggle(10e9 * (1 - 1e-12), "slow", 10e9)["verdict"] == "unmet"
+    assert figures.judge_toggle(10e9, "slow", None)["verdict"] == "undecided"

@@ -21,25 +21,6 @@ def test_verdict_needs_both_lines():
     assert lvs.verdict(MATCH_LOG + "ERROR : Netlists don't match\n", PASS_LOG)
 
 
-def test_interface_garbled_fails(tmp_path):
-    p = tmp_path / "x.v"
-    p.write_text("// model\nmodule x (input D Q, output Y);\nendmodule\n")
-    with pytest.raises(lvs.LvsError, match="x.v:2"):
-        lvs.read_ports(p)
-    p.write_text("// no module header\n")
-    with pytest.raises(lvs.LvsError, match="no 'module"):
-        lvs.read_ports(p)
-    p.write_text("module x (input D, output D);\nendmodule\n")
-    with pytest.raises(lvs.LvsError, match="listed twice"):
-        lvs.read_ports(p)
-
-
-def test_interface_is_the_verilog_header_in_order():
-    assert lvs.read_ports(CASES / "kcase.v") == ["D", "Q", "GND", "VEE"]
-    assert lvs.read_ports(ROOT / "cells" / "cml_latch" / "cml_latch.v") == \
-        ["D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VB", "GND", "VEE"]
-
-
 def test_missing_gds_fails(tmp_path):
     r = lvs.run(tmp_path / "none.gds", CASES / "kcase.spice", "kcase", CASES / "kcase.v", tmp_path)
     assert r["verdict"] == "fail" and "no GDS" in r["problems"][0]
@@ -50,15 +31,34 @@ def test_kit_lvs_kcase_matches(kcase_gds, tmp_path):
     assert r["verdict"] == "pass", r["problems"]
 
 
-def test_kit_lvs_one_step_l_change_fails(kcase_gds, tmp_path):
-    # F11: rppd l 0.9u -> 0.901u in the schematic; the setup has no tolerance
+def test_two_status_lines_fail():
+    assert lvs.verdict(MATCH_LOG, PASS_LOG + PASS_LOG)
+    assert lvs.verdict(MATCH_LOG, PASS_LOG + PASS_LOG.replace("PASS", "FAIL"))
+    assert lvs.verdict(MATCH_LOG, PASS_LOG.replace("PASS", "FAIL") + PASS_LOG)
+
+
+def with_l(tmp_path, l):
     sch = tmp_path / "kcase.spice"
     text = (CASES / "kcase.spice").read_text()
-    assert "l=0.9u" in text
-    sch.write_text(text.replace("l=0.9u", "l=0.901u"))
-    r = lvs.run(kcase_gds, sch, "kcase", CASES / "kcase.v", tmp_path / "run")
+    assert text.count("l=0.9u") == 1
+    sch.write_text(text.replace("l=0.9u", f"l={l}"))
+    return sch
+
+
+def test_kit_lvs_l_just_past_its_tolerance_fails(kcase_gds, tmp_path):
+    # F11's side: rppd l 0.9u -> 0.900009u (1e-5 relative) in the schematic;
+    # the deck sets no tolerance and KLayout's own comparison tells 1e-5 apart
+    r = lvs.run(kcase_gds, with_l(tmp_path, "0.900009u"), "kcase", CASES / "kcase.v", tmp_path / "run")
     assert r["verdict"] == "fail"
     assert any("no 'Congratulations" in p for p in r["problems"])
+    assert any("RPPD" in m and "parameters differ" in m for m in r.get("mismatches", [])), r
+
+
+def test_kit_lvs_l_within_its_tolerance_matches(kcase_gds, tmp_path):
+    # the passing side: 0.9u -> 0.9000009u (1e-6 relative) is below what the
+    # kit deck's comparison resolves, so it still matches
+    r = lvs.run(kcase_gds, with_l(tmp_path, "0.9000009u"), "kcase", CASES / "kcase.v", tmp_path / "run")
+    assert r["verdict"] == "pass", r["problems"]
 
 
 def test_kit_lvs_swapped_ports_fail(kcase_gds, tmp_path):

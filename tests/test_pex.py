@@ -4,7 +4,8 @@ import pathlib
 
 import pytest
 
-from checks import netlist, pex
+from checks import pex
+from readers import netlist
 
 CASES = pathlib.Path(__file__).parent / "cases" / "pex"
 
@@ -23,6 +24,7 @@ def test_all_devices_kept_passes():
     ("extracted_l.spice", "rppd"),              # l 1e-5 relative longer
     ("extracted_missing.spice", "ptap1"),       # a device dropped
     ("extracted_port.spice", "ports missing"),  # port B not a port
+    ("extracted_extra.spice", "rppd"),          # one device too many
 ])
 def test_each_kind_of_loss_fails_naming_it(name, words):
     found = problems(name)
@@ -54,14 +56,49 @@ def test_missing_kpex_fails(tmp_path, monkeypatch):
     assert r["verdict"] == "fail" and "not installed" in r["problems"][0]
 
 
+def test_one_device_too_many_is_counted():
+    found = problems("extracted_extra.spice")
+    assert found == ["device rppd {'b': 0.0, 'l': 9e-07, 'w': 1e-06}: schematic 1, extracted 2"], found
+
+
 def test_lvs_log_without_verdict_is_no_match():
     assert not pex.lvs_matched("INFO : Netlists don't match.\n")
     assert not pex.lvs_matched("")
     assert pex.lvs_matched("INFO : Congratulations! Netlists match.\n")
+    assert not pex.lvs_matched("INFO : Congratulations! Netlists match.\nERROR : Netlists don't match\n")
+
+
+FAKE_KPEX = """#!/bin/sh
+# a stand-in for kpex written by tests/test_pex.py: it leaves the netlist
+# and the LVS log the test asks for where kpex would
+out=""; while [ $# -gt 0 ]; do [ "$1" = --out-dir ] && out="$2"; shift; done
+mkdir -p "$out/t1__t1"
+cp "{netlist}" "$out/t1__t1/t1_k25d_pex_netlist.spice"
+{log}
+"""
+
+
+@pytest.mark.parametrize("log, verdict, words", [
+    ("echo 'INFO : Congratulations! Netlists match.' > \"$out/t1__t1/t1_lvs.log\"", "pass", None),
+    ("echo \"ERROR : Netlists don't match\" > \"$out/t1__t1/t1_lvs.log\"", "fail", "did not report a match"),
+    ("echo 'INFO : done' > \"$out/t1__t1/t1_lvs.log\"", "fail", "did not report a match"),
+    ("true", "fail", "no LVS log"),          # kpex's own LVS verdict missing
+])
+def test_kpex_lvs_verdict_missing_or_failing_fails(tmp_path, monkeypatch, log, verdict, words):
+    exe = tmp_path / "kpex"
+    exe.write_text(FAKE_KPEX.format(netlist=CASES / "extracted_ok.spice", log=log))
+    exe.chmod(0o755)
+    gds = tmp_path / "t1.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setenv("AGIL_KPEX", str(exe))
+    r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path / "out")
+    assert r["verdict"] == verdict, r["problems"]
+    if words:
+        assert any(words in p for p in r["problems"]), r["problems"]
 
 
 def test_every_corner_pairs_with_the_one_extraction_the_spec_names():
-    from checks import spec
+    from readers import spec
     pairs = spec.section("2 corners")["corner_rc_pairs"]
     block = spec.section("6 views and block")["6.3 block"]["corner_rc_pairs"]
     assert set(pairs) >= {"typical", "slow"} and set(pairs.values()) == {pex.RC_TECHNOLOGY}

@@ -1,5 +1,6 @@
-"""Sign-off summary: how gate results are read, the match gate from the
-router's match.txt, and the least values the report writes."""
+"""Sign-off summary: how gate results are read, the roll-up, the router's
+match.txt, failures that must end as failing gates (never a traceback), and
+what the report writes."""
 import json
 import pathlib
 
@@ -27,6 +28,7 @@ def test_one_pair_one_nm_past_fails_naming_it(tmp_path):
                  "pair Q_P Q_N len 30560 30866 mismatch 306 tol 305 FAIL\n" + PASS_D):
         rows, _ = match_file(tmp_path, text)
         assert rows[0]["verdict"] == "fail" and rows[0]["reason"] == "Q_P/Q_N 306 nm > 305 nm"
+        assert rows[0]["name"] == "match (router)"
 
 
 def test_a_pass_word_past_tolerance_still_fails(tmp_path):
@@ -54,7 +56,7 @@ def test_a_step_without_result_or_with_a_crash_fails():
 def test_report_writes_the_least_swing_of_each_corner(tmp_path):
     def summary(a, b):
         return {"run": "make (commit test)", "gates": [], "figures": [], "pairs": [],
-                "results": {}, "benches": {"benches.swing": {"swing_v": {
+                "results": {}, "benches": {"swing": {"swing_v": {
                     "typical": {"Q_P": a, "Q_N": b}, "slow": {"Q_P": b, "Q_N": a}}}}}
     for a, b in ((0.30, 0.26), (0.26, 0.30)):
         out = tmp_path / "r.md"
@@ -82,3 +84,147 @@ def test_unmet_lists_a_cell_without_signoff(tmp_path):
     (tmp_path / "c" / "layout.txt").write_text("")
     rows = unmet.figure_rows(tmp_path)
     assert rows and rows[0][0] == "run" and "no signoff.json" in rows[0][2]
+
+
+# ---- the roll-up: every required gate there, with a verdict, and passing
+def all_pass():
+    return [{"name": n, "verdict": "pass", "reason": ""} for n in signoff.REQUIRED]
+
+
+def test_rollup_all_required_passing_passes():
+    assert signoff.rollup(all_pass()) == (True, [])
+
+
+# The list is written out here, not taken from the code, so that a gate
+# dropped from REQUIRED is seen.
+GATES = ["DRC cell", "DRC array", "LVS", "LVS array", "pin labels", "extraction", "LEF", "kit XOR",
+         "match (router)", "match (drawn)", "function (typical)", "function (slow)", "swing",
+         "DC proof", "corners applied"]
+
+
+def test_required_gates_are_the_issue_list():
+    assert sorted(signoff.REQUIRED) == sorted(GATES)
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_rollup_fails_when_one_gate_is_missing(name):
+    ok, added = signoff.rollup([g for g in all_pass() if g["name"] != name])
+    assert not ok and [a["name"] for a in added] == [name]
+    assert "never ran" in added[0]["reason"]
+
+
+@pytest.mark.parametrize("verdict", [None, "", "PASS", "met", "skipped"])
+def test_rollup_fails_on_a_row_without_a_verdict(verdict):
+    gates = all_pass()
+    gates[3]["verdict"] = verdict
+    if verdict is None:
+        del gates[3]["verdict"]
+    ok, added = signoff.rollup(gates)
+    assert not ok and added and added[0]["name"] == gates[3]["name"]
+
+
+def test_rollup_fails_on_one_failing_row_among_passing_ones():
+    gates = all_pass() + [{"name": "tail", "verdict": "fail", "reason": "could not run"}]
+    assert signoff.rollup(gates) == (False, [])
+
+
+class Fake(signoff.Signoff):
+    """A sign-off whose steps are stubs: every gate passes unless told."""
+    raise_in = None
+
+    def run(self):
+        self.figures, self.judged = [], {}
+        gates = []
+        for name in signoff.REQUIRED:
+            if name == self.raise_in:
+                gates += self.guarded(name, lambda: 1 / 0)
+            else:
+                gates.append({"name": name, "verdict": "pass", "reason": ""})
+        return gates
+
+
+def run_fake(tmp_path, monkeypatch, raise_in=None):
+    monkeypatch.setattr(signoff, "ROOT", tmp_path)
+    (tmp_path / "reports").mkdir(exist_ok=True)
+    runner = type("F", (Fake,), {"raise_in": raise_in})
+    return signoff.signoff("c", tmp_path / "build", 1, runner)
+
+
+def test_signoff_of_passing_stubs_passes(tmp_path, monkeypatch):
+    s = run_fake(tmp_path, monkeypatch)
+    assert s["verdict"] == "pass", s["gates"]
+    assert json.loads((tmp_path / "build" / "signoff.json").read_text())["verdict"] == "pass"
+
+
+def test_a_gate_that_raised_fails_with_its_message_and_the_report_names_it(tmp_path, monkeypatch):
+    s = run_fake(tmp_path, monkeypatch, raise_in="DRC array")
+    assert s["verdict"] == "fail"
+    bad = [g for g in s["gates"] if g["verdict"] != "pass"]
+    assert [g["name"] for g in bad] == ["DRC array"] and "ZeroDivisionError" in bad[0]["reason"]
+    text = (tmp_path / "reports" / "c.md").read_text()
+    assert "Gates that could not run in this run: DRC array." in text
+
+
+def test_a_run_that_raised_outright_fails_every_gate(tmp_path, monkeypatch):
+    def boom(self):
+        raise RuntimeError("nothing ran")
+    monkeypatch.setattr(Fake, "run", boom)
+    s = run_fake(tmp_path, monkeypatch)
+    names = {g["name"] for g in s["gates"] if g["verdict"] == "fail"}
+    assert s["verdict"] == "fail" and set(signoff.REQUIRED) <= names and "sign-off" in names
+
+
+def test_a_report_that_cannot_be_written_is_a_failing_gate(tmp_path, monkeypatch):
+    monkeypatch.setattr(signoff, "ROOT", tmp_path)
+    (tmp_path / "reports").write_text("a file where the folder should be")
+    s = signoff.signoff("c", tmp_path / "build", 1, Fake)
+    bad = [g for g in s["gates"] if g["verdict"] != "pass"]
+    assert s["verdict"] == "fail" and [g["name"] for g in bad] == ["report"]
+    assert "reports/c.md" in bad[0]["reason"]
+    saved = json.loads((tmp_path / "build" / "signoff.json").read_text())
+    assert saved["verdict"] == "fail" and saved["gates"][-1]["name"] == "report"
+
+
+def test_a_missing_specification_fails_the_gates_that_need_it(tmp_path, monkeypatch):
+    """The specification gone: the DRC gate's real CLI (on a placeholder GDS,
+    the deck is never reached) fails naming the missing file; the other gate
+    CLIs are stubbed as not run; the run ends with a report and every gate
+    failing."""
+    monkeypatch.setenv("AGIL_SPEC", str(tmp_path / "none.yaml"))
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "cml_latch.gds").write_bytes(b"placeholder")
+
+    class NoSteps(signoff.Signoff):
+        def step(self, name, module, args, out):
+            if name == "DRC cell":
+                return super().step(name, module, args, out)
+            self.results[name] = None
+            return signoff.verdicts(name, None, 2)
+
+    orig = signoff.report.write
+    monkeypatch.setattr(signoff.report, "write", lambda c, s, p: orig(c, s, tmp_path / "r.md"))
+    s = signoff.signoff("cml_latch", build, 1, NoSteps)
+    by = {g["name"]: g for g in s["gates"]}
+    assert s["verdict"] == "fail" and set(signoff.REQUIRED) <= set(by)
+    assert all(g["verdict"] == "fail" for g in s["gates"])
+    assert "none.yaml: specification not found" in by["DRC cell"]["reason"]
+    assert "DRC cell" in (tmp_path / "r.md").read_text()
+
+
+def test_report_states_the_bench(tmp_path):
+    """Load, input edges, the sample instants of the function and toggle
+    benches, and what the power figure includes, from the benches' own
+    constants."""
+    from benches import bench, stimulus
+    out = tmp_path / "r.md"
+    report.write("x", {"run": "make (commit test)", "gates": [], "figures": [], "pairs": [],
+                       "results": {}, "benches": {"function": {"freq": 10e9}}}, out)
+    text = out.read_text()
+    assert f"- Output load: {bench.LOAD}." in text
+    assert "edges of 0.1 of the clock period (10 ps at 10 GHz)" in text and stimulus.EDGE_FRACTION == 0.1
+    assert "sampled twice, 0.4 T after its clock rise" in text and "0.9 T after it" in text
+    assert stimulus.SAMPLE_PHASES == (0.4, 0.9)
+    assert "same sampling" in text and "toggle rate is the highest clock frequency" in text
+    assert "- Power: the tail current times abs(VEE)" in text
+    assert "It does not include the VB mirror reference" in text

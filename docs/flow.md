@@ -19,8 +19,14 @@ everything a run writes for a cell (never committed).
    output file behind (write to a temporary name, rename at the end).
 4. `klayout -zz -r klayout/assemble.py -rd layout=build/C/layout.txt -rd gds=build/C/C.gds`
    places the kit PCells and merges the routes into GDS.
-5. Gates: DRC, LVS (+ port order), extraction (klayout-pex 2.5D), benches on
-   the extracted netlist, DC proof, LEF, kit-cell XOR (see README).
+5. `python3 -m checks.signoff --cell C --build build/C`: the gates (README):
+   DRC and LVS of the cell and of its abutment array, pin labels, LEF,
+   kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
+   router's match.txt, extraction (klayout-pex 2.5D), then the benches on
+   the extracted netlist (they measure; checks/figures.py judges), the DC
+   proof and the check that every deck applied its corner. Each step writes
+   a JSON verdict in its run folder under build/C; build/C/signoff.json and
+   reports/C.md sum them up.
 
 ## devices.txt
     device <pcell> <param>=<value> ...        e.g. device npn13G2 Nx=1 le=0.9u we=0.07u
@@ -78,3 +84,11 @@ tracks and the choice with the least mismatch is kept; if the legs still
 differ the cell is routed again with those spots closed (at most 12
 passes). No further length balancing (meanders) is built: a pair the
 mirror cannot match fails the match check.
+
+The sign-off measures the pairs a second time on the drawn GDS
+(checks/match.py, its docstring has the whole definition): the wire
+centrelines of the net's top-cell shapes from its pin label to every
+device terminal, the union of the shortest paths; vias count 0 and device
+metal crossed on the way is not wire. On router output this gives the
+router's numbers (the latch: 1740, 2240 and 30560 nm a leg); a hand edit of
+the GDS that lengthens a leg is seen there and not in match.txt.

@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit df657c61f733)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 807fbf922978 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
@@ -9,23 +9,36 @@ below is from that run.
 | typical | 302.5 mV | 1.009 mA | 3.33 mW | 7.03 ps | 5.16 ps | 53.0 GHz |
 | slow | 314.7 mV | 0.989 mA | 2.47 mW | 9.39 ps | 6.36 ps | 41.2 GHz |
 
+The bench (benches/bench.py, the same for every figure):
+
+- Output load: Q_P/Q_N drive D_P/D_N of a second instance of the same netlist, clocked in antiphase (slave of a master-slave pair).
+- Inputs: ideal sources at the interface levels, D high 0 V / low -0.3 V, CLK high -0.85 V / low -1.15 V; VB from the mirror reference (an ideal 1 mA into a diode-connected npn13G2 Nx=2 over an rppd, the bench's stand-in for C5).
+- Input edges: function and toggle benches, linear 0-100 % edges of 0.1 of the clock period (10 ps at 10 GHz); delay bench, 10 ps edges, delays between the 50 % crossings of the differential input and output; swing, tail and DC proof, DC levels.
+- Function gate and toggle rate: PRBS-7 on D, clock high from 0 and rising at T + kT for bit k; each bit is sampled twice, 0.4 T after its clock rise (transparent: Q = bit k) and 0.9 T after it (holding bit k while D already shows bit k+1), as the sign of v(Q_P) - v(Q_N) interpolated on the transient, and compared with the Verilog model under Icarus on the same stimulus. The function gate runs at 10 GHz; the toggle rate is the highest clock frequency at which every sample still equals the model, by a bisection with a fixed number of steps and the same sampling.
+- Tail current: the cell's VEE pin current, i(VIEE), positive out of the pin, the latch transparent with D high and low; the value further from the nominal is judged.
+- Power: the tail current times abs(VEE), i.e. everything the cell draws from VEE (tail and substrate tie). It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
+
 DC proof over the six points of specification 2.3 and every logic state:
 - largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
-- least V_CE of a conducting HBT 0.499 V: Q1 (X$9 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
+- least V_CE of a conducting HBT 0.499 V: Q1 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
 
 Gates:
 
 - DRC cell: pass
 - DRC array: pass
+- LVS array: pass
 - LVS: pass
-- extraction: pass
+- pin labels: pass
 - LEF: pass
 - kit XOR: pass
-- match: pass
+- match (drawn): pass
+- match (router): pass
+- extraction: pass
+- DC proof: pass
 - function (typical): pass
 - function (slow): pass
 - swing: pass
-- DC proof: pass
+- corners applied: pass
 
 Figures judged against the specification:
 
@@ -41,7 +54,13 @@ Beside the kit's cells and the source comparator:
 - area 30.00 x 21.00 um = 630 um2 (this run's layout). The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ a transition (its typical Liberty at 1.2 V, as the kit notes give it); two of these latches, a master-slave flip-flop (C3, not built yet), would take 1260 um2 and twice the power in the table.
 - the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch alone.
 
-Routed differential pairs (match check on the routed geometry):
+Differential pairs, leg lengths measured by KLayout on the drawn GDS (checks/match.py):
+
+- D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
+- CLK_P/CLK_N: 2240 / 2240 nm, mismatch 0 nm, tolerance 22 nm
+- Q_P/Q_N: 30560 / 30560 nm, mismatch 0 nm, tolerance 305 nm
+
+The router's own match check (match.txt, second witness):
 
 - D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
 - CLK_P/CLK_N: 2240 / 2240 nm, mismatch 0 nm, tolerance 22 nm
