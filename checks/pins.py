@@ -60,11 +60,15 @@ class PinsError(Exception):
 
 
 def _assemble():
-    """klayout/assemble.py as a module: its parse() reads layout.txt."""
+    """klayout/assemble.py as a module: it reads layout.txt (parse) and the
+    boxes and parameters of such lines (box, param_words)."""
     spec = importlib.util.spec_from_file_location("agil_assemble", ROOT / "klayout" / "assemble.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+ASM = _assemble()
 
 
 class Footprint:
@@ -74,30 +78,18 @@ class Footprint:
         self.terms = {}   # name -> [(layer, Box, line)]
 
 
-def _ints(words, where):
-    try:
-        return [int(w) for w in words]
-    except ValueError:
-        raise PinsError(f"{where}: '{' '.join(words)}' are not integers (nm)")
-
-
 def _box(words, where):
-    x0, y0, x1, y1 = _ints(words, where)
-    if x0 >= x1 or y0 >= y1:
-        raise PinsError(f"{where}: empty or reversed box {x0} {y0} {x1} {y1}")
-    return db.Box(x0, y0, x1, y1)
+    try:
+        return ASM.box(words, "box")
+    except ASM.LayoutError as e:
+        raise PinsError(f"{where}: {e}")
 
 
 def _params(words, where):
-    params = {}
-    for w in words:
-        k, eq, v = w.partition("=")
-        if not eq or not k or not v:
-            raise PinsError(f"{where}: '{w}' is not <param>=<value>")
-        if k in params:
-            raise PinsError(f"{where}: parameter '{k}' given twice")
-        params[k] = v
-    return params
+    try:
+        return ASM.param_words(words)
+    except ASM.LayoutError as e:
+        raise PinsError(f"{where}: {e}")
 
 
 def read_footprints(path):
@@ -158,10 +150,9 @@ def read_insts(path, cell):
     path = pathlib.Path(path)
     if not path.is_file():
         raise PinsError(f"{path}: no layout.txt")
-    asm = _assemble()
     try:
-        (name, _w, _h), insts, _shapes, _pins = asm.parse(str(path))
-    except asm.LayoutError as e:
+        (name, _w, _h), insts, _shapes, _pins = ASM.parse(str(path))
+    except ASM.LayoutError as e:
         raise PinsError(str(e))
     if name != cell:
         raise PinsError(f"{path}: the cell line names {name}, not {cell}")

@@ -26,7 +26,7 @@ import sys
 import traceback
 
 from checks import figures, report
-from readers import spec
+from readers import kit, spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -45,9 +45,7 @@ def row(name, ok, reason=""):
 def run(cmd, log):
     """Run one step; its output goes to a log beside its results."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                                            / "ihp-sg13g2" / "libs.tech" / "klayout"),
-               PYTHONPATH=str(ROOT))
+    env = dict(kit.klayout_env(), PYTHONPATH=str(ROOT))   # a missing kit raises: a failing gate
     with open(log, "w") as f:
         return subprocess.run([str(c) for c in cmd], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
                               env=env).returncode

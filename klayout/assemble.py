@@ -34,6 +34,19 @@ def box(words, what):
     return pya.Box(x0, y0, x1, y1)
 
 
+def param_words(words):
+    """{name: value} of '<name>=<value>' words (each name once)."""
+    params = {}
+    for pv in words:
+        k, eq, v = pv.partition("=")
+        if not eq or not k or not v:
+            raise LayoutError(f"parameter '{pv}' is not <name>=<value>")
+        if k in params:
+            raise LayoutError(f"parameter '{k}' given twice")
+        params[k] = v
+    return params
+
+
 def parse(path):
     """Return (cell, insts, shapes, pins) or raise LayoutError with file:line."""
     cell, insts, shapes, pins = None, [], [], []
@@ -63,15 +76,7 @@ def parse(path):
                 x, y = to_int(words[3], "x"), to_int(words[4], "y")
                 if words[5] not in ("R0", "MY"):
                     raise LayoutError(f"orientation '{words[5]}' is not R0 or MY")
-                params = {}
-                for pv in words[6:]:
-                    k, eq, v = pv.partition("=")
-                    if not eq or not k or not v:
-                        raise LayoutError(f"parameter '{pv}' is not <name>=<value>")
-                    if k in params:
-                        raise LayoutError(f"parameter '{k}' given twice")
-                    params[k] = v
-                insts.append((no, dev, pcell, x, y, words[5], params))
+                insts.append((no, dev, pcell, x, y, words[5], param_words(words[6:])))
             elif key in ("shape", "pin"):
                 if len(words) != 7:
                     raise LayoutError(f"expected '{key} <layer> <x0> <y0> <x1> <y1> <net>'")
