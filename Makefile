@@ -1,7 +1,8 @@
 # AGIL: build every cell from source (`make`) and run the tests (`make test`).
 # Both first install what they use (`make setup`, idempotent).
 
-CELLS      := cml_latch
+# the built cells in build order: the list of checks/cells.py (tests/test_array.py)
+CELLS      := cml_latch cml_dff
 BUILD      := build
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
@@ -73,6 +74,9 @@ $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml
 	@touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+# A cell's sign-off builds the pair array with every cell before it in CELLS
+# (checks/cells.py), from that cell's GDS and layout.txt.
+$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)
@@ -95,4 +99,4 @@ test: setup cells
 	exit $$status
 
 clean:
-	rm -rf $(BUILD)/cml_latch $(BUILD)/cmake $(BUILD)/bin
+	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/cmake $(BUILD)/bin

@@ -2,9 +2,13 @@
 //   agil devices <netlist.spice> [--out devices.txt]
 //   agil layout --netlist N --place P --template T --footprints F --out layout.txt --match match.txt
 //   agil match <layout.txt> <placement> [--out match.txt]
+//   agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]
 #include <iostream>
 #include <map>
+#include <sstream>
 
+#include "model/dff.h"
+#include "model/prbs.h"
 #include "parsers/footprints.h"
 #include "parsers/layoutfile.h"
 #include "parsers/netlist.h"
@@ -23,7 +27,8 @@ namespace {
 const char* kUsage =
     "usage: agil devices <netlist.spice> [--out devices.txt]\n"
     "       agil layout --netlist N --place P --template T --footprints F --out layout.txt --match match.txt\n"
-    "       agil match <layout.txt> <placement> [--out match.txt]\n";
+    "       agil match <layout.txt> <placement> [--out match.txt]\n"
+    "       agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]\n";
 
 // positional arguments and --key value options
 struct Args {
@@ -120,6 +125,40 @@ int cmdLayout(const Args& a) {
   return 0;
 }
 
+// a required whole-number option within lo..hi
+long intOption(const Args& a, const std::string& k, long lo, long hi) {
+  if (!a.opt.count(k)) fail("dff-model needs --" + k);
+  long v;
+  if (!parseInt(a.opt.at(k), v)) fail("--" + k + ": " + a.opt.at(k) + " is not a whole number");
+  if (v < lo || v > hi)
+    fail("--" + k + " must be " + std::to_string(lo) + ".." + std::to_string(hi) + ", got " + a.opt.at(k));
+  return v;
+}
+
+// The flip-flop's samples of periods L..L+n-1 for a PRBS input, or their
+// comparison with a measured file: 0 equal, 1 differ.
+int cmdDffModel(const Args& a) {
+  if (!a.pos.empty()) fail("dff-model takes options only");
+  // the wide bounds only keep the numbers in an int: prbs() and dffSamples()
+  // reject a bad order, seed or latency with their own messages
+  int order = static_cast<int>(intOption(a, "order", -1000, 1000));
+  long seed = intOption(a, "seed", -1000000, 1000000);
+  int latency = static_cast<int>(intOption(a, "latency", -1000, 1000));
+  long n = intOption(a, "bits", 1, 10000000);  // a bound so a typo cannot eat the memory
+  auto q = dffSamples(prbs(order, n, seed), latency);
+  if (!a.opt.count("measured")) {
+    std::ostringstream out;
+    for (long k = 0; k < n; ++k) out << "sample " << k + latency << " " << q[k] << "\n";
+    std::cout << out.str();
+    return 0;
+  }
+  auto m = readMeasured(a.opt.at("measured"), latency, n);
+  SampleDiff d = compareSamples(q, m);
+  std::cout << "compare " << n << " samples, " << d.count << " differ, first at "
+            << (d.first < 0 ? std::string("none") : std::to_string(d.first + latency)) << "\n";
+  return d.count ? 1 : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -133,6 +172,15 @@ int main(int argc, char** argv) {
     if (cmd == "match") return cmdMatch(parseArgs(argc, argv, {"out"}));
     if (cmd == "layout")
       return cmdLayout(parseArgs(argc, argv, {"netlist", "place", "template", "footprints", "out", "match"}));
+    if (cmd == "dff-model") {
+      // exit 1 means "the samples differ" here, so bad input exits 2
+      try {
+        return cmdDffModel(parseArgs(argc, argv, {"order", "bits", "seed", "latency", "measured"}));
+      } catch (const Error& e) {
+        std::cerr << e.what() << "\n";
+        return 2;
+      }
+    }
     std::cerr << "agil: unknown command " << cmd << "\n" << kUsage;
     return 2;
   } catch (const Error& e) {

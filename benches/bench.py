@@ -1,16 +1,17 @@
-"""The latch test bench shared by every bench: cell facts, deck, run folder.
+"""The test bench shared by every bench: cell facts, deck, run folder.
 
 Bench (every deck):
   VEE rail from an ideal source at the corner's VEE; the cell's GND port on
   node 'agnd' driven by 0 V ('gnd' is ngspice's ground alias, not used);
   VB from the mirror reference the cell header states: 1 mA ideal from agnd
-  into a diode-connected npn13G2 (c=b=vb, bulk at VEE) of CELL's ref_nx
-  with an rppd w=1u l=0.5u emitter resistor to VEE (a replica of the tail);
+  into a diode-connected npn13G2 (c=b=vb, bulk at VEE) of the cell's ref_nx
+  with an rppd w=1u l=0.5u emitter resistor to VEE (a replica of a tail);
   X1 = the cell under test, its VEE pin through the 0 V source VIEE (the
   cell's VEE pin current is i(VIEE), positive out of the pin);
-  load: X1's Q_P/Q_N drive D_P/D_N of X2, a second instance of the same
-  netlist, clocked in antiphase (X2's CLK_P on X1's CLK_N): the slave of a
-  master-slave pair.
+  X2 = the load, a second instance of the same netlist whose D_P/D_N are
+  X1's Q_P/Q_N: for the latch clocked in antiphase (the slave of a
+  master-slave pair), for the flip-flop on the same clock (the next stage
+  of a shift register).
 """
 import concurrent.futures
 import json
@@ -21,46 +22,114 @@ from benches import netlist, spice
 from readers import spec, verilog
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DEFAULT_NETLIST = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
 
-# The cell's stated facts, from the header of cells/cml_latch/cml_latch.spice
-# (tests/test_benches.py reads that header to keep these equal).
-CELL = {
-    "name": "cml_latch",
-    # the interface is the Verilog model's module header (as the LVS step reads it)
-    "ports": verilog.read_ports(ROOT / "cells" / "cml_latch" / "cml_latch.v"),
-    "d_high": 0.0, "d_low": -0.3,
-    "clk_high": -0.85, "clk_low": -1.15,
-    "tail_nominal": 1.0e-3,
-    "ref_nx": 2,             # mirror reference: npn13G2 Nx=2 over rppd w=1u l=0.5u
-    "test_rate": 10.0e9,     # the bench's stated clock for the function gate
+
+def cell_dir(name):
+    return ROOT / "cells" / name
+
+
+# Each cell's stated facts, from the header of cells/<cell>/<cell>.spice
+# (tests/test_benches.py reads those headers to keep these equal).
+FACTS = {
+    "cml_latch": {
+        "name": "cml_latch", "kind": "latch",
+        "d_high": 0.0, "d_low": -0.3,
+        "clk_high": -0.85, "clk_low": -1.15,
+        "tail_nominal": 1.0e-3,
+        "ref_nx": 2,             # mirror reference: npn13G2 Nx=2 over rppd w=1u l=0.5u
+        "test_rate": 10.0e9,     # the bench's stated clock for the function gate
+        # tail current: the cell's VEE pin current (one tail)
+        "tails": None,
+        "load": ("Q_P/Q_N drive D_P/D_N of a second instance of the same netlist, "
+                 "clocked in antiphase (slave of a master-slave pair)"),
+        "load_clock": "antiphase",
+        # the output of each latch: (name, P node, N node) as (device, terminal)
+        # of the schematic, or a port name
+        "outputs": [("Q", "Q_P", "Q_N")],
+    },
+    "cml_dff": {
+        "name": "cml_dff", "kind": "dff",
+        "d_high": 0.0, "d_low": -0.3,
+        "clk_high": -0.85, "clk_low": -1.15,
+        "tail_nominal": 1.0e-3,
+        "ref_nx": 2,
+        "test_rate": 10.0e9,
+        # each latch's tail: the collector current of its tail HBT
+        "tails": ["Q7M", "Q7S"],
+        "load": ("Q_P/Q_N drive D_P/D_N of a second instance of the same netlist on the "
+                 "same clock (the next stage of a shift register)"),
+        "load_clock": "same",
+        # the master's output QM is an inner net: found as Q2M's and Q1M's collectors
+        "outputs": [("QM", ("Q2M", "c"), ("Q1M", "c")), ("Q", "Q_P", "Q_N")],
+    },
 }
-LOAD = ("Q_P/Q_N drive D_P/D_N of a second instance of the same netlist, "
-        "clocked in antiphase (slave of a master-slave pair)")
+for _f in FACTS.values():
+    # the interface is the Verilog model's module header (as the LVS step reads it)
+    _f["ports"] = verilog.read_ports(cell_dir(_f["name"]) / f"{_f['name']}.v")
+CELL = FACTS["cml_latch"]
+DEFAULT_NETLIST = cell_dir("cml_latch") / "cml_latch.spice"
+LOAD = CELL["load"]
 TAIL_DEFINITION = "the cell's VEE pin current, i(VIEE), positive out of the pin"
+TAIL_DEFINITION_HBT = ("each tail HBT's collector current (the current its latch's pairs "
+                       "steer), from the kit's VBIC instance")
+
+
+def facts(name):
+    if name not in FACTS:
+        raise netlist.NetlistError(f"no bench facts for cell {name!r} (have {sorted(FACTS)})")
+    return FACTS[name]
+
 
 EXIT_PASS, EXIT_ERROR = 0, 2   # measured; could not run
 
 
 class Cell:
-    """A cell netlist in the form ngspice runs, and its HBTs."""
+    """A cell netlist in the form ngspice runs, its HBTs, and the cell's facts.
 
-    def __init__(self, path):
+    names: {device name in this netlist: the schematic's name} (the
+    extraction's device map, checks/pex.py's pex.json "names"); without it
+    the netlist's own names are taken as the schematic's (the hand schematic)."""
+
+    def __init__(self, path, name="cml_latch", names=None):
+        self.facts = facts(name)
         self.path = pathlib.Path(path)
         if not self.path.is_file():
             raise netlist.NetlistError(f"{self.path}: no such netlist")
-        sub = netlist.parse(self.path.read_text(), CELL["name"])
+        sub = netlist.parse(self.path.read_text(), name)
         self.text, self.converted = netlist.sim_form(sub)
-        self.sub = netlist.parse(self.text, CELL["name"])
-        want = {p.upper() for p in CELL["ports"]}
+        self.sub = netlist.parse(self.text, name)
+        want = {p.upper() for p in self.facts["ports"]}
         # klayout-pex makes the substrate a port of its own: sub!, tied to VEE
         have = [p.upper() for p in self.sub.ports if p.upper() != "SUB!"]
         if sorted(have) != sorted(want):
-            raise netlist.NetlistError(f"{self.path}: ports {self.sub.ports}, expected {CELL['ports']}")
+            raise netlist.NetlistError(f"{self.path}: ports {self.sub.ports}, expected {self.facts['ports']}")
         self.hbts = self.sub.hbts()
         if not self.hbts:
-            raise netlist.NetlistError(f"{self.path}: no npn13G2 in {CELL['name']}")
+            raise netlist.NetlistError(f"{self.path}: no npn13G2 in {name}")
         self.form = "schematic, converted" if self.converted else "as given"
+        # the schematic's name of each HBT (an X line of the sim form is 'X' + the Q name)
+        self.names_given = names is not None
+        if names is None:
+            names = {h["name"]: h["name"][1:] if self.converted else h["name"] for h in self.hbts}
+        self.schematic_names = {h["name"]: names.get(h["name"]) for h in self.hbts}
+
+    def hbt(self, schematic_name):
+        """The HBT the schematic calls schematic_name."""
+        found = [h for h in self.hbts if self.schematic_names.get(h["name"]) == schematic_name]
+        if len(found) != 1:
+            how = ("device map given" if self.names_given else
+                   "no device map given: the netlist's own names were taken as the schematic's; "
+                   "an extracted netlist needs its map, --names")
+            raise netlist.NetlistError(f"{self.path}: {len(found)} HBTs map to the schematic's "
+                                       f"{schematic_name} ({how})")
+        return found[0]
+
+    def node(self, where):
+        """A cell node: a port name, or (schematic HBT, terminal c/b/e)."""
+        if isinstance(where, str):
+            return where
+        dev, term = where
+        return self.hbt(dev)[term]
 
     def instance(self, name, nodes):
         """An X line; nodes maps port name (any case) to a bench node."""
@@ -81,10 +150,31 @@ class Cell:
         return f"i(@q.{inst}.{hbt['name'].lower()}.qnpn13g2[ic])"
 
 
+def read_names(path):
+    """The device map {extracted: schematic} from checks/pex.py's pex.json."""
+    if path is None:
+        return None
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise netlist.NetlistError(f"{path}: no device map ({e})")
+    names = data.get("names") if isinstance(data, dict) else None
+    if not isinstance(names, dict) or not names:
+        raise netlist.NetlistError(f"{path}: no 'names' device map")
+    return names
+
+
 DUT_NODES = {"D_P": "dp", "D_N": "dn", "CLK_P": "cp", "CLK_N": "cn",
              "Q_P": "qp", "Q_N": "qn", "VB": "vb", "GND": "agnd", "VEE": "veed"}
 LOAD_NODES = {"D_P": "qp", "D_N": "qn", "CLK_P": "cn", "CLK_N": "cp",
               "Q_P": "q2p", "Q_N": "q2n", "VB": "vb", "GND": "agnd", "VEE": "vee"}
+
+
+def load_nodes(cell):
+    """X2's nodes: D on X1's Q, the clock in antiphase (latch) or the same (flip-flop)."""
+    if cell.facts["load_clock"] == "same":
+        return dict(LOAD_NODES, CLK_P="cp", CLK_N="cn")
+    return LOAD_NODES
 
 
 def deck(cell, corner, sources, control, extra="", load=True):
@@ -97,12 +187,12 @@ def deck(cell, corner, sources, control, extra="", load=True):
         f"VEE vee 0 {corner['vee']}",
         "VGND agnd 0 0",
         "VIEE veed vee 0",
-        f"IREF agnd vb {CELL['tail_nominal']}",
-        f"XQREF vb vb eref vee npn13G2 le=0.9u we=0.07u Nx={CELL['ref_nx']}",
+        f"IREF agnd vb {cell.facts['tail_nominal']}",
+        f"XQREF vb vb eref vee npn13G2 le=0.9u we=0.07u Nx={cell.facts['ref_nx']}",
         "XRREF eref vee vee rppd w=1u l=0.5u b=0 m=1",
         sources,
         cell.instance("X1", DUT_NODES),
-        cell.instance("X2", LOAD_NODES) if load else "",
+        cell.instance("X2", load_nodes(cell)) if load else "",
         extra,
         ".control",
         "set num_threads=1",
@@ -122,10 +212,10 @@ def run_deck(cell, text, folder, name):
     return spice.run(text, folder, name)
 
 
-def dc_sources(d, clk):
-    """DC sources: d and clk are 1/0 (high/low)."""
-    dp, dn = (CELL["d_high"], CELL["d_low"]) if d else (CELL["d_low"], CELL["d_high"])
-    cp, cn = (CELL["clk_high"], CELL["clk_low"]) if clk else (CELL["clk_low"], CELL["clk_high"])
+def dc_sources(d, clk, c=CELL):
+    """DC sources: d and clk are 1/0 (high/low); c: the cell's facts."""
+    dp, dn = (c["d_high"], c["d_low"]) if d else (c["d_low"], c["d_high"])
+    cp, cn = (c["clk_high"], c["clk_low"]) if clk else (c["clk_low"], c["clk_high"])
     return f"VDP dp 0 {dp}\nVDN dn 0 {dn}\nVCP cp 0 {cp}\nVCN cn 0 {cn}"
 
 
@@ -156,19 +246,30 @@ def write_result(folder, name, result):
 
 
 def common_args(parser, bench, corners=True):
-    parser.add_argument("--netlist", default=str(DEFAULT_NETLIST),
-                        help="cell netlist: hand schematic or extracted (default %(default)s)")
-    parser.add_argument("--out", default=str(ROOT / "build" / CELL["name"] / "benches" / bench),
-                        help="run folder (default %(default)s)")
+    parser.add_argument("--cell", default="cml_latch", choices=sorted(FACTS),
+                        help="the cell under test (default %(default)s)")
+    parser.add_argument("--netlist",
+                        help="cell netlist: hand schematic or extracted (default: the cell's schematic)")
+    parser.add_argument("--names", help="the extraction's device map (checks/pex.py's pex.json); "
+                        "needed for an extracted netlist when a bench reads a device by its schematic name")
+    parser.add_argument("--out", help="run folder (default build/<cell>/benches/<bench>)")
+    parser.set_defaults(bench=bench)
     if corners:
         parser.add_argument("--corner", action="append",
                             help="figure corner name from spec.yaml (repeatable; default all)")
+
+
+def open_cell(args):
+    """The cell under test from the common arguments."""
+    return Cell(args.netlist, args.cell, read_names(args.names))
 
 
 def main_wrapper(fn, args, bench):
     """Runs fn(args) -> (result dict, exit code); any error -> exit 2 with the
     error in the JSON. A bench measures; the checks judge what it wrote, and
     a bench that could not run is never judged a pass."""
+    args.netlist = args.netlist or str(cell_dir(args.cell) / f"{args.cell}.spice")
+    args.out = args.out or str(ROOT / "build" / args.cell / "benches" / bench)
     try:
         result, code = fn(args)
     except Exception as e:

@@ -1,5 +1,6 @@
-"""DC operating points of the latch bench in a given logic state.
+"""DC operating points of the cell bench in a given logic state.
 
+The latch (op_state):
 A held state is not unique (the hold pair is bistable, and a plain .op with
 .nodeset fell to the metastable point at the slow corner), so each state is
 reached by continuation: one ngspice DC sweep of a control voltage s from 0
@@ -7,6 +8,17 @@ to 2. At s=0 the latch is transparent with D at the wanted output state q;
 s 0..1 moves the clock to its wanted level, s 1..2 moves D to its wanted
 level. The last point (s=2, every source at its stated level) is the
 operating point used; it is checked to hold the wanted output state.
+
+The flip-flop (op_state_dff): at any clock level one of its latches holds,
+so no start point is determined by its sources alone. Its sweep of s from 0
+to 3 starts with CLK low (the master transparent, D at the state's start
+value) and a pull of 10 mS on each output of both instances towards the
+state's Q, which picks the held slave's state; s 0..1 fades the pull to
+nothing (the slave keeps its state by itself), s 1..2 moves the clock to
+its wanted level, s 2..3 moves D to its wanted level. The last point has no
+pull and every source at its stated level; it is checked to hold the wanted
+Q and master output QM (the master's output found through the device map as
+Q2M's and Q1M's collectors).
 """
 import pathlib
 
@@ -15,8 +27,7 @@ from benches import bench, spice
 STEPS = 40
 
 
-def state_sources(clk, d, q):
-    c = bench.CELL
+def state_sources(clk, d, q, c=bench.CELL):
     hi, lo = c["d_high"], c["d_low"]
     ch, cl = c["clk_high"], c["clk_low"]
     q0p, q0n = (hi, lo) if q else (lo, hi)        # D at s=0: the output state
@@ -38,7 +49,7 @@ def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, 
     folder = pathlib.Path(folder)
     if clk and d != q:
         raise ValueError("a transparent latch has Q = D")
-    hi, lo = bench.CELL["d_high"], bench.CELL["d_low"]
+    hi, lo = cell.facts["d_high"], cell.facts["d_low"]
     qp, qn = (hi, lo) if q else (lo, hi)
     opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
     extra = (f".nodeset v(qp)={qp} v(qn)={qn} v(q2p)={qp} v(q2n)={qn}\n"
@@ -46,7 +57,7 @@ def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, 
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
     control = f"dc VS 0 2 {2 / STEPS}\nwrite {name}.raw"
-    text = bench.deck(cell, corner, state_sources(clk, d, q), control, extra)
+    text = bench.deck(cell, corner, state_sources(clk, d, q, cell.facts), control, extra)
     log = bench.run_deck(cell, text, folder, name)
     data = spice.read_raw(raw)
     s = spice.vector(data, "v(s)", raw)
@@ -57,4 +68,67 @@ def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, 
     margin = (hi - lo) / 2
     if check_state and (vqp - vqn if q else vqn - vqp) < margin:
         raise spice.SimError(f"{raw}: not in state q={q} (Q_P {vqp:.3f} V, Q_N {vqn:.3f} V)")
+    return last, log
+
+
+DFF_STEPS = 60
+PULL_SIEMENS = 0.01
+
+
+def dff_state_sources(c, clk, d, qm, q):
+    """Sources of the flip-flop's sweep (module docstring) ending in CLK clk,
+    D d, master output qm and output q (1 high, 0 low)."""
+    hi, lo = c["d_high"], c["d_low"]
+    ch, cl = c["clk_high"], c["clk_low"]
+    start = qm if clk else q                      # D at s=0: the master agrees with the slave
+    d0p, d0n = (hi, lo) if start else (lo, hi)
+    dtp, dtn = (hi, lo) if d else (lo, hi)
+    ctp, ctn = (ch, cl) if clk else (cl, ch)
+    qp, qn = (hi, lo) if q else (lo, hi)
+    fade = "max(1-v(s),0)"
+    lines = [
+        "VS s 0 0",
+        f"BCP cp 0 V = {cl} + ({ctp} - ({cl}))*min(max(v(s)-1,0),1)",
+        f"BCN cn 0 V = {ch} + ({ctn} - ({ch}))*min(max(v(s)-1,0),1)",
+        f"BDP dp 0 V = {d0p} + ({dtp} - ({d0p}))*min(max(v(s)-2,0),1)",
+        f"BDN dn 0 V = {d0n} + ({dtn} - ({d0n}))*min(max(v(s)-2,0),1)",
+    ]
+    for node, level in (("qp", qp), ("qn", qn), ("q2p", qp), ("q2n", qn)):
+        lines.append(f"BPULL{node.upper()} {node} 0 I = {PULL_SIEMENS}*(v({node})-({level}))*{fade}")
+    return "\n".join(lines)
+
+
+def op_state_dff(cell, corner, clk, d, qm, q, folder, name, warn=False, currents=False,
+                 check_state=True):
+    """The flip-flop's operating point with CLK clk, D d, master output qm and
+    output q. A transparent slave (CLK high) has q = qm; a transparent master
+    (CLK low) has qm = d. Returns ({vector: value}, log)."""
+    folder = pathlib.Path(folder)
+    if clk and q != qm:
+        raise ValueError("a transparent slave has Q = QM")
+    if not clk and qm != d:
+        raise ValueError("a transparent master has QM = D")
+    opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
+    extra = f".options {' '.join(opts)}" if opts else ""
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    control = f"dc VS 0 3 {3 / DFF_STEPS}\nwrite {name}.raw"
+    text = bench.deck(cell, corner, dff_state_sources(cell.facts, clk, d, qm, q), control, extra)
+    log = bench.run_deck(cell, text, folder, name)
+    data = spice.read_raw(raw)
+    s = spice.vector(data, "v(s)", raw)
+    if len(s) != DFF_STEPS + 1 or abs(s[-1] - 3) > 1e-9:
+        raise spice.SimError(f"{raw}: sweep ended at s={s[-1]} after {len(s)} points")
+    last = {k: v[-1] for k, v in data.items()}
+    if check_state:
+        margin = (cell.facts["d_high"] - cell.facts["d_low"]) / 2
+        for label, want, (pos, neg) in (("Q", q, ("Q_P", "Q_N")),
+                                        ("QM", qm, (("Q2M", "c"), ("Q1M", "c")))):
+            vp = last.get(cell.node_vector(cell.node(pos), "x1", bench.DUT_NODES).lower())
+            vn = last.get(cell.node_vector(cell.node(neg), "x1", bench.DUT_NODES).lower())
+            if vp is None or vn is None:
+                raise spice.SimError(f"{raw}: no voltage of {label}")
+            if (vp - vn if want else vn - vp) < margin:
+                raise spice.SimError(f"{raw}: not in state {label}={want} "
+                                     f"({label}_P {vp:.3f} V, {label}_N {vn:.3f} V)")
     return last, log

@@ -1,9 +1,11 @@
-"""Function bench (specification 4.3): PRBS-7 through the latch, sampled,
+"""Function bench (specification 4.3): PRBS-7 through the cell, sampled,
 and the cell's Verilog model run by iverilog on the same stimulus.
 
-python3 -m benches.function [--netlist N] [--out D] [--corner C]... [--freq F]
+python3 -m benches.function [--cell C] [--netlist N] [--names M] [--out D] [--corner C]... [--freq F]
 Writes D/function.json with both bit sequences per corner (the gate is
-checks/figures.judge_function); exit 0 measured, 2 could not run.
+checks/figures.judge_function; for the flip-flop also the C++ model
+compare, checks/dffmodel.py, which reads the samples and their periods);
+exit 0 measured, 2 could not run.
 Default corners: typical and slow (spec.yaml figure corners).
 --freq defaults to the bench's stated test rate, 10 GHz (benches/bench.py).
 Stimulus and sample instants: benches/stimulus.py. Sampled value: 1 when
@@ -18,6 +20,10 @@ from benches import bench, spice, stimulus
 from readers import spec
 
 MODEL = bench.ROOT / "cells" / "cml_latch" / "cml_latch.v"
+
+
+def model_of(cell):
+    return bench.cell_dir(cell.facts["name"]) / f"{cell.facts['name']}.v"
 
 
 def prbs_bits():
@@ -53,7 +59,7 @@ def transient(cell, corner, stim, folder, name, save, tmax=None):
     tmax = tmax or stim.edge / 5
     control = "\n".join([f"tran {tstep:.4e} {stim.tstop:.6e} 0 {tmax:.4e}",
                          f"write {name}.raw {' '.join(save)}"])
-    text = bench.deck(cell, corner, stim.spice_sources(bench.CELL), control)
+    text = bench.deck(cell, corner, stim.spice_sources(cell.facts), control, getattr(stim, "extra", ""))
     bench.run_deck(cell, text, folder, name)
     data = spice.read_raw(raw)
     t = spice.vector(data, "time", raw)
@@ -65,14 +71,21 @@ def transient(cell, corner, stim, folder, name, save, tmax=None):
 def check(cell, corner, freq, folder, bits=None):
     """The function check at one corner and clock frequency -> judge dict."""
     folder = pathlib.Path(folder)
-    stim = stimulus.prbs_stimulus(freq, bits or prbs_bits())
-    ref = stimulus.reference_bits(stim, MODEL, folder)
+    dff = cell.facts["kind"] == "dff"
+    make = stimulus.prbs_stimulus_dff if dff else stimulus.prbs_stimulus
+    stim = make(freq, bits or prbs_bits())
+    ref = stimulus.reference_bits(stim, model_of(cell), folder, cell.facts["name"])
     data = transient(cell, corner, stim, folder, "function", ["v(qp)", "v(qn)"])
     t, qp, qn = data["time"], spice.vector(data, "v(qp)"), spice.vector(data, "v(qn)")
     diffs = [interp(t, qp, ts) - interp(t, qn, ts) for ts, _ in stim.samples]
     got = [1 if d > 0 else 0 for d in diffs]
-    return {"freq": freq, "bits": len(stim.bits), "reference": ref, "measured": got,
-            "equal": equal(ref, got), "min_margin_v": min(abs(d) for d in diffs)}
+    out = {"freq": freq, "bits": len(stim.bits), "reference": ref, "measured": got,
+           "equal": equal(ref, got), "min_margin_v": min(abs(d) for d in diffs),
+           "sample_times_s": [ts for ts, _ in stim.samples]}
+    if dff:
+        out.update(periods=stim.periods, latency=stimulus.DFF_LATENCY,
+                   sample_phase=stimulus.DFF_SAMPLE_PHASE)
+    return out
 
 
 def equal(ref, got):
@@ -82,21 +95,23 @@ def equal(ref, got):
 
 
 def run(args):
-    cell = bench.Cell(args.netlist)
+    cell = bench.open_cell(args)
     corners = bench.figure_corners(args.corner)
     out = pathlib.Path(args.out)
     per = dict(bench.parallel(lambda it: (it[0], check(cell, it[1], args.freq, out / it[0])),
                               corners.items()))
     return {"bench": "function", "netlist": str(cell.path), "form": cell.form,
-            "freq": args.freq, "load": bench.LOAD, "corners": per}, bench.EXIT_PASS
+            "freq": args.freq, "load": cell.facts["load"], "cell": cell.facts["name"],
+            "corners": per}, bench.EXIT_PASS
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     bench.common_args(ap, "function")
-    ap.add_argument("--freq", type=float, default=bench.CELL["test_rate"],
-                    help="clock frequency in Hz (default: the stated test rate)")
+    ap.add_argument("--freq", type=float,
+                    help="clock frequency in Hz (default: the cell's stated test rate)")
     args = ap.parse_args(argv)
+    args.freq = args.freq or bench.facts(args.cell)["test_rate"]
     return bench.main_wrapper(run, args, "function")
 
 

@@ -1,22 +1,32 @@
 """Clocked PRBS stimulus, written both as SPICE PWL sources and as a Verilog
 testbench around the cell's Verilog model (the reference).
 
-Timeline (T = 1/f, every time rounded to 1 fs so both sides use the same):
+Timeline of the latch (T = 1/f, every time rounded to 1 fs so both sides
+use the same):
   CLK high (latch transparent) from 0, falls at T/2, then rises at T + kT and
   falls at T + kT + T/2 for bit k = 0..n-1;
   D is bit 0 from 0 and changes to bit k at T + kT - T/4 (mid hold phase,
   a quarter period away from both clock edges);
   two samples a bit: T + kT + 0.4T (transparent: Q follows D = bit k) and
   T + kT + 0.9T (holding bit k while D already shows bit k+1).
+Timeline of the flip-flop (prbs_stimulus_dff): the same clock; D shows bit k
+during clock period k, [kT, (k+1)T): bit 0 from 0, bit k from kT + T/4 (a
+quarter period after the rising edge at kT, while the master holds); the
+rising edge at (k+1)T takes bit k; one sample a period, at jT + 0.6T for
+periods j = 1..n, which shows bit j-1 (latency DFF_LATENCY = 1 period).
 Times are the 50 % points of linear edges of T/10 (0-100 %).
+The divide-by-2 clock (divider_clock) is a differential sine instead.
 """
 import pathlib
 import subprocess
 
 from readers import kit
 
-SAMPLE_PHASES = (0.4, 0.9)   # sample instants after a clock rise, in periods
+SAMPLE_PHASES = (0.4, 0.9)   # latch: sample instants after a clock rise, in periods
 EDGE_FRACTION = 0.1          # input edges (0-100 %) as a fraction of the period
+DFF_SAMPLE_PHASE = 0.6       # flip-flop: one sample a period, 0.6 T after the rising edge
+DFF_D_PHASE = 0.25           # flip-flop: D changes a quarter period after a rising edge
+DFF_LATENCY = 1              # flip-flop: the sample of period j shows D's bit j - 1
 
 
 def prbs7(nbits, seed):
@@ -110,6 +120,32 @@ def prbs_stimulus(freq, bits):
     stim = Stimulus(T, T * EDGE_FRACTION, clk, d, bits[0], samples, fs(T + n * T))
     stim.freq, stim.bits = freq, list(bits)
     return stim
+
+
+def prbs_stimulus_dff(freq, bits):
+    """The flip-flop's function stimulus (timeline in the module docstring).
+    stim.periods[i] is the clock period of sample i."""
+    T = 1.0 / freq
+    n = len(bits)
+    clk = [(fs(T / 2), 0)]
+    for k in range(n):
+        clk += [(fs(T + k * T), 1), (fs(T + k * T + T / 2), 0)]
+    d = [(fs(k * T + DFF_D_PHASE * T), bits[k]) for k in range(1, n) if bits[k] != bits[k - 1]]
+    periods = list(range(DFF_LATENCY, n + DFF_LATENCY))
+    samples = [(fs(j * T + DFF_SAMPLE_PHASE * T), i) for i, j in enumerate(periods)]
+    stim = Stimulus(T, T * EDGE_FRACTION, clk, d, bits[0], samples, fs((n + DFF_LATENCY) * T + T))
+    stim.freq, stim.bits, stim.periods = freq, list(bits), periods
+    return stim
+
+
+def divider_clock(freq, c, tstart_low=True):
+    """The divide-by-2 bench's clock: a differential sine at freq whose peaks
+    are the CLK interface levels (c: the cell's facts), starting low (CLK_P
+    at its low peak at time 0, so the first rising crossing is at T/4)."""
+    mid, amp = (c["clk_high"] + c["clk_low"]) / 2, (c["clk_high"] - c["clk_low"]) / 2
+    sign = -1 if tstart_low else 1
+    return (f"VCP cp 0 SIN({mid:.6g} {sign * amp:.6g} {freq:.9g} 0 0 90)\n"
+            f"VCN cn 0 SIN({mid:.6g} {-sign * amp:.6g} {freq:.9g} 0 0 90)")
 
 
 def reference_bits(stim, model, folder, module="cml_latch"):

@@ -1,9 +1,13 @@
 """Tail current bench (specification 4.2).
 
-python3 -m benches.tail [--netlist N] [--out D] [--corner C]...
-Tail current = the cell's VEE pin current, i(VIEE), positive out of the pin
-(tail, substrate tie and all), at the DC operating points with the latch
-transparent and D high and low, with the cell's stated nominal (1 mA).
+python3 -m benches.tail [--cell C] [--netlist N] [--names M] [--out D] [--corner C]...
+At the swing bench's DC operating points (benches/swing.py: both output
+states), against the cell's stated nominal (1 mA a tail):
+  the latch: its one tail current = the cell's VEE pin current, i(VIEE),
+  positive out of the pin (tail, substrate tie and all);
+  the flip-flop: each latch's tail current = the collector current of its
+  tail HBT (Q7M, Q7S, found through the device map), and the VEE pin
+  current beside them (for the power figure).
 Writes D/tail.json (the figure is checks/figures.judge_tail); exit 0
 measured, 2 could not run.
 """
@@ -15,15 +19,24 @@ from benches import bench, swing
 
 
 def run(args):
-    cell = bench.Cell(args.netlist)
+    cell = bench.open_cell(args)
     corners = bench.figure_corners(args.corner)
-    nominal = bench.CELL["tail_nominal"]
-    measured = {}
+    nominal = cell.facts["tail_nominal"]
+    tails = cell.facts["tails"]
+    pin, per_tail = {}, {}
     for n, c in corners.items():
         ops = swing.levels(cell, c, pathlib.Path(args.out) / n)
-        measured[n] = {f"d{d}": ops[d]["i(viee)"] for d in ops}
-    return {"bench": "tail", "definition": bench.TAIL_DEFINITION, "nominal": nominal,
-            "netlist": str(cell.path), "form": cell.form, "current_a": measured}, bench.EXIT_PASS
+        pin[n] = {f"d{d}": ops[d]["i(viee)"] for d in ops}
+        if tails:
+            per_tail[n] = {t: {f"d{d}": ops[d][cell.ic_vector(cell.hbt(t)).lower()] for d in ops}
+                           for t in tails}
+    out = {"bench": "tail", "nominal": nominal, "cell": cell.facts["name"],
+           "netlist": str(cell.path), "form": cell.form, "vee_pin_a": pin}
+    if tails:
+        out.update(definition=bench.TAIL_DEFINITION_HBT, tails_a=per_tail)
+    else:
+        out.update(definition=bench.TAIL_DEFINITION, current_a=pin)
+    return out, bench.EXIT_PASS
 
 
 def main(argv=None):

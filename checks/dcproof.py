@@ -1,10 +1,13 @@
 """DC proof (specification section 3) at the six points of spec.yaml 2.3.
 
-python3 -m checks.dcproof [--netlist N] [--out D]
-For every point and every logic state (CLK high with D = Q high or low;
-CLK low with D high or low and the held Q high or low: six states), one
-ngspice DC operating point of the latch bench (benches/bench.py, reached
-by the continuation of benches/dcop.py), with .options warn=1 savecurrents.
+python3 -m checks.dcproof [--cell C] [--netlist N] [--names M] [--out D]
+For every point and every logic state, one ngspice DC operating point of
+the cell bench (benches/bench.py, reached by the continuation of
+benches/dcop.py), with .options warn=1 savecurrents. The latch's states:
+CLK high with D = Q high or low; CLK low with D high or low and the held Q
+high or low: six. The flip-flop's: CLK high (slave transparent, Q = QM)
+with D high or low and the held QM high or low; CLK low (master
+transparent, QM = D) with D high or low and the held Q high or low: eight.
 Every HBT of the cell under test (X1): V_CE = v(c) - v(e) at its terminals,
 I_C = the kit's VBIC instance's collector current; judged by
 checks/figures.judge_dc_proof against spec.yaml section 3. Second witness:
@@ -23,11 +26,20 @@ from readers import spec
 
 EXIT_MISS = 1   # a miss or an undecided proof (0 pass, 2 could not run)
 STATES = [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]
+# the flip-flop's (clk, d, qm, q)
+DFF_STATES = [(1, d, qm, qm) for d in (1, 0) for qm in (1, 0)] + \
+             [(0, d, d, q) for d in (1, 0) for q in (1, 0)]
 
 
-def state_label(clk, d, q):
+def states_of(cell):
+    return DFF_STATES if cell.facts["kind"] == "dff" else STATES
+
+
+def state_label(*state):
+    """(clk, d, q) of the latch or (clk, d, qm, q) of the flip-flop."""
     hl = lambda v: "high" if v else "low"
-    return f"CLK {hl(clk)}, D {hl(d)}, Q {hl(q)}"
+    names = ("CLK", "D", "Q") if len(state) == 3 else ("CLK", "D", "QM", "Q")
+    return ", ".join(f"{n} {hl(v)}" for n, v in zip(names, state))
 
 
 def point_label(p):
@@ -49,11 +61,15 @@ def prove_point(cell, p, folder):
     """(records, SOA lines, errors) at one proof point."""
     records, soa, errors = [], [], []
     label = point_label(p)
-    for clk, d, q in STATES:
-        st = state_label(clk, d, q)
+    for state in states_of(cell):
+        st = state_label(*state)
+        keys = ("clk", "d", "qm", "q") if len(state) == 4 else ("clk", "d", "q")
+        name = "_".join(f"{k}{v}" for k, v in zip(keys, state))
         try:
-            data, log = dcop.op_state(cell, p, clk, d, q, folder, f"clk{clk}_d{d}_q{q}",
-                                      warn=True, currents=True)
+            if len(state) == 4:
+                data, log = dcop.op_state_dff(cell, p, *state, folder, name, warn=True, currents=True)
+            else:
+                data, log = dcop.op_state(cell, p, *state, folder, name, warn=True, currents=True)
         except (spice.SimError, ValueError) as e:
             errors.append(f"{label}, {st}: {e}")
             continue
@@ -63,7 +79,7 @@ def prove_point(cell, p, folder):
 
 
 def run(args):
-    cell = bench.Cell(args.netlist)
+    cell = bench.open_cell(args)
     points = spec.section("2 corners")["dc_proof_points"]
     out = pathlib.Path(args.out)
     results = bench.parallel(lambda ip: prove_point(cell, ip[1], out / f"point{ip[0]}"),
@@ -72,12 +88,13 @@ def run(args):
     soa = [m for _, ms, _ in results for m in ms]
     errors = [e for _, _, es in results for e in es]
     verdict = figures.judge_dc_proof(records, [point_label(p) for p in points],
-                                     [state_label(*s) for s in STATES],
+                                     [state_label(*s) for s in states_of(cell)],
                                      [h["name"] for h in cell.hbts], soa)
     ok = verdict["pass"] and not errors
     reason = "; ".join(errors + verdict["misses"] + verdict["undecided"][:10])
     return {"bench": "dcproof", "pass": ok, "netlist": str(cell.path), "form": cell.form,
-            "points": [point_label(p) for p in points], "states": [state_label(*s) for s in STATES],
+            "points": [point_label(p) for p in points], "cell": cell.facts["name"],
+            "states": [state_label(*s) for s in states_of(cell)],
             "devices": [h["name"] for h in cell.hbts], "errors": errors, "records": records,
             **verdict, "gates": [{"name": "DC proof", "verdict": "pass" if ok else "fail",
                                   "reason": reason}]}, \

@@ -107,16 +107,21 @@ def judge_tail(currents, nominal, corners, limits=None):
     return rows
 
 
-# ---- 4.5 delays: the largest of both edges per kind, judged at slow
-def judge_delays(delays, corners, limits=None):
-    """delays: {corner: {'clk_to_q': {edge: s}, 'd_to_q': {edge: s}}}.
-    Returns (figure rows at the judged corner, largest {corner: {kind: value}})."""
-    lat = (limits or figure_limits())["latch"]
-    limit = {"clk_to_q": lat["clk_to_q_max_slow"], "d_to_q": lat["d_to_q_max_slow"]}
+# ---- 4.5, 4.6 delays: the largest of both edges per kind, judged at slow
+def judge_delays(delays, corners, limits=None, kind_of_cell="latch"):
+    """delays: {corner: {'clk_to_q': {edge: s}, 'd_to_q': {edge: s}}} (the
+    flip-flop: clk_to_q only). Returns (figure rows at the judged corner,
+    largest {corner: {kind: value}})."""
+    lim = limits or figure_limits()
+    if kind_of_cell == "dff":
+        limit = {"clk_to_q": lim["dff"]["clk_to_q_max_slow"]}
+    else:
+        lat = lim["latch"]
+        limit = {"clk_to_q": lat["clk_to_q_max_slow"], "d_to_q": lat["d_to_q_max_slow"]}
     rows, largest = [], {}
     for c in corners:
         largest[c] = {}
-        for kind in ("clk_to_q", "d_to_q"):
+        for kind in limit:
             edges = ((delays or {}).get(c) or {}).get(kind) or {}
             vals = [number(edges.get(e)) for e in ("rise", "fall")]
             worst = None if None in vals else max(vals)
@@ -133,6 +138,35 @@ def judge_toggle(fmax, corner, floor):
     met when found at or above the function gate's rate (floor, inclusive)."""
     fl = number(floor)
     return figure("maximum toggle rate", corner, fmax, "Hz", fl, lambda v: v >= fl)
+
+
+def toggle_floor_dff(corner, limits=None):
+    """4.6: the flip-flop's divide-by-2 floor at a figure corner (None when
+    the specification sets none there: the figure is then undecided)."""
+    return number((limits or figure_limits())["dff"].get(f"toggle_min_{corner}"))
+
+
+def judge_toggle_dff(fmax, corner, limits=None):
+    fl = toggle_floor_dff(corner, limits)
+    return figure("maximum toggle rate (divide-by-2)", corner, fmax, "Hz", fl,
+                  lambda v: v >= fl)
+
+
+# ---- 4.2 each tail of a cell with several
+def judge_tails(tails, nominal, corners, limits=None, names=None):
+    """tails: {corner: {tail: {state: amps}}}; one figure row a tail and
+    corner, each judged on its value furthest from nominal (judge_tail).
+    names: the tails that must be there (the cell's facts); one that was
+    not measured is undecided at every corner."""
+    found = sorted({t for c in corners for t in ((tails or {}).get(c) or {})})
+    names = list(names) if names else found
+    rows = []
+    for t in names or ["(none measured)"]:
+        per = {c: list((((tails or {}).get(c) or {}).get(t) or {}).values()) or None for c in corners}
+        for r in judge_tail(per, nominal, corners, limits):
+            r["name"] = f"tail current ({t})"
+            rows.append(r)
+    return rows
 
 
 # ---- section 3: DC proof
@@ -191,10 +225,11 @@ def gate_row(name, ok, reason=""):
     return {"name": name, "verdict": "pass" if ok else "fail", "reason": reason}
 
 
-def judge_benches(data, corners):
+def judge_benches(data, corners, kind="latch", tails=None):
     """data: {bench: its JSON, or None when it could not run}; corners: the
-    figure corners that must all be there. Returns (gate rows, figure rows,
-    {'swing': swing verdict, 'largest_delays': {corner: {kind: s}}})."""
+    figure corners that must all be there; kind: the cell's ('latch' or
+    'dff'); tails: the tail names a cell with several must have. Returns (gate rows, figure rows, {'swing': swing verdict,
+    'largest_delays': {corner: {kind: s}}})."""
     data = {k: v or {} for k, v in (data or {}).items()}
     gates, rows = [], []
     per = (data.get("function") or {}).get("corners") or {}
@@ -209,14 +244,19 @@ def judge_benches(data, corners):
     gates.append(gate_row("swing", sw["pass"], "; ".join(sw["misses"])))
     tail = data.get("tail") or {}
     cur = tail.get("current_a") or {}
-    rows += judge_tail({c: list(v.values()) for c, v in cur.items() if isinstance(v, dict)},
-                       tail.get("nominal"), corners)
-    delay_rows, largest = judge_delays((data.get("delay") or {}).get("delays_s"), corners)
+    if kind == "dff":
+        rows += judge_tails(tail.get("tails_a"), tail.get("nominal"), corners, names=tails)
+    else:
+        rows += judge_tail({c: list(v.values()) for c, v in cur.items() if isinstance(v, dict)},
+                           tail.get("nominal"), corners)
+    delay_rows, largest = judge_delays((data.get("delay") or {}).get("delays_s"), corners,
+                                       kind_of_cell=kind)
     rows += delay_rows
     tg = data.get("toggle") or {}
     for c in corners:
         r = (tg.get("corners") or {}).get(c) or {}
-        f = judge_toggle(r.get("fmax_hz"), c, tg.get("lo_hz"))
+        f = (judge_toggle_dff(r.get("fmax_hz"), c) if kind == "dff" else
+             judge_toggle(r.get("fmax_hz"), c, tg.get("lo_hz")))
         if r and not r.get("bracketed"):
             f["note"] = "every bisection step passed: the rate may lie above its upper end"
         rows.append(f)

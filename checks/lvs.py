@@ -24,7 +24,11 @@ Array LVS (run_array): python3 -m checks.lvs --array-top C_array --gds A
 runs the kit's run_lvs.py on the 2 x 2 abutment array A (klayout/array.py)
 against a flat schematic written to D/C_array.spice from the cell's hand
 schematic: the rails the abutment joins (from the template's rail facts
-and the array's arrangement) are shared nets, the substrate one net. The
+and the array's arrangement) are shared nets, the substrate one net. A
+pair array (klayout/array.py with two cells, A B / flipped B A):
+--array-top A_B_pair --schematic cells/A/A.spice,cells/B/B.spice --cell A,B,
+the flat schematic written from both cells' hand schematics, the same
+rails joined (GND through the array, VEE and VB along each row). The
 array has no top-level labels, so run_lvs.py runs with the kit's
 --ignore_top_ports_mismatch (no top-level port names to compare); the
 devices and nets are compared as in the cell LVS. Same verdict reading;
@@ -288,30 +292,68 @@ def array_nets(sub, template):
     return joined, substrate
 
 
+def array_arrangement(count):
+    """The cell (index into the array's cells) at each row and column, as
+    klayout/array.py places them: one cell A: A A / A A; two cells A, B:
+    A B / B A (row 1 mirrored about X, each row read from x = 0)."""
+    if count == 1:
+        return [[0] * ARRAY_COLS for _ in range(ARRAY_ROWS)]
+    if count == 2:
+        return [[0, 1], [1, 0]]
+    raise LvsError(f"an abutment array holds one cell or a pair, not {count} cells")
+
+
+def as_list(value):
+    """One schematic or cell name, or a list of them: a list."""
+    if isinstance(value, (str, pathlib.PurePath)):
+        return [value]
+    return list(value)
+
+
 def write_array_schematic(schematic, cell, top, template, out):
-    """Write the flat schematic of the 2 x 2 array `top` of `cell` to `out`:
-    every device of the cell's hand schematic once per instance (named
+    """Write the flat schematic of the 2 x 2 array `top` to `out`: of one
+    cell (`schematic` and `cell` one each: A A / A A) or of a pair (two
+    each, A and B: A B / B A, klayout/array.py's arrangement). Every device
+    of each instance's hand schematic once per instance (named
     <device>_r<row>c<col>), its nets prefixed r<row>c<col>_, except the rail
-    nets, which take the array net the abutment makes (array_nets), and the
-    substrate net, which stays one net for the whole array (the substrate
-    is one body; every ptap1 ties its row's VEE to it). The top subckt has
-    no ports: the array has no top-level labels. Returns {(class, KLayout
-    device name): schematic device name} for the mismatch report."""
-    sub = netlist.one(schematic, cell)
-    joined, substrate = array_nets(sub, template)
-    lines = [f"* {top}: the {ARRAY_ROWS} x {ARRAY_COLS} abutment array of {cell}, written by "
-             f"checks/lvs.py from {pathlib.Path(schematic).name}",
+    nets, which take the array net the abutment makes (array_nets: GND one
+    net through the array, VEE and VB one net a row, whichever cell holds
+    them), and the substrate net, which is one net for the whole array (the
+    substrate is one body; every ptap1 ties its row's VEE to it; a pair
+    whose cells name it differently gets the first cell's name). The top
+    subckt has no ports: the array has no top-level labels. Returns
+    {(class, KLayout device name): schematic device name} for the mismatch
+    report."""
+    schematics, cells = as_list(schematic), as_list(cell)
+    if len(schematics) != len(cells):
+        raise LvsError(f"{len(schematics)} schematic(s) for {len(cells)} cell(s)")
+    if len(cells) == 2 and cells[0] == cells[1]:
+        raise LvsError("a pair needs two different cells")
+    rows = array_arrangement(len(cells))
+    subs, nets = [], []
+    for s, c in zip(schematics, cells):
+        sub = netlist.one(s, c)
+        subs.append(sub)
+        nets.append(array_nets(sub, template))
+    joined = nets[0][0]   # the rails come from the template: the same for every cell
+    substrate = next((sorted(sb)[0] for _, sb in nets if sb), None)
+    what = cells[0] if len(cells) == 1 else f"{cells[0]} and {cells[1]}"
+    order = " / ".join(" ".join(cells[i] for i in row) for row in rows)
+    lines = [f"* {top}: the {ARRAY_ROWS} x {ARRAY_COLS} abutment array of {what} ({order}), "
+             f"written by checks/lvs.py from "
+             f"{', '.join(pathlib.Path(s).name for s in schematics)}",
              "* (row 1 mirrored about X at 2 x height); the rails the abutment joins:",
              *[f"*   {net}: {' '.join(names)}" for net, names in joined.items()],
-             f"* substrate: {' '.join(sorted(substrate)) or '(none)'}, one net for the array",
+             f"* substrate: {substrate or '(none)'}, one net for the array",
              f".subckt {top}"]
     names = {}
-    for r in range(ARRAY_ROWS):
-        for c in range(ARRAY_COLS):
+    for r, row in enumerate(rows):
+        for c, i in enumerate(row):
             tag = f"r{r}c{c}"
+            sub, (rails, own_substrate) = subs[i], nets[i]
             for d in sub.devices:
-                nodes = [joined[n][r] if n in joined else n if n in substrate else f"{tag}_{n}"
-                         for n in d.nodes]
+                nodes = [rails[n][r] if n in rails else substrate if n in own_substrate
+                         else f"{tag}_{n}" for n in d.nodes]
                 name = f"{d.name}_{tag}"
                 names[(d.model.upper(), name[1:].upper())] = name
                 params = [f"{k}={v}" for k, v in d.params.items()]
@@ -323,20 +365,23 @@ def write_array_schematic(schematic, cell, top, template, out):
 
 def run_array(gds, top, schematic, cell, run_dir, template=TEMPLATE):
     """LVS of the abutment array `top` in `gds` (klayout/array.py's output)
-    against the array schematic written from the cell's hand schematic
-    (run_dir/<top>.spice). Returns {gate: "LVS array", verdict, problems,
-    ...} and writes run_dir/lvs.json."""
+    against the array schematic written from the hand schematic of its cell,
+    or of its two cells for a pair (`schematic` and `cell` lists of two:
+    A, B), to run_dir/<top>.spice. Returns {gate: "LVS array", verdict,
+    problems, ...} and writes run_dir/lvs.json."""
     run_dir = pathlib.Path(run_dir)
-    result = {"gate": "LVS array", "cell": top, "gds": str(gds), "verdict": "fail",
-              "problems": [], "tolerance": "none (exact W/L match)",
-              "options": list(ARRAY_LVS_OPTIONS)}
+    schematics, cells = as_list(schematic), as_list(cell)
+    result = {"gate": "LVS array", "cell": top, "cells": [str(c) for c in cells],
+              "gds": str(gds), "verdict": "fail", "problems": [],
+              "tolerance": "none (exact W/L match)", "options": list(ARRAY_LVS_OPTIONS)}
     try:
-        for p, what in ((gds, "array GDS"), (schematic, "schematic"), (template, "template")):
+        for p, what in ((gds, "array GDS"), *((s, "schematic") for s in schematics),
+                        (template, "template")):
             if not pathlib.Path(p).is_file():
                 raise LvsError(f"{p}: no {what}")
         run_dir.mkdir(parents=True, exist_ok=True)
         sch = run_dir / f"{top}.spice"
-        names = write_array_schematic(schematic, cell, top, template, sch)
+        names = write_array_schematic(schematics, cells, top, template, sch)
         result["schematic"] = str(sch)
         lvsdb = kit_lvs(gds, sch, top, run_dir, result, ARRAY_LVS_OPTIONS)
         if result["problems"] and lvsdb.is_file():
@@ -350,16 +395,22 @@ def run_array(gds, top, schematic, cell, run_dir, template=TEMPLATE):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
-    ap.add_argument("--schematic", required=True)
-    ap.add_argument("--cell", required=True)
+    ap.add_argument("--schematic", required=True,
+                    help="the cell's hand schematic; array LVS of a pair: A.spice,B.spice")
+    ap.add_argument("--cell", required=True, help="the cell; array LVS of a pair: A,B")
     ap.add_argument("--ports", help="the interface: the Verilog model cells/C/C.v (cell LVS)")
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--array-top", help="array LVS: the top cell of the abutment array in --gds "
-                    "(klayout/array.py's output); --schematic and --cell are the cell's")
+                    "(klayout/array.py's output); --schematic and --cell are the cell's, or "
+                    "the pair's two, in the order given to klayout/array.py")
     ap.add_argument("--template", default=str(TEMPLATE), help="array LVS: the slice template")
     a = ap.parse_args(argv)
     if a.array_top:
-        r = run_array(a.gds, a.array_top, a.schematic, a.cell, a.run_dir, a.template)
+        schematics, cells = a.schematic.split(","), a.cell.split(",")
+        if len(schematics) != len(cells) or not 1 <= len(cells) <= 2:
+            ap.error("array LVS: --schematic A.spice[,B.spice] and --cell A[,B], as many of each")
+        r = run_array(a.gds, a.array_top, schematics if len(cells) == 2 else schematics[0],
+                      cells if len(cells) == 2 else cells[0], a.run_dir, a.template)
         return gate.report(f"lvs array {a.array_top}", r, r.get("mismatches", []))
     if not a.ports:
         ap.error("--ports is required for the cell LVS")

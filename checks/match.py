@@ -3,13 +3,23 @@ pair's leg lengths, taken with KLayout from the wire shapes of the GDS. The
 router's own check (agil's match.txt) stays as a second witness.
 
 python3 -m checks.match --gds G --cell C --place P --out-dir D
+                        [--schematic S --layout L --footprints F]
 The pairs are the placement file's `pair P N` lines. Writes D/match.json;
 exits 0 on pass, 1 on fail.
 
 Leg length of net X: the wiring of X from its pin to every device terminal,
 measured along the centrelines of the drawn top-cell wire shapes.
-1. The net is the one under X's pin label (checks/gdsnets: Metal1-3,
-   Via1-2). Its wiring is the net's top-cell shapes on Metal1-3 and its via
+An inner pair (both nets without a pin label, such as the flip-flop's
+master-to-slave QM_P/QM_N) starts instead at the first device terminal the
+hand schematic S puts on X (schematic order), found where checks/pins.py
+finds it (L's inst placed as klayout/assemble.py places it, F's terminal
+shape centre); every meeting point of that terminal is a start. The
+router's nets are trees, and on a tree the union of the paths from any one
+terminal to all the others is the same wiring, so the start changes no
+length there. Without S, L and F an inner pair fails as a pair without
+labels.
+1. The net is the one under X's pin label or start terminal (checks/gdsnets:
+   Metal1-3, Via1-2). Its wiring is the net's top-cell shapes on Metal1-3 and its via
    cuts; its device terminals are the net's shapes inside sub-cells (the
    PCells' metal: npn13G2 C/B bars, rppd pins, ...), merged per layer into
    polygons; polygons joined by a sub-cell's own via form one terminal.
@@ -276,9 +286,40 @@ def pin(nets, name):
     return metal, lp, net
 
 
-def leg(nets, name, label_metal, lp, net):
+def inner_start(nets, name, inner):
+    """(metal, point, net) of the first schematic terminal on inner net
+    `name`; inner = (schematic, layout, footprints) paths."""
+    from checks import pins
+    from readers import netlist
+    schematic, layout, footprints = inner
+    try:
+        sub = netlist.one(schematic, nets.top.name)
+        insts = pins.read_insts(layout, nets.top.name)
+        fps = pins.read_footprints(footprints)
+    except (netlist.NetlistError, pins.PinsError, OSError) as e:
+        raise MatchError(f"net {name}: inner pair, its start terminal cannot be read: {e}")
+    problems = []
+    terms = [t for t in pins.terminals(sub, insts, fps, schematic, layout, problems) if t[2] == name]
+    if not terms or not terms[0][3]:
+        raise MatchError(f"net {name}: no pin label and no schematic terminal on it "
+                         f"{'; '.join(problems[:3])}")
+    dev, term, _node, pts, _fp, _inst = terms[0]
+    metal, (x, y) = pts[0]
+    net = nets.net_at(metal, db_point(x, y))
+    if net is None:
+        raise MatchError(f"net {name}: start terminal {dev}.{term} at ({x},{y}) {metal} is on no metal")
+    return metal, (x, y), net, f"{dev}.{term}"
+
+
+def db_point(x, y):
+    import klayout.db as db
+    return db.Point(int(round(x)), int(round(y)))
+
+
+def leg(nets, name, label_metal, lp, net, start=None):
     """Measure one leg: (length, [terminal dicts]); MatchError on a leg
-    that cannot be measured."""
+    that cannot be measured. start: the start terminal's point of an inner
+    pair (lp is then that point, not a label)."""
     g = Graph()
     wires = {m: boxes_of(nets.shapes(net, m, False), f"net {name} {m}") for m in METALS}
     lines = {m: [centreline(b) for b in bs] for m, bs in wires.items()}
@@ -310,8 +351,8 @@ def leg(nets, name, label_metal, lp, net):
             c = ((x0 + x1) / 2, (y0 + y1) / 2)
             attach((via, *c), lo, c)
             attach((via, *c), hi, c)
-    src = ("label", float(lp.x), float(lp.y))
-    if not attach(src, label_metal, (lp.x, lp.y)):
+    src = ("label", float(lp.x), float(lp.y)) if start is None else ("start", *map(float, start))
+    if start is None and not attach(src, label_metal, (lp.x, lp.y)):
         raise MatchError(f"net {name}: label at ({lp.x},{lp.y}) {label_metal} is on no top-cell wire")
     terms = terminals(nets, net, f"net {name}")
     if not terms:
@@ -328,7 +369,12 @@ def leg(nets, name, label_metal, lp, net):
         for i, u in enumerate(ends):   # crossing the terminal: device metal, no wire
             for v in ends[i + 1:]:
                 g.edge(u, v, l1(u[1:], v[1:]), 0)
+        if start is not None and any(inside(start, b) for b in by_metal.get(label_metal, [])):
+            for e in ends:                      # the start terminal: each of its meeting points
+                g.edge(src, e, 0, 0)
         entries.append((label, ends))
+    if start is not None and not g.adj[src]:
+        raise MatchError(f"net {name}: the start terminal at {start} meets no top-cell wire")
     for m in METALS:   # cut every segment at the nodes on it
         for (x0, x1), (y0, y1) in lines[m]:
             on = sorted(p for p in points[m] if x0 <= p[0] <= x1 and y0 <= p[1] <= y1)
@@ -356,7 +402,8 @@ def num(x):
     return int(x) if float(x).is_integer() else x
 
 
-def run(gds, cell, place, out_dir):
+def run(gds, cell, place, out_dir, inner=None):
+    """inner: (schematic, layout.txt, footprints.txt) for pairs without pins."""
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     result = {"gate": GATE, "cell": cell, "gds": str(gds), "verdict": "fail",
@@ -370,11 +417,20 @@ def run(gds, cell, place, out_dir):
                    "terminals_p": [], "terminals_n": []}
             result["pairs"].append(row)
             try:
-                pin_p, pin_n = pin(nets, p), pin(nets, n)
-                if pin_p[2].cluster_id == pin_n[2].cluster_id:
-                    raise MatchError("both labels are on one net")
-                len_p, row["terminals_p"] = leg(nets, p, *pin_p)
-                len_n, row["terminals_n"] = leg(nets, n, *pin_n)
+                labelled = [t for t, _m, _p in nets.labels]
+                if inner and p not in labelled and n not in labelled:
+                    (mp, sp, np_, row["start_p"]), (mn, sn, nn, row["start_n"]) = \
+                        inner_start(nets, p, inner), inner_start(nets, n, inner)
+                    if np_.cluster_id == nn.cluster_id:
+                        raise MatchError("both start terminals are on one net")
+                    len_p, row["terminals_p"] = leg(nets, p, mp, db_point(*sp), np_, sp)
+                    len_n, row["terminals_n"] = leg(nets, n, mn, db_point(*sn), nn, sn)
+                else:
+                    pin_p, pin_n = pin(nets, p), pin(nets, n)
+                    if pin_p[2].cluster_id == pin_n[2].cluster_id:
+                        raise MatchError("both labels are on one net")
+                    len_p, row["terminals_p"] = leg(nets, p, *pin_p)
+                    len_n, row["terminals_n"] = leg(nets, n, *pin_n)
             except MatchError as e:
                 result["problems"].append(f"pair {p} {n}: {e}")
                 continue
@@ -397,8 +453,14 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--place", required=True)
     ap.add_argument("--out-dir", required=True)
+    ap.add_argument("--schematic", help="inner pairs: the hand schematic")
+    ap.add_argument("--layout", help="inner pairs: agil's layout.txt")
+    ap.add_argument("--footprints", help="inner pairs: footprints.txt")
     a = ap.parse_args(argv)
-    r = run(a.gds, a.cell, a.place, a.out_dir)
+    given = [a.schematic, a.layout, a.footprints]
+    if any(given) and not all(given):
+        ap.error("--schematic, --layout and --footprints go together")
+    r = run(a.gds, a.cell, a.place, a.out_dir, given if all(given) else None)
     return gate.report(f"{GATE} {a.cell}", r,
                        [f"{x['p']} {x['n']}: {x['len_p']} {x['len_n']} nm, mismatch {x['mismatch']}, "
                         f"tol {x['tol']}" for x in r["pairs"] if x["len_p"] is not None])

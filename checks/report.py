@@ -57,7 +57,90 @@ def bench_statement(freq):
     ]
 
 
-def write(cell, s, path):
+def dff_statement(freq, toggle):
+    """What the flip-flop's benches drove, loaded and sampled."""
+    from benches import bench, delay, divider, stimulus
+    c = bench.FACTS["cml_dff"]
+    f = f"{freq / 1e9:g} GHz" if freq else "the stated test rate"
+    return [
+        "The bench (benches/bench.py, the same for every figure):", "",
+        f"- Output load: {c['load']}.",
+        f"- Inputs: ideal sources at the interface levels, D high {c['d_high']:g} V / low "
+        f"{c['d_low']:g} V, CLK high {c['clk_high']:g} V / low {c['clk_low']:g} V; VB from the mirror "
+        f"reference (an ideal {c['tail_nominal'] * 1e3:g} mA into a diode-connected npn13G2 Nx="
+        f"{c['ref_nx']} over an rppd, the bench's stand-in for C5), shared by both tails.",
+        f"- Function gate: PRBS-7 on D at {f}, linear 0-100 % edges of {stimulus.EDGE_FRACTION:g} of "
+        f"the clock period; D shows bit k from {stimulus.DFF_D_PHASE:g} T after the rising edge at kT; "
+        f"Q is sampled once a clock period, {stimulus.DFF_SAMPLE_PHASE:g} T after the rising edge of "
+        f"period j, as the sign of v(Q_P) - v(Q_N); the sample of period j is bit j - "
+        f"{stimulus.DFF_LATENCY}. The samples are compared with the Verilog model under Icarus on the "
+        "same stimulus and with the bit-level C++ model (`agil dff-model`, model/ in the C++ tree, "
+        "its own PRBS-7 of the specification's length and seed, latency one period).",
+        f"- CLK->Q: {delay.EDGE * 1e12:g} ps edges, Q set low, then a rising and a falling output "
+        "edge, each taken by a rising clock edge with D changed 25 ps before; delay between the 50 % "
+        "crossings of the differential clock and output; both output edges are in the table.",
+        f"- Maximum toggle rate as a divide-by-2: Q_N fed to D, the clock a differential sine whose "
+        f"peaks are the CLK levels, starting low; a step passes when the output toggles every clock "
+        f"period (sampled {divider.SAMPLE_PHASE:g} T after each rising crossing) over "
+        f"{divider.COUNT_CYCLES} cycles after {divider.SETTLE_CYCLES} settling cycles, with at least "
+        "the specification's least single-ended swing (4.1) on Q_P and Q_N in every output period; "
+        f"a bisection of {toggle.get('steps', '-')} steps between {fmt(toggle.get('lo_hz'), 'GHz', 1e-9, 0)} "
+        f"and {fmt(toggle.get('hi_hz'), 'GHz', 1e-9, 0)} (the upper end taken as failing).",
+        "- Tail currents: each latch's tail HBT collector current (Q7M master, Q7S slave), with "
+        "CLK high and D = QM = Q high and low; the value further from the nominal is judged.",
+        "- Swing: Q_P, Q_N and the master's QM_P, QM_N (inner nets, read at Q2M's and Q1M's "
+        "collectors), CLK high with D = QM = Q high and low.",
+        "- Power: the cell's VEE pin current times abs(VEE), i.e. both tails and the substrate tie. "
+        "It does not include the VB mirror reference (a C5 cell's share), the input sources or the "
+        "load instance.",
+    ]
+
+
+def dff_table(s):
+    """The flip-flop's measured table rows."""
+    b = s.get("benches", {}) or {}
+    swing = (b.get("swing") or {}).get("swing_v", {})
+    tail = b.get("tail") or {}
+    delays = (b.get("delay") or {}).get("delays_s") or {}
+    figs = s.get("figures", []) or []
+    toggle = {f["corner"]: f["value"] for f in figs if f["name"].startswith("maximum toggle rate")}
+    try:
+        corners = spec.section("2 corners")["figure_corners"]
+    except spec.SpecError:
+        corners = {}
+    head = ["| corner | least swing Q / QM | tail Q7M / Q7S | power (VEE pin x abs(VEE)) | "
+            "CLK->Q rise / fall | maximum toggle rate (divide-by-2) |", "|---|---|---|---|---|---|"]
+    rows = []
+    for corner in ("typical", "slow"):
+        sw = swing.get(corner, {})
+        least = lambda pre: min((v for k, v in sw.items() if k in (f"{pre}_P", f"{pre}_N")), default=None)
+        tails = (tail.get("tails_a") or {}).get(corner) or {}
+        worst = lambda t: max((tails.get(t) or {}).values(), default=None,
+                              key=lambda v: abs(v - tail.get("nominal", 1e-3)))
+        pin = list(((tail.get("vee_pin_a") or {}).get(corner) or {}).values())
+        vee = (corners.get(corner) or {}).get("vee")
+        power = None if not pin or vee is None else max(pin) * abs(vee)
+        cq = (delays.get(corner) or {}).get("clk_to_q") or {}
+        rows.append(f"| {corner} | {fmt(least('Q'), 'mV', 1e3, 1)} / {fmt(least('QM'), 'mV', 1e3, 1)} | "
+                    f"{fmt(worst('Q7M'), 'mA', 1e3, 3)} / {fmt(worst('Q7S'), 'mA', 1e3, 3)} | "
+                    f"{fmt(power, 'mW', 1e3, 2)} | {fmt(cq.get('rise'), 'ps', 1e12, 2)} / "
+                    f"{fmt(cq.get('fall'), 'ps', 1e12, 2)} | {fmt(toggle.get(corner), 'GHz', 1e-9, 1)} |")
+    return head + rows
+
+
+HEADER = ["Run: `{run}`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire",
+          "resistance) of the generated layout. Written by checks/signoff.py; every number",
+          "below is from that run.", ""]
+KIT_DFF = ("The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q "
+           "0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at "
+           "1.2 V, as the kit notes give it)")
+PAPER = ("- the source comparator (Ryman et al., \"A SiGe 8-Channel Comparator for Application "
+         "in a Synthetic Aperture Radiometer\", Sec. III.B, Table I) drew 48 mW a channel at "
+         "4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; "
+         "the paper gives no figure for its latch or flip-flop alone.")
+
+
+def latch_table(s):
     b = s.get("benches", {}) or {}
     judged = s.get("judged", {}) or {}
     swing = (b.get("swing") or {}).get("swing_v", {})
@@ -65,7 +148,6 @@ def write(cell, s, path):
     figs = s.get("figures", []) or []
     tail = {f["corner"]: f["value"] for f in figs if f["name"] == "tail current"}
     toggle = {f["corner"]: f["value"] for f in figs if f["name"] == "maximum toggle rate"}
-    dc = b.get("dcproof") or {}
     try:
         corners = spec.section("2 corners")["figure_corners"]
     except spec.SpecError:
@@ -82,20 +164,75 @@ def write(cell, s, path):
                      fmt(delays.get(corner, {}).get("clk_to_q"), "ps", 1e12, 2),
                      fmt(delays.get(corner, {}).get("d_to_q"), "ps", 1e12, 2),
                      fmt(toggle.get(corner), "GHz", 1e-9, 1)])
-    lines = [f"# {cell}: measured table", "",
-             f"Run: `{s['run']}`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire",
-             "resistance) of the generated layout. Written by checks/signoff.py; every number",
-             "below is from that run.", "",
-             "| corner | least single-ended swing | tail current | power (tail x abs(VEE)) | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |",
-             "|---|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(r) + " |" for r in rows]
-    lines += [""] + bench_statement((b.get("function") or {}).get("freq"))
+    return ["| corner | least single-ended swing | tail current | power (tail x abs(VEE)) | "
+            "CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |",
+            "|---|---|---|---|---|---|---|"] + ["| " + " | ".join(r) + " |" for r in rows]
+
+
+def area(s):
+    if not s.get("size_nm"):
+        return None
+    w, h = (v / 1000 for v in s["size_nm"])
+    return w, h
+
+
+def beside_latch(s):
+    w, h = area(s)
+    return ["", "Beside the kit's cells and the source comparator:", "",
+            f"- area {w:.2f} x {h:.2f} um = {w * h:.0f} um2 (this run's layout). {KIT_DFF}; the "
+            "master-slave flip-flop of two of these latches is cml_dff (reports/cml_dff.md).", PAPER]
+
+
+def beside_dff(s, latch_summary):
+    """The flip-flop beside the latch (its last sign-off in this build) and the kit's flip-flop."""
+    w, h = area(s)
+    b = s.get("benches", {}) or {}
+    freq = (b.get("function") or {}).get("freq")
+    pin = list((((b.get("tail") or {}).get("vee_pin_a") or {}).get("typical") or {}).values())
+    try:
+        vee = spec.section("2 corners")["figure_corners"]["typical"]["vee"]
+    except (spec.SpecError, KeyError):
+        vee = None
+    power = max(pin) * abs(vee) if pin and vee is not None else None
+    cq = ((b.get("delay") or {}).get("delays_s") or {}).get("typical", {}).get("clk_to_q") or {}
+    out = ["", "Beside the latch, the kit's cells and the source comparator (typical corner):", "",
+           f"- this cell: area {w:.2f} x {h:.2f} um = {w * h:.0f} um2 (this run's layout); CLK->Q "
+           f"{fmt(cq.get('rise'), 'ps', 1e12, 2)} / {fmt(cq.get('fall'), 'ps', 1e12, 2)} (rise / fall); "
+           f"power {fmt(power, 'mW', 1e3, 2)}, i.e. "
+           f"{fmt(None if power is None or not freq else power / freq, 'pJ', 1e12, 3)} a clock cycle at "
+           f"{fmt(freq, 'GHz', 1e-9, 0)} (a CML cell draws its tail current whatever it does, so its "
+           "energy a transition is its power over the rate)."]
+    if latch_summary:
+        la = area(latch_summary)
+        ld = ((latch_summary.get("judged") or {}).get("largest_delays") or {}).get("typical", {})
+        li = [f["value"] for f in latch_summary.get("figures", []) if f["name"] == "tail current"
+              and f.get("corner") == "typical"]
+        lp = li[0] * abs(vee) if li and li[0] is not None and vee is not None else None
+        out.append(f"- the latch cml_latch ({latch_summary.get('run', 'unknown run')}): area "
+                   f"{la[0]:.2f} x {la[1]:.2f} um = {la[0] * la[1]:.0f} um2; CLK->Q "
+                   f"{fmt(ld.get('clk_to_q'), 'ps', 1e12, 2)} (largest edge); power "
+                   f"{fmt(lp, 'mW', 1e3, 2)}." if la else "- the latch: no area in its sign-off")
+    else:
+        out.append("- the latch: no sign-off of cml_latch in this build to set beside it")
+    out += [f"- {KIT_DFF[0].lower()}{KIT_DFF[1:]}; it is a static CMOS cell at 1.2 V whose energy goes with its transitions, "
+            "this a current-steering cell whose power does not.", PAPER]
+    return out
+
+
+def common(s):
+    """DC proof, gates, figures and pairs: the same for every cell."""
+    b = s.get("benches", {}) or {}
+    dc = b.get("dcproof") or {}
+    figs = s.get("figures", []) or []
+    lines = []
     vmax, vmin = dict(dc.get("vce_max") or {}), dict(dc.get("vce_min_conducting") or {})
     names = ((s.get("results", {}) or {}).get("extraction") or {}).get("names", {})
     for v in (vmax, vmin):
         if v.get("device") in names:   # extracted X$n -> the schematic's name
             v["device"] = f"{names[v['device']]} ({v['device']} extracted)"
-    lines += ["", "DC proof over the six points of specification 2.3 and every logic state:"]
+    states = dc.get("states") or []
+    lines += ["", f"DC proof over the six points of specification 2.3 and every logic state "
+                  f"({len(states)} states):"]
     if vmax:
         lines.append(f"- largest V_CE {vmax['value']:.3f} V: {vmax['device']}, {vmax['point']}, {vmax['state']}")
     if vmin:
@@ -117,18 +254,11 @@ def write(cell, s, path):
         lines.append(f"- {f['name']} ({f.get('corner')}): {'-' if v is None else f'{v:.4g}'} "
                      f"{f.get('unit', '')}, limit {f.get('limit')}: {f.get('verdict')}"
                      f"{(' (' + f['note'] + ')') if f.get('note') else ''}")
-    if s.get("size_nm"):
-        w, h = (v / 1000 for v in s["size_nm"])
-        lines += ["", "Beside the kit's cells and the source comparator:", "",
-                  f"- area {w:.2f} x {h:.2f} um = {w * h:.0f} um2 (this run's layout). The kit's "
-                  "sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns "
-                  "and 0.077 pJ a transition (its typical Liberty at 1.2 V, as the kit notes give it); "
-                  f"two of these latches, a master-slave flip-flop (C3, not built yet), would take "
-                  f"{2 * w * h:.0f} um2 and twice the power in the table.",
-                  "- the source comparator (Ryman et al., \"A SiGe 8-Channel Comparator for Application "
-                  "in a Synthetic Aperture Radiometer\", Sec. III.B, Table I) drew 48 mW a channel at "
-                  "4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; "
-                  "the paper gives no figure for its latch alone."]
+    return lines
+
+
+def pairs(s):
+    lines = []
     drawn = ((s.get("results", {}) or {}).get("match (drawn)") or {}).get("pairs") or []
     if drawn:
         lines += ["", "Differential pairs, leg lengths measured by KLayout on the drawn GDS "
@@ -139,5 +269,22 @@ def write(cell, s, path):
         lines += ["", "The router's own match check (match.txt, second witness):", ""]
         lines += [f"- {p['p']}/{p['n']}: {p['len_p']} / {p['len_n']} nm, mismatch {p['mismatch']} nm, "
                   f"tolerance {p['tol']} nm" for p in s["pairs"]]
+    return lines
+
+
+def write(cell, s, path, latch_summary=None):
+    """reports/<cell>.md from a sign-off summary s. The flip-flop's report sets
+    it beside the latch (latch_summary: the latch's signoff.json)."""
+    b = s.get("benches", {}) or {}
+    lines = [f"# {cell}: measured table", ""] + [l.format(run=s["run"]) for l in HEADER]
+    if cell == "cml_dff":
+        lines += dff_table(s) + [""] + dff_statement((b.get("function") or {}).get("freq"),
+                                                     b.get("toggle") or {})
+    else:
+        lines += latch_table(s) + [""] + bench_statement((b.get("function") or {}).get("freq"))
+    lines += common(s)
+    if area(s):
+        lines += beside_dff(s, latch_summary) if cell == "cml_dff" else beside_latch(s)
+    lines += pairs(s)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -2,14 +2,14 @@
 
 python3 -m checks.signoff --cell C --build build/C [--jobs N]
 Runs, each in its own run folder under build/C: DRC of the cell, the
-abutment array (DRC and LVS), LVS with the port-order check, the pin-label
+abutment arrays (DRC and LVS), LVS with the port-order check, the pin-label
 check, LEF regeneration and pin check, the kit-cell XOR, the pair match on
 the drawn GDS and the router's own match.txt, klayout-pex extraction; then
 the benches on the extracted netlist (function, swing, tail, delays, toggle
 rate, DC proof) and the check that every bench deck applied its corner.
 The benches measure; checks/figures.py judges what they wrote.
 
-The roll-up (rollup) passes only when every gate of REQUIRED is there with
+The roll-up (rollup) passes only when every gate of required(C) is there with
 a verdict and every gate row passes: a gate that raised, could not run,
 wrote no result or no verdict fails with its message, never a traceback.
 Writes build/C/signoff.json and reports/C.md (a report that cannot be
@@ -25,17 +25,25 @@ import subprocess
 import sys
 import traceback
 
-from checks import figures, report
+from checks import cells, dffmodel, figures, report
 from readers import kit, spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PY = sys.executable
 VERDICTS = ("pass", "fail")
-# Every gate a cell's sign-off must hold; the roll-up fails on any one missing.
-REQUIRED = ["DRC cell", "DRC array", "LVS", "LVS array", "pin labels", "extraction", "LEF",
+# Every gate a cell's sign-off must hold besides its arrays (required(cell)
+# adds those); the roll-up fails on any one missing.
+REQUIRED = ["DRC cell", "LVS", "pin labels", "extraction", "LEF",
             "kit XOR", "match (router)", "match (drawn)", "function (typical)",
             "function (slow)", "swing", "DC proof", "corners applied"]
 BENCHES = ["function", "swing", "tail", "delay", "toggle"]
+
+
+def bench_facts(cell):
+    """The bench's facts of a cell (imported here so that a bench module
+    that cannot load fails the step that needs it, not the sign-off's start)."""
+    from benches import bench
+    return bench.facts(cell)
 
 
 def row(name, ok, reason=""):
@@ -99,7 +107,27 @@ def match_gate(build):
     return [row("match (router)", not bad, reason)], pairs
 
 
-def rollup(gates, required=REQUIRED):
+def array_gates(a, b):
+    """The gate rows of the abutment array of cells a and b (a == b: the
+    cell with itself): its DRC and its LVS."""
+    return [f"DRC array {a}|{b}", f"LVS array {a}|{b}"]
+
+
+# The flip-flops' own gate (4.3): their samples against the bit-level C++ model.
+MODEL_GATES = ["C++ model (typical)", "C++ model (slow)"]
+MODEL_CELLS = ["cml_dff"]
+
+
+def required(cell):
+    """Every gate `cell`'s sign-off must hold: REQUIRED, the C++ model rows
+    of a flip-flop, then the DRC and LVS rows of each array its sign-off
+    builds (checks/cells.arrays: the cell with itself, and the pair with
+    every cell built before it)."""
+    return (REQUIRED + (MODEL_GATES if cell in MODEL_CELLS else [])
+            + [g for a, b in cells.arrays(cell) for g in array_gates(a, b)])
+
+
+def rollup(gates, required):
     """(pass, rows added): fails on a required gate missing from the results,
     on a row without a known verdict, and on any failing row."""
     added, ok = [], True
@@ -138,23 +166,59 @@ class Signoff:
                          "--run-dir", self.build / "drc", "--threads", "1"], self.build / "drc" / "drc.json")
 
     def array(self):
-        """The 2 x 2 abutment array, built from the cell's GDS as written
-        (klayout/array.py, plain Python: no PCell re-evaluation), through
-        DRC and through LVS against the array schematic."""
-        out = self.build / "array"
+        """The abutment arrays of checks/cells.arrays(cell): the 2 x 2 array
+        of the cell with itself, and the pair array (A B / flipped B A) with
+        every cell built before it. Each is built by klayout/array.py from
+        the cells' GDS as written (plain Python: no PCell re-evaluation)
+        into build/C/array/<top>/, then goes through DRC and through LVS
+        against the array schematic written from the cells' hand schematics.
+        A partner cell B is read from its own build folder beside this one
+        (build/B/B.gds, layout.txt); a missing input fails that array's two
+        rows as could not run."""
+        rows = []
+        for a, b in cells.arrays(self.cell):
+            names = array_gates(a, b)
+            try:
+                rows += self.one_array(a, b, names)
+            except Exception as e:   # one array that raised fails its rows, not the others
+                tb = traceback.format_exception_only(type(e), e)[-1].strip()
+                rows += [row(n, False, f"could not run: raised {tb}") for n in names]
+        return rows
+
+    def one_array(self, a, b, names):
+        """DRC and LVS rows (names) of the array of cells a and b."""
+        pair = [a] if a == b else [a, b]
+        gdss = [self.gds if c == self.cell else self.build.parent / c / f"{c}.gds" for c in pair]
+        layouts = [self.layout if c == self.cell else self.build.parent / c / "layout.txt"
+                   for c in pair]
+        spices = [ROOT / "cells" / c / f"{c}.spice" for c in pair]
+        missing = [str(p) for p in gdss + layouts if not p.is_file()]
+        if missing:
+            why = f"could not run: {', '.join(missing)} missing (not built)"
+            return [row(n, False, why) for n in names]
+        top = f"{a}_array" if a == b else f"{a}_{b}_pair"   # klayout/array.py's top cell
+        out = self.build / "array" / top
         out.mkdir(parents=True, exist_ok=True)
-        gds, top = out / f"{self.cell}_array.gds", f"{self.cell}_array"
-        code = run([PY, ROOT / "klayout" / "array.py", "--gds", self.gds, "--layout", self.layout,
-                    "--out", gds], self.build / "logs" / "array.txt")
+        gds, logs = out / f"{top}.gds", self.build / "logs"
+        code = run([PY, ROOT / "klayout" / "array.py", "--gds", ",".join(map(str, gdss)),
+                    "--layout", ",".join(map(str, layouts)), "--out", gds],
+                   logs / f"array_{top}.txt")
         if code != 0 or not gds.is_file():
-            why = f"could not run: klayout/array.py exited {code} (logs/array.txt)"
-            return [row("DRC array", False, why), row("LVS array", False, why)]
-        rows = self.step("DRC array", "checks.drc", ["--gds", gds, "--topcell", top, "--run-dir",
-                         self.build / "drc_array", "--threads", "1"],
-                         self.build / "drc_array" / "drc.json")
-        return rows + self.step("LVS array", "checks.lvs", ["--array-top", top, "--gds", gds,
-                                "--schematic", self.spice, "--cell", self.cell, "--run-dir",
-                                self.build / "lvs_array"], self.build / "lvs_array" / "lvs.json")
+            why = f"could not run: klayout/array.py exited {code} (logs/array_{top}.txt)"
+            return [row(n, False, why) for n in names]
+        steps = [(names[0], "checks.drc", ["--gds", gds, "--topcell", top, "--run-dir",
+                                          out / "drc", "--threads", "1"], out / "drc" / "drc.json"),
+                 (names[1], "checks.lvs", ["--array-top", top, "--gds", gds, "--schematic",
+                                          ",".join(map(str, spices)), "--cell", ",".join(pair),
+                                          "--run-dir", out / "lvs"], out / "lvs" / "lvs.json")]
+        rows = []
+        for name, module, args, result in steps:
+            result.unlink(missing_ok=True)   # a stale verdict must not be read as this run's
+            code = run([PY, "-m", module, *args], logs / f"{name.split()[0]}_array_{top}.txt")
+            data = read_json(result)
+            self.results[name] = data
+            rows += verdicts(name, data, code)
+        return rows
 
     def lvs(self):
         return self.step("LVS", "checks.lvs", ["--gds", self.gds, "--schematic", self.spice, "--cell",
@@ -182,7 +246,9 @@ class Signoff:
     def match_drawn(self):
         out = self.build / "match"
         return self.step("match (drawn)", "checks.match", ["--gds", self.gds, "--cell", self.cell,
-                         "--place", self.place, "--out-dir", out], out / "match.json")
+                         "--place", self.place, "--schematic", self.spice, "--layout", self.layout,
+                         "--footprints", self.build / "footprints.txt", "--out-dir", out],
+                         out / "match.json")
 
     def match_router(self):
         rows, self.pairs = match_gate(self.build)
@@ -205,7 +271,8 @@ class Signoff:
         def bench(mod):
             short = mod.split(".")[1]
             out = self.build / "benches" / short
-            code = run([PY, "-m", mod, "--netlist", netlist, "--out", out],
+            code = run([PY, "-m", mod, "--cell", self.cell, "--netlist", netlist,
+                        "--names", self.build / "pex" / "pex.json", "--out", out],
                        self.build / "logs" / f"{short}.txt")
             return short, code, read_json(out / f"{short}.json")
 
@@ -221,7 +288,12 @@ class Signoff:
                 elif short == "dcproof":
                     rows += [dict(g) for g in data.get("gates", [])]
         corners = list(spec.section("2 corners")["figure_corners"])
-        gates, self.figures, self.judged = figures.judge_benches(self.benches, corners)
+        facts = bench_facts(self.cell)
+        kind = facts["kind"]
+        gates, self.figures, self.judged = figures.judge_benches(self.benches, corners, kind,
+                                                                 facts["tails"])
+        if self.cell in MODEL_CELLS:   # 4.3: C3's samples against the bit-level C++ model
+            gates += dffmodel.judge(self.benches.get("function"), corners, self.build / "model")
         return rows + gates
 
     def corners(self):
@@ -239,7 +311,7 @@ class Signoff:
 
     def run(self):
         self.figures, self.judged = [], {}
-        layout_steps = [("DRC cell", self.drc_cell), ("DRC array", self.array), ("LVS", self.lvs),
+        layout_steps = [("DRC cell", self.drc_cell), ("arrays", self.array), ("LVS", self.lvs),
                         ("pin labels", self.pins), ("LEF", self.lef), ("kit XOR", self.xor),
                         ("match (drawn)", self.match_drawn), ("match (router)", self.match_router),
                         ("extraction", self.extraction)]
@@ -267,11 +339,13 @@ def signoff(cell, build, jobs, runner=Signoff):
                "figures": getattr(s, "figures", []), "size_nm": size_of(s.layout),
                "pairs": s.pairs, "results": s.results, "benches": s.benches,
                "judged": getattr(s, "judged", {})}
-    ok, added = rollup(gates)
+    ok, added = rollup(gates, required(cell))
     summary["gates"] = gates + added
     summary["verdict"] = "pass" if ok else "fail"
     try:
-        report.write(cell, summary, ROOT / "reports" / f"{cell}.md")
+        # the flip-flop's report sets it beside the latch's last sign-off in this build
+        latch = read_json(s.build.parent / "cml_latch" / "signoff.json") if cell == "cml_dff" else None
+        report.write(cell, summary, ROOT / "reports" / f"{cell}.md", latch)
     except Exception as e:   # the report's own failure is a gate, named in signoff.json
         summary["gates"].append(row("report", False, f"could not write reports/{cell}.md: "
                                                      f"{type(e).__name__}: {e}"))

@@ -11,14 +11,15 @@ import json
 import pathlib
 import sys
 
-# Built so far: C2 (cml_latch). Everything else of the specification, with why.
+# The specification's cells built so far (spec.yaml 1 cells -> the cell's folder).
+BUILT = {"C2_cml_latch": "cml_latch", "C3_ms_dff": "cml_dff"}
+# Everything else of the specification, with why.
 NOT_BUILT = [
     ("cell", "C1 Gilbert gain cell (4.7)", "not drawn yet (issue 10)"),
-    ("cell", "C3 master-slave D flip-flop (4.6)", "not drawn yet (issue 6)"),
     ("cell", "C4 CML output driver with preamp (4.8)", "not drawn yet"),
     ("cell", "C5 bias mirror (4.9)", "not drawn yet; the latch benches bias VB from an ideal 1 mA mirror reference instead"),
     ("cell", "C6 100 ohm differential termination (4.10)", "not drawn yet"),
-    ("cell", "D1 comparator channel (1.2, 4.11) and its block LEF", "needs C1, C3-C6"),
+    ("cell", "D1 comparator channel (1.2, 4.11) and its block LEF", "needs C1, C4-C6"),
     ("cell", "N1 emitter-follower level shift with calibration inputs", "next release (1.3)"),
     ("cell", "N2 CML XOR", "next release (1.3)"),
     ("cell", "N3 CML AND", "next release (1.3)"),
@@ -26,23 +27,27 @@ NOT_BUILT = [
     ("cell", "N5 clock-return buffer", "next release (1.3)"),
     ("cell", "N6 Monte Carlo input offset per channel (4.12)", "next release (1.3)"),
     ("cell", "N7 8-channel array with a length-matched clock spine", "next release (1.3)"),
-    ("fault", "F8 two inputs of an asymmetric cell swapped, or an inner node cut",
-     "no asymmetric cell is built yet (C1/C4/C5); F2 covers an inner cut on the latch"),
     ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
     ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_latch.md only"),
     ("view", "cml_latch one-page datasheet (1.4)", "not built: reports/cml_latch.md holds the measured table"),
+    ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
+     "not built: the measured delays are in reports/cml_dff.md only"),
+    ("view", "cml_dff one-page datasheet (1.4)", "not built: reports/cml_dff.md holds the measured table"),
     ("figure", "wire resistance in HBT cells (2.4)",
      "klayout-pex 2.5D gives coupling capacitance only; its RC modes stop on npn13G2 (layer emwind_drw 33/0 missing from its technology data)"),
     ("step", "router length balancing (5.4)",
      "not built: pairs are matched by mirrored routing with track shifts where the mirror collides; "
      "no meanders are added, so a pair that routing alone cannot match fails the match gate"),
-    ("figure", "5.5 width beside a hand-placed first version", "no hand-placed first version of the latch was drawn"),
+    ("figure", "5.5 width beside a hand-placed first version",
+     "no hand-placed first version of the latch or the flip-flop was drawn"),
     ("check", "5.7 electromigration of rails, routes and vias",
-     "not built; routes are 200 nm single-via wires while latch nets carry up to 1 mA, and the "
+     "not built; routes are 200 nm single-via wires while latch and flip-flop nets carry up to 1 mA, and the "
      "kit's \"SG13G2 Process Specification\", 2.15 \"Maximum Current Densities\" (spec.yaml 5.7) "
      "allows 0.36 mA on a Metal1 line that narrow and 0.4 mA a Via1 cut"),
-    ("check", "5.2 abutment arrays of every cell pair", "only cml_latch with itself: no other cell exists"),
+    ("check", "5.2 abutment arrays of every cell pair",
+     "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
+     "the cells not drawn yet have none"),
     ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
     ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),
 ]

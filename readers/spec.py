@@ -1,7 +1,7 @@
 """The specification's numbers, read from the project's copy spec/spec.yaml.
 
 spec/ is a byte-for-byte copy of ../shared/spec made by `make spec`, so a
-clone runs on its own; tests/test_spec.py fails, naming the file, when
+clone runs on its own; tests/test_readers.py fails, naming the file, when
 ../shared/spec exists and differs. Limits are never retyped in code: every
 judge takes them from here.
 """

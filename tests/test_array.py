@@ -1,21 +1,26 @@
-"""The abutment array of the latch: klayout/array.py builds it from the
-cell's GDS as written (no PCell re-evaluation), and it passes the kit's DRC
-and the array LVS of checks/lvs.py; the deliberate test bug
+"""The abutment arrays: klayout/array.py builds them from the cells' GDS as
+written (no PCell re-evaluation), and they pass the kit's DRC and the array
+LVS of checks/lvs.py: the latch with itself, and the pair cml_latch|cml_dff
+(A B / flipped B A) that cml_dff's sign-off builds (checks/cells.py, the
+list the Makefile's CELLS must equal). The deliberate test bug
 tests/faults/array_via_removed.patch (Via1s erased inside Q7's PCell cell,
-the PCell context kept) makes the array fail the array LVS.
+the PCell context kept) makes the array fail the array LVS; one changed
+device in one cell's schematic makes the pair's LVS fail.
 
-The main build (`make`) must have run: build/cml_latch/cml_latch.gds and
-layout.txt are the inputs.
+The main build (`make`) must have run: build/<cell>/<cell>.gds and
+layout.txt of cml_latch and cml_dff are the inputs.
 """
 import importlib.util
+import json
 import pathlib
+import shutil
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
-from checks import drc, lvs
+from checks import cells, drc, lvs, signoff
 from readers import netlist
 from readers.kit import klayout_env, klayout_tech
 from tests.built import need, patched_copy
@@ -256,3 +261,208 @@ def test_one_via1_erased_inside_a_pcell_stays_erased_in_the_array(tmp_path):
     a = make_array(ROOT, gds, need(BUILD / "layout.txt"), out)
     assert a.returncode == 0, a.stderr
     assert via1_per_cell(out)[name][0] == 15 and via1_with_kit_library(out, tmp_path)[name] == 15
+
+
+# ---- the pair arrays: every built cell with every cell before it (checks/cells.py)
+
+DFF = "cml_dff"
+DFF_BUILD = ROOT / "build" / DFF
+DFF_SPICE = ROOT / "cells" / DFF / f"{DFF}.spice"
+PAIR = f"{CELL}_{DFF}_pair"
+
+
+def makefile():
+    return (ROOT / "Makefile").read_text()
+
+
+def test_built_cells_are_the_makefile_cells():
+    """checks/cells.py CELLS (the arrays' list) and the Makefile's CELLS are one list."""
+    found = [l.split("#")[0].split(":=", 1)[1].split() for l in makefile().splitlines()
+             if l.split(":=")[0].strip() == "CELLS"]
+    assert found == [cells.CELLS], \
+        f"Makefile CELLS {found} differ from checks/cells.py CELLS {cells.CELLS}"
+
+
+def test_a_cells_signoff_waits_for_every_cell_before_it():
+    """A cell's sign-off.ok depends on the GDS and layout.txt of every cell
+    its pair arrays read (the earlier cells of CELLS)."""
+    deps = {}
+    for line in makefile().splitlines():
+        target, sep, rest = line.partition(":")
+        if sep and target.startswith("$(BUILD)/") and target.endswith("/signoff.ok"):
+            deps.setdefault(target.split("/")[1], set()).update(rest.split())
+    for i, cell in enumerate(cells.CELLS):
+        for a in cells.CELLS[:i]:
+            assert {f"$(BUILD)/{a}/{a}.gds", f"$(BUILD)/{a}/layout.txt"} <= deps.get(cell, set()), \
+                f"Makefile: $(BUILD)/{cell}/signoff.ok does not depend on {a}'s GDS and layout.txt"
+
+
+def test_each_pair_of_built_cells_is_checked_once():
+    # written out, not derived, so that a change of the rule is seen
+    assert cells.CELLS == ["cml_latch", "cml_dff"]
+    assert cells.arrays("cml_latch") == [("cml_latch", "cml_latch")]
+    assert cells.arrays("cml_dff") == [("cml_dff", "cml_dff"), ("cml_latch", "cml_dff")]
+    # over all sign-offs: every cell with itself and every two cells, each once
+    every = [p for c in cells.CELLS for p in cells.arrays(c)]
+    n = len(cells.CELLS)
+    assert len({frozenset(p) for p in every}) == len(every) == n + n * (n - 1) // 2
+
+
+def test_required_names_each_array_of_the_cell():
+    arrays = {c: [g for g in signoff.required(c) if "array" in g] for c in cells.CELLS}
+    assert arrays == {
+        "cml_latch": ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"],
+        "cml_dff": ["DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff",
+                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"]}
+    for c in cells.CELLS:
+        assert signoff.required(c)[:len(signoff.REQUIRED)] == signoff.REQUIRED
+
+
+@pytest.mark.parametrize("gate", ["DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"])
+def test_rollup_fails_when_the_pair_rows_are_missing(gate):
+    need_ = signoff.required(DFF)
+    gates = [{"name": n, "verdict": "pass", "reason": ""} for n in need_]
+    assert signoff.rollup(gates, need_) == (True, [])
+    ok, added = signoff.rollup([g for g in gates if g["name"] != gate], need_)
+    assert not ok and [a["name"] for a in added] == [gate] and "never ran" in added[0]["reason"]
+    # the pair's two rows gone, the self-array's there: fails naming both
+    ok, added = signoff.rollup([g for g in gates if "cml_latch|cml_dff" not in g["name"]], need_)
+    assert not ok and [a["name"] for a in added] == ["DRC array cml_latch|cml_dff",
+                                                     "LVS array cml_latch|cml_dff"]
+
+
+def copy_built(tmp_path, names):
+    """build/<cell>/<cell>.gds and layout.txt of each named cell copied to tmp_path/build."""
+    for c in names:
+        (tmp_path / "build" / c).mkdir(parents=True)
+        for f in (f"{c}.gds", "layout.txt"):
+            shutil.copy2(need(ROOT / "build" / c / f), tmp_path / "build" / c / f)
+    return tmp_path / "build"
+
+
+@pytest.mark.parametrize("gone", ["cml_latch.gds", "layout.txt", None])
+def test_a_partner_not_built_fails_the_pair_rows_as_could_not_run(tmp_path, monkeypatch, gone):
+    """cml_dff's sign-off with cml_latch's GDS or layout.txt (or its whole
+    build folder) missing: the pair's two rows fail, could not run, naming
+    the file; never a skip. (The self-array is stubbed out here.)"""
+    build = copy_built(tmp_path, [DFF] + ([CELL] if gone else []))
+    if gone:
+        (build / CELL / gone).unlink()
+    monkeypatch.setattr(cells, "arrays", lambda c: [(CELL, DFF)])
+    rows = signoff.Signoff(DFF, build / DFF, 1).array()
+    assert [r["name"] for r in rows] == ["DRC array cml_latch|cml_dff",
+                                         "LVS array cml_latch|cml_dff"]
+    for r in rows:
+        assert r["verdict"] == "fail" and r["reason"].startswith("could not run: ")
+        for f in ([gone] if gone else ["cml_latch.gds", "layout.txt"]):
+            assert str(build / CELL / f) in r["reason"]
+    assert not (build / DFF / "array").exists()   # nothing was built
+
+
+def test_pair_array_schematic_takes_each_instance_from_its_cell(tmp_path):
+    sch = tmp_path / f"{PAIR}.spice"
+    lvs.write_array_schematic([SPICE, DFF_SPICE], [CELL, DFF], PAIR, lvs.TEMPLATE, sch)
+    top = netlist.one(sch, PAIR)
+    latch, dff = netlist.one(SPICE, CELL), netlist.one(DFF_SPICE, DFF)
+    assert top.ports == []
+    # A B / flipped B A: the latch at r0c0 and r1c1, the flip-flop at r0c1 and r1c0
+    by_tag = {}
+    for d in top.devices:
+        name, tag = d.name.rsplit("_", 1)
+        by_tag.setdefault(tag, []).append((name, d.model, d.params))
+    for tag, sub in (("r0c0", latch), ("r1c1", latch), ("r0c1", dff), ("r1c0", dff)):
+        assert by_tag[tag] == [(d.name, d.model, d.params) for d in sub.devices], tag
+    by_net = {}
+    for d in top.devices:
+        for n in d.nodes:
+            by_net.setdefault(n, set()).add(d.name.rsplit("_", 1)[1])
+    # GND through the array; VEE and VB along each row, across both cells of it
+    assert by_net["GND"] == by_net["sub!"] == {"r0c0", "r0c1", "r1c0", "r1c1"}
+    for r in (0, 1):
+        assert by_net[f"VEE_row{r}"] == by_net[f"VB_row{r}"] == {f"r{r}c0", f"r{r}c1"}
+    assert not {"VEE", "VB"} & set(by_net)
+    assert by_net["r0c1_QM_P"] == {"r0c1"} and by_net["r1c1_ES"] == {"r1c1"}
+    with pytest.raises(lvs.LvsError, match="two different cells"):
+        lvs.write_array_schematic([SPICE, SPICE], [CELL, CELL], "x", lvs.TEMPLATE, sch)
+    with pytest.raises(lvs.LvsError, match="2 schematic"):
+        lvs.write_array_schematic([SPICE, DFF_SPICE], [CELL], "x", lvs.TEMPLATE, sch)
+
+
+@pytest.fixture(scope="module")
+def pair_gds(tmp_path_factory):
+    """The real pair array cml_latch|cml_dff, built by klayout/array.py."""
+    out = tmp_path_factory.mktemp("pair") / f"{PAIR}.gds"
+    p = make_array(ROOT, f"{need(BUILD / f'{CELL}.gds')},{need(DFF_BUILD / f'{DFF}.gds')}",
+                   f"{need(BUILD / 'layout.txt')},{need(DFF_BUILD / 'layout.txt')}", out)
+    assert p.returncode == 0, p.stderr
+    assert f"array top cell: {PAIR}" in p.stdout
+    return out
+
+
+def test_real_pair_array_passes_drc_and_lvs(pair_gds, tmp_path, monkeypatch):
+    d = drc.run(pair_gds, PAIR, tmp_path / "drc", threads=1)
+    assert d["verdict"] == "pass" and d["items"] == 0, d["problems"]
+    r = lvs.run_array(pair_gds, PAIR, [SPICE, DFF_SPICE], [CELL, DFF], tmp_path / "lvs")
+    assert r["gate"] == "LVS array" and r["verdict"] == "pass", r["problems"]
+    # the control: the two rows' VEE joined in the schematic must not match
+    monkeypatch.setattr(lvs, "ARRAY_RAILS", (("GND", "slice_height"), ("VEE", "slice_height"),
+                                             ("VB", "vb_y")))
+    bad = lvs.run_array(pair_gds, PAIR, [SPICE, DFF_SPICE], [CELL, DFF],
+                        tmp_path / "lvs_vee_joined")
+    assert bad["verdict"] == "fail"
+    assert any("netlists don't match" in p for p in bad["problems"]), bad["problems"]
+
+
+# One device of one cell's schematic changed: its W (RL1 of the latch 1 um ->
+# 1.1 um), or two of its nets swapped (Q7S of the flip-flop, collector and
+# emitter). The pair array's LVS must fail and name that device in both of its
+# instances; the self-array of the other cell, against its own schematic, passes.
+CHANGES = {
+    "W": (CELL, "RL1 Q_N GND sub! rppd w=1u ", "RL1 Q_N GND sub! rppd w=1.1u ",
+          {"device RPPD RL1_r0c0 (schematic): missing in the layout",
+           "device RPPD RL1_r1c1 (schematic): missing in the layout"}),
+    "nets swapped": (DFF, "Q7S ETS VB ESS ", "Q7S ESS VB ETS ",
+                     {"device NPN13G2 Q7S_r0c1 (schematic): mismatch",
+                      "device NPN13G2 Q7S_r1c0 (schematic): mismatch"}),
+}
+
+
+@pytest.mark.parametrize("change", sorted(CHANGES))
+def test_pair_lvs_fails_on_one_changed_device(pair_gds, tmp_path, change):
+    cell, old, new, named = CHANGES[change]
+    spices = {CELL: SPICE, DFF: DFF_SPICE}
+    text = spices[cell].read_text()
+    assert text.count(old) == 1
+    spices[cell] = tmp_path / f"{cell}.spice"
+    spices[cell].write_text(text.replace(old, new))
+    r = lvs.run_array(pair_gds, PAIR, [spices[CELL], spices[DFF]], [CELL, DFF], tmp_path / "lvs")
+    assert r["verdict"] == "fail"
+    assert any("netlists don't match" in p for p in r["problems"]), r["problems"]
+    assert named <= set(r.get("mismatches", [])), r.get("mismatches")
+    # the other cell's self-array, built from its GDS, against its own schematic, passes
+    other = DFF if cell == CELL else CELL
+    gds = tmp_path / f"{other}_array.gds"
+    p = make_array(ROOT, need(ROOT / "build" / other / f"{other}.gds"),
+                   need(ROOT / "build" / other / "layout.txt"), gds)
+    assert p.returncode == 0, p.stderr
+    s = lvs.run_array(gds, f"{other}_array", ROOT / "cells" / other / f"{other}.spice", other,
+                      tmp_path / "lvs_self")
+    assert s["verdict"] == "pass", s["problems"]
+
+
+def test_dff_signoff_builds_and_passes_its_self_and_pair_arrays(tmp_path):
+    """cml_dff's sign-off step on copies of the built GDS and layout.txt:
+    the self-array and the pair array with cml_latch, each through the
+    gate CLIs (klayout/array.py, checks/drc.py, checks/lvs.py with
+    --schematic A.spice,B.spice --cell A,B), four passing rows named as
+    required("cml_dff") names them."""
+    build = copy_built(tmp_path, [CELL, DFF])
+    s = signoff.Signoff(DFF, build / DFF, 1)
+    rows = s.array()
+    assert [r["name"] for r in rows] == [g for g in signoff.required(DFF) if "array" in g]
+    assert all(r["verdict"] == "pass" for r in rows), rows
+    for top in (f"{DFF}_array", PAIR):
+        assert (build / DFF / "array" / top / f"{top}.gds").is_file()
+        saved = json.loads((build / DFF / "array" / top / "lvs" / "lvs.json").read_text())
+        assert saved["cell"] == top
+    assert s.results["LVS array cml_latch|cml_dff"]["cells"] == [CELL, DFF]

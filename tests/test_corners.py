@@ -122,11 +122,23 @@ def test_a_deck_without_its_log_and_a_missing_tree_fail(tmp_path):
     assert corners.run(tmp_path / "none", tmp_path / "o2")["verdict"] == "fail"
 
 
-def test_the_built_latchs_decks_applied_their_corners(tmp_path):
-    """Every deck the main build's sign-off ran (build/cml_latch/benches)."""
-    benches = ROOT / "build" / "cml_latch" / "benches"
+@pytest.mark.parametrize("cell, states", [("cml_latch", 6), ("cml_dff", 8)])
+def test_the_built_cells_decks_applied_their_corners(tmp_path, cell, states):
+    """Every deck the main build's sign-off ran (build/<cell>/benches)."""
+    benches = ROOT / "build" / cell / "benches"
     if not benches.is_dir():
         pytest.fail(f"{benches} is missing: the main build (`make`) must run before the tests")
     r = corners.run(benches, tmp_path)
     assert r["verdict"] == "pass", r["problems"][:5]
-    assert r["decks"] >= 5 * 2 + 6 * 6
+    assert r["decks"] >= 5 * 2 + 6 * states
+
+
+def test_a_missing_specification_fails_with_its_message(tmp_path, monkeypatch):
+    """No specification: a failing verdict that says it could not run, never
+    a traceback or a pass."""
+    fake_benches(tmp_path / "a")
+    monkeypatch.setenv("AGIL_SPEC", str(tmp_path / "none.yaml"))
+    r = corners.run(tmp_path / "a", tmp_path / "o")
+    assert r["verdict"] == "fail" and len(r["problems"]) == 1
+    assert r["problems"][0].startswith("could not run: SpecError") and "none.yaml" in r["problems"][0]
+    assert json.loads((tmp_path / "o" / "corners.json").read_text())["verdict"] == "fail"

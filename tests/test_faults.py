@@ -1,11 +1,12 @@
-"""The fixed fault list of specification 7 on the latch, every run.
+"""The fixed fault list of specification 7, every run: on the latch, and
+F1 and F8 on the flip-flop cml_dff.
 
 Each fault is a patch in tests/faults/ (its first lines say it is a
 deliberate test bug). A test copies the repository's tracked files, applies
 the patch to the copy, rebuilds from the copy what the patch touches, and
 asserts that the named gate fails for the named reason. The main build
 (`make`) must have run: its layout, GDS and LEF are the unpatched inputs.
-F8 and F10 are on the unmet list (no asymmetric cell, no Liberty yet).
+F10 is on the unmet list (no Liberty yet).
 """
 import os
 import pathlib
@@ -161,3 +162,48 @@ def test_F5_leg_just_past_tolerance_fails_the_match_check(tmp_path):
     assert rows["Q_P"][-1] == "FAIL" and int(rows["Q_P"][7]) == int(rows["Q_P"][9]) + 1, rows
     assert rows["D_P"][-1] == "PASS" and rows["CLK_P"][-1] == "PASS", rows
     assert "pair Q_P Q_N mismatch" in p.stderr
+
+
+# ---- the flip-flop cml_dff: F8 (its inner node cut) and F1 (D and CLK swapped)
+DFF = "cml_dff"
+DFF_BUILD = ROOT / "build" / DFF
+DFF_SPICE = pathlib.Path("cells") / DFF / f"{DFF}.spice"
+
+
+def dff_lvs(tmp_path, gds):
+    return lvs.run(gds, ROOT / DFF_SPICE, DFF, ROOT / "cells" / DFF / f"{DFF}.v", tmp_path / "lvs")
+
+
+def test_dff_unpatched_copy_passes_lvs(tmp_path):
+    """The control for the flip-flop's faults."""
+    gds = assemble(ROOT, need(DFF_BUILD / "layout.txt"), tmp_path / f"{DFF}.gds")
+    r = dff_lvs(tmp_path, gds)
+    assert r["verdict"] == "pass", r["problems"]
+
+
+def test_F8_dff_inner_node_cut_fails_lvs_naming_it(tmp_path):
+    """F8 on C3: the master-to-slave node QM_P cut in the drawn GDS."""
+    src = fault_copy(tmp_path, "F8_inner_node_cut_dff")
+    gds = assemble(src, need(DFF_BUILD / "layout.txt"), tmp_path / f"{DFF}.gds")
+    r = dff_lvs(tmp_path, gds)
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert "net QM_P" in said, said
+
+
+def test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
+    """F1 on C3: the layout generated from a schematic with D and CLK swapped."""
+    src = fault_copy(tmp_path, "F1_swap_d_clk_dff")
+    out = tmp_path / "layout.txt"
+    p = subprocess.run([str(need(ROOT / "build" / "bin" / "agil")), "layout",
+                        "--netlist", str(src / DFF_SPICE), "--place", str(src / "cells" / DFF / f"{DFF}.place"),
+                        "--template", str(src / "template" / "slice.tmpl"),
+                        "--footprints", str(need(DFF_BUILD / "footprints.txt")),
+                        "--out", str(out), "--match", str(tmp_path / "match.txt")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    gds = assemble(src, out, tmp_path / f"{DFF}.gds")
+    r = dff_lvs(tmp_path, gds)
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert all(f"net {n} " in said for n in ("D_P", "D_N", "CLK_P", "CLK_N")), said

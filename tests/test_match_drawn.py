@@ -275,9 +275,9 @@ def test_cli_exit_codes(tmp_path):
     assert "pair A_P A_N: mismatch 61 nm > tolerance 60 nm" in p.stdout
 
 
-def router_rows():
+def router_rows(path=BUILD / "match.txt"):
     rows = {}
-    for line in need(BUILD / "match.txt").read_text().splitlines():
+    for line in need(path).read_text().splitlines():
         w = line.split()
         rows[w[1]] = (w[2], int(w[4]), int(w[5]), int(w[9]))
     return rows
@@ -322,3 +322,63 @@ def test_F5b_drawn_detour_fails_the_drawn_match_alone_drc_and_lvs_clean(tmp_path
     v = lvs.run(gds, ROOT / "cells" / CELL / f"{CELL}.spice", CELL,
                 ROOT / "cells" / CELL / f"{CELL}.v", tmp_path / "lvs")
     assert v["verdict"] == "pass", v["problems"]
+
+
+# ---- an inner pair (no pins): the flip-flop's master-to-slave QM_P/QM_N
+DFF = "cml_dff"
+DFF_BUILD = ROOT / "build" / DFF
+
+
+def dff_inner():
+    return (ROOT / "cells" / DFF / f"{DFF}.spice", need(DFF_BUILD / "layout.txt"),
+            need(DFF_BUILD / "footprints.txt"))
+
+
+def dff_with_qm_p_dip(tmp_path, depth):
+    """The built flip-flop GDS with QM_P's longest Metal2 run (from layout.txt)
+    redrawn as a U `depth` nm below its track: +2 x depth of QM_P leg, the
+    connectivity unchanged. An edit made here, in the test, on a copy."""
+    runs = [tuple(map(int, w[2:6])) for w in (l.split() for l in dff_inner()[1].read_text().splitlines())
+            if len(w) == 7 and w[0] == "shape" and w[1] == "Metal2" and w[6] == "QM_P"]
+    x0, y0, x1, y1 = max(runs, key=lambda b: b[2] - b[0])
+    ly = db.Layout()
+    ly.read(str(need(DFF_BUILD / f"{DFF}.gds")))
+    top = ly.cell(DFF)
+    shapes = top.shapes(ly.layer(*M2))
+    hit = [s for s in shapes.each() if s.is_box() and s.box == db.Box(x0, y0, x1, y1)]
+    assert len(hit) == 1, hit
+    shapes.erase(hit[0])
+    y = y0 - depth
+    for b in (db.Box(x0, y, x0 + 200, y1), db.Box(x0, y, x1, y + 200), db.Box(x1 - 200, y, x1, y1)):
+        shapes.insert(b)
+    out = tmp_path / f"{DFF}_dip{depth}.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_inner_pair_measured_from_its_first_schematic_terminal_equals_the_router(tmp_path):
+    r = match.run(need(DFF_BUILD / f"{DFF}.gds"), DFF, ROOT / "cells" / DFF / f"{DFF}.place",
+                  tmp_path, dff_inner())
+    assert r["verdict"] == "pass", r["problems"]
+    qm = next(p for p in r["pairs"] if p["p"] == "QM_P")
+    assert (qm["start_p"], qm["start_n"]) == ("RL2M.1", "RL1M.1")
+    assert (qm["len_p"], qm["len_n"], qm["tol"]) == (58320, 58320, 500)
+    assert router_rows(DFF_BUILD / "match.txt")["QM_P"] == ("QM_N", 58320, 58320, 500)
+
+
+def test_inner_pair_without_its_schematic_fails_as_unlabelled(tmp_path):
+    r = match.run(need(DFF_BUILD / f"{DFF}.gds"), DFF, ROOT / "cells" / DFF / f"{DFF}.place", tmp_path)
+    assert r["verdict"] == "fail"
+    assert r["problems"] == ["pair QM_P QM_N: net QM_P: no pin label"]
+
+
+@pytest.mark.parametrize("depth, verdict", [(250, "pass"), (251, "fail")])
+def test_inner_pair_at_and_just_past_its_tolerance(tmp_path, depth, verdict):
+    """QM_P 500 nm longer is the tolerance itself (met); 502 nm longer fails,
+    on the pair QM_P QM_N alone."""
+    gds = dff_with_qm_p_dip(tmp_path, depth)
+    r = match.run(gds, DFF, ROOT / "cells" / DFF / f"{DFF}.place", tmp_path / "m", dff_inner())
+    assert r["verdict"] == verdict, r["problems"]
+    assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 0, "CLK_P": 0, "QM_P": 2 * depth, "Q_P": 0}
+    if verdict == "fail":
+        assert r["problems"] == [f"pair QM_P QM_N: mismatch 502 nm > tolerance 500 nm (legs 58822 58320 nm)"]

@@ -87,28 +87,52 @@ def test_unmet_lists_a_cell_without_signoff(tmp_path):
 
 
 # ---- the roll-up: every required gate there, with a verdict, and passing
+# (the latch's list: REQUIRED and its one array, the latch with itself;
+# the arrays of every cell: tests/test_array.py)
+CELL = "cml_latch"
+
+
 def all_pass():
-    return [{"name": n, "verdict": "pass", "reason": ""} for n in signoff.REQUIRED]
+    return [{"name": n, "verdict": "pass", "reason": ""} for n in signoff.required(CELL)]
+
+
+def rollup(gates):
+    return signoff.rollup(gates, signoff.required(CELL))
 
 
 def test_rollup_all_required_passing_passes():
-    assert signoff.rollup(all_pass()) == (True, [])
+    assert rollup(all_pass()) == (True, [])
 
 
 # The list is written out here, not taken from the code, so that a gate
 # dropped from REQUIRED is seen.
-GATES = ["DRC cell", "DRC array", "LVS", "LVS array", "pin labels", "extraction", "LEF", "kit XOR",
+GATES = ["DRC cell", "LVS", "pin labels", "extraction", "LEF", "kit XOR",
          "match (router)", "match (drawn)", "function (typical)", "function (slow)", "swing",
          "DC proof", "corners applied"]
+ARRAYS = ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"]
 
 
 def test_required_gates_are_the_issue_list():
     assert sorted(signoff.REQUIRED) == sorted(GATES)
+    assert sorted(signoff.required(CELL)) == sorted(GATES + ARRAYS)
 
 
-@pytest.mark.parametrize("name", GATES)
+def test_required_gates_of_the_flip_flop():
+    """C3: every gate of C2, its C++ model compare at both corners, and the
+    arrays with itself and with the latch (issue 6, items 2 and 3)."""
+    want = GATES + ["C++ model (typical)", "C++ model (slow)",
+                    "DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff",
+                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"]
+    assert sorted(signoff.required("cml_dff")) == sorted(want)
+    for name in want:
+        gates = [{"name": n, "verdict": "pass", "reason": ""} for n in want if n != name]
+        ok, added = signoff.rollup(gates, signoff.required("cml_dff"))
+        assert not ok and [a["name"] for a in added] == [name]
+
+
+@pytest.mark.parametrize("name", GATES + ARRAYS)
 def test_rollup_fails_when_one_gate_is_missing(name):
-    ok, added = signoff.rollup([g for g in all_pass() if g["name"] != name])
+    ok, added = rollup([g for g in all_pass() if g["name"] != name])
     assert not ok and [a["name"] for a in added] == [name]
     assert "never ran" in added[0]["reason"]
 
@@ -119,13 +143,13 @@ def test_rollup_fails_on_a_row_without_a_verdict(verdict):
     gates[3]["verdict"] = verdict
     if verdict is None:
         del gates[3]["verdict"]
-    ok, added = signoff.rollup(gates)
+    ok, added = rollup(gates)
     assert not ok and added and added[0]["name"] == gates[3]["name"]
 
 
 def test_rollup_fails_on_one_failing_row_among_passing_ones():
     gates = all_pass() + [{"name": "tail", "verdict": "fail", "reason": "could not run"}]
-    assert signoff.rollup(gates) == (False, [])
+    assert rollup(gates) == (False, [])
 
 
 class Fake(signoff.Signoff):
@@ -135,7 +159,7 @@ class Fake(signoff.Signoff):
     def run(self):
         self.figures, self.judged = [], {}
         gates = []
-        for name in signoff.REQUIRED:
+        for name in signoff.required(self.cell):
             if name == self.raise_in:
                 gates += self.guarded(name, lambda: 1 / 0)
             else:
@@ -157,12 +181,12 @@ def test_signoff_of_passing_stubs_passes(tmp_path, monkeypatch):
 
 
 def test_a_gate_that_raised_fails_with_its_message_and_the_report_names_it(tmp_path, monkeypatch):
-    s = run_fake(tmp_path, monkeypatch, raise_in="DRC array")
+    s = run_fake(tmp_path, monkeypatch, raise_in="DRC array c|c")
     assert s["verdict"] == "fail"
     bad = [g for g in s["gates"] if g["verdict"] != "pass"]
-    assert [g["name"] for g in bad] == ["DRC array"] and "ZeroDivisionError" in bad[0]["reason"]
+    assert [g["name"] for g in bad] == ["DRC array c|c"] and "ZeroDivisionError" in bad[0]["reason"]
     text = (tmp_path / "reports" / "c.md").read_text()
-    assert "Gates that could not run in this run: DRC array." in text
+    assert "Gates that could not run in this run: DRC array c|c." in text
 
 
 def test_a_run_that_raised_outright_fails_every_gate(tmp_path, monkeypatch):
@@ -171,7 +195,7 @@ def test_a_run_that_raised_outright_fails_every_gate(tmp_path, monkeypatch):
     monkeypatch.setattr(Fake, "run", boom)
     s = run_fake(tmp_path, monkeypatch)
     names = {g["name"] for g in s["gates"] if g["verdict"] == "fail"}
-    assert s["verdict"] == "fail" and set(signoff.REQUIRED) <= names and "sign-off" in names
+    assert s["verdict"] == "fail" and set(signoff.required("c")) <= names and "sign-off" in names
 
 
 def test_a_report_that_cannot_be_written_is_a_failing_gate(tmp_path, monkeypatch):
@@ -203,10 +227,10 @@ def test_a_missing_specification_fails_the_gates_that_need_it(tmp_path, monkeypa
             return signoff.verdicts(name, None, 2)
 
     orig = signoff.report.write
-    monkeypatch.setattr(signoff.report, "write", lambda c, s, p: orig(c, s, tmp_path / "r.md"))
+    monkeypatch.setattr(signoff.report, "write", lambda c, s, p, *a: orig(c, s, tmp_path / "r.md"))
     s = signoff.signoff("cml_latch", build, 1, NoSteps)
     by = {g["name"]: g for g in s["gates"]}
-    assert s["verdict"] == "fail" and set(signoff.REQUIRED) <= set(by)
+    assert s["verdict"] == "fail" and set(signoff.required("cml_latch")) <= set(by)
     assert all(g["verdict"] == "fail" for g in s["gates"])
     assert "none.yaml: specification not found" in by["DRC cell"]["reason"]
     assert "DRC cell" in (tmp_path / "r.md").read_text()
@@ -227,4 +251,169 @@ def test_report_states_the_bench(tmp_path):
     assert stimulus.SAMPLE_PHASES == (0.4, 0.9)
     assert "same sampling" in text and "toggle rate is the highest clock frequency" in text
     assert "- Power: the tail current times abs(VEE)" in text
+    assert "It does not include the VB mirror reference" in text
+
+
+def test_unmet_list_names_every_unbuilt_cell_of_the_specification_and_no_built_one():
+    """Against spec.yaml's cell list: a cell not in unmet.BUILT has a 'cell'
+    row starting with its code; a built one has none, and is a built cell
+    of checks/cells.py."""
+    from checks import cells
+    from readers import spec
+    listed = spec.section("1 cells")
+    ids = listed["central"] + listed["demonstrator"] + listed["next_release"]
+    rows = [what for kind, what, _ in unmet.NOT_BUILT if kind == "cell"]
+    for cid in ids:
+        code = cid.split("_")[0]
+        named = [r for r in rows if r.split()[0] == code]
+        if cid in unmet.BUILT:
+            assert not named and unmet.BUILT[cid] in cells.CELLS, (cid, named)
+        else:
+            assert len(named) == 1, (cid, named)
+    assert set(unmet.BUILT) <= set(ids) and set(unmet.BUILT.values()) == set(cells.CELLS)
+
+
+# ---- the real Signoff.run (not a stub of it): each step is guarded on its own
+class Steps(signoff.Signoff):
+    """Signoff whose step methods return passing rows (one raises when
+    told); run() itself is the product's."""
+    boom = None
+
+    def rows(self, step, *names):
+        if step == self.boom:
+            raise ZeroDivisionError(f"{step} raised on purpose")
+        return [{"name": n, "verdict": "pass", "reason": ""} for n in names]
+
+    def drc_cell(self):
+        return self.rows("drc_cell", "DRC cell")
+
+    def array(self):
+        from checks import cells
+        return self.rows("array", *[g for a, b in cells.arrays(self.cell)
+                                    for g in signoff.array_gates(a, b)])
+
+    def lvs(self):
+        return self.rows("lvs", "LVS")
+
+    def pins(self):
+        return self.rows("pins", "pin labels")
+
+    def lef(self):
+        return self.rows("lef", "LEF")
+
+    def xor(self):
+        return self.rows("xor", "kit XOR")
+
+    def match_drawn(self):
+        return self.rows("match_drawn", "match (drawn)")
+
+    def match_router(self):
+        return self.rows("match_router", "match (router)")
+
+    def extraction(self):
+        return self.rows("extraction", "extraction")
+
+    def run_benches(self):
+        return self.rows("run_benches", "function (typical)", "function (slow)", "swing",
+                         "DC proof", *signoff.MODEL_GATES)
+
+    def corners(self):
+        return self.rows("corners", "corners applied")
+
+
+@pytest.mark.parametrize("boom, gate", [
+    (None, None), ("drc_cell", "DRC cell"), ("lvs", "LVS"), ("extraction", "extraction"),
+    ("array", "arrays"), ("run_benches", "benches"), ("corners", "corners applied")])
+def test_the_real_run_guards_each_step(tmp_path, monkeypatch, boom, gate):
+    """One step raising fails its own gate with the message, the other steps
+    still run and pass, and the roll-up fails (a raising array or bench step
+    also leaves its required rows missing)."""
+    monkeypatch.setattr(signoff, "ROOT", tmp_path)
+    (tmp_path / "reports").mkdir()
+    s = signoff.signoff("cml_dff", tmp_path / "build", 2, type("S", (Steps,), {"boom": boom}))
+    by = {g["name"]: g for g in s["gates"]}
+    if boom is None:
+        assert s["verdict"] == "pass", [g for g in s["gates"] if g["verdict"] != "pass"]
+        return
+    assert s["verdict"] == "fail"
+    assert by[gate]["verdict"] == "fail" and "ZeroDivisionError" in by[gate]["reason"]
+    assert by[gate]["reason"].startswith("could not run: raised")
+    others = [g for g in s["gates"] if g["name"] != gate and g["verdict"] != "pass"]
+    assert all("missing from the results" in g["reason"] for g in others), others
+    assert f"Gates that could not run in this run: {gate}" in (tmp_path / "reports" / "cml_dff.md").read_text()
+
+
+def test_the_real_array_step_gives_drc_and_lvs_rows_of_every_array(tmp_path, monkeypatch):
+    """Signoff.array with the tools stubbed: each array of the cell yields
+    its DRC row and its LVS row, exactly the names required(cell) lists."""
+    from checks import cells
+    build = tmp_path / "build"
+    for c in ("cml_latch", "cml_dff"):
+        (build / c).mkdir(parents=True)
+        for f in (f"{c}.gds", "layout.txt"):
+            (build / c / f).write_text("placeholder")
+
+    ran = []
+
+    def fake_run(cmd, log):
+        """klayout/array.py writes its --out; a check writes a passing verdict
+        in its --run-dir (drc.json or lvs.json)."""
+        cmd = [str(c) for c in cmd]
+        ran.append(cmd)
+        if "--out" in cmd:
+            out = pathlib.Path(cmd[cmd.index("--out") + 1])
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text("placeholder")
+        else:
+            run_dir = pathlib.Path(cmd[cmd.index("--run-dir") + 1])
+            run_dir.mkdir(parents=True, exist_ok=True)
+            name = "drc.json" if "checks.drc" in cmd else "lvs.json"
+            (run_dir / name).write_text(json.dumps({"verdict": "pass", "problems": []}))
+        return 0
+    monkeypatch.setattr(signoff, "run", fake_run)
+    for cell in ("cml_latch", "cml_dff"):
+        ran.clear()
+        rows = signoff.Signoff(cell, build / cell, 1).array()
+        want = [g for a, b in cells.arrays(cell) for g in signoff.array_gates(a, b)]
+        assert [r["name"] for r in rows] == want
+        assert all(r["verdict"] == "pass" for r in rows), rows
+        assert {n.split()[0] for n in want} == {"DRC", "LVS"}
+        mods = [c[c.index("-m") + 1] for c in ran if "-m" in c]
+        assert sorted(mods) == sorted(["checks.drc", "checks.lvs"] * len(cells.arrays(cell)))
+
+
+@pytest.mark.parametrize("cell, lines", [
+    ("cml_latch", ["- Output load: ", "- Power: ", "sampled twice, 0.4 T after its clock rise",
+                   "- Tail current: "]),
+    ("cml_dff", ["- Output load: ", "- Power: ", "once a clock period, 0.6 T after the rising edge",
+                 "- Maximum toggle rate as a divide-by-2", "- Tail currents: ", "- CLK->Q: "])])
+def test_the_committed_reports_state_the_bench_and_name_their_run(cell, lines):
+    """The committed report itself (what a reader sees), not a fresh write."""
+    text = (pathlib.Path(signoff.ROOT) / "reports" / f"{cell}.md").read_text()
+    assert text.splitlines()[2].startswith("Run: `make (commit ")
+    for line in lines:
+        assert line in text, line
+
+
+def test_report_of_the_flip_flop_states_its_bench(tmp_path):
+    """The flip-flop's report, from the benches' own constants: load, the one
+    sample a period and its latency, the divide-by-2 criterion and clock, what
+    the tails and the power are."""
+    from benches import bench, divider, stimulus
+    out = tmp_path / "r.md"
+    report.write("cml_dff", {"run": "make (commit test)", "gates": [], "figures": [], "pairs": [],
+                             "results": {}, "benches": {"function": {"freq": 10e9},
+                                                        "toggle": {"steps": 7, "lo_hz": 10e9,
+                                                                   "hi_hz": 200e9}}}, out)
+    text = out.read_text()
+    assert f"- Output load: {bench.FACTS['cml_dff']['load']}." in text
+    assert "Q is sampled once a clock period, 0.6 T after the rising edge" in text
+    assert stimulus.DFF_SAMPLE_PHASE == 0.6 and stimulus.DFF_LATENCY == 1
+    assert "the sample of period j is bit j - 1" in text
+    assert (f"over {divider.COUNT_CYCLES} cycles after {divider.SETTLE_CYCLES} settling cycles" in text
+            and (divider.COUNT_CYCLES, divider.SETTLE_CYCLES) == (32, 8))
+    assert "the clock a differential sine whose peaks are the CLK levels" in text
+    assert "a bisection of 7 steps between 10 GHz and 200 GHz" in text
+    assert "- Tail currents: each latch's tail HBT collector current (Q7M master, Q7S slave)" in text
+    assert "- Power: the cell's VEE pin current times abs(VEE)" in text
     assert "It does not include the VB mirror reference" in text

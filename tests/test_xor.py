@@ -73,3 +73,13 @@ def test_missing_inputs_fail(kcase_gds, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     r = xor.run(kcase_gds, "kcase", tmp_path)
     assert r["verdict"] == "fail" and "not installed" in r["problems"][0]
+
+
+def test_a_missing_specification_fails_with_its_message(tmp_path, monkeypatch):
+    """No specification (the layer list lives there): a failing verdict
+    naming it, never a traceback or a pass."""
+    from tests.built import need
+    gds = need(ROOT / "build" / "cml_latch" / "cml_latch.gds")
+    monkeypatch.setenv("AGIL_SPEC", str(tmp_path / "none.yaml"))
+    r = xor.run(gds, "cml_latch", tmp_path / "o")
+    assert r["verdict"] == "fail" and any("none.yaml" in p for p in r["problems"]), r["problems"]

@@ -8,9 +8,9 @@ slice numbers, by a C++17 placer and grid router, assembled from the kit's
 own SG13_dev PCells in KLayout, and signed off with the kit's DRC and LVS,
 klayout-pex extraction and ngspice benches on the extracted netlist.
 
-Built so far: the CML latch `cml_latch` (the specification's C2). Everything
-else of the specification is on the unmet list that every run prints
-(`make unmet`).
+Built so far: the CML latch `cml_latch` (the specification's C2) and the
+master-slave flip-flop `cml_dff` (C3). Everything else of the specification
+is on the unmet list that every run prints (`make unmet`).
 
 ## Two commands (a fresh machine: Debian with the kit in $PDK_ROOT)
     make         # the main job: set-up, then every cell from source through its sign-off gates
@@ -42,19 +42,56 @@ Nx=2 over the same emitter resistor; the benches' stand-in for C5). The
 measured table of the last committed run is reports/cml_latch.md, which
 names the run (command and commit) that made every number in it.
 
+## The flip-flop (C3)
+`cells/cml_dff/`: two C2 latches, device for device the latch's sizes,
+written out flat in one hand schematic: the master (devices Q1M..Q7M, RL1M,
+RL2M, REM) and the slave (..S), one ptap1. The master is transparent while
+CLK is low (its input-pair clock device Q5M has its base on CLK_N) and
+holds while CLK is high; the slave is transparent while CLK is high. So Q
+takes the value D had at the rising edge of CLK (CLK_P - CLK_N going
+positive) and changes only on that edge. The master's output QM_P/QM_N is
+the slave's data input. Interface levels as the latch's; each latch has its
+own 1 mA tail (Q7M, Q7S, Nx=2, base VB).
+
+It is one placement of 8 columns (60.0 x 21.0 um), not two latch slices
+with routed connections: the router routes a pair as mirror images about
+the cell's vertical axis, so both legs of every pair must have their
+terminals mirrored about that axis. With two latch slices side by side the
+master's D_P/D_N and QM_P/QM_N terminals all lie left of the axis (the
+mirror of a master terminal is a slave terminal), and D, QM and Q could not
+be routed as pairs. The placement interleaves the two latches instead,
+each latch symmetric about the axis (master outside in columns 0, 1, 6, 7;
+slave inside in 2 to 5; the two tails either side of the axis), so that
+D, CLK, the master-to-slave pair QM and Q are all mirrored. The width is
+what two latch slices would take (2 x 30.0 um). The master-to-slave pair
+is the longest: 58.32 um a leg, mismatch 0, as the router's check and the
+drawn-GDS match gate both measured it in the run of reports/cml_dff.md.
+
+Its benches (the same bench as the latch's, with X2 a second flip-flop on
+the same clock) and what each samples are stated in reports/cml_dff.md:
+PRBS-7 at 10 GHz sampled once a period and compared both with the Verilog
+model under Icarus and with the bit-level C++ model (`agil dff-model`,
+model/ in the C++ tree, its own PRBS-7 and a latency of one period; it
+reads no Verilog); each tail current; CLK->Q on both output edges; the
+maximum toggle rate as a divide-by-2 (Q_N fed to D, a sine clock); the DC
+proof in its eight states (CLK high with D high/low and QM = Q high/low;
+CLK low with D high/low, QM = D and Q high/low), each reached by a DC
+continuation that starts from a pulled, known slave state
+(benches/dcop.py) and checked to hold the wanted QM and Q.
+
 ## Gates (each fails `make` on a miss; checks/signoff.py runs them)
-1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on a 2 x 2 abutment array (second row flipped, rails shared), the array built from the cell's GDS as written (its PCells are not re-evaluated).
-2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on the abutment array, against a flat schematic made from the cell's with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail.
+1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run.
+2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on each of those arrays (rows "LVS array A|B"), against a flat schematic made from the hand schematics of its cells (a pair's from both) with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail, on the latch's array and on the cml_latch|cml_dff pair; the pair's LVS also fails when one cell's schematic has one device changed (a W, or two nets swapped).
 3. Pin labels (checks/pins.py, KLayout's LayoutToNetlist on the drawn metal, not the kit deck): every top-level label lands on metal, each interface port has exactly one label, no net carries two names, and the net under label X reaches every device terminal the schematic puts on X and none of another net's.
 4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match.
-5. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. What the bench drives, loads and samples is stated in reports/cml_latch.md.
+5. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md.
 6. Corners applied (checks/corners.py): every bench deck's three .lib sections, .temp and VEE source, and ngspice's own log ("Doing analysis at TEMP", the rail it printed), equal the corner of specification 2.2 or 2.3 the deck was written for; every corner and proof point has its decks.
-7. DC proof of specification 3 at the six points of 2.3 and every logic state, from ngspice operating points, with `.option warn=1` SOA messages as a second witness.
-8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness; on the latch both give the same lengths.
-9. LEF: lef/cml_latch.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
+7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness.
+8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness; on the latch and the flip-flop both give the same lengths.
+9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
 
-The roll-up fails when any gate of its fixed list (checks/signoff.REQUIRED) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
+The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
 Limits, inclusive or not (tests hold each side): swing 250 to 450 mV, both ends in; tail current within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most their limit; toggle rate at or above its floor; V_CE strictly below 1.6 V; V_CE at least 0.40 V for a conducting HBT; I_C at most 3 mA x Nx; pair mismatch at most the tolerance. LVS has no tolerance of its own: the kit deck sets none, and KLayout's comparison tells a 1e-5 relative change apart and not a 1e-6 one (both sides are tests).
 
@@ -79,13 +116,16 @@ Via1s of Q7's second emitter finger inside its PCell cell, the PCell context
 kept, so that a reader with the kit library would bring them back: the
 array built from that GDS fails its LVS (tests/test_array.py). One Via1 of
 a finger of eight changes no connectivity and breaks no rule, so no DRC or
-LVS sees it; the test for it asserts that the array keeps it erased. F8 and
-F10 are on the unmet list.
+LVS sees it; the test for it asserts that the array keeps it erased.
+On the flip-flop cml_dff (tests/test_faults.py): F8 (the inner node between
+master and slave cut: QM_P's longest Metal2 wire left out of the GDS: LVS,
+net QM_P) and F1 (the layout generated from a schematic with D and CLK
+swapped: LVS names the D and CLK nets). F10 is on the unmet list.
 
 ## Layout of the repository
 - `cells/<cell>/`: hand schematic (`.spice`, in the form the kit's LVS reads), symbolic placement (`.place`), Verilog model (`.v`).
 - `template/slice.tmpl`: the slice numbers above.
-- `parsers/ placer/ router/ writer/ agil/`: the C++17 tool `agil` (CMake; Boost Graph, Boost Polygon).
+- `parsers/ placer/ router/ writer/ model/ agil/`: the C++17 tool `agil` (CMake; Boost Graph, Boost Polygon); model/ holds the flip-flop's bit-level model and its PRBS-7 (`agil dff-model`).
 - `klayout/`: KLayout scripts: footprints from the kit PCells, GDS assembly, LEF, abutment arrays, kit-cell XOR.
 - `benches/`: ngspice benches, one process a corner, one thread each; they measure and import `readers/` only.
 - `checks/`: the gates and figure judges (they may run benches); `checks/unmet.py` holds the unmet list.

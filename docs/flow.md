@@ -20,11 +20,15 @@ everything a run writes for a cell (never committed).
 4. `klayout -zz -r klayout/assemble.py -rd layout=build/C/layout.txt -rd gds=build/C/C.gds`
    places the kit PCells and merges the routes into GDS.
 5. `python3 -m checks.signoff --cell C --build build/C`: the gates (README):
-   DRC and LVS of the cell and of its abutment array, pin labels, LEF,
+   DRC and LVS of the cell and of its abutment arrays, pin labels, LEF,
    kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
    router's match.txt, extraction (klayout-pex 2.5D), then the benches on
    the extracted netlist (they measure; checks/figures.py judges), the DC
-   proof and the check that every deck applied its corner. Each step writes
+   proof and the check that every deck applied its corner; for the
+   flip-flop also its samples against the C++ model (`agil dff-model`,
+   checks/dffmodel.py). The benches get `--cell C` and the extraction's
+   device map (`--names build/C/pex/pex.json`), through which a bench finds
+   a device or an inner net by its schematic name. Each step writes
    a JSON verdict in its run folder under build/C; build/C/signoff.json and
    reports/C.md sum them up.
 
@@ -89,6 +93,15 @@ The sign-off measures the pairs a second time on the drawn GDS
 (checks/match.py, its docstring has the whole definition): the wire
 centrelines of the net's top-cell shapes from its pin label to every
 device terminal, the union of the shortest paths; vias count 0 and device
-metal crossed on the way is not wire. On router output this gives the
-router's numbers (the latch: 1740, 2240 and 30560 nm a leg); a hand edit of
-the GDS that lengthens a leg is seen there and not in match.txt.
+metal crossed on the way is not wire. A pair without pins (the flip-flop's
+QM) is measured from the first device terminal the schematic puts on the
+net. On router output this gives the router's numbers (the latch: 1740,
+2240 and 30560 nm a leg; the flip-flop's QM 58320 nm); a hand edit of the
+GDS that lengthens a leg is seen there and not in match.txt.
+
+## agil dff-model (the flip-flop's bit-level model, model/)
+    agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]
+Without --measured: `sample <j> <bit>` for periods j = L..L+N-1 (the PRBS
+bits in order). With it: FILE holds `<period> <bit>` lines for exactly those
+periods; prints `compare <N> samples, <k> differ, first at <j|none>` and
+exits 0 equal, 1 different, 2 bad input (FILE:LINE and why).

@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 3d4cd5997dc0)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit d7f776b0af32 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
@@ -18,15 +18,15 @@ The bench (benches/bench.py, the same for every figure):
 - Tail current: the cell's VEE pin current, i(VIEE), positive out of the pin, the latch transparent with D high and low; the value further from the nominal is judged.
 - Power: the tail current times abs(VEE), i.e. everything the cell draws from VEE (tail and substrate tie). It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
 
-DC proof over the six points of specification 2.3 and every logic state:
+DC proof over the six points of specification 2.3 and every logic state (6 states):
 - largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
 - least V_CE of a conducting HBT 0.499 V: Q1 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
 
 Gates:
 
 - DRC cell: pass
-- DRC array: pass
-- LVS array: pass
+- DRC array cml_latch|cml_latch: pass
+- LVS array cml_latch|cml_latch: pass
 - LVS: pass
 - pin labels: pass
 - LEF: pass
@@ -51,8 +51,8 @@ Figures judged against the specification:
 
 Beside the kit's cells and the source comparator:
 
-- area 30.00 x 21.00 um = 630 um2 (this run's layout). The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ a transition (its typical Liberty at 1.2 V, as the kit notes give it); two of these latches, a master-slave flip-flop (C3, not built yet), would take 1260 um2 and twice the power in the table.
-- the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch alone.
+- area 30.00 x 21.00 um = 630 um2 (this run's layout). The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at 1.2 V, as the kit notes give it); the master-slave flip-flop of two of these latches is cml_dff (reports/cml_dff.md).
+- the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch or flip-flop alone.
 
 Differential pairs, leg lengths measured by KLayout on the drawn GDS (checks/match.py):
 

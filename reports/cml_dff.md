@@ -1,0 +1,78 @@
+# cml_dff: measured table
+
+Run: `make (commit d7f776b0af32 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+resistance) of the generated layout. Written by checks/signoff.py; every number
+below is from that run.
+
+| corner | least swing Q / QM | tail Q7M / Q7S | power (VEE pin x abs(VEE)) | CLK->Q rise / fall | maximum toggle rate (divide-by-2) |
+|---|---|---|---|---|---|
+| typical | 301.7 mV / 300.8 mV | 1.005 mA / 1.005 mA | 6.64 mW | 8.47 ps / 7.86 ps | 53.0 GHz |
+| slow | 312.3 mV / 309.3 mV | 0.977 mA / 0.977 mA | 4.90 mW | 11.24 ps / 10.50 ps | 41.2 GHz |
+
+The bench (benches/bench.py, the same for every figure):
+
+- Output load: Q_P/Q_N drive D_P/D_N of a second instance of the same netlist on the same clock (the next stage of a shift register).
+- Inputs: ideal sources at the interface levels, D high 0 V / low -0.3 V, CLK high -0.85 V / low -1.15 V; VB from the mirror reference (an ideal 1 mA into a diode-connected npn13G2 Nx=2 over an rppd, the bench's stand-in for C5), shared by both tails.
+- Function gate: PRBS-7 on D at 10 GHz, linear 0-100 % edges of 0.1 of the clock period; D shows bit k from 0.25 T after the rising edge at kT; Q is sampled once a clock period, 0.6 T after the rising edge of period j, as the sign of v(Q_P) - v(Q_N); the sample of period j is bit j - 1. The samples are compared with the Verilog model under Icarus on the same stimulus and with the bit-level C++ model (`agil dff-model`, model/ in the C++ tree, its own PRBS-7 of the specification's length and seed, latency one period).
+- CLK->Q: 10 ps edges, Q set low, then a rising and a falling output edge, each taken by a rising clock edge with D changed 25 ps before; delay between the 50 % crossings of the differential clock and output; both output edges are in the table.
+- Maximum toggle rate as a divide-by-2: Q_N fed to D, the clock a differential sine whose peaks are the CLK levels, starting low; a step passes when the output toggles every clock period (sampled 0.6 T after each rising crossing) over 32 cycles after 8 settling cycles, with at least the specification's least single-ended swing (4.1) on Q_P and Q_N in every output period; a bisection of 7 steps between 10 GHz and 200 GHz (the upper end taken as failing).
+- Tail currents: each latch's tail HBT collector current (Q7M master, Q7S slave), with CLK high and D = QM = Q high and low; the value further from the nominal is judged.
+- Swing: Q_P, Q_N and the master's QM_P, QM_N (inner nets, read at Q2M's and Q1M's collectors), CLK high with D = QM = Q high and low.
+- Power: the cell's VEE pin current times abs(VEE), i.e. both tails and the substrate tie. It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
+
+DC proof over the six points of specification 2.3 and every logic state (8 states):
+- largest V_CE 1.428 V: Q7M (X$4 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D high, QM high, Q high
+- least V_CE of a conducting HBT 0.500 V: Q1M (X$13 extracted) at 0.98 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D high, QM high, Q high
+
+Gates:
+
+- DRC cell: pass
+- DRC array cml_dff|cml_dff: pass
+- LVS array cml_dff|cml_dff: pass
+- DRC array cml_latch|cml_dff: pass
+- LVS array cml_latch|cml_dff: pass
+- LVS: pass
+- pin labels: pass
+- LEF: pass
+- kit XOR: pass
+- match (drawn): pass
+- match (router): pass
+- extraction: pass
+- DC proof: pass
+- function (typical): pass
+- function (slow): pass
+- swing: pass
+- C++ model (typical): pass
+- C++ model (slow): pass
+- corners applied: pass
+
+Figures judged against the specification:
+
+- tail current (Q7M) (typical): 0.001005 A, limit [0.00085, 0.00115]: met
+- tail current (Q7M) (slow): 0.0009769 A, limit [0.00085, 0.00115]: met
+- tail current (Q7S) (typical): 0.001005 A, limit [0.00085, 0.00115]: met
+- tail current (Q7S) (slow): 0.0009769 A, limit [0.00085, 0.00115]: met
+- clk to q (slow): 1.124e-11 s, limit 2.5e-11: met
+- maximum toggle rate (divide-by-2) (typical): 5.305e+10 Hz, limit 35000000000.0: met
+- maximum toggle rate (divide-by-2) (slow): 4.117e+10 Hz, limit 25000000000.0: met
+
+Beside the latch, the kit's cells and the source comparator (typical corner):
+
+- this cell: area 60.00 x 21.00 um = 1260 um2 (this run's layout); CLK->Q 8.47 ps / 7.86 ps (rise / fall); power 6.64 mW, i.e. 0.664 pJ a clock cycle at 10 GHz (a CML cell draws its tail current whatever it does, so its energy a transition is its power over the rate).
+- the latch cml_latch (make (commit d7f776b0af32 with uncommitted changes)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.03 ps (largest edge); power 3.33 mW.
+- the kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at 1.2 V, as the kit notes give it); it is a static CMOS cell at 1.2 V whose energy goes with its transitions, this a current-steering cell whose power does not.
+- the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch or flip-flop alone.
+
+Differential pairs, leg lengths measured by KLayout on the drawn GDS (checks/match.py):
+
+- D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
+- CLK_P/CLK_N: 46980 / 46980 nm, mismatch 0 nm, tolerance 469 nm
+- QM_P/QM_N: 58320 / 58320 nm, mismatch 0 nm, tolerance 500 nm
+- Q_P/Q_N: 33310 / 33310 nm, mismatch 0 nm, tolerance 333 nm
+
+The router's own match check (match.txt, second witness):
+
+- D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
+- CLK_P/CLK_N: 46980 / 46980 nm, mismatch 0 nm, tolerance 469 nm
+- QM_P/QM_N: 58320 / 58320 nm, mismatch 0 nm, tolerance 500 nm
+- Q_P/Q_N: 33310 / 33310 nm, mismatch 0 nm, tolerance 333 nm
