@@ -417,3 +417,30 @@ def test_report_of_the_flip_flop_states_its_bench(tmp_path):
     assert "- Tail currents: each latch's tail HBT collector current (Q7M master, Q7S slave)" in text
     assert "- Power: the cell's VEE pin current times abs(VEE)" in text
     assert "It does not include the VB mirror reference" in text
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_flip_flop_table_takes_the_least_swing_and_the_furthest_tail_in_both_orders(tmp_path, first):
+    """Unequal values written in both orders: the table's least swing of Q
+    and of QM, each tail's value furthest from nominal, the larger VEE pin
+    current for the power, and each CLK->Q edge in its own column."""
+    a, b = (0.31, 0.27) if first else (0.27, 0.31)
+    t1, t2 = (1.02e-3, 0.95e-3) if first else (0.95e-3, 1.02e-3)
+    s = {"run": "make (commit test)", "gates": [], "figures": [], "pairs": [], "results": {},
+         "benches": {
+             "swing": {"swing_v": {c: {"Q_P": a, "Q_N": b, "QM_P": b + 0.01, "QM_N": a + 0.01}
+                                   for c in ("typical", "slow")}},
+             "tail": {"nominal": 1e-3,
+                      "tails_a": {c: {"Q7M": {"d1": t1, "d0": t2}, "Q7S": {"d1": t2, "d0": t1}}
+                                  for c in ("typical", "slow")},
+                      "vee_pin_a": {c: {"d1": 2.0e-3 if first else 2.1e-3,
+                                        "d0": 2.1e-3 if first else 2.0e-3} for c in ("typical", "slow")}},
+             "delay": {"delays_s": {c: {"clk_to_q": {"rise": 9e-12, "fall": 7e-12}}
+                                    for c in ("typical", "slow")}}}}
+    out = tmp_path / "r.md"
+    report.write("cml_dff", s, out)
+    typ = next(l for l in out.read_text().splitlines() if l.startswith("| typical"))
+    assert "| 270.0 mV / 280.0 mV |" in typ, typ
+    assert "| 0.950 mA / 0.950 mA |" in typ, typ
+    assert "| 6.93 mW |" in typ, typ          # 2.1 mA x 3.3 V
+    assert "| 9.00 ps / 7.00 ps |" in typ, typ
