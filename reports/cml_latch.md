@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit d7f776b0af32 with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 4bffba113e6b)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
