@@ -9,12 +9,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def run_id():
-    """The commit the run was made from, marked when the tree differed."""
+    """The commit the run was made from, marked when the tree differed
+    (reports/ left out: the run itself rewrites the reports of the cells
+    signed off before this one)."""
     def git(*args):
         p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
         return p.stdout.strip() if p.returncode == 0 else ""
     commit = git("rev-parse", "--short=12", "HEAD") or "no commit"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports")
     return f"make (commit {commit}{' with uncommitted changes' if dirty else ''})"
 
 

@@ -444,3 +444,24 @@ def test_flip_flop_table_takes_the_least_swing_and_the_furthest_tail_in_both_ord
     assert "| 0.950 mA / 0.950 mA |" in typ, typ
     assert "| 6.93 mW |" in typ, typ          # 2.1 mA x 3.3 V
     assert "| 9.00 ps / 7.00 ps |" in typ, typ
+
+
+def test_run_id_marks_a_changed_source_but_not_the_reports_the_run_writes(tmp_path, monkeypatch):
+    """A sign-off of a later cell runs after the earlier cells' reports were
+    rewritten by the same run: those must not mark the run as uncommitted;
+    any other changed tracked file must."""
+    import subprocess
+    git = lambda *a: subprocess.run(["git", "-c", "user.email=t@t", "-c", "user.name=t", *a],
+                                    cwd=tmp_path, check=True, capture_output=True)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("a\n")
+    (tmp_path / "src.py").write_text("x = 1\n")
+    git("init", "-q")
+    git("add", "-A")
+    git("commit", "-qm", "c")
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    assert report.run_id().endswith(")") and "uncommitted" not in report.run_id()
+    (tmp_path / "reports" / "a.md").write_text("b\n")
+    assert "uncommitted" not in report.run_id()
+    (tmp_path / "src.py").write_text("x = 2\n")
+    assert report.run_id().endswith("with uncommitted changes)")
