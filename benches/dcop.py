@@ -42,28 +42,36 @@ def state_sources(clk, d, q, c=bench.CELL):
     ])
 
 
+def options(warn, currents):
+    opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
+    return f".options {' '.join(opts)}" if opts else ""
+
+
+def sweep(cell, corner, sources, extra, folder, name, end, steps):
+    """One DC sweep of s from 0 to end in `steps` steps; (the vectors at its
+    last point, the log, the raw file). A sweep that stopped short raises."""
+    raw = pathlib.Path(folder) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    control = f"dc VS 0 {end} {end / steps}\nwrite {name}.raw"
+    log = bench.run_deck(cell, bench.deck(cell, corner, sources, control, extra), folder, name)
+    data = spice.read_raw(raw)
+    s = spice.vector(data, "v(s)", raw)
+    if len(s) != steps + 1 or abs(s[-1] - end) > 1e-9:
+        raise spice.SimError(f"{raw}: sweep ended at s={s[-1]} after {len(s)} points")
+    return {k: v[-1] for k, v in data.items()}, log, raw
+
+
 def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, check_state=True):
     """The operating point with CLK high (clk=1) or low, D high (d=1) or low,
     and the outputs' state q (Q_P high when q=1). Returns ({vector: value}, log).
     check_state: the outputs must differ by half the stated swing the right way."""
-    folder = pathlib.Path(folder)
     if clk and d != q:
         raise ValueError("a transparent latch has Q = D")
     hi, lo = cell.facts["d_high"], cell.facts["d_low"]
     qp, qn = (hi, lo) if q else (lo, hi)
-    opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
-    extra = (f".nodeset v(qp)={qp} v(qn)={qn} v(q2p)={qp} v(q2n)={qn}\n"
-             + (f".options {' '.join(opts)}" if opts else ""))
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    control = f"dc VS 0 2 {2 / STEPS}\nwrite {name}.raw"
-    text = bench.deck(cell, corner, state_sources(clk, d, q, cell.facts), control, extra)
-    log = bench.run_deck(cell, text, folder, name)
-    data = spice.read_raw(raw)
-    s = spice.vector(data, "v(s)", raw)
-    if len(s) != STEPS + 1 or abs(s[-1] - 2) > 1e-9:
-        raise spice.SimError(f"{raw}: sweep ended at s={s[-1]} after {len(s)} points")
-    last = {k: v[-1] for k, v in data.items()}
+    extra = f".nodeset v(qp)={qp} v(qn)={qn} v(q2p)={qp} v(q2n)={qn}\n" + options(warn, currents)
+    last, log, raw = sweep(cell, corner, state_sources(clk, d, q, cell.facts), extra,
+                           folder, name, 2, STEPS)
     vqp, vqn = last["v(qp)"], last["v(qn)"]
     margin = (hi - lo) / 2
     if check_state and (vqp - vqn if q else vqn - vqp) < margin:
@@ -103,23 +111,12 @@ def op_state_dff(cell, corner, clk, d, qm, q, folder, name, warn=False, currents
     """The flip-flop's operating point with CLK clk, D d, master output qm and
     output q. A transparent slave (CLK high) has q = qm; a transparent master
     (CLK low) has qm = d. Returns ({vector: value}, log)."""
-    folder = pathlib.Path(folder)
     if clk and q != qm:
         raise ValueError("a transparent slave has Q = QM")
     if not clk and qm != d:
         raise ValueError("a transparent master has QM = D")
-    opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
-    extra = f".options {' '.join(opts)}" if opts else ""
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    control = f"dc VS 0 3 {3 / DFF_STEPS}\nwrite {name}.raw"
-    text = bench.deck(cell, corner, dff_state_sources(cell.facts, clk, d, qm, q), control, extra)
-    log = bench.run_deck(cell, text, folder, name)
-    data = spice.read_raw(raw)
-    s = spice.vector(data, "v(s)", raw)
-    if len(s) != DFF_STEPS + 1 or abs(s[-1] - 3) > 1e-9:
-        raise spice.SimError(f"{raw}: sweep ended at s={s[-1]} after {len(s)} points")
-    last = {k: v[-1] for k, v in data.items()}
+    last, log, raw = sweep(cell, corner, dff_state_sources(cell.facts, clk, d, qm, q),
+                           options(warn, currents), folder, name, 3, DFF_STEPS)
     if check_state:
         margin = (cell.facts["d_high"] - cell.facts["d_low"]) / 2
         for label, want, (pos, neg) in (("Q", q, ("Q_P", "Q_N")),

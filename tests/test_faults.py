@@ -105,13 +105,14 @@ def test_F9_lef_pin_off_its_shape_fails_the_lef_check(tmp_path):
                for p in r["problems"]), r["problems"]
 
 
-def agil_layout(src, tmp_path):
+def agil_layout(src, tmp_path, cell=CELL):
     """The copy's inputs through the project's (unpatched) agil build."""
     out = tmp_path / "layout.txt"
     p = subprocess.run([str(need(ROOT / "build" / "bin" / "agil")), "layout",
-                        "--netlist", str(src / SPICE), "--place", str(src / "cells" / CELL / f"{CELL}.place"),
+                        "--netlist", str(src / "cells" / cell / f"{cell}.spice"),
+                        "--place", str(src / "cells" / cell / f"{cell}.place"),
                         "--template", str(src / "template" / "slice.tmpl"),
-                        "--footprints", str(need(BUILD / "footprints.txt")),
+                        "--footprints", str(need(ROOT / "build" / cell / "footprints.txt")),
                         "--out", str(out), "--match", str(tmp_path / "match.txt")],
                        capture_output=True, text=True)
     return p, out
@@ -194,13 +195,7 @@ def test_F8_dff_inner_node_cut_fails_lvs_naming_it(tmp_path):
 def test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
     """F1 on C3: the layout generated from a schematic with D and CLK swapped."""
     src = fault_copy(tmp_path, "F1_swap_d_clk_dff")
-    out = tmp_path / "layout.txt"
-    p = subprocess.run([str(need(ROOT / "build" / "bin" / "agil")), "layout",
-                        "--netlist", str(src / DFF_SPICE), "--place", str(src / "cells" / DFF / f"{DFF}.place"),
-                        "--template", str(src / "template" / "slice.tmpl"),
-                        "--footprints", str(need(DFF_BUILD / "footprints.txt")),
-                        "--out", str(out), "--match", str(tmp_path / "match.txt")],
-                       capture_output=True, text=True)
+    p, out = agil_layout(src, tmp_path, DFF)
     assert p.returncode == 0, p.stderr
     gds = assemble(src, out, tmp_path / f"{DFF}.gds")
     r = dff_lvs(tmp_path, gds)
