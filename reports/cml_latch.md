@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 4bffba113e6b)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 1b1fd731d776)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
@@ -20,7 +20,7 @@ The bench (benches/bench.py, the same for every figure):
 
 DC proof over the six points of specification 2.3 and every logic state (6 states):
 - largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
-- least V_CE of a conducting HBT 0.499 V: Q1 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
+- least V_CE of a conducting HBT 0.499 V: Q1 (X$9 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
 
 Gates:
 
