@@ -176,10 +176,11 @@ def test_toggle_cli_one_step(tmp_path):
 
 
 # ---- a second, independent simulation for one figure of each type
-def independent_cell():
-    """The schematic in ngspice's form, converted here by its own rules."""
+def independent_cell(schematic=SCHEMATIC):
+    """A hand schematic in ngspice's form, converted here by the test's own
+    rules (tests/test_dff.py uses it for the flip-flop)."""
     out = []
-    for line in SCHEMATIC.read_text().splitlines():
+    for line in pathlib.Path(schematic).read_text().splitlines():
         if line.startswith("Q"):
             line = "X" + line.replace(" m=1", "")
         elif line.startswith("R") and "ptap1" in line:

@@ -536,17 +536,9 @@ def test_dcproof_point_runs_the_eight_states(tmp_path):
 
 # ---- 7. independent simulations on the hand schematic, typical corner
 def independent_cell():
-    """The schematic in ngspice's form, converted here by its own rules."""
-    out = []
-    for line in DFF.read_text().splitlines():
-        if line.startswith("Q"):
-            line = "X" + line.replace(" m=1", "")
-        elif line.startswith("R") and "ptap1" in line:
-            line = "X" + line.split(" A=")[0]
-        elif line.startswith("R"):
-            line = "X" + line
-        out.append(line)
-    return "\n".join(out) + "\n"
+    """The flip-flop's schematic in ngspice's form, by the tests' own rules."""
+    from tests.test_benches import independent_cell as convert
+    return convert(DFF)
 
 
 def ngspice(folder, instances, body):
