@@ -61,10 +61,16 @@ $(BUILD)/$(1)/devices.txt: cells/$(1)/$(1).spice $(AGIL)
 $(BUILD)/$(1)/footprints.txt: $(BUILD)/$(1)/devices.txt klayout/footprints.py
 	$(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
 
-$(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/slice.tmpl $(BUILD)/$(1)/footprints.txt $(AGIL)
+# the DC current into every terminal and port at the six proof points and
+# every logic state (ngspice on the hand schematic): the router sizes its
+# wires and vias for them, the electromigration gate judges the drawn layout
+$(BUILD)/$(1)/currents/currents.txt: cells/$(1)/$(1).spice $(wildcard benches/*.py) readers/spec.py spec/spec.yaml
+	$(PY) -m benches.currents --cell $(1) --netlist cells/$(1)/$(1).spice --out $(BUILD)/$(1)/currents --jobs $(JOBS)
+
+$(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/slice.tmpl $(BUILD)/$(1)/footprints.txt $(BUILD)/$(1)/currents/currents.txt $(AGIL)
 	$(AGIL) layout --netlist cells/$(1)/$(1).spice --place cells/$(1)/$(1).place \
 	  --template template/slice.tmpl --footprints $(BUILD)/$(1)/footprints.txt \
-	  --out $$@ --match $(BUILD)/$(1)/match.txt
+	  --currents $(BUILD)/$(1)/currents/currents.txt --out $$@ --match $(BUILD)/$(1)/match.txt
 
 $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 	$(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@

@@ -1,6 +1,6 @@
 // agil: the cell generator's command line (docs/flow.md).
 //   agil devices <netlist.spice> [--out devices.txt]
-//   agil layout --netlist N --place P --template T --footprints F --out layout.txt --match match.txt
+//   agil layout --netlist N --place P --template T --footprints F --currents I --out layout.txt --match match.txt
 //   agil match <layout.txt> <placement> [--out match.txt]
 //   agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]
 #include <iostream>
@@ -9,6 +9,7 @@
 
 #include "model/dff.h"
 #include "model/prbs.h"
+#include "parsers/currents.h"
 #include "parsers/footprints.h"
 #include "parsers/layoutfile.h"
 #include "parsers/netlist.h"
@@ -26,7 +27,7 @@ namespace {
 
 const char* kUsage =
     "usage: agil devices <netlist.spice> [--out devices.txt]\n"
-    "       agil layout --netlist N --place P --template T --footprints F --out layout.txt --match match.txt\n"
+    "       agil layout --netlist N --place P --template T --footprints F --currents I --out layout.txt --match match.txt\n"
     "       agil match <layout.txt> <placement> [--out match.txt]\n"
     "       agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]\n";
 
@@ -92,16 +93,18 @@ int cmdMatch(const Args& a) {
 }
 
 int cmdLayout(const Args& a) {
-  for (const char* k : {"netlist", "place", "template", "footprints", "out", "match"})
+  for (const char* k : {"netlist", "place", "template", "footprints", "currents", "out", "match"})
     if (!a.opt.count(k)) fail(std::string("layout needs --") + k);
   if (!a.pos.empty()) fail("layout takes options only");
   Netlist n = parseNetlist(a.opt.at("netlist"));
   Place pl = parsePlace(a.opt.at("place"));
   Template t = parseTemplate(a.opt.at("template"));
   Footprints f = parseFootprints(a.opt.at("footprints"));
+  Currents cur = parseCurrents(a.opt.at("currents"));
   checkPlace(pl, n, t);
   Placed placed = placeCell(n, pl, t, f);
-  RouteResult r = routeCell(placed, pl, t);
+  if (cur.cell != placed.cell) fail(cur.file + ": currents of cell " + cur.cell + ", not of " + placed.cell);
+  RouteResult r = routeCell(placed, pl, t, &cur);
   for (auto& note : r.notes) std::cerr << "agil: note: " << note << "\n";
   auto problems = checkRoutes(placed, r);
   if (!problems.empty()) {
@@ -171,7 +174,7 @@ int main(int argc, char** argv) {
     if (cmd == "devices") return cmdDevices(parseArgs(argc, argv, {"out"}));
     if (cmd == "match") return cmdMatch(parseArgs(argc, argv, {"out"}));
     if (cmd == "layout")
-      return cmdLayout(parseArgs(argc, argv, {"netlist", "place", "template", "footprints", "out", "match"}));
+      return cmdLayout(parseArgs(argc, argv, {"netlist", "place", "template", "footprints", "currents", "out", "match"}));
     if (cmd == "dff-model") {
       // exit 1 means "the samples differ" here, so bad input exits 2
       try {

@@ -26,6 +26,33 @@ from benches import bench, spice
 
 STEPS = 40
 
+# The logic states of the DC proof (checks/dcproof.py) and of benches/currents.py.
+# The latch's (clk, d, q): CLK high with D = Q high or low; CLK low with D
+# high or low and the held Q high or low.
+STATES = [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]
+# the flip-flop's (clk, d, qm, q): CLK high (slave transparent, Q = QM) with D
+# and the held QM either way; CLK low (master transparent, QM = D) with D and
+# the held Q either way
+DFF_STATES = [(1, d, qm, qm) for d in (1, 0) for qm in (1, 0)] + \
+             [(0, d, d, q) for d in (1, 0) for q in (1, 0)]
+
+
+def states_of(cell):
+    return DFF_STATES if cell.facts["kind"] == "dff" else STATES
+
+
+def state_label(*state):
+    """(clk, d, q) of the latch or (clk, d, qm, q) of the flip-flop."""
+    hl = lambda v: "high" if v else "low"
+    names = ("CLK", "D", "Q") if len(state) == 3 else ("CLK", "D", "QM", "Q")
+    return ", ".join(f"{n} {hl(v)}" for n, v in zip(names, state))
+
+
+def state_name(state):
+    """A state's run name (its ngspice files), e.g. clk1_d1_q1 or clk0_d1_qm1_q0."""
+    keys = ("clk", "d", "qm", "q") if len(state) == 4 else ("clk", "d", "q")
+    return "_".join(f"{k}{v}" for k, v in zip(keys, state))
+
 
 def state_sources(clk, d, q, c=bench.CELL):
     hi, lo = c["d_high"], c["d_low"]

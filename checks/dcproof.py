@@ -21,25 +21,12 @@ import pathlib
 import sys
 
 from benches import bench, dcop, spice
+# the states live in benches/dcop.py: benches/currents.py runs the same ones
+from benches.dcop import DFF_STATES, STATES, state_label, state_name, states_of  # noqa: F401
 from checks import figures
 from readers import spec
 
 EXIT_MISS = 1   # a miss or an undecided proof (0 pass, 2 could not run)
-STATES = [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]
-# the flip-flop's (clk, d, qm, q)
-DFF_STATES = [(1, d, qm, qm) for d in (1, 0) for qm in (1, 0)] + \
-             [(0, d, d, q) for d in (1, 0) for q in (1, 0)]
-
-
-def states_of(cell):
-    return DFF_STATES if cell.facts["kind"] == "dff" else STATES
-
-
-def state_label(*state):
-    """(clk, d, q) of the latch or (clk, d, qm, q) of the flip-flop."""
-    hl = lambda v: "high" if v else "low"
-    names = ("CLK", "D", "Q") if len(state) == 3 else ("CLK", "D", "QM", "Q")
-    return ", ".join(f"{n} {hl(v)}" for n, v in zip(names, state))
 
 
 def point_label(p):
@@ -63,8 +50,7 @@ def prove_point(cell, p, folder):
     label = point_label(p)
     for state in states_of(cell):
         st = state_label(*state)
-        keys = ("clk", "d", "qm", "q") if len(state) == 4 else ("clk", "d", "q")
-        name = "_".join(f"{k}{v}" for k, v in zip(keys, state))
+        name = state_name(state)
         try:
             if len(state) == 4:
                 data, log = dcop.op_state_dff(cell, p, *state, folder, name, warn=True, currents=True)

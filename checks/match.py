@@ -36,7 +36,12 @@ labels.
    its polygons on that layer, at both ends of each interval where it
    meets it; crossing a terminal between two such points costs their L1
    distance but is device metal, not wire, so it is not counted (on the
-   latch Q_P reaches Q4's collector through Q2's collector bar).
+   latch Q_P reaches Q4's collector through Q2's collector bar). A wire box
+   that overlaps a terminal polygon (an area in common, not an edge only)
+   while its centreline misses it (a stub drawn across a whole bar is wider
+   than long) is joined from
+   its centreline point nearest the polygon's centre to the nearest point
+   of the polygon, a way over device metal too (cost, no wire).
 3. Dijkstra from the label point, cost = path length; of two paths of one
    cost the one with less wire wins; what ties still is settled by the
    search's fixed order (nodes (layer, x, y) popped by (cost, wire, node),
@@ -361,10 +366,24 @@ def leg(nets, name, label_metal, lp, net, start=None):
     for label, by_metal in terms:
         ends = []
         for metal, tboxes in by_metal.items():
-            for cl in lines[metal]:
-                for p in meeting_ends(cl, tboxes):
+            for b, cl in zip(wires[metal], lines[metal]):
+                met = meeting_ends(cl, tboxes)
+                for p in met:
                     points[metal].add(p)
                     ends.append((metal, *p))
+                if met:
+                    continue
+                # a wire box over the terminal whose centreline misses it (a stub
+                # drawn across a bar): joined from its centreline point nearest
+                # the metal, the way over device metal
+                for t in tboxes:
+                    if b[0] < t[2] and t[0] < b[2] and b[1] < t[3] and t[1] < b[3]:
+                        c = ((t[0] + t[2]) / 2, (t[1] + t[3]) / 2)
+                        p = project(c, cl)
+                        q = (clamp(p[0], t[0], t[2]), clamp(p[1], t[1], t[3]))
+                        points[metal].add(p)
+                        g.edge((metal, *p), (metal, *q), l1(p, q), 0)
+                        ends.append((metal, *q))
         ends = sorted(set(ends))
         for i, u in enumerate(ends):   # crossing the terminal: device metal, no wire
             for v in ends[i + 1:]:

@@ -274,6 +274,33 @@ def pairs(s):
     return lines
 
 
+# The cells' size when every route was 200 nm with single vias (the run of
+# commit b7b1edd, before wires were sized for their current), in um.
+BEFORE_SIZING = {"cml_latch": (30.0, 21.0), "cml_dff": (60.0, 21.0)}
+
+
+def em(cell, s):
+    """Electromigration (5.7): the worst ratio and where, and the cell's size
+    before and after the wires were sized."""
+    r = (s.get("results", {}) or {}).get("electromigration") or {}
+    w = r.get("worst") or {}
+    lines = ["", "Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of the "
+             "DC operating points at the six proof points and every logic state):", ""]
+    if w.get("ratio") is not None:
+        lines.append(f"- worst ratio of current to limit {w['ratio']:.3f}: net {w.get('net')}, "
+                     f"{w.get('layer')} {w.get('kind', '')} at ({', '.join(str(c) for c in w.get('where') or [])}) um, "
+                     f"{w['current'] * 1e3:.4g} mA against {w['limit'] * 1e3:.4g} mA; "
+                     f"{len(r.get('items') or [])} items judged")
+    else:
+        lines.append("- no electromigration result in this run")
+    before, after = BEFORE_SIZING.get(cell), area(s)
+    if before and after:
+        lines.append(f"- cell size with every route 200 nm and single vias (commit b7b1edd): "
+                     f"{before[0]:.2f} x {before[1]:.2f} um; with wires and vias sized for their "
+                     f"current (this run): {after[0]:.2f} x {after[1]:.2f} um")
+    return lines
+
+
 def write(cell, s, path, latch_summary=None):
     """reports/<cell>.md from a sign-off summary s. The flip-flop's report sets
     it beside the latch (latch_summary: the latch's signoff.json)."""
@@ -284,7 +311,7 @@ def write(cell, s, path, latch_summary=None):
                                                      b.get("toggle") or {})
     else:
         lines += latch_table(s) + [""] + bench_statement((b.get("function") or {}).get("freq"))
-    lines += common(s)
+    lines += common(s) + em(cell, s)
     if area(s):
         lines += beside_dff(s, latch_summary) if cell == "cml_dff" else beside_latch(s)
     lines += pairs(s)

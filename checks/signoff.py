@@ -4,7 +4,8 @@ python3 -m checks.signoff --cell C --build build/C [--jobs N]
 Runs, each in its own run folder under build/C: DRC of the cell, the
 abutment arrays (DRC and LVS), LVS with the port-order check, the pin-label
 check, LEF regeneration and pin check, the kit-cell XOR, the pair match on
-the drawn GDS and the router's own match.txt, klayout-pex extraction; then
+the drawn GDS and the router's own match.txt, electromigration (5.7) on the
+drawn GDS with build/C/currents/currents.txt, klayout-pex extraction; then
 the benches on the extracted netlist (function, swing, tail, delays, toggle
 rate, DC proof) and the check that every bench deck applied its corner.
 The benches measure; checks/figures.py judges what they wrote.
@@ -34,7 +35,7 @@ VERDICTS = ("pass", "fail")
 # Every gate a cell's sign-off must hold besides its arrays (required(cell)
 # adds those); the roll-up fails on any one missing.
 REQUIRED = ["DRC cell", "LVS", "pin labels", "extraction", "LEF",
-            "kit XOR", "match (router)", "match (drawn)", "function (typical)",
+            "kit XOR", "match (router)", "match (drawn)", "electromigration", "function (typical)",
             "function (slow)", "swing", "DC proof", "corners applied"]
 BENCHES = ["function", "swing", "tail", "delay", "toggle"]
 
@@ -250,6 +251,14 @@ class Signoff:
                          "--footprints", self.build / "footprints.txt", "--out-dir", out],
                          out / "match.json")
 
+    def em(self):
+        """5.7 on the drawn GDS, with the currents the router sized the wires for."""
+        out = self.build / "em"
+        return self.step("electromigration", "checks.em", ["--gds", self.gds, "--cell", self.cell,
+                         "--schematic", self.spice, "--layout", self.layout, "--footprints",
+                         self.build / "footprints.txt", "--currents",
+                         self.build / "currents" / "currents.txt", "--out-dir", out], out / "em.json")
+
     def match_router(self):
         rows, self.pairs = match_gate(self.build)
         return rows
@@ -314,7 +323,7 @@ class Signoff:
         layout_steps = [("DRC cell", self.drc_cell), ("arrays", self.array), ("LVS", self.lvs),
                         ("pin labels", self.pins), ("LEF", self.lef), ("kit XOR", self.xor),
                         ("match (drawn)", self.match_drawn), ("match (router)", self.match_router),
-                        ("extraction", self.extraction)]
+                        ("electromigration", self.em), ("extraction", self.extraction)]
         gates = []
         with cf.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             for rows in pool.map(lambda s: self.guarded(*s), layout_steps):

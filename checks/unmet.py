@@ -41,10 +41,11 @@ NOT_BUILT = [
      "no meanders are added, so a pair that routing alone cannot match fails the match gate"),
     ("figure", "5.5 width beside a hand-placed first version",
      "no hand-placed first version of the latch or the flip-flop was drawn"),
-    ("check", "5.7 electromigration of rails, routes and vias",
-     "not built; routes are 200 nm single-via wires while latch and flip-flop nets carry up to 1 mA, and the "
-     "kit's \"SG13G2 Process Specification\", 2.15 \"Maximum Current Densities\" (spec.yaml 5.7) "
-     "allows 0.36 mA on a Metal1 line that narrow and 0.4 mA a Via1 cut"),
+    ("test", "F1 on the flip-flop with its layout generated from the swapped schematic "
+     "(tests/test_faults.py::test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs, xfail)",
+     "the netlist with D and CLK swapped no longer routes now that wires are sized for their current "
+     "(agil: routing failed on a tail net), so that copy never reaches LVS; the built layout against "
+     "the swapped schematic does fail LVS naming the D and CLK nets"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
      "the cells not drawn yet have none"),

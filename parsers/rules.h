@@ -23,5 +23,17 @@ inline int spacing(int m, bool wide) {
   return wide ? 240 : 210;              // Mn.e, Mn.b
 }
 
+// Electromigration limits of specification 5.7 (the kit's process
+// specification, 2.15), held to spec.yaml by tests/test_em_limits.py.
+// A line up to kNarrowMax wide may carry kNarrowI; a wider one kJ per m of width.
+constexpr int kNarrowMax[3] = {360, 300, 300};            // nm, Metal1..Metal3
+constexpr double kNarrowI[3] = {0.36e-3, 0.6e-3, 0.6e-3};  // A
+constexpr double kJ[3] = {1.0e3, 2.0e3, 2.0e3};            // A per m
+constexpr double kViaI = 0.4e-3;                           // A per Via1/Via2 cut
+constexpr int kCutPitch = kCut + kCutSpace;                // cuts of an array
+inline double lineLimit(int m, int widthNm) {
+  return widthNm <= kNarrowMax[m] ? kNarrowI[m] : kJ[m] * widthNm * 1e-9;
+}
+
 }  // namespace rules
 }  // namespace agil

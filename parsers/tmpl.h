@@ -20,6 +20,7 @@ struct Template {
   std::string tap_policy;
   int tapLine = 0;
   long wire_width[3] = {0, 0, 0};  // Metal1..Metal3
+  long em_margin_pct = 0;          // wires and vias are sized for this % of the operating-point current
 };
 
 Template parseTemplate(const std::string& file);

@@ -16,20 +16,29 @@ const Layer kMetal[3] = {Layer::Metal1, Layer::Metal2, Layer::Metal3};
 const Layer kVia[2] = {Layer::Via1, Layer::Via2};
 
 struct Run {
-  int m, a, b;  // metal, first and last node
+  int m, a, b, w;  // metal, first and last node, drawn width
 };
 
-// maximal straight runs of unit edges
+int widthOf(const NetRoute& r, const GridInfo& g, int m, std::pair<int, int> e) {
+  auto it = r.width[m].find(e);
+  return it == r.width[m].end() ? 2 * g.hw[m] : it->second;
+}
+
+// maximal straight runs of unit edges of one width
 std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
   std::vector<Run> runs;
   for (int m = 0; m < 3; ++m)
     for (int step : {1, g.NX}) {
-      auto has = [&](int a) { return r.edges[m].count({a, a + step}) > 0; };
+      auto has = [&](int a, int w) {
+        return r.edges[m].count({a, a + step}) > 0 && widthOf(r, g, m, {a, a + step}) == w;
+      };
       for (auto& e : r.edges[m]) {
-        if (e.second - e.first != step || (e.first - step >= 0 && has(e.first - step))) continue;
+        if (e.second - e.first != step) continue;
+        int w = widthOf(r, g, m, e);
+        if (e.first - step >= 0 && has(e.first - step, w)) continue;
         int b = e.second;
-        while (has(b)) b += step;
-        runs.push_back({m, e.first, b});
+        while (has(b, w)) b += step;
+        runs.push_back({m, e.first, b, w});
       }
     }
   return runs;
@@ -38,26 +47,47 @@ std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
 }  // namespace
 
 std::vector<DrawnShape> drawRoutes(const RouteResult& r) {
-  const GridInfo& g = r.grid;
   std::vector<DrawnShape> out;
-  for (auto& n : r.nets) {
+  for (auto& n : r.nets) drawNet(r, n, out, nullptr);
+  return out;
+}
+
+void drawNet(const RouteResult& r, const NetRoute& n, std::vector<DrawnShape>& out,
+             std::vector<std::vector<std::pair<int, int>>>* runEdges) {
+  const GridInfo& g = r.grid;
+  {
+    auto cl = r.classes.find(n.net);
+    int dir = cl == r.classes.end() ? 1 : cl->second.dir;
     for (auto& run : runsOf(n, g)) {
-      int h = g.hw[run.m];
-      out.push_back({kMetal[run.m], mkbox(g.x(run.a) - h, g.y(run.a) - h, g.x(run.b) + h, g.y(run.b) + h), n.net});
+      int k = (run.w - 2 * g.hw[run.m]) / g.g + 1;
+      Box a = blockBox(g, run.m, k, dir, g.x(run.a), g.y(run.a)), b = blockBox(g, run.m, k, dir, g.x(run.b), g.y(run.b));
+      out.push_back({kMetal[run.m], mkbox(X0(a), Y0(a), X1(b), Y1(b)), n.net});
+      if (runEdges) {
+        int step = g.y(run.a) == g.y(run.b) ? 1 : g.NX;
+        runEdges->resize(out.size());
+        for (int p = run.a; p < run.b; p += step) runEdges->back().push_back({p, p + step});
+      }
     }
     for (int v = 0; v < 2; ++v)
       for (int p : n.vias[v]) {
-        int x = g.x(p), y = g.y(p), c = rules::kCut / 2, d = rules::kPad / 2;
-        out.push_back({kVia[v], mkbox(x - c, y - c, x + c, y + c), n.net});
-        out.push_back({kMetal[v], mkbox(x - d, y - d, x + d, y + d), n.net});
-        out.push_back({kMetal[v + 1], mkbox(x - d, y - d, x + d, y + d), n.net});
+        auto it = n.cuts[v].find(p);
+        int cuts = it == n.cuts[v].end() ? 1 : it->second;
+        // pads at the net's class size, as the router checked them; cuts for the via's own current
+        NetClass c = cl != r.classes.end() && !n.thinVia(v, p) ? cl->second : NetClass();
+        int x = g.x(p), y = g.y(p);
+        auto [cx, cy] = arrayCentre(g, c, x, y);
+        for (auto& b : arrayCuts(cx, cy, cuts, c.dir)) out.push_back({kVia[v], b, n.net});
+        out.push_back({kMetal[v], padBox(g, c, x, y), n.net});
+        out.push_back({kMetal[v + 1], padBox(g, c, x, y), n.net});
       }
+    const NetClass* c = cl == r.classes.end() ? nullptr : &cl->second;
     for (auto& s : n.stubs) {
       out.push_back({kMetal[s.layer], g.square(s.layer, s.node), n.net});
-      if (s.len > 0) out.push_back({kMetal[s.layer], s.box, n.net});
+      if (s.len > 0)
+        out.push_back({kMetal[s.layer], stubBox(s, stubSpan(g, c, s), stubReach(g, c, s)), n.net});
     }
   }
-  return out;
+  if (runEdges) runEdges->resize(out.size());
 }
 
 std::vector<Segment> routeSegments(const RouteResult& r) {

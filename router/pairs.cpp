@@ -24,6 +24,7 @@ NetRoute mirrorRoute(const NetRoute& r, const GridInfo& g, const std::map<int, i
     }
   for (int v = 0; v < 2; ++v)
     for (int p : r.vias[v]) m.vias[v].insert(g.mirror(p));
+  for (auto& [l, p] : r.thin) m.thin.insert({l, g.mirror(p)});
   for (auto& s : r.stubs) {
     auto it = targetMap.find(s.target);
     const Access* found = nullptr;
@@ -36,6 +37,8 @@ NetRoute mirrorRoute(const NetRoute& r, const GridInfo& g, const std::map<int, i
     }
     m.stubs.push_back({found->layer, found->node, it->second, found->len, found->box, g.x(found->node),
                        g.y(found->node), found->x1, found->y1});
+    m.stubs.back().term = found->term;
+    m.stubs.back().thin = s.thin;
   }
   return m;
 }
@@ -153,6 +156,22 @@ bool shiftRun(const NetRoute& t, int m, const std::vector<int>& run, int step, i
       }
     }
     if (keep) addLine(out.edges[m], p, sh(p), perp);
+  }
+  // what moves with a thin run stays thin
+  bool thin = false;
+  for (int p : run) thin |= t.thin.count({m, p}) > 0;
+  if (thin) {
+    auto nodesOf = [](const NetRoute& r) {
+      std::set<std::pair<int, int>> k;
+      for (int l = 0; l < 3; ++l)
+        for (auto& e : r.edges[l]) k.insert({l, e.first}), k.insert({l, e.second});
+      for (int v = 0; v < 2; ++v)
+        for (int p : r.vias[v]) k.insert({v, p}), k.insert({v + 1, p});
+      return k;
+    };
+    auto old = nodesOf(t);
+    for (auto& k : nodesOf(out))
+      if (!old.count(k)) out.thin.insert(k);
   }
   pruneRoute(out, g);
   return routeConnected(out, g);

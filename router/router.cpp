@@ -33,7 +33,7 @@ long long NetRoute::length(int g) const {
   return len;
 }
 
-Router::Router(const Placed& placed, const Place& place, const Template& t)
+Router::Router(const Placed& placed, const Place& place, const Template& t, const Currents* cur)
     : placed_(placed), place_(place), tmpl_(t) {
   GridInfo& g = res.grid;
   g.g = static_cast<int>(t.grid);
@@ -43,6 +43,7 @@ Router::Router(const Placed& placed, const Place& place, const Template& t)
   g.NY = g.H / g.g + 1;
   for (int m = 0; m < 3; ++m) g.hw[m] = static_cast<int>(t.wire_width[m] / 2);
   NP_ = g.NX * g.NY;
+  penalty_ = 2L * g.g;
   for (int m = 0; m < 3; ++m) {
     wireHits_[m].resize(NP_);
     padHits_[m].resize(NP_);
@@ -60,6 +61,47 @@ Router::Router(const Placed& placed, const Place& place, const Template& t)
     byLabel["rail " + r.net] = static_cast<int>(res.targets.size());
     res.targets.push_back({"rail " + r.net, r.net, {{metalIndex(r.layer), r.box}}});
   }
+  // sizes from the currents, and how far an obstacle can reach a node's metal
+  if (cur) res.classes = netClasses(res.targets, *cur, t);
+  // a pair's legs share one class, N's wires mirrored: its even-track wires lie left
+  for (auto& pr : place.pairs) {
+    auto a = res.classes.find(pr.p), b = res.classes.find(pr.n);
+    if (a == res.classes.end() && b == res.classes.end()) continue;
+    NetClass c = a != res.classes.end() ? a->second : b->second;
+    if (a != res.classes.end() && b != res.classes.end()) {
+      for (int m = 0; m < 3; ++m) {
+        c.tracks[m] = std::max(a->second.tracks[m], b->second.tracks[m]);
+        c.noPlanar[m] = a->second.noPlanar[m] || b->second.noPlanar[m];
+      }
+      c.cuts = std::max(a->second.cuts, b->second.cuts);
+      c.current = std::max(a->second.current, b->second.current);
+    }
+    c.dir = 1;
+    res.classes[pr.p] = c;
+    c.dir = -1;
+    res.classes[pr.n] = c;
+  }
+  tcur_.assign(res.targets.size(), 0);
+  if (cur)
+    for (size_t i = 0; i < res.targets.size(); ++i)
+      if (targetsOf(res.targets[i].net).size() >= 2) tcur_[i] = targetCurrent(res.targets[i], *cur);
+  for (auto& [net, nc] : res.classes) cls_[netId(net)] = nc;
+  // the farthest a net's metal reaches from its node
+  auto reach = [](const Box& b, int x, int y) {
+    return std::max({x - X0(b), X1(b) - x, y - Y0(b), Y1(b) - y});
+  };
+  int maxPad = rules::kPad / 2, maxArray = rules::kCut / 2, maxWire[3] = {g.hw[0], g.hw[1], g.hw[2]};
+  for (auto& [id, nc] : cls_) {
+    maxPad = std::max(maxPad, reach(padBox(g, nc, 0, 0), 0, 0));
+    auto [cx, cy] = arrayCentre(g, nc, 0, 0);
+    maxArray = std::max(maxArray, arrayHalf(nc.cuts) + std::max(std::abs(cx), std::abs(cy)));
+    for (int m = 0; m < 3; ++m) maxWire[m] = std::max(maxWire[m], reach(squareOf(id, m, g.node(0, 0)), 0, 0));
+  }
+  for (int m = 0; m < 3; ++m) {
+    reachWire_[m] = rules::spacing(m, true) + std::max(maxWire[m], maxPad);
+    reachPad_[m] = rules::spacing(m, true) + maxPad;
+  }
+  reachCut_ = rules::kCutSpace + maxArray;
   auto layerIdx = [](Layer l) {
     if (l == Layer::Via1) return 3;
     if (l == Layer::Via2) return 4;
@@ -87,15 +129,15 @@ Router::Router(const Placed& placed, const Place& place, const Template& t)
         int x = g.x(p), y = g.y(p);
         bool inX = x >= X0(b) && x <= X1(b), inY = y >= Y0(b) && y <= Y1(b);
         if (inX && inY) {
-          access_[ti].push_back({m, p, 0, mkbox(x, y, x + 1, y + 1), x, y});
+          access_[ti].push_back({m, p, 0, mkbox(x, y, x + 1, y + 1), x, y, b});
         } else if (inX && x >= X0(b) + hw && x <= X1(b) - hw) {
           int e = y < Y0(b) ? Y0(b) : Y1(b);
           if (std::abs(e - y) <= half)
-            access_[ti].push_back({m, p, std::abs(e - y), mkbox(x - hw, std::min(y, e), x + hw, std::max(y, e)), x, e});
+            access_[ti].push_back({m, p, std::abs(e - y), mkbox(x - hw, std::min(y, e), x + hw, std::max(y, e)), x, e, b});
         } else if (inY && y >= Y0(b) + hw && y <= Y1(b) - hw) {
           int e = x < X0(b) ? X0(b) : X1(b);
           if (std::abs(e - x) <= half)
-            access_[ti].push_back({m, p, std::abs(e - x), mkbox(std::min(x, e), y - hw, std::max(x, e), y + hw), e, y});
+            access_[ti].push_back({m, p, std::abs(e - x), mkbox(std::min(x, e), y - hw, std::max(x, e), y + hw), e, y, b});
         }
       }
     }
@@ -109,6 +151,12 @@ int Router::netId(const std::string& n) {
   int id = static_cast<int>(netIds_.size());
   netIds_[n] = id;
   return id;
+}
+
+std::string Router::netName(int id) const {
+  for (auto& [n, i] : netIds_)
+    if (i == id) return n;
+  return "";
 }
 
 std::vector<int> Router::targetsOf(const std::string& net) const {
@@ -131,19 +179,55 @@ void Router::addObs(int layer, const Box& b, int net, int owner) {
       for (int ix = ix0; ix <= ix1; ++ix) hits[g.node(ix, iy)].push_back(id);
   };
   if (layer < 3) {
-    int s = rules::spacing(layer, wide);
-    mark(wireHits_[layer], s + g.hw[layer]);
-    mark(padHits_[layer], s + rules::kPad / 2);
+    mark(wireHits_[layer], reachWire_[layer]);
+    mark(padHits_[layer], reachPad_[layer]);
   } else {
-    mark(cutHits_[layer - 3], rules::kCutSpace + rules::kCut / 2);
+    mark(cutHits_[layer - 3], reachCut_);
   }
+}
+
+const NetClass& Router::classOf(int net) const {
+  auto it = cls_.find(net);
+  return it == cls_.end() || thinNow_ ? thin_ : it->second;
+}
+
+bool Router::thinTarget(int t) const { return thinCurrent(tmpl_, tcur_[t]); }
+
+bool Router::covers(int net, int target) const {
+  const std::string& l = res.targets[target].label;
+  return cls_.count(net) && !thinNow_ && l.rfind("rail ", 0) != 0 && l.rfind("pin ", 0) != 0;
+}
+
+Box Router::squareOf(int net, int m, int p) const {
+  const GridInfo& g = res.grid;
+  const NetClass& c = classOf(net);
+  if (c.noPlanar[m]) return padBox(g, c, g.x(p), g.y(p));
+  return blockBox(g, m, c.tracks[m], c.dir, g.x(p), g.y(p));
+}
+
+// box a (on metal m) within the spacing of obstacle o
+bool Router::near(const Box& a, int m, bool wideA, const Obs& o) const {
+  return overlaps(grown(a, rules::spacing(m, wideA || o.wide)), o.box);
+}
+
+static Stub makeStub(const GridInfo& g, const Access& a, int target) {
+  Stub s{a.layer, a.node, target, a.len, a.box, g.x(a.node), g.y(a.node), a.x1, a.y1};
+  s.term = a.term;
+  return s;
+}
+
+static bool wideBox(int m, const Box& b) {
+  int w = std::min(X1(b) - X0(b), Y1(b) - Y0(b));
+  return w > (m == 0 ? 300 : 390);  // M1.e_w, Mn.e_w: a wide wire of a sized net is wide
 }
 
 bool Router::wireLegal(int net, int m, int p, int exceptOwner) const {
   if (!res.grid.valid(p)) return false;
-  Box sq = res.grid.square(m, p);
+  Box sq = squareOf(net, m, p);
+  bool wide = wideBox(m, sq);
   for (int id : wireHits_[m][p]) {
     const Obs& o = obs_[id];
+    if (!near(sq, m, wide, o)) continue;
     if (o.net != net) return false;
     if (connects(sq, o.box)) continue;
     // a same-net shape near but apart would leave a notch, unless it is the
@@ -154,31 +238,101 @@ bool Router::wireLegal(int net, int m, int p, int exceptOwner) const {
   return true;
 }
 
-bool Router::padLegal(int net, int m, int p) const {
+bool Router::padLegal(int net, int m, int p, int exceptOwner) const {
   const GridInfo& g = res.grid;
-  Box pad = mkbox(g.x(p) - rules::kPad / 2, g.y(p) - rules::kPad / 2, g.x(p) + rules::kPad / 2, g.y(p) + rules::kPad / 2);
+  Box pad = padBox(g, classOf(net), g.x(p), g.y(p));
+  bool wide = wideBox(m, pad);
   for (int id : padHits_[m][p]) {
     const Obs& o = obs_[id];
+    if (!near(pad, m, wide, o)) continue;
+    if (o.net == net && exceptOwner >= 0 && o.owner == exceptOwner) continue;
     if (o.net != net || !connects(pad, o.box)) return false;
   }
   return true;
 }
 
-bool Router::viaLegal(int net, int v, int p, const NetRoute& tree) const {
-  if (!res.grid.valid(p) || !cutHits_[v][p].empty()) return false;
+bool Router::viaLegal(int net, int v, int p, const NetRoute& tree, int exceptOwner) const {
+  if (!res.grid.valid(p)) return false;
+  const GridInfo& g = res.grid;
+  const NetClass& c = classOf(net);
+  auto [cx, cy] = arrayCentre(g, c, g.x(p), g.y(p));
+  int a = arrayHalf(c.cuts);
+  Box cuts = mkbox(cx - a, cy - a, cx + a, cy + a);
+  for (int id : cutHits_[v][p])
+    if (overlaps(grown(cuts, rules::kCutSpace), obs_[id].box)) return false;
   if (tree.vias[1 - v].count(p)) return false;  // no stacked Via1+Via2 (Metal2 min area)
-  return padLegal(net, v, p) && padLegal(net, v + 1, p);
+  return padLegal(net, v, p, exceptOwner) && padLegal(net, v + 1, p, exceptOwner);
 }
 
+// another net's shape may not come near the stub; the net's own shape near it
+// must join it (no notch), unless it is the target's own
 bool Router::stubLegal(int net, int target, const Access& a) const {
   if (a.len == 0) return true;
+  const GridInfo& g = res.grid;
+  Stub s{a.layer, a.node, target, a.len, a.box, g.x(a.node), g.y(a.node), a.x1, a.y1};
+  s.term = a.term;
+  s.cover = covers(net, target);
+  s.thin = thinNow_ || !cls_.count(net);
+  Box b = stubBox(s, stubSpan(g, &classOf(net), s), stubReach(g, &classOf(net), s));
+  bool wide = wideBox(a.layer, b);
   for (const Obs& o : obs_) {
-    if (o.layer != a.layer || !overlaps(grown(a.box, rules::spacing(a.layer, o.wide)), o.box)) continue;
+    if (o.layer != a.layer || !near(b, a.layer, wide, o)) continue;
     if (o.net != net) return false;
-    if (connects(a.box, o.box) || o.owner == target) continue;
+    if (connects(b, o.box) || o.owner == target) continue;
     return false;
   }
   return true;
+}
+
+// the stub the path's end (m, p) gets onto one of targets, as addPath picks it
+std::pair<int, int> Router::pathNotch(int net, const Path& path, std::pair<int, int> end,
+                                      const std::vector<int>& targets) const {
+  const GridInfo& g = res.grid;
+  auto [m, p] = end;
+  const Access* best = nullptr;
+  int bestT = -1;
+  for (int t : targets)
+    for (auto& a : access_[t])
+      if (a.layer == m && a.node == p && (!best || a.len < best->len) && accessLegal(net, t, a)) {
+        best = &a;
+        bestT = t;
+      }
+  if (!best || best->len == 0) return {-1, -1};
+  Stub s = makeStub(g, *best, bestT);
+  s.cover = covers(net, bestT);
+  s.thin = thinNow_ || !cls_.count(net);
+  Box b = stubBox(s, stubSpan(g, &classOf(net), s), stubReach(g, &classOf(net), s));
+  Obs stub{m, b, net, -1, wideBox(m, b)};
+  size_t at = path.back() == end ? path.size() - 1 : 0;
+  for (size_t i = 0; i < path.size(); ++i) {
+    auto [m2, p2] = path[i];
+    if (p2 == p) continue;
+    std::vector<Box> metal;
+    if (m2 == m) metal.push_back(squareOf(net, m2, p2));
+    // a via here puts its pad on both its metals
+    bool pad = false;
+    for (size_t k : {i - 1, i + 1})
+      if (k < path.size() && path[k].first != m2 && (m == m2 || m == path[k].first)) pad = true;
+    if (pad) metal.push_back(padBox(g, classOf(net), g.x(p2), g.y(p2)));
+    // joined to the stub through its own metal while the path between them
+    // leaves the layer: two ways between the same metal, a loop
+    bool stays = true;
+    for (size_t k = std::min(i, at); k <= std::max(i, at); ++k) stays &= path[k].first == m;
+    for (auto& sq : metal) {
+      if (near(sq, m, wideBox(m, sq), stub) && !connects(sq, b)) return {m2, p2};
+      if (connects(sq, b) && !stays) return {m2, p2};
+    }
+  }
+  return {-1, -1};
+}
+
+bool Router::viasClash(int net, int p, int r) const {
+  const GridInfo& g = res.grid;
+  const NetClass& c = classOf(net);
+  auto [ax, ay] = arrayCentre(g, c, g.x(p), g.y(p));
+  auto [bx, by] = arrayCentre(g, c, g.x(r), g.y(r));
+  int a = arrayHalf(c.cuts);
+  return p != r && overlaps(grown(mkbox(ax - a, ay - a, ax + a, ay + a), rules::kCutSpace), mkbox(bx - a, by - a, bx + a, by + a));
 }
 
 bool Router::accessLegal(int net, int target, const Access& a) const {
@@ -218,6 +372,14 @@ Query Router::makeQuery(int net, const NetRoute& tree, const std::vector<int>& s
   const GridInfo& g = res.grid;
   Query q;
   q.net = net;
+  for (int m = 0; m < 3; ++m) q.noPlanar[m] = classOf(net).noPlanar[m];
+  // keep off the nodes other nets' terminals are reached from, where it can
+  q.foreign.assign(NP_, 0);
+  for (size_t t = 0; t < res.targets.size(); ++t) {
+    const std::string& l = res.targets[t].label;
+    if (res.targets[t].net == netName(net) || l.rfind("rail ", 0) == 0) continue;
+    for (auto& a : access_[t]) q.foreign[a.node] = 1;
+  }
   for (int m = 0; m < 3; ++m) {
     q.state[m].assign(NP_, BLOCKED);
     q.src[m].assign(NP_, -1);
@@ -232,24 +394,38 @@ Query Router::makeQuery(int net, const NetRoute& tree, const std::vector<int>& s
   auto fb = forbid.find(tree.net);
   if (fb != forbid.end())
     for (auto& [m, p] : fb->second) q.state[m][p] = BLOCKED;
+  // a wide connection starts from the net's wide wiring only
+  bool wideOnly = cls_.count(net) && !thinNow_;
+  auto from = [&](int m, int p) {
+    if (!wideOnly || !tree.thin.count({m, p})) q.src[m][p] = 0;
+  };
   for (int m = 0; m < 3; ++m)
-    for (auto& e : tree.edges[m]) q.src[m][e.first] = q.src[m][e.second] = 0;
+    for (auto& e : tree.edges[m]) from(m, e.first), from(m, e.second);
   for (int v = 0; v < 2; ++v)
-    for (int p : tree.vias[v]) q.src[v][p] = q.src[v + 1][p] = 0;
+    for (int p : tree.vias[v]) from(v, p), from(v + 1, p);
   for (auto& s : tree.stubs) {
+    if (wideOnly && s.thin) continue;
     q.src[s.layer][s.node] = 0;
     if (q.state[s.layer][s.node] == BLOCKED && wireLegal(net, s.layer, s.node, s.target))
       q.state[s.layer][s.node] = SOURCE_ONLY;
   }
+  // a via beside a terminal its covering stub joins: the stub spans the gap
+  auto viaAt = [&](int t, const Access& a) {
+    if (!covers(net, t) || a.len == 0) return;
+    for (int v = 0; v < 2; ++v)
+      if ((a.layer == v || a.layer == v + 1) && !q.via[v][a.node]) q.via[v][a.node] = viaLegal(net, v, a.node, tree, t);
+  };
   for (int t : srcTargets)
     for (auto& a : access_[t]) {
       if (!accessLegal(net, t, a)) continue;
+      viaAt(t, a);
       if (q.state[a.layer][a.node] == BLOCKED) q.state[a.layer][a.node] = SOURCE_ONLY;
       int& c = q.src[a.layer][a.node];
       if (c < 0 || c > a.len) c = a.len;
     }
   for (auto& a : access_[goal]) {
     if (!accessLegal(net, goal, a)) continue;
+    viaAt(goal, a);
     if (q.state[a.layer][a.node] == BLOCKED) q.state[a.layer][a.node] = GOAL_ONLY;
     int& c = q.dst[a.layer][a.node];
     if (c < 0 || c > a.len) c = a.len;
@@ -275,7 +451,7 @@ struct EdgeOk {
     if (!(su == FREE || su == SOURCE_ONLY) || !(sv == FREE || sv == GOAL_ONLY)) return false;
     if (k == E_VIA1) return q->via[0][pu];
     if (k == E_VIA2) return q->via[1][pu];
-    return true;
+    return !q->noPlanar[kLayerOf[u / NP]];
   }
 };
 
@@ -287,10 +463,10 @@ struct EdgeWeight {
     int NP = r->NP_, g = r->res.grid.g;
     int u = static_cast<int>(boost::source(e, G)), v = static_cast<int>(boost::target(e, G));
     switch (G[e].kind) {
-      case E_PREF: return g;
-      case E_NONPREF: return 3 * g;  // allowed, but the preferred direction wins
+      case E_PREF: return g + q->foreign[v % NP] * r->penalty_;
+      case E_NONPREF: return 3 * g + q->foreign[v % NP] * r->penalty_;  // allowed, but the preferred direction wins
       case E_VIA1:
-      case E_VIA2: return g;
+      case E_VIA2: return g + q->foreign[v % NP] * r->penalty_;
       case E_SRC: return q->src[kLayerOf[v / NP]][v % NP];
       default: return q->dst[kLayerOf[u / NP]][u % NP];
     }
@@ -367,10 +543,6 @@ static bool treeHas(const NetRoute& t, int m, int p) {
   return false;
 }
 
-static Stub makeStub(const GridInfo& g, const Access& a, int target) {
-  return Stub{a.layer, a.node, target, a.len, a.box, g.x(a.node), g.y(a.node), a.x1, a.y1};
-}
-
 void Router::addPath(NetRoute& tree, NetRoute& delta, const Path& path, const std::vector<int>& srcTargets, int goal,
                      const Query& q) const {
   const GridInfo& g = res.grid;
@@ -385,6 +557,7 @@ void Router::addPath(NetRoute& tree, NetRoute& delta, const Path& path, const st
         }
     if (!best) return;
     Stub s = makeStub(g, *best, bestT);
+    s.thin = thinNow_ && cls_.count(q.net);
     tree.stubs.push_back(s);
     delta.stubs.push_back(s);
   };
@@ -406,26 +579,36 @@ void Router::addPath(NetRoute& tree, NetRoute& delta, const Path& path, const st
   addStub(path.back().first, path.back().second, {goal});
 }
 
+// the net's wiring at its class sizes: later nets keep clear of the widest it may be drawn
 void Router::registerRoute(const NetRoute& r) {
   const GridInfo& g = res.grid;
   int net = netId(r.net);
+  bool was = thinNow_;
   for (int m = 0; m < 3; ++m)
     for (auto& e : r.edges[m]) {
-      Box a = g.square(m, e.first), b = g.square(m, e.second);
+      thinNow_ = was || r.thinEdge(m, e);
+      Box a = squareOf(net, m, e.first), b = squareOf(net, m, e.second);
       addObs(m, mkbox(std::min(X0(a), X0(b)), std::min(Y0(a), Y0(b)), std::max(X1(a), X1(b)), std::max(Y1(a), Y1(b))),
              net, -1);
     }
   for (int v = 0; v < 2; ++v)
     for (int p : r.vias[v]) {
-      int x = g.x(p), y = g.y(p), c = rules::kCut / 2, d = rules::kPad / 2;
-      addObs(3 + v, mkbox(x - c, y - c, x + c, y + c), net, -1);
-      addObs(v, mkbox(x - d, y - d, x + d, y + d), net, -1);
-      addObs(v + 1, mkbox(x - d, y - d, x + d, y + d), net, -1);
+      thinNow_ = was || r.thinVia(v, p);
+      const NetClass& c = classOf(net);
+      auto [cx, cy] = arrayCentre(g, c, g.x(p), g.y(p));
+      for (auto& cut : arrayCuts(cx, cy, c.cuts, c.dir)) addObs(3 + v, cut, net, -1);
+      addObs(v, padBox(g, c, g.x(p), g.y(p)), net, -1);
+      addObs(v + 1, padBox(g, c, g.x(p), g.y(p)), net, -1);
     }
   for (auto& s : r.stubs) {
-    addObs(s.layer, g.square(s.layer, s.node), net, -1);
-    if (s.len > 0) addObs(s.layer, s.box, net, -1);
+    thinNow_ = was || s.thin || r.thin.count({s.layer, s.node});
+    addObs(s.layer, squareOf(net, s.layer, s.node), net, -1);
+    Stub t = s;
+    t.cover = covers(net, s.target);
+    t.thin = thinNow_ || !cls_.count(net);
+    if (s.len > 0) addObs(s.layer, stubBox(t, stubSpan(g, &classOf(net), t), stubReach(g, &classOf(net), t)), net, -1);
   }
+  thinNow_ = was;
 }
 
 static long boxDist(const Box& a, const Box& b) {
@@ -446,19 +629,42 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
       failure = "net " + net + ": " + res.targets[t].label + " has no grid node within reach on Metal1-3";
       return false;
     }
-  // start from the rail, else the pin, else the first terminal
+  // start from the rail, else the pin, else the first terminal; a sized net
+  // from its largest current (a rail first), and its wide targets first
+  int id = netId(net);
+  bool sized = cls_.count(id);
   int start = tg[0];
   for (int t : tg)
     if (res.targets[t].label.rfind("pin ", 0) == 0) start = t;
   for (int t : tg)
     if (res.targets[t].label.rfind("rail ", 0) == 0) start = t;
+  if (sized)
+    for (int t : tg)
+      if (tcur_[t] > tcur_[start] * (1 + 1e-9) && res.targets[start].label.rfind("rail ", 0) != 0) start = t;
   std::vector<int> done{start};
-  int id = netId(net);
+  // a terminal whose own metal touches the net's metal already reached (a
+  // load resistor's head on its rail) needs no wire
+  auto joinedByMetal = [&](int t) {
+    for (int d : done)
+      for (auto& [ma, a] : res.targets[t].shapes)
+        for (auto& [mb, b] : res.targets[d].shapes)
+          if (ma >= 0 && ma == mb && connects(a, b)) return true;
+    return false;
+  };
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (int t : tg)
+      if (std::find(done.begin(), done.end(), t) == done.end() && joinedByMetal(t)) done.push_back(t), grew = true;
+  }
   while (done.size() < tg.size()) {
     int next = -1;
     long best = 0;
+    bool wideLeft = false;
+    for (int t : tg)
+      wideLeft |= sized && std::find(done.begin(), done.end(), t) == done.end() && !thinTarget(t);
     for (int t : tg) {
       if (std::find(done.begin(), done.end(), t) != done.end()) continue;
+      if (wideLeft && thinTarget(t)) continue;
       long d = std::numeric_limits<long>::max();
       for (int c : done)
         for (auto& a : res.targets[t].shapes)
@@ -468,13 +674,26 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
         best = d;
       }
     }
-    Query q = makeQuery(id, out, done, next);
+    // a wide connection of a sized net never feeds one device through
+    // another's metal or a pin: it starts from the net's wide wiring or a rail
+    thinNow_ = sized && thinTarget(next);
+    std::vector<int> from;
+    for (int t : done)
+      if (!sized || thinNow_ || out.stubs.empty() || res.targets[t].label.rfind("rail ", 0) == 0)
+        from.push_back(t);
+    std::set<std::pair<int, int>> before;
+    for (int m = 0; m < 3; ++m)
+      for (auto& e : out.edges[m]) before.insert({m, e.first}), before.insert({m, e.second});
+    for (int v = 0; v < 2; ++v)
+      for (int p : out.vias[v]) before.insert({v, p}), before.insert({v + 1, p});
+    for (auto& s : out.stubs) before.insert({s.layer, s.node});
+    Query q = makeQuery(id, out, from, next);
     if (mirrorNet) {
       // the mirror image must be free for the other leg too
       bool ok = true;
       NetRoute mt = mirrorRoute(out, g, *mirrorTarget, access_, ok);
       std::vector<int> mdone;
-      for (int t : done) mdone.push_back(mirrorTarget->at(t));
+      for (int t : from) mdone.push_back(mirrorTarget->at(t));
       Query qn = makeQuery(netId(*mirrorNet), mt, mdone, mirrorTarget->at(next));
       // a leg whose terminals all lie on one side stays on that side
       bool left = true, right = true;
@@ -503,15 +722,50 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
           if (q.dst[m][p] >= 0) q.goals.push_back({g.x(p), g.y(p), q.dst[m][p]});
     }
     Path path;
-    if (!search(q, path)) {
+    bool found = search(q, path);
+    // what the search cannot see, as it checks each node against what was
+    // there before: two via arrays of the path too close together (down and
+    // up again beside each other), or a node of the path near the stub its
+    // own end adds but not joined to it (a notch), or joined to it through
+    // its own metal while the path goes round on another layer (a loop).
+    // Close that via or node and search again.
+    for (int tries = 0; found && tries < 64; ++tries) {
+      std::vector<std::pair<int, int>> vias;  // (via layer, node)
+      for (size_t i = 0; i + 1 < path.size(); ++i)
+        if (path[i].first != path[i + 1].first) vias.push_back({std::min(path[i].first, path[i + 1].first), path[i].second});
+      std::pair<int, int> clash{-1, -1};
+      for (size_t i = 0; i < vias.size() && clash.first < 0; ++i)
+        for (size_t j = i + 1; j < vias.size() && clash.first < 0; ++j)
+          if (vias[i].first == vias[j].first && viasClash(id, vias[i].second, vias[j].second)) clash = vias[j];
+      if (clash.first >= 0) {
+        q.via[clash.first][clash.second] = 0;
+        found = search(q, path);
+        continue;
+      }
+      std::pair<int, int> notch{-1, -1};
+      if (!treeHas(out, path.front().first, path.front().second)) notch = pathNotch(id, path, path.front(), from);
+      if (notch.first < 0) notch = pathNotch(id, path, path.back(), {next});
+      if (notch.first < 0) break;
+      q.state[notch.first][notch.second] = BLOCKED;
+      found = search(q, path);
+    }
+    if (!found) {
+      thinNow_ = false;
       failure = "net " + net + ": no free path to " + res.targets[next].label;
       failedNet = net;
       return false;
     }
     NetRoute delta;
     delta.net = net;
-    addPath(out, delta, path, done, next, q);
+    addPath(out, delta, path, from, next, q);
+    if (thinNow_) {  // what this connection added is thin
+      for (auto& [m, p] : path)
+        if (!before.count({m, p})) out.thin.insert({m, p});
+      for (auto& s : delta.stubs)
+        if (!before.count({s.layer, s.node})) out.thin.insert({s.layer, s.node});
+    }
     registerRoute(delta);
+    thinNow_ = false;
     done.push_back(next);
   }
   return true;
@@ -533,18 +787,36 @@ std::vector<std::pair<int, int>> Router::badNodes(const NetRoute& t) const {
     }
   for (auto& s : t.stubs) nodes[{s.layer, s.node}] = s.target;
   std::set<std::pair<int, int>> bad;
-  for (auto& [k, owner] : nodes)
+  bool was = thinNow_;
+  for (int m = 0; m < 3; ++m)  // a sized net runs no wide wire on a metal kept for stubs and pads
+    for (auto& e : t.edges[m]) {
+      thinNow_ = was || t.thinEdge(m, e);
+      if (classOf(net).noPlanar[m]) bad.insert({m, e.first}), bad.insert({m, e.second});
+    }
+  for (auto& [k, owner] : nodes) {
+    thinNow_ = was || t.thin.count(k);
     if (!wireLegal(net, k.first, k.second, owner)) bad.insert(k);
+  }
+  std::map<std::pair<int, int>, int> covered;  // (metal, node) -> the target its covering stub joins
+  for (auto& s : t.stubs) {
+    thinNow_ = was || s.thin;
+    if (covers(net, s.target) && s.len > 0) covered[{s.layer, s.node}] = s.target;
+  }
   for (int v = 0; v < 2; ++v)
-    for (int p : t.vias[v])
-      if (!viaLegal(net, v, p, t)) {
+    for (int p : t.vias[v]) {
+      thinNow_ = was || t.thinVia(v, p);
+      int owner = covered.count({v, p}) ? covered[{v, p}] : covered.count({v + 1, p}) ? covered[{v + 1, p}] : -1;
+      if (!viaLegal(net, v, p, t, owner)) {
         bad.insert({v, p});
         bad.insert({v + 1, p});
       }
+    }
   for (auto& s : t.stubs) {
-    Access a{s.layer, s.node, s.len, s.box, s.x1, s.y1};
+    thinNow_ = was || s.thin;
+    Access a{s.layer, s.node, s.len, s.box, s.x1, s.y1, s.term};
     if (!stubLegal(net, s.target, a)) bad.insert({s.layer, s.node});
   }
+  thinNow_ = was;
   return std::vector<std::pair<int, int>>(bad.begin(), bad.end());
 }
 
@@ -581,7 +853,7 @@ bool Router::run(const std::vector<std::string>& order) {
   return true;
 }
 
-RouteResult routeCell(const Placed& placed, const Place& place, const Template& t) {
+RouteResult routeCell(const Placed& placed, const Place& place, const Template& t, const Currents* cur) {
   // Start over, a bounded number of times: after a failed net with that net
   // first; after a pair whose legs came out unequal with the nodes where its
   // mirror image collided closed to its P leg, so P crosses elsewhere.
@@ -593,7 +865,7 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
   RouteResult best;
   std::pair<int, long long> bestScore{-1, 0};
   for (int attempt = 0; attempt < 12; ++attempt) {
-    Router r(placed, place, t);
+    Router r(placed, place, t, cur);
     r.forbid = forbid;
     if (order.empty()) order = r.defaultOrder();
     if (r.run(order)) {
@@ -620,7 +892,7 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
       continue;
     }
     if (bestScore.first >= 0) break;
-    lastFailure = r.failure;
+    lastFailure += (lastFailure.empty() ? "" : "; ") + std::string("pass ") + std::to_string(attempt + 1) + ": " + r.failure;
     std::string first = r.failedNet;
     for (auto& p : place.pairs)
       if (p.n == first) first = p.p;
@@ -633,6 +905,7 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
     if (best.tries > 1)
       best.notes.push_back("routed on pass " + std::to_string(best.tries) +
                            " (earlier passes: a net unrouted or a pair's legs unequal)");
+    if (cur) sizeRoutes(best, place, *cur, t);
     return best;
   }
   fail("routing failed: " + lastFailure);

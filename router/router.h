@@ -2,12 +2,14 @@
 // searched with boost::astar_search one connection at a time; differential
 // pairs are routed as mirror images about the cell's vertical axis.
 #pragma once
+#include <map>
 #include <set>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "parsers/common.h"
+#include "parsers/currents.h"
 #include "parsers/place.h"
 #include "parsers/tmpl.h"
 #include "placer/placer.h"
@@ -35,8 +37,14 @@ struct Stub {
   int node;
   int target;  // index into the router's targets
   int len;     // centreline length
-  Box box;     // drawn box; empty (len 0) when the node sits on the shape
+  Box box;     // thin box (the template's width); empty (len 0) when the node sits on the shape
   int x0, y0, x1, y1;
+  int width = 0;  // drawn width, set by sizeRoutes (0: the template's)
+  Box term{};     // the target shape it lands on
+  // a sized net's stub onto a device terminal spans the terminal's shape, so
+  // the terminal's current enters metal as wide as the stub or the shape
+  bool cover = false;
+  bool thin = false;  // routed for a small current: checked and drawn at the template's width
 };
 
 struct NetRoute {
@@ -44,7 +52,26 @@ struct NetRoute {
   std::set<std::pair<int, int>> edges[3];  // unit grid edges per metal, (a, b) with a < b
   std::set<int> vias[2];                    // Via1 (Metal1-2), Via2 (Metal2-3) at a node
   std::vector<Stub> stubs;
+  // set by sizeRoutes from the currents; absent: the template's width, one cut
+  std::map<std::pair<int, int>, int> width[3];  // drawn width of a unit edge
+  std::map<int, int> cuts[2];                   // cuts of the via array at a node
+  // (metal, node) routed for a small current (a base or a pin): checked at the
+  // template's sizes, so nothing wide may start there
+  std::set<std::pair<int, int>> thin;
+  bool thinEdge(int m, std::pair<int, int> e) const { return thin.count({m, e.first}) || thin.count({m, e.second}); }
+  bool thinVia(int v, int p) const { return thin.count({v, p}) || thin.count({v + 1, p}); }
   long long length(int g) const;
+};
+
+// A net's widest wire and largest via array, from its largest current: the
+// router keeps the whole net clear at these sizes; sizeRoutes then draws each
+// segment and via for its own current.
+struct NetClass {
+  int tracks[3] = {1, 1, 1};    // its widest wire per metal, in grid tracks
+  int dir = 1;                  // a wire of an even track count lies one track right of its grid line (-1: left)
+  int cuts = 1;                 // cuts of its largest via array
+  bool noPlanar[3] = {false, false, false};  // no wire runs on this metal (stubs and via pads only)
+  double current = 0;           // the net's largest current (A), margin not applied
 };
 
 struct Target {
@@ -66,16 +93,56 @@ struct Segment {
 
 struct RouteResult {
   GridInfo grid;
+  std::map<std::string, NetClass> classes;  // nets sized from currents (absent: thin)
   std::vector<Target> targets;
   std::vector<NetRoute> nets;
   std::vector<std::string> notes;  // what did not go as planned (printed on stderr)
   int tries = 0;                   // routing passes it took (see routeCell)
 };
 
-RouteResult routeCell(const Placed& placed, const Place& place, const Template& t);
+// cur: the terminal currents the wires and vias are sized for (nullptr: every
+// wire the template's width, every via one cut)
+RouteResult routeCell(const Placed& placed, const Place& place, const Template& t,
+                      const Currents* cur = nullptr);
+
+// sizing (router/sizing.cpp)
+int wireWidth(const Template& t, int m, int tracks);         // a wire `tracks` grid tracks wide
+int tracksFor(const Template& t, int m, double amps);        // fewest tracks that carry amps
+int cutsFor(double amps);                                    // fewest Via1/Via2 cuts that carry amps
+int arrayHalf(int cuts);                                     // half extent of the cuts of a square array
+// The metal of a wire `tracks` tracks wide about its grid line, as offsets
+// (lo, hi): an odd count centred, an even count one track further right or
+// up (dir -1: left), so a wire of k tracks takes k tracks, not k + 1.
+std::pair<int, int> wireSpan(const GridInfo& g, int m, int tracks, int dir);
+Box blockBox(const GridInfo& g, int m, int tracks, int dir, int x, int y);
+Box padBox(const GridInfo& g, const NetClass& c, int x, int y);   // a net's via pad (both metals)
+std::pair<int, int> arrayCentre(const GridInfo& g, const NetClass& c, int x, int y);
+bool thinCurrent(const Template& t, double amps);             // one track and one cut carry amps
+double targetCurrent(const Target& tg, const Currents& c);  // its largest current over the states
+std::map<std::string, NetClass> netClasses(const std::vector<Target>& targets, const Currents& c,
+                                           const Template& t);
+// each segment's, via's and stub's size from the current it carries on the routed tree
+void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Template& t);
+// via cut boxes of an array of n cuts centred on (x, y), filled from the left (dir -1: right)
+std::vector<Box> arrayCuts(int x, int y, int n, int dir = 1);
+// a stub's box, across its node from lo to hi: from the terminal's edge (a
+// covering stub: its far edge, and across at least the shape's extent) to
+// its node and hw0 past it
+Box stubBox(const Stub& s, std::pair<int, int> across, int hw0);
+// the across offsets of a net's stub on metal m (thin: the template's width)
+std::pair<int, int> stubSpan(const GridInfo& g, const NetClass* c, const Stub& s);
+// how far a stub runs past its node, away from its terminal: the template's
+// half width; a covering stub as far as the node's via pad reaches from the
+// node either way, and at least so far that stub and terminal together are
+// as thick as the net's widest wire on that metal: the current from the
+// bar, running along the stub to the pad, has that wire's cross-section
+int stubReach(const GridInfo& g, const NetClass* c, const Stub& s);
 
 // wires (runs of unit edges, extended by half a width), via cuts and pads, stubs
 std::vector<DrawnShape> drawRoutes(const RouteResult& r);
+// one net's shapes appended to out; runEdges (if given): per shape, the unit edges of its run
+void drawNet(const RouteResult& r, const NetRoute& n, std::vector<DrawnShape>& out,
+             std::vector<std::vector<std::pair<int, int>>>* runEdges);
 // centreline segments: merged runs and stubs (vias are length 0 and not listed)
 std::vector<Segment> routeSegments(const RouteResult& r);
 // spacing between nets and connectivity of every net over all drawn metal;

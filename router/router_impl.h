@@ -27,6 +27,7 @@ struct Access {
   int layer, node, len;
   Box box;  // drawn stub, empty when len 0
   int x1, y1;
+  Box term;  // the target shape it lands on
 };
 
 struct EdgeP {
@@ -39,6 +40,8 @@ struct Query {
   std::vector<uint8_t> state[3];
   std::vector<uint8_t> via[2];
   std::vector<int> src[3], dst[3];
+  bool noPlanar[3] = {false, false, false};
+  std::vector<uint8_t> foreign;  // a node another net's terminal is reached from (it costs more)
   std::vector<std::array<int, 3>> goals;  // x, y, stub: for the heuristic
 };
 
@@ -47,7 +50,7 @@ using Path = std::vector<std::pair<int, int>>;
 
 class Router {
  public:
-  Router(const Placed& placed, const Place& place, const Template& t);
+  Router(const Placed& placed, const Place& place, const Template& t, const Currents* cur = nullptr);
   bool run(const std::vector<std::string>& order);
   std::vector<std::string> defaultOrder() const;
 
@@ -62,15 +65,24 @@ class Router {
   // --- used by pairs.cpp and tests
   const GridInfo& grid() const { return res.grid; }
   int netId(const std::string& n);
+  std::string netName(int id) const;
+  long penalty_ = 0;  // extra cost of a step onto a node another net's terminal is reached from (2 grid steps)
   std::vector<int> targetsOf(const std::string& net) const;
   bool routeNet(const std::string& net, NetRoute& out, const std::string* mirrorNet,
                 const std::map<int, int>* mirrorTarget);
   bool routePair(const PairLine& pair);
   void registerRoute(const NetRoute& r);
   bool wireLegal(int net, int m, int p, int exceptOwner) const;
-  bool padLegal(int net, int m, int p) const;
-  bool viaLegal(int net, int v, int p, const NetRoute& tree) const;
+  // exceptOwner: the target a covering stub joins to this node (its shape may come near the pad)
+  bool padLegal(int net, int m, int p, int exceptOwner = -1) const;
+  bool viaLegal(int net, int v, int p, const NetRoute& tree, int exceptOwner = -1) const;
   bool accessLegal(int net, int target, const Access& a) const;
+  bool viasClash(int net, int p, int r) const;  // via arrays at nodes p and r too close
+  // a node of path whose metal comes near the stub its end `end` gets onto one
+  // of targets without joining it, or joins it off the path's own layer
+  // ({-1, -1}: none)
+  std::pair<int, int> pathNotch(int net, const Path& path, std::pair<int, int> end,
+                                const std::vector<int>& targets) const;
   const std::vector<Access>& accessOf(int target) const { return access_[target]; }
   // nodes of the tree that break a rule for its net (given the shapes registered so far)
   std::vector<std::pair<int, int>> badNodes(const NetRoute& t) const;
@@ -90,6 +102,17 @@ class Router {
   bool stubLegal(int net, int target, const Access& a) const;
   Query makeQuery(int net, const NetRoute& tree, const std::vector<int>& srcTargets, int goal) const;
   bool search(const Query& q, Path& path) const;
+  // sizes (router/sizing.cpp's NetClass): thin unless the currents say otherwise
+  std::map<int, NetClass> cls_;
+  NetClass thin_;
+  int reachWire_[3] = {0, 0, 0}, reachPad_[3] = {0, 0, 0}, reachCut_ = 0;  // obstacle hit radii
+  const NetClass& classOf(int net) const;
+  mutable bool thinNow_ = false;  // checking or registering a thin part: every net is thin
+  std::vector<double> tcur_;      // each target's largest current (0 without currents)
+  bool thinTarget(int t) const;
+  bool covers(int net, int target) const;  // its stub onto target covers the target's shape
+  Box squareOf(int net, int m, int p) const;  // the metal at a node: its wire block, or its via pad
+  bool near(const Box& a, int m, bool wideA, const Obs& o) const;
   void addPath(NetRoute& tree, NetRoute& delta, const Path& path, const std::vector<int>& srcTargets, int goal,
                const Query& q) const;
   void buildGraph();

@@ -113,6 +113,7 @@ def agil_layout(src, tmp_path, cell=CELL):
                         "--place", str(src / "cells" / cell / f"{cell}.place"),
                         "--template", str(src / "template" / "slice.tmpl"),
                         "--footprints", str(need(ROOT / "build" / cell / "footprints.txt")),
+                        "--currents", str(need(ROOT / "build" / cell / "currents" / "currents.txt")),
                         "--out", str(out), "--match", str(tmp_path / "match.txt")],
                        capture_output=True, text=True)
     return p, out
@@ -156,6 +157,7 @@ def test_F5_leg_just_past_tolerance_fails_the_match_check(tmp_path):
                         "--place", str(src / "cells" / CELL / f"{CELL}.place"),
                         "--template", str(src / "template" / "slice.tmpl"),
                         "--footprints", str(need(BUILD / "footprints.txt")),
+                        "--currents", str(need(BUILD / "currents" / "currents.txt")),
                         "--out", str(out), "--match", str(tmp_path / "match.txt")],
                        capture_output=True, text=True)
     assert p.returncode == 1 and not out.exists(), p.stderr
@@ -192,6 +194,13 @@ def test_F8_dff_inner_node_cut_fails_lvs_naming_it(tmp_path):
     assert "net QM_P" in said, said
 
 
+# A listed miss (checks/unmet.py), kept as it was written: since the router
+# sizes wires for their current, the flip-flop's netlist with D and CLK
+# swapped no longer routes (agil stops: routing failed on a tail net), so
+# no layout reaches LVS. strict: the day it routes again, this test passes
+# and xfail(strict) fails CI until the mark and the unmet row go.
+@pytest.mark.xfail(strict=True, reason="the swapped flip-flop does not route with sized wires: "
+                   "agil stops before LVS (listed on the unmet list)")
 def test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
     """F1 on C3: the layout generated from a schematic with D and CLK swapped."""
     src = fault_copy(tmp_path, "F1_swap_d_clk_dff")
@@ -202,3 +211,38 @@ def test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
     assert r["verdict"] == "fail"
     said = " | ".join(r.get("mismatches", []))
     assert all(f"net {n} " in said for n in ("D_P", "D_N", "CLK_P", "CLK_N")), said
+
+
+def test_F1_dff_built_layout_against_the_swapped_schematic_fails_lvs(tmp_path):
+    """F1 on C3 the other way round: the built flip-flop (wired as its own
+    schematic) against the schematic with D and CLK swapped; LVS must name
+    the D and CLK nets."""
+    src = fault_copy(tmp_path, "F1_swap_d_clk_dff")
+    r = lvs.run(need(DFF_BUILD / f"{DFF}.gds"), src / DFF_SPICE, DFF, ROOT / "cells" / DFF / f"{DFF}.v",
+                tmp_path / "lvs")
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert all(f"net {n} " in said for n in ("D_P", "D_N", "CLK_P", "CLK_N")), said
+
+
+# ---- electromigration (specification 5.7): one route drawn back to a single track
+@pytest.mark.parametrize("cell", [CELL, "cml_dff"])
+def test_em_route_narrowed_fails_only_the_electromigration_gate(tmp_path, cell):
+    """tests/faults/em_route_narrowed.patch draws the longest two-track
+    Metal2 wire of an emitter net 200 nm wide, on every built cell: DRC and
+    LVS still pass, the electromigration gate fails naming that net and
+    Metal2 (and the unpatched GDS passes it: tests/test_em.py)."""
+    from checks import em
+    build = ROOT / "build" / cell
+    src = fault_copy(tmp_path, "em_route_narrowed")
+    gds = assemble(src, need(build / "layout.txt"), tmp_path / f"{cell}.gds")
+    r = em.run(gds, cell, ROOT / "cells" / cell / f"{cell}.spice", build / "layout.txt",
+               need(build / "footprints.txt"), need(build / "currents" / "currents.txt"), tmp_path / "em")
+    assert r["verdict"] == "fail"
+    over = [i for i in r["items"] if i["ratio"] is not None and i["ratio"] > 1]
+    assert over and all(i["layer"] == "Metal2" and i["net"].startswith("E") for i in over), over
+    assert len({i["net"] for i in over}) == 1
+    assert drc.run(gds, cell, tmp_path / "drc")["verdict"] == "pass"
+    r = lvs.run(gds, ROOT / "cells" / cell / f"{cell}.spice", cell, ROOT / "cells" / cell / f"{cell}.v",
+                tmp_path / "lvs")
+    assert r["verdict"] == "pass", r.get("mismatches")

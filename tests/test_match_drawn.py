@@ -240,6 +240,25 @@ def test_terminal_met_by_no_centreline_is_not_reached_and_fails(tmp_path):
                              "Metal1 (4025,5000;5975,5240)"]
 
 
+def test_stub_over_the_bar_whose_centreline_misses_it_reaches_it(tmp_path):
+    """A stub drawn across a whole bar (wider than long, as the router draws a
+    sized net's stub) overlaps the bar while its centreline (y = 5295) runs
+    above it: the terminal is reached from the centreline point nearest the
+    bar's centre, over device metal (no wire). Both legs the same way: the
+    same length."""
+    c = Case()
+    c.leg("A_P", 8000, 5000, 2000, 4800, device=False)   # its Metal1 run stops 200 nm below the bar
+    c.leg("A_N", 12000, 15000, 2000, 4800, device=False)
+    for x in (5000, 15000):
+        c.box(M1, x - 1000, 4800, x + 1000, 5590)   # 2000 wide, 790 tall: over the whole bar
+        c.device(x, 5000)
+    r = measure(tmp_path, c)
+    assert r["verdict"] == "pass", r["problems"]
+    row = pair_row(r, "A_P")
+    assert row["len_p"] == row["len_n"] and row["mismatch"] == 0
+    assert [t["terminal"] for t in row["terminals_p"]] == ["Metal1 (4025,5000;5975,5240)"]
+
+
 def test_missing_gds_cell_placement_or_spec_fails(tmp_path, monkeypatch):
     c = Case()
     c.pair("A_P", "A_N")
@@ -283,10 +302,13 @@ def router_rows(path=BUILD / "match.txt"):
     return rows
 
 
-def test_real_latch_passes_and_equals_the_routers_match_txt(tmp_path):
-    """The KLayout lengths on the drawn latch equal agil's own, exactly
-    (D 1740/1740, CLK 2240/2240, Q 30560/30560 nm in the build this was
-    written against)."""
+def test_real_latch_passes_beside_the_routers_match_txt(tmp_path):
+    """The KLayout lengths on the drawn latch equal agil's own, exactly, on
+    the pairs routed one track wide (D 1740/1740, CLK 2240/2240 nm in the
+    build this was written against). Q carries the load current on two-track
+    wires, whose drawn centrelines lie off the router's grid lines and run
+    past their end nodes: drawn longer than the router's (33120 against
+    31310 nm a leg in that build), both legs alike."""
     place = ROOT / "cells" / CELL / f"{CELL}.place"
     cmd = [sys.executable, "-m", "checks.match", "--gds", str(need(BUILD / f"{CELL}.gds")),
            "--cell", CELL, "--place", str(place), "--out-dir", str(tmp_path)]
@@ -295,15 +317,18 @@ def test_real_latch_passes_and_equals_the_routers_match_txt(tmp_path):
     r = json.loads((tmp_path / "match.json").read_text())
     assert r["verdict"] == "pass" and not r["problems"]
     drawn = {x["p"]: (x["n"], x["len_p"], x["len_n"], x["tol"]) for x in r["pairs"]}
-    assert drawn == router_rows()
-    assert sorted(drawn) == ["CLK_P", "D_P", "Q_P"]
+    router = router_rows()
+    assert sorted(drawn) == sorted(router) == ["CLK_P", "D_P", "Q_P"]
+    assert drawn["D_P"] == router["D_P"] and drawn["CLK_P"] == router["CLK_P"]
+    n, lp, ln, _tol = drawn["Q_P"]
+    assert n == "Q_N" and lp == ln > router["Q_P"][1] == router["Q_P"][2]
     q = pair_row(r, "Q_P")
     assert len(q["terminals_p"]) == 4 and len(q["terminals_n"]) == 4
 
 
 def test_F5b_drawn_detour_fails_the_drawn_match_alone_drc_and_lvs_clean(tmp_path):
-    """The patched GDS writer draws D_P's Metal2 run as a U 500 nm below its
-    track (+1000 nm): the drawn gate fails on D_P D_N alone, while the
+    """The patched GDS writer draws D_P's Metal2 run as a U 90 nm below its
+    track (+180 nm): the drawn gate fails on D_P D_N alone, while the
     router's match.txt (same layout.txt) still passes, and DRC and LVS stay
     clean."""
     src = patched_copy(tmp_path, ROOT / "tests" / "faults" / "F5b_drawn_leg_past_tolerance.patch", "F5b")
@@ -314,8 +339,8 @@ def test_F5b_drawn_detour_fails_the_drawn_match_alone_drc_and_lvs_clean(tmp_path
     assert a.returncode == 0 and gds.is_file(), a.stdout + a.stderr
     r = match.run(gds, CELL, ROOT / "cells" / CELL / f"{CELL}.place", tmp_path / "match")
     assert r["verdict"] == "fail"
-    assert r["problems"] == ["pair D_P D_N: mismatch 1000 nm > tolerance 17 nm (legs 2740 1740 nm)"]
-    assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 1000, "CLK_P": 0, "Q_P": 0}
+    assert r["problems"] == ["pair D_P D_N: mismatch 180 nm > tolerance 17 nm (legs 1920 1740 nm)"]
+    assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 180, "CLK_P": 0, "Q_P": 0}
     assert router_rows()["D_P"] == ("D_N", 1740, 1740, 17)
     d = drc.run(gds, CELL, tmp_path / "drc", threads=1)
     assert d["verdict"] == "pass" and d["items"] == 0, (d["problems"], d["rules"])
@@ -356,14 +381,17 @@ def dff_with_qm_p_dip(tmp_path, depth):
     return out
 
 
-def test_inner_pair_measured_from_its_first_schematic_terminal_equals_the_router(tmp_path):
+def test_inner_pair_measured_from_its_first_schematic_terminal(tmp_path):
     r = match.run(need(DFF_BUILD / f"{DFF}.gds"), DFF, ROOT / "cells" / DFF / f"{DFF}.place",
                   tmp_path, dff_inner())
     assert r["verdict"] == "pass", r["problems"]
     qm = next(p for p in r["pairs"] if p["p"] == "QM_P")
     assert (qm["start_p"], qm["start_n"]) == ("RL2M.1", "RL1M.1")
-    assert (qm["len_p"], qm["len_n"], qm["tol"]) == (58320, 58320, 500)
-    assert router_rows(DFF_BUILD / "match.txt")["QM_P"] == ("QM_N", 58320, 58320, 500)
+    # two-track wires: drawn longer than the router's grid lengths (68125
+    # against 66790 nm a leg in the build this was written against), both legs alike
+    router = router_rows(DFF_BUILD / "match.txt")["QM_P"]
+    assert router[0] == "QM_N" and router[1] == router[2] and router[3] == 500
+    assert qm["len_p"] == qm["len_n"] > router[1] and qm["tol"] == 500
 
 
 def test_inner_pair_without_its_schematic_fails_as_unlabelled(tmp_path):
@@ -381,4 +409,7 @@ def test_inner_pair_at_and_just_past_its_tolerance(tmp_path, depth, verdict):
     assert r["verdict"] == verdict, r["problems"]
     assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 0, "CLK_P": 0, "QM_P": 2 * depth, "Q_P": 0}
     if verdict == "fail":
-        assert r["problems"] == [f"pair QM_P QM_N: mismatch 502 nm > tolerance 500 nm (legs 58822 58320 nm)"]
+        qm = next(x for x in r["pairs"] if x["p"] == "QM_P")
+        assert qm["len_p"] == qm["len_n"] + 502
+        assert r["problems"] == [f"pair QM_P QM_N: mismatch 502 nm > tolerance 500 nm "
+                                 f"(legs {qm['len_p']} {qm['len_n']} nm)"]

@@ -150,11 +150,14 @@ def test_second_label_on_own_net_fails_as_duplicated(tmp_path):
 def test_label_in_empty_space_fails(tmp_path):
     ly, top = built()
     metal2 = db.Region(top.begin_shapes_rec(ly.find_layer(*DRAWN["Metal2"])))
-    point = db.Point(12500, 8000)
-    assert not metal2.interacting(db.Region(db.Box(point, point).enlarged(1, 1))), \
-        "the chosen spot is not empty Metal2 in the built GDS"
+    # the first spot of a 500 nm grid, row by row from the bottom, with no
+    # Metal2 within 1 um: empty space in the built GDS
+    box = top.bbox()
+    point = next(db.Point(x, y) for y in range(box.bottom + 1000, box.top, 500)
+                 for x in range(box.left + 1000, box.right, 500)
+                 if not metal2.interacting(db.Region(db.Box(x, y, x, y).enlarged(1000, 1000))))
     r = check(edited(tmp_path, lambda ly, top: move(ly, top, "D_P", point)), tmp_path / "out")
-    failing(r, "label D_P (Metal2 at 12.5 8 um): on no Metal2 shape")
+    failing(r, f"label D_P (Metal2 at {point.x / 1000:g} {point.y / 1000:g} um): on no Metal2 shape")
     assert "no net" in r["labels"]["D_P"]
 
 

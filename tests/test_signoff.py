@@ -107,8 +107,8 @@ def test_rollup_all_required_passing_passes():
 # The list is written out here, not taken from the code, so that a gate
 # dropped from REQUIRED is seen.
 GATES = ["DRC cell", "LVS", "pin labels", "extraction", "LEF", "kit XOR",
-         "match (router)", "match (drawn)", "function (typical)", "function (slow)", "swing",
-         "DC proof", "corners applied"]
+         "match (router)", "match (drawn)", "electromigration", "function (typical)", "function (slow)",
+         "swing", "DC proof", "corners applied"]
 ARRAYS = ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"]
 
 
@@ -310,6 +310,9 @@ class Steps(signoff.Signoff):
     def match_router(self):
         return self.rows("match_router", "match (router)")
 
+    def em(self):
+        return self.rows("em", "electromigration")
+
     def extraction(self):
         return self.rows("extraction", "extraction")
 
@@ -322,7 +325,7 @@ class Steps(signoff.Signoff):
 
 
 @pytest.mark.parametrize("boom, gate", [
-    (None, None), ("drc_cell", "DRC cell"), ("lvs", "LVS"), ("extraction", "extraction"),
+    (None, None), ("drc_cell", "DRC cell"), ("lvs", "LVS"), ("extraction", "extraction"), ("em", "electromigration"),
     ("array", "arrays"), ("run_benches", "benches"), ("corners", "corners applied")])
 def test_the_real_run_guards_each_step(tmp_path, monkeypatch, boom, gate):
     """One step raising fails its own gate with the message, the other steps

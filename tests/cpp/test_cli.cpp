@@ -10,14 +10,14 @@ namespace {
 
 struct Files {
   std::string spice = casePath("pairx.spice"), place = casePath("pairx.place"), tmpl = casePath("slice.tmpl"),
-              fp = casePath("fp.txt");
+              fp = casePath("fp.txt"), currents = casePath("pairx.currents");
 };
 
 // runs `agil layout` writing into a fresh `out` folder under dir
 AgilRun layout(const Files& f, const std::string& out) {
   fs::create_directories(out);
   return runAgil("layout --netlist " + f.spice + " --place " + f.place + " --template " + f.tmpl + " --footprints " +
-                     f.fp + " --out " + out + "/layout.txt --match " + out + "/match.txt",
+                     f.fp + " --currents " + f.currents + " --out " + out + "/layout.txt --match " + out + "/match.txt",
                  out);
 }
 
@@ -81,10 +81,26 @@ TEST(Cli, UnroutableNet) {
   Files f;
   f.spice = casePath("obst.spice");
   f.place = casePath("obst.place");
+  f.currents = casePath("obst.currents");
   f.fp = edited(f.fp, d, 23, "shape Metal1 -5000 -2500 8000 -1500 -");
   f.fp = edited(f.fp, d, 24, "shape Metal2 -5000 -2500 8000 -1500 -");
   f.fp = edited(f.fp, d, 25, "shape Metal3 -5000 -2500 8000 -1500 -");
-  expectStopped(layout(f, d + "/out"), d + "/out", "agil: routing failed: net ");
+  expectStopped(layout(f, d + "/out"), d + "/out", "agil: routing failed: pass 1: net ");
+}
+
+TEST(Cli, BadOrMissingCurrents) {
+  auto d = tempDir();
+  Files f;
+  f.currents = edited(f.currents, d, 9, "i 1 RA 2 -1.0e-03 A");
+  expectStopped(layout(f, d + "/out"), d + "/out", f.currents + ":9: expected cell, netlist, states, state, i, port");
+  f.currents = casePath("obst.currents");  // measured on another cell
+  expectStopped(layout(f, d + "/out"), d + "/out",
+                "agil: " + casePath("obst.currents") + ": currents of cell obst, not of pairx");
+  fs::create_directories(d + "/out");
+  AgilRun r = runAgil("layout --netlist " + f.spice + " --place " + f.place + " --template " + f.tmpl +
+                          " --footprints " + f.fp + " --out " + d + "/out/layout.txt --match " + d + "/out/match.txt",
+                      d + "/out");
+  expectStopped(r, d + "/out", "agil: layout needs --currents");
 }
 
 TEST(Cli, PairPastToleranceWritesOnlyMatch) {

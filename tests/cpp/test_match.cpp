@@ -96,7 +96,8 @@ TEST(MatchCli, RemeasuresAPlantedLongerLeg) {
   // route the test cell with the binary, then plant extra length on N in a copy
   auto d = tempDir();
   std::string args = "layout --netlist " + casePath("pairx.spice") + " --place " + casePath("pairx.place") +
-                     " --template " + casePath("slice.tmpl") + " --footprints " + casePath("fp.txt") + " --out " + d +
+                     " --template " + casePath("slice.tmpl") + " --footprints " + casePath("fp.txt") +
+                     " --currents " + casePath("pairx.currents") + " --out " + d +
                      "/layout.txt --match " + d + "/match.txt";
   AgilRun r = runAgil(args, d);
   ASSERT_EQ(r.rc, 0) << r.err;

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include "helpers.h"
+#include "parsers/currents.h"
 #include "parsers/footprints.h"
 #include "parsers/layoutfile.h"
 #include "parsers/netlist.h"
@@ -278,4 +279,34 @@ TEST(LayoutFile, Errors) {
   EXPECT_EQ(errorOf([&] { parseLayoutFile(f); }), f + ":2: route: expected a number at field 6");
   writeAll(f, {"cell c 1000 1000", "route A Metal2 0 0 500 500"});
   EXPECT_EQ(errorOf([&] { parseLayoutFile(f); }), f + ":2: route segment is not axis-parallel");
+}
+
+TEST(Currents, ReadsTheCase) {
+  Currents c = parseCurrents(casePath("pairx.currents"));
+  EXPECT_EQ(c.cell, "pairx");
+  EXPECT_EQ(c.states, 2);
+  EXPECT_DOUBLE_EQ(c.term.at("RA.1")[0], 1.0e-3);
+  EXPECT_DOUBLE_EQ(c.term.at("RA.2")[0], -1.0e-3);
+  EXPECT_DOUBLE_EQ(c.port.at("XP")[1], -1.0e-3);
+}
+
+TEST(Currents, Errors) {
+  auto d = tempDir();
+  const std::string src = casePath("pairx.currents");
+  auto n = static_cast<int>(readAll(src).size());
+  auto f = edited(src, d, 8, "i 1 RA 1 1.0e-03x");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: 1.0e-03x is not a current");
+  f = edited(src, d, 8, "i 3 RA 1 1.0e-03");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: state 3 is not 1..2");
+  f = edited(src, d, 8, "current 1 RA 1 1.0e-03");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }),
+            f + ":8: expected cell, netlist, states, state, i, port, max, maxport or end, got 'current 1 RA 1 1.0e-03'");
+  f = edited(src, d, 9, "i 1 RA 1 1.0e-03");  // RA.1 twice in state 1 (RA.2 gone)
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":9: RA.1 given twice in state 1");
+  f = edited(src, d, 0, "", n - 1);  // no end line
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n - 1) + ": no 'end' line (truncated file?)");
+  f = edited(src, d, 28, "max RA 1 0.9e-03");  // not the largest of 1.0 and 0.2 mA
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":28: terminal RA.1: max is not the largest |current| of its states");
+  f = edited(src, d, 8, "# RA.1 of state 1 left out");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": terminal RA.1: no value in state 1");
 }

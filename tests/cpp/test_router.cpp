@@ -2,7 +2,11 @@
 // (also when both legs cross the axis), and the result's own check.
 #include <gtest/gtest.h>
 
+#include <set>
+#include <tuple>
+
 #include "helpers.h"
+#include "parsers/currents.h"
 #include "parsers/rules.h"
 #include "placer/placer.h"
 #include "router/router.h"
@@ -19,11 +23,13 @@ struct Routed {
   Template t;
   Footprints f;
   Placed placed;
+  Currents c;
   RouteResult r;
 };
 
-// heap-held: Placed points into the netlist and footprints
-std::unique_ptr<Routed> route(const std::string& cell) {
+// heap-held: Placed points into the netlist and footprints; currents: a
+// currents file to size the wires for ("": every wire thin)
+std::unique_ptr<Routed> route(const std::string& cell, const std::string& currents = "") {
   auto x = std::make_unique<Routed>();
   x->n = parseNetlist(casePath(cell + ".spice"));
   x->p = parsePlace(casePath(cell + ".place"));
@@ -31,7 +37,8 @@ std::unique_ptr<Routed> route(const std::string& cell) {
   x->f = parseFootprints(casePath("fp.txt"));
   checkPlace(x->p, x->n, x->t);
   x->placed = placeCell(x->n, x->p, x->t, x->f);
-  x->r = routeCell(x->placed, x->p, x->t);
+  if (!currents.empty()) x->c = parseCurrents(currents);
+  x->r = routeCell(x->placed, x->p, x->t, currents.empty() ? nullptr : &x->c);
   return x;
 }
 
@@ -139,4 +146,100 @@ TEST(Router, CheckFindsAShort) {
   auto problems = checkRoutes(x->placed, r);
   ASSERT_FALSE(problems.empty());
   EXPECT_NE(problems[0].find("spacing"), std::string::npos);
+}
+
+TEST(Sizing, TracksCutsAndSpansAtTheirLimits) {
+  Template t = parseTemplate(casePath("slice.tmpl"));
+  // Metal1: 200 nm carries the narrow range's 0.36 mA, 700 nm 1 mA/um x 0.7 um
+  EXPECT_EQ(tracksFor(t, 0, 0.36e-3), 1);
+  EXPECT_EQ(tracksFor(t, 0, 0.3601e-3), 2);
+  EXPECT_EQ(tracksFor(t, 0, 0.70e-3), 2);
+  EXPECT_EQ(tracksFor(t, 0, 0.7001e-3), 3);
+  // Metal2 and Metal3: 0.6 mA narrow, 2 mA/um wider
+  for (int m : {1, 2}) {
+    EXPECT_EQ(tracksFor(t, m, 0.60e-3), 1);
+    EXPECT_EQ(tracksFor(t, m, 0.6001e-3), 2);
+    EXPECT_EQ(tracksFor(t, m, 1.40e-3), 2);
+    EXPECT_EQ(tracksFor(t, m, 1.4001e-3), 3);
+  }
+  EXPECT_EQ(cutsFor(0.40e-3), 1);
+  EXPECT_EQ(cutsFor(0.4001e-3), 2);
+  EXPECT_EQ(cutsFor(1.20e-3), 3);
+  EXPECT_EQ(cutsFor(1.2001e-3), 4);
+  GridInfo g;
+  EXPECT_EQ(wireSpan(g, 1, 1, 1), std::make_pair(-100, 100));
+  EXPECT_EQ(wireSpan(g, 1, 2, 1), std::make_pair(-100, 600));   // two tracks: this one and the next
+  EXPECT_EQ(wireSpan(g, 1, 2, -1), std::make_pair(-600, 100));  // the mirror image
+  EXPECT_EQ(wireSpan(g, 1, 3, 1), std::make_pair(-600, 600));
+  // an array of 3 cuts: minimum cuts, V1.b apart
+  auto cuts = arrayCuts(0, 0, 3);
+  ASSERT_EQ(cuts.size(), 3u);
+  for (size_t i = 0; i < cuts.size(); ++i) {
+    EXPECT_EQ(X1(cuts[i]) - X0(cuts[i]), rules::kCut);
+    for (size_t j = i + 1; j < cuts.size(); ++j) {
+      EXPECT_FALSE(overlaps(grown(cuts[i], rules::kCutSpace - 1), cuts[j]));
+      EXPECT_TRUE(overlaps(grown(cuts[i], rules::kCutSpace + 1), cuts[j]));
+    }
+  }
+}
+
+TEST(Sizing, RoutesCarryTheirCurrent) {
+  // RA and RB carry 1.0 mA (pairx.currents): their nets get two-track Metal2
+  // and Metal3 wires, three-cut via arrays and no Metal1 runs
+  auto x = route("pairx", casePath("pairx.currents"));
+  const RouteResult& r = x->r;
+  EXPECT_TRUE(checkRoutes(x->placed, r).empty());
+  for (const char* name : {"P", "N", "XP", "XN"}) {
+    const NetClass& c = r.classes.at(name);
+    EXPECT_EQ(c.tracks[1], 2) << name;
+    EXPECT_EQ(c.cuts, 3) << name;
+    EXPECT_TRUE(c.noPlanar[0]) << name;
+    const NetRoute& n = net(r, name);
+    EXPECT_TRUE(n.edges[0].empty()) << name;
+    for (int v = 0; v < 2; ++v)
+      for (int p : n.vias[v]) EXPECT_EQ(n.cuts[v].at(p), 3) << name << " via at " << p;
+    for (int m = 1; m < 3; ++m)
+      for (auto& e : n.edges[m]) EXPECT_EQ(n.width[m].at(e), 700) << name;
+  }
+  EXPECT_EQ(r.classes.at("P").dir, 1);
+  EXPECT_EQ(r.classes.at("N").dir, -1);
+  // the drawn legs are mirror images, shape for shape
+  std::multiset<std::tuple<int, int, int, int, int>> p, n;
+  for (auto& s : drawRoutes(r)) {
+    if (s.net == "P") p.insert({static_cast<int>(s.layer), r.grid.W - X1(s.box), Y0(s.box), r.grid.W - X0(s.box), Y1(s.box)});
+    if (s.net == "N") n.insert({static_cast<int>(s.layer), X0(s.box), Y0(s.box), X1(s.box), Y1(s.box)});
+  }
+  EXPECT_EQ(p, n);
+}
+
+TEST(Sizing, MissingCurrentOrKclMissStops) {
+  auto d = tempDir();
+  const std::string src = casePath("pairx.currents");
+  auto lines = readAll(src);
+  std::vector<std::string> cut;  // RA.1 left out everywhere
+  for (auto& l : lines)
+    if (l.rfind("i 1 RA 1 ", 0) != 0 && l.rfind("i 2 RA 1 ", 0) != 0 && l.rfind("max RA 1 ", 0) != 0) cut.push_back(l);
+  writeAll(d + "/cut.currents", cut);
+  EXPECT_EQ(errorOf([&] { route("pairx", d + "/cut.currents"); }), "agil: " + d + "/cut.currents: no current of terminal RA.1");
+  for (auto& l : lines) {  // RA drains half of what it takes in state 1: XN's currents do not add up
+    if (l == "i 1 RA 2 -1.000000e-03") l = "i 1 RA 2 -0.500000e-03";
+    if (l == "max RA 2 1.000000e-03") l = "max RA 2 0.500000e-03";
+  }
+  writeAll(d + "/kcl.currents", lines);
+  auto e = errorOf([&] { route("pairx", d + "/kcl.currents"); });
+  EXPECT_NE(e.find("net XN: its terminal currents do not sum to zero in state 1"), std::string::npos) << e;
+}
+
+TEST(Sizing, ALoopInTheWiringStops) {
+  auto x = route("pairx", casePath("pairx.currents"));
+  RouteResult r = x->r;
+  for (auto& n : r.nets)
+    if (n.net == "P" && !n.edges[1].empty()) {  // a second way between the ends of one Metal2 edge, on Metal3
+      auto e = *n.edges[1].begin();
+      n.vias[1].insert(e.first);
+      n.vias[1].insert(e.second);
+      n.edges[2].insert(e);
+    }
+  EXPECT_EQ(errorOf([&] { sizeRoutes(r, x->p, x->c, x->t); }),
+            "agil: net P: its routed wiring has a loop; its currents cannot be split");
 }

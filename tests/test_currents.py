@@ -1,0 +1,229 @@
+"""benches/currents.py: one real run on the latch's hand schematic (six
+points, six states) checked against its raw vectors and against the
+schematic read here; the max lines; the reader's refusals (the fixtures in
+tests/cases/currents/, each good.txt with one fault); KCL misses; a failed
+run leaves no currents.txt; the extracted netlist with its device map gives
+the schematic's names and currents."""
+import json
+import pathlib
+
+import pytest
+
+from benches import bench, currents, spice
+from readers import netlist
+from tests.built import need
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "currents"
+LATCH = ROOT / "cells" / "cml_latch" / "cml_latch.spice"
+PORTS = ["D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VB", "GND", "VEE"]
+
+# written out from specification 2.3 and the latch's states, not taken from the code
+POINTS = [f"{c}/{c.replace('hbt', 'res')}/{c.replace('hbt', 'cap')}_{t}C_VEE{v}V"
+          for c, t in (("hbt_typ", 27), ("hbt_wcs", 125), ("hbt_bcs", -40)) for v in (-2.5, -3.3)]
+LOGIC = ["clk1_d1_q1", "clk1_d0_q0", "clk0_d1_q1", "clk0_d1_q0", "clk0_d0_q1", "clk0_d0_q0"]
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    """The bench's one real run: (run folder, the file read back)."""
+    out = tmp_path_factory.mktemp("currents")
+    code = currents.main(["--cell", "cml_latch", "--netlist", str(LATCH), "--out", str(out),
+                          "--jobs", "3"])
+    assert code == 0, json.loads((out / "currents.json").read_text()).get("error")
+    return out, currents.read(out / "currents.txt")
+
+
+def schematic_terminals():
+    """{(device, terminal): net} of the hand schematic, by the footprint names."""
+    names = {"npn13G2": ["C", "B", "E"], "rppd": ["1", "2"], "ptap1": ["1"]}
+    return {(d.name, t): net for d in netlist.one(LATCH, "cml_latch").devices
+            for t, net in zip(names[d.model], d.nodes)}
+
+
+def state(d, point, logic):
+    return d["states"].index((point, logic))
+
+
+def test_every_point_state_terminal_and_port(latch):
+    _, d = latch
+    assert d["cell"] == "cml_latch" and d["netlist"] == str(LATCH)
+    assert d["states"] == [(p, s) for p in POINTS for s in LOGIC]
+    assert set(d["i"]) == set(schematic_terminals())    # sub! is not written
+    assert list(d["ports"]) == PORTS
+
+
+def test_tail_near_1ma_at_typical_points(latch):
+    _, d = latch
+    typ = [k for k, (p, _) in enumerate(d["states"]) if p.startswith("hbt_typ/")]
+    assert len(typ) == 12
+    assert all(0.95e-3 <= d["i"][("Q7", "C")][k] <= 1.05e-3 for k in typ)
+
+
+def test_resistor_ends_carry_opposite_currents(latch):
+    _, d = latch
+    for r in ("RL1", "RL2", "RE"):
+        for a, b in zip(d["i"][(r, "1")], d["i"][(r, "2")]):
+            assert abs(a + b) <= 1e-9, (r, a, b)
+
+
+def test_kcl_inner_nets_and_port_sums(latch):
+    """Nets from the schematic read here. KCL within the issue's bound,
+    max(1e-8 A, 1e-4 x the largest |i| on the net): an off pair's net keeps
+    pA of substrate leakage. A port's line is its terminals' sum, but for
+    the 7 digits the file keeps."""
+    _, d = latch
+    nets = {}
+    for key, net in schematic_terminals().items():
+        nets.setdefault(net, []).append(key)
+    assert set(nets) - set(PORTS) == {"ED", "EH", "ET", "ES"}
+    for k in range(len(d["states"])):
+        for net, keys in nets.items():
+            amps = [d["i"][key][k] for key in keys]
+            total, big = sum(amps), max(abs(a) for a in amps)
+            if net in PORTS:
+                assert abs(d["ports"][net][k] - total) <= 1e-6 * big + 1e-15, (net, k)
+            else:
+                assert abs(total) < max(1e-8, 1e-4 * big), (net, k, total)
+        # the whole cell: what flows in at the ports flows out (to the substrate leakage)
+        assert abs(sum(d["ports"][p][k] for p in PORTS)) < 1e-8
+
+
+def test_q_high_state_against_raw_vectors(latch):
+    """CLK low holding Q high at the typical point, VEE -3.3 V: RL1 (on Q_N)
+    carries the tail, RL2 (on Q_P) only base currents; the file's values are
+    the raw vectors named here, and signs and sizes follow the node voltages."""
+    out, d = latch
+    k = state(d, POINTS[1], "clk0_d1_q1")
+    v = {n: x[-1] for n, x in spice.read_raw(out / "point1" / "clk0_d1_q1.raw").items()}
+    flow = lambda r, e: v[f"v(n.x1.x{r}.nr1#flow(b_re{e}))"]
+    assert v["v(qp)"] - v["v(qn)"] > 0.25                      # Q high
+    for r in ("rl1", "rl2"):
+        for e in ("1", "2"):
+            assert d["i"][(r.upper(), e)][k] == pytest.approx(flow(r, e), rel=1e-6, abs=1e-15)
+    rl1 = d["i"][("RL1", "2")][k]
+    assert 0.95e-3 <= rl1 <= 1.05e-3 and abs(d["i"][("RL2", "2")][k]) < 20e-6
+    # into RL1 at its GND end, as Ohm's law on 300 ohm (the load, README) says
+    assert (0.0 - v["v(qn)"]) / rl1 == pytest.approx(300, rel=0.03)
+    # the tail's current leaves Q7's emitter into RE's node 2; Q3 (holding) takes it in at C
+    assert d["i"][("Q7", "E")][k] < 0 < d["i"][("RE", "2")][k]
+    assert d["i"][("Q3", "C")][k] == pytest.approx(v["i(@q.x1.xq3.qnpn13g2[ic])"], rel=1e-6)
+    # ptap1: into its VEE end when VEE is above the substrate node, else out
+    rt = d["i"][("RT", "1")][k]
+    assert rt != 0 and (rt > 0) == (v["v(vee)"] > v["v(x1.sub!)"])
+
+
+def one_terminal_rows(values):
+    return [(f"p{k}", "s", {("Q1", "C"): a}, {"GND": a}) for k, a in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, want", [([1e-3, 2e-3], 2e-3), ([2e-3, 1e-3], 2e-3),
+                                          ([-3e-3, 1e-3], 3e-3), ([1e-3, -3e-3], 3e-3)])
+def test_max_is_the_largest_magnitude(tmp_path, values, want):
+    d = currents.read(currents.write(tmp_path / "c.txt", "cml_latch", "n.spice",
+                                     one_terminal_rows(values)))
+    assert d["i"][("Q1", "C")] == values and d["ports"]["GND"] == values
+    assert d["max"][("Q1", "C")] == want and d["maxport"]["GND"] == want
+
+
+def test_good_fixture_reads():
+    d = currents.read(CASES / "good.txt")
+    assert d["states"] == [("hbt_typ/res_typ/cap_typ_27C_VEE-2.5V", "clk1_d1_q1"),
+                           ("hbt_typ/res_typ/cap_typ_27C_VEE-2.5V", "clk1_d0_q0")]
+    assert d["i"][("Q1", "E")] == [-1.005e-3, -2.01e-8] and d["max"][("Q1", "E")] == 1.005e-3
+    assert d["ports"]["VEE"] == [-1.005e-3, -2.01e-8] and d["maxport"]["VEE"] == 1.005e-3
+
+
+@pytest.mark.parametrize("name, line, why", [
+    ("no_end", 29, "no end line"),
+    ("garbled_number", 17, "'1.0000O0e-10' is not a number"),
+    ("missing_terminal", 8, "state 2 has no i line for Q1 E"),
+    ("missing_port", 8, "state 2 has no port line for GND"),
+    ("duplicate", 14, "a second i line for RL1 2 in state 1"),
+    ("wrong_max", 23, "max Q1 C is 2.000000e-08, the largest |i| is 1.000000e-03"),
+    ("negative_max", 25, "max Q1 E is -1.005000e-03"),
+    ("unknown_keyword", 15, "unknown keyword 'prt'"),
+    ("index_out_of_range", 16, "state index 3 out of range 1..2"),
+])
+def test_reader_rejects(name, line, why):
+    path = CASES / f"{name}.txt"
+    with pytest.raises(currents.CurrentsError) as e:
+        currents.read(path)
+    assert str(e.value).startswith(f"{path}:{line}: ") and why in str(e.value), str(e.value)
+
+
+def test_kcl_miss_names_the_net(latch):
+    _, d = latch
+    cell = bench.Cell(LATCH)
+    terms = currents.terminals(cell)
+    cur = {key: amps[0] for key, amps in d["i"].items()}
+    assert currents.kcl_misses(cur, terms, PORTS) == []
+    del cur[("RE", "2")]
+    misses = currents.kcl_misses(cur, terms, PORTS)
+    assert len(misses) == 1 and "net ES" in misses[0], misses
+    cur = {key: amps[0] for key, amps in d["i"].items()}
+    cur[("Q5", "C")] *= 1.001                                  # 1e-3 off: past 1e-4
+    misses = currents.kcl_misses(cur, terms, PORTS)
+    assert len(misses) == 1 and "net ED" in misses[0], misses
+
+
+@pytest.mark.parametrize("fault, why", [("drop", "no vector i(@q.x1.xq7.qnpn13g2[ie])"),
+                                        ("scale", "KCL at net ES")])
+def test_failed_run_leaves_no_file(tmp_path, monkeypatch, capsys, fault, why):
+    """One state of one point loses Q7's emitter current (or gets it 1 % off):
+    exit 2, the reason named, and no currents.txt, not even an older one."""
+    real = currents.dcop.op_state
+    vec = "i(@q.x1.xq7.qnpn13g2[ie])"
+
+    def op_state(cell, corner, clk, d, q, folder, name, **kw):
+        data, log = real(cell, corner, clk, d, q, folder, name, **kw)
+        if name == "clk0_d0_q1" and corner["temp"] == 125 and corner["vee"] == -3.3:
+            data = dict(data)
+            amps = data.pop(vec)
+            if fault == "scale":
+                data[vec] = amps * 1.01
+        return data, log
+    monkeypatch.setattr(currents.dcop, "op_state", op_state)
+    (tmp_path / "currents.txt").write_text("an older run's file\n")
+    code = currents.main(["--netlist", str(LATCH), "--out", str(tmp_path), "--jobs", "3"])
+    err = json.loads((tmp_path / "currents.json").read_text())["error"]
+    assert code == 2 and why in err and "hbt_wcs/res_wcs/cap_wcs_125C_VEE-3.3V clk0_d0_q1" in err
+    assert why in capsys.readouterr().err
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_file()) == ["currents.json"]
+
+
+def test_write_failing_at_rename_leaves_nothing(tmp_path, monkeypatch):
+    def fail(self, target):
+        raise OSError("disk full")
+    monkeypatch.setattr(pathlib.Path, "replace", fail)
+    with pytest.raises(OSError):
+        currents.write(tmp_path / "currents.txt", "cml_latch", "n.spice", one_terminal_rows([1e-3]))
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_extracted_netlist_through_its_device_map(latch, tmp_path):
+    """The main build's klayout-pex netlist of the latch through its map: the
+    schematic's devices, terminals on the same nets, the same currents."""
+    pex = need(ROOT / "build" / "cml_latch" / "pex" / "cml_latch.pex.spice")
+    names = need(ROOT / "build" / "cml_latch" / "pex" / "pex.json")
+    mapped = bench.read_names(names)
+    cell = bench.Cell(pex, "cml_latch", mapped)
+    terms = currents.terminals(cell, mapped)
+    sch = schematic_terminals()
+    assert {(d, t) for d, t, _, _ in terms} == set(sch)
+    # the same partition into nets (an extraction names inner nets its own way)
+    group = lambda pairs: {frozenset(k for k, n in pairs if n == net) for _, net in pairs}
+    assert group([((d, t), n.upper()) for d, t, n, _ in terms if n.upper() != "SUB!"]) == \
+        group([(k, n.upper()) for k, n in sch.items() if n.upper() != "SUB!"])
+    with pytest.raises(currents.CurrentsError, match=r"X\$7 is not in the device map"):
+        currents.terminals(cell, {k: v for k, v in mapped.items() if k != "X$7"})
+    code = currents.main(["--netlist", str(pex), "--names", str(names), "--out", str(tmp_path),
+                          "--jobs", "3"])
+    assert code == 0
+    d, want = currents.read(tmp_path / "currents.txt"), latch[1]
+    assert d["states"] == want["states"] and d["netlist"] == str(pex)
+    # no parasitic resistance in a 2.5D extraction; its sub! is a port the bench
+    # ties to VEE, so the ptap1 RT carries nothing there (the schematic's: up to 1 nA)
+    for key, amps in want["i"].items():
+        assert d["i"][key] == pytest.approx(amps, rel=1e-4, abs=2e-9 if key[0] == "RT" else 1e-12), key
+    assert max(map(abs, d["i"][("RT", "1")])) < 1e-12 < max(map(abs, want["i"][("RT", "1")]))

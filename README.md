@@ -24,13 +24,35 @@ Graph, GoogleTest, Icarus Verilog), a venv with pytest, and klayout-pex
 | number | value | why |
 |---|---|---|
 | routing grid | 500 nm on Metal1-3 | a 200 nm wire and a 290 nm via pad (50 nm enclosure all round) beside another keep Mn.b 210 nm; with a device origin's y on it, the npn13G2 C and B bars sit a 250 nm stub from a grid row, and they and the E plate are wide enough for any x |
-| slice height | 21.0 um, rail centre to rail centre | two npn13G2 rows (7.11 um boxes) plus the load resistors and the VB rail between 1.5 um rails |
+| slice height | 21.0 um, rail centre to rail centre | two npn13G2 rows (7.11 um boxes) plus the load resistors and the VB rail between the rails |
 | column pitch | 7.5 um | one npn13G2 Nx=1 (6.70 um box) a column; the 0.8 um between boxes keeps pSD.b (0.31 um) inside a cell and across abutted cells, which a 7.0 um pitch (0.3 um) broke in DRC |
-| VEE and GND rails | Metal1, 1.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail; 1.5 mA at the process specification's 1 mA/um for Metal1 |
+| VEE and GND rails | Metal1, 2.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail; 2.5 mA at the process specification's 1 mA/um for Metal1 (2.15): the flip-flop draws 2.02 mA from each rail at its worst proof point (build/cml_dff/currents), more than a 1.5 um rail's 1.5 mA |
 | VB rail | its own Metal3 track at y = 2.0 um, 0.5 um wide, full cell width | the bias never shares a supply rail; abutting cells chain it |
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
 | LEF site | AGILSite, 0.5 x 21.0 um | the routing grid by the slice height |
+| em_margin_pct | 110 | wires and vias are sized for 110 % of the largest DC current they carry (docs/flow.md, "Wires sized for their current"): wire resistance, not yet in the extraction, moves the DC currents by a few percent (on the latch's tail by -5 %, ../shared/kit-notes.md), and an array's cuts do not share evenly |
 | substrate taps | one ptap1 in every cell, tied to VEE | the npn13G2 substrate ring has no metal; sub! reaches VEE only through a ptap1 |
+
+## Rails and the current they carry (specification 5.7)
+Per cell, the largest DC current over the six proof points and every
+logic state (build/C/currents/currents.txt, written by benches/currents.py
+from the hand schematic; the port lines):
+
+| rail | limit (2.15) | cml_latch | cml_dff |
+|---|---|---|---|
+| GND, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.017 mA |
+| VEE, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.019 mA |
+| VB, Metal3 0.5 um | 1.0 mA | 4.1 uA | 8.1 uA |
+
+Inside a cell the electromigration gate judges each rail fed from either
+cell edge (the whole cell's current at the far edge). In a row the rail
+carries every cell's current towards the nearest strap, so the cells
+between two straps to an upper metal may draw at most what one rail
+carries, 2.5 mA on GND and on VEE (even if one strap fed them all): a strap
+beside every flip-flop, or after every two latches (2.02 mA). VB carries
+base currents only: 1.0 mA is about 240 latches or 120 flip-flops between
+straps. The straps themselves (TopMetal1, 15 mA/um) belong to the block
+(6.2), which is not built yet.
 
 ## The latch (C2)
 `cells/cml_latch/`: a clocked input pair Q1/Q2 and a cross-coupled hold pair
@@ -64,8 +86,9 @@ each latch symmetric about the axis (master outside in columns 0, 1, 6, 7;
 slave inside in 2 to 5; the two tails either side of the axis), so that
 D, CLK, the master-to-slave pair QM and Q are all mirrored. The width is
 what two latch slices would take (2 x 30.0 um). The master-to-slave pair
-is the longest: 58.32 um a leg, mismatch 0, as the router's check and the
-drawn-GDS match gate both measured it in the run of reports/cml_dff.md.
+is the longest: 66.79 um a leg on the router's grid and 68.13 um on the
+drawn GDS (its two-track wires' centrelines lie off the grid lines),
+mismatch 0 in both, in the run of reports/cml_dff.md.
 
 Its benches (the same bench as the latch's, with X2 a second flip-flop on
 the same clock) and what each samples are stated in reports/cml_dff.md:
@@ -87,9 +110,10 @@ continuation that starts from a pulled, known slave state
 5. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md.
 6. Corners applied (checks/corners.py): every bench deck's three .lib sections, .temp and VEE source, and ngspice's own log ("Doing analysis at TEMP", the rail it printed), equal the corner of specification 2.2 or 2.3 the deck was written for; every corner and proof point has its decks.
 7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness.
-8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness; on the latch and the flip-flop both give the same lengths.
+8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
+11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file: the gate fails naming it. The report prints the worst ratio and where.
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
@@ -121,6 +145,10 @@ On the flip-flop cml_dff (tests/test_faults.py): F8 (the inner node between
 master and slave cut: QM_P's longest Metal2 wire left out of the GDS: LVS,
 net QM_P) and F1 (the layout generated from a schematic with D and CLK
 swapped: LVS names the D and CLK nets). F10 is on the unmet list.
+Beside the specification's list, tests/faults/em_route_narrowed.patch (on
+both cells) draws the longest two-track Metal2 wire of an emitter net one
+track wide: DRC and LVS still pass and the electromigration gate fails
+naming that net and Metal2 (tests/test_faults.py).
 
 ## Layout of the repository
 - `cells/<cell>/`: hand schematic (`.spice`, in the form the kit's LVS reads), symbolic placement (`.place`), Verilog model (`.v`).

@@ -9,20 +9,30 @@ everything a run writes for a cell (never committed).
    one line a distinct PCell variant used by the schematic.
 2. `klayout -zz -r klayout/footprints.py -rd devices=... -rd out=build/C/footprints.txt`
    reads each variant from the kit's SG13_dev PCells (never retyped).
-3. `build/bin/agil layout --netlist cells/C/C.spice --place cells/C/C.place
+3. `python3 -m benches.currents --cell C --netlist cells/C/C.spice --out build/C/currents`
+   the DC current into every device terminal and port of the hand schematic
+   at the six proof points of specification 2.3 and every logic state
+   (ngspice operating points; the file format is in benches/currents.py's
+   docstring), written to build/C/currents/currents.txt: the router sizes
+   wires and vias for it, the electromigration gate judges the drawn GDS
+   with it.
+4. `build/bin/agil layout --netlist cells/C/C.spice --place cells/C/C.place
    --template template/slice.tmpl --footprints build/C/footprints.txt
+   --currents build/C/currents/currents.txt
    --out build/C/layout.txt --match build/C/match.txt`
-   parses, places, routes (differential pairs together), measures each pair's
+   parses, places, routes (differential pairs together), sizes every wire,
+   via and stub for its current ("Wires sized for their current" below), measures each pair's
    leg lengths on the routed geometry (the match check, gate 6) and writes.
    Exit 0 only when every pair is within tolerance; on any error it prints
    `file:line: message` (or `agil: message`), exits non-zero and leaves no
    output file behind (write to a temporary name, rename at the end).
-4. `klayout -zz -r klayout/assemble.py -rd layout=build/C/layout.txt -rd gds=build/C/C.gds`
+5. `klayout -zz -r klayout/assemble.py -rd layout=build/C/layout.txt -rd gds=build/C/C.gds`
    places the kit PCells and merges the routes into GDS.
-5. `python3 -m checks.signoff --cell C --build build/C`: the gates (README):
+6. `python3 -m checks.signoff --cell C --build build/C`: the gates (README):
    DRC and LVS of the cell and of its abutment arrays, pin labels, LEF,
    kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
-   router's match.txt, extraction (klayout-pex 2.5D), then the benches on
+   router's match.txt, electromigration on the drawn GDS (checks/em.py, with
+   build/C/currents/currents.txt), extraction (klayout-pex 2.5D), then the benches on
    the extracted netlist (they measure; checks/figures.py judges), the DC
    proof and the check that every deck applied its corner; for the
    flip-flop also its samples against the C++ model (`agil dff-model`,
@@ -66,8 +76,53 @@ Leg length of a net = the sum of its route centreline segment lengths
 (vias count 0). Tolerance = min(500 nm, 1 % of the shorter leg), rounded
 down to whole nm: the specification's 5.4 limit itself.
 
+## Wires sized for their current (specification 5.7)
+Limits: parsers/rules.h holds the process specification's 2.15 numbers as
+spec.yaml 5.7 gives them (tests/test_em_limits.py compares them): a Metal1
+line up to 360 nm wide carries 0.36 mA, a wider one 1 mA per um; Metal2 and
+Metal3 up to 300 nm 0.6 mA, wider 2 mA per um; a Via1 or Via2 cut 0.4 mA.
+The router sizes for the template's em_margin_pct (110 %) of each current.
+1. A net's class, from the currents: in each state the current its wiring
+   can carry at most is half the sum of the magnitudes of what its
+   terminals and port feed in and drain (no segment carries more); the
+   largest over the states, with the margin, gives its widest wire per metal
+   in whole tracks (a k-track wire is 200 + 500(k-1) nm wide) and its
+   largest via array (n cuts, at most 2 x 2 in a 700 nm pad at the V1.b
+   pitch of 410 nm). A net whose class is one track and one cut everywhere
+   is routed as before. For a 1 mA net: Metal1 3 tracks, Metal2 and Metal3
+   2 tracks, 3 cuts.
+2. A wire of an even track count lies one track off its grid line (from
+   100 nm below to 600 nm above it, or right; the N leg of a pair: left,
+   its mirror image), so a 2-track wire takes two tracks, not three.
+3. A sized net is routed with its class sizes for every node, pad, via
+   array and stub (later nets keep clear of that), except the branches to
+   terminals whose own current fits one track and one cut (a base, a pin):
+   those are routed and kept at the template's sizes, after the wide
+   ones, and nothing wide starts from them. A wide branch starts from the
+   net's wide wiring or its rail, never from a pin or from another device's
+   terminal (no current through a device's own metal). Metal1 of a net
+   wider than one Metal1 track has no runs, only stubs and via pads (a
+   1200 nm run would not pass between the device bars); its stub onto a
+   device terminal covers the terminal's whole bar, so the current enters
+   metal as wide as the bar.
+4. After routing, each unit edge, via and stub gets the size for the
+   current it carries: on the net's tree, in every state, the sum of what
+   the terminals on one side feed in; the largest over the states. Never
+   more than its class (that stops the run: "more than the size it was
+   routed at"); a loop in a net's wiring, a terminal with no current in
+   the file or currents that do not sum to zero on a net stop the run too.
+   Stubs and via pads of a sized net keep their class size (as the router
+   checked them); a run drawn narrower than its class that would leave a
+   notch next to its own net's metal goes back to the class width; the
+   legs of a pair keep the larger size of the two at each mirrored place.
+5. Nodes from which another net's terminal is reached cost two grid steps
+   more to use, so that early nets leave the later ones their way in.
+6. A load resistor's GND head and the tail resistor's and tap's VEE metal
+   lie on their rails (the placement's rows put them there): they need no
+   wire.
+
 ## Grid and rules the router keeps (SG13G2 layout rules)
-Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm; via pads 290 x 290
+Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm (sized nets: above); via pads 290 x 290
 (Via1/Via2 190 nm with 50 nm enclosure on every side, which covers V1.c/c1
 and Vn.c/c1). M1.b 180, Mn.b 210; wide-metal spacing M1.e 220 and Mn.e 240
 next to the rails. A node is blocked for a net when its wire square or via
@@ -95,9 +150,11 @@ centrelines of the net's top-cell shapes from its pin label to every
 device terminal, the union of the shortest paths; vias count 0 and device
 metal crossed on the way is not wire. A pair without pins (the flip-flop's
 QM) is measured from the first device terminal the schematic puts on the
-net. On router output this gives the router's numbers (the latch: 1740,
-2240 and 30560 nm a leg; the flip-flop's QM 58320 nm); a hand edit of the
-GDS that lengthens a leg is seen there and not in match.txt.
+net. The drawn centrelines of two-track wires lie 250 nm off the router's
+grid lines and run 350 nm past their end nodes, so the drawn lengths of a
+sized pair are longer than the router's (both are in the reports); both
+legs stay mirror images, so both gates see the same mismatch. A hand edit
+of the GDS that lengthens a leg is seen there and not in match.txt.
 
 ## agil dff-model (the flip-flop's bit-level model, model/)
     agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]

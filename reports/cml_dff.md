@@ -1,13 +1,13 @@
 # cml_dff: measured table
 
-Run: `make (commit 1b1fd731d776)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit b7b1edd1294b with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
 | corner | least swing Q / QM | tail Q7M / Q7S | power (VEE pin x abs(VEE)) | CLK->Q rise / fall | maximum toggle rate (divide-by-2) |
 |---|---|---|---|---|---|
-| typical | 301.7 mV / 300.8 mV | 1.005 mA / 1.005 mA | 6.64 mW | 8.47 ps / 7.86 ps | 53.0 GHz |
-| slow | 312.3 mV / 309.3 mV | 0.977 mA / 0.977 mA | 4.90 mW | 11.24 ps / 10.50 ps | 41.2 GHz |
+| typical | 301.7 mV / 300.8 mV | 1.005 mA / 1.005 mA | 6.64 mW | 8.44 ps / 8.19 ps | 51.6 GHz |
+| slow | 312.3 mV / 309.3 mV | 0.977 mA / 0.977 mA | 4.90 mW | 11.28 ps / 11.01 ps | 39.7 GHz |
 
 The bench (benches/bench.py, the same for every figure):
 
@@ -21,7 +21,7 @@ The bench (benches/bench.py, the same for every figure):
 - Power: the cell's VEE pin current times abs(VEE), i.e. both tails and the substrate tie. It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
 
 DC proof over the six points of specification 2.3 and every logic state (8 states):
-- largest V_CE 1.428 V: Q7M (X$4 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D low, QM low, Q low
+- largest V_CE 1.428 V: Q7M (X$5 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D low, QM low, Q low
 - least V_CE of a conducting HBT 0.500 V: Q1M (X$11 extracted) at 0.98 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D high, QM high, Q high
 
 Gates:
@@ -37,6 +37,7 @@ Gates:
 - kit XOR: pass
 - match (drawn): pass
 - match (router): pass
+- electromigration: pass
 - extraction: pass
 - DC proof: pass
 - function (typical): pass
@@ -52,27 +53,32 @@ Figures judged against the specification:
 - tail current (Q7M) (slow): 0.0009769 A, limit [0.00085, 0.00115]: met
 - tail current (Q7S) (typical): 0.001005 A, limit [0.00085, 0.00115]: met
 - tail current (Q7S) (slow): 0.0009769 A, limit [0.00085, 0.00115]: met
-- clk to q (slow): 1.124e-11 s, limit 2.5e-11: met
-- maximum toggle rate (divide-by-2) (typical): 5.305e+10 Hz, limit 35000000000.0: met
-- maximum toggle rate (divide-by-2) (slow): 4.117e+10 Hz, limit 25000000000.0: met
+- clk to q (slow): 1.128e-11 s, limit 2.5e-11: met
+- maximum toggle rate (divide-by-2) (typical): 5.156e+10 Hz, limit 35000000000.0: met
+- maximum toggle rate (divide-by-2) (slow): 3.969e+10 Hz, limit 25000000000.0: met
+
+Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of the DC operating points at the six proof points and every logic state):
+
+- worst ratio of current to limit 0.841: net ESM, Via1 via at (17.25, 2.75) um, 1.009 mA against 1.2 mA; 633 items judged
+- cell size with every route 200 nm and single vias (commit b7b1edd): 60.00 x 21.00 um; with wires and vias sized for their current (this run): 60.00 x 21.00 um
 
 Beside the latch, the kit's cells and the source comparator (typical corner):
 
-- this cell: area 60.00 x 21.00 um = 1260 um2 (this run's layout); CLK->Q 8.47 ps / 7.86 ps (rise / fall); power 6.64 mW, i.e. 0.664 pJ a clock cycle at 10 GHz (a CML cell draws its tail current whatever it does, so its energy a transition is its power over the rate).
-- the latch cml_latch (make (commit 1b1fd731d776)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.03 ps (largest edge); power 3.33 mW.
+- this cell: area 60.00 x 21.00 um = 1260 um2 (this run's layout); CLK->Q 8.44 ps / 8.19 ps (rise / fall); power 6.64 mW, i.e. 0.664 pJ a clock cycle at 10 GHz (a CML cell draws its tail current whatever it does, so its energy a transition is its power over the rate).
+- the latch cml_latch (make (commit b7b1edd1294b with uncommitted changes)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.37 ps (largest edge); power 3.33 mW.
 - the kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at 1.2 V, as the kit notes give it); it is a static CMOS cell at 1.2 V whose energy goes with its transitions, this a current-steering cell whose power does not.
 - the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch or flip-flop alone.
 
 Differential pairs, leg lengths measured by KLayout on the drawn GDS (checks/match.py):
 
 - D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
-- CLK_P/CLK_N: 46980 / 46980 nm, mismatch 0 nm, tolerance 469 nm
-- QM_P/QM_N: 58320 / 58320 nm, mismatch 0 nm, tolerance 500 nm
-- Q_P/Q_N: 33310 / 33310 nm, mismatch 0 nm, tolerance 333 nm
+- CLK_P/CLK_N: 54980 / 54980 nm, mismatch 0 nm, tolerance 500 nm
+- QM_P/QM_N: 68125 / 68125 nm, mismatch 0 nm, tolerance 500 nm
+- Q_P/Q_N: 33120 / 33120 nm, mismatch 0 nm, tolerance 331 nm
 
 The router's own match check (match.txt, second witness):
 
 - D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
-- CLK_P/CLK_N: 46980 / 46980 nm, mismatch 0 nm, tolerance 469 nm
-- QM_P/QM_N: 58320 / 58320 nm, mismatch 0 nm, tolerance 500 nm
-- Q_P/Q_N: 33310 / 33310 nm, mismatch 0 nm, tolerance 333 nm
+- CLK_P/CLK_N: 54980 / 54980 nm, mismatch 0 nm, tolerance 500 nm
+- QM_P/QM_N: 66790 / 66790 nm, mismatch 0 nm, tolerance 500 nm
+- Q_P/Q_N: 31310 / 31310 nm, mismatch 0 nm, tolerance 313 nm

@@ -1,13 +1,13 @@
 # cml_latch: measured table
 
-Run: `make (commit 1b1fd731d776)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit b7b1edd1294b with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
 | corner | least single-ended swing | tail current | power (tail x abs(VEE)) | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |
 |---|---|---|---|---|---|---|
-| typical | 302.5 mV | 1.009 mA | 3.33 mW | 7.03 ps | 5.16 ps | 53.0 GHz |
-| slow | 314.7 mV | 0.989 mA | 2.47 mW | 9.39 ps | 6.36 ps | 41.2 GHz |
+| typical | 302.5 mV | 1.009 mA | 3.33 mW | 7.37 ps | 5.11 ps | 51.6 GHz |
+| slow | 314.7 mV | 0.989 mA | 2.47 mW | 9.87 ps | 6.32 ps | 39.7 GHz |
 
 The bench (benches/bench.py, the same for every figure):
 
@@ -19,8 +19,8 @@ The bench (benches/bench.py, the same for every figure):
 - Power: the tail current times abs(VEE), i.e. everything the cell draws from VEE (tail and substrate tie). It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
 
 DC proof over the six points of specification 2.3 and every logic state (6 states):
-- largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
-- least V_CE of a conducting HBT 0.499 V: Q1 (X$9 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
+- largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
+- least V_CE of a conducting HBT 0.499 V: Q2 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
 
 Gates:
 
@@ -33,6 +33,7 @@ Gates:
 - kit XOR: pass
 - match (drawn): pass
 - match (router): pass
+- electromigration: pass
 - extraction: pass
 - DC proof: pass
 - function (typical): pass
@@ -44,10 +45,15 @@ Figures judged against the specification:
 
 - tail current (typical): 0.001009 A, limit [0.00085, 0.00115]: met
 - tail current (slow): 0.0009889 A, limit [0.00085, 0.00115]: met
-- clk to q (slow): 9.391e-12 s, limit 2.5e-11: met
-- d to q (slow): 6.357e-12 s, limit 2e-11: met
-- maximum toggle rate (typical): 5.305e+10 Hz, limit 10000000000.0: met
-- maximum toggle rate (slow): 4.117e+10 Hz, limit 10000000000.0: met
+- clk to q (slow): 9.872e-12 s, limit 2.5e-11: met
+- d to q (slow): 6.318e-12 s, limit 2e-11: met
+- maximum toggle rate (typical): 5.156e+10 Hz, limit 10000000000.0: met
+- maximum toggle rate (slow): 3.969e+10 Hz, limit 10000000000.0: met
+
+Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of the DC operating points at the six proof points and every logic state):
+
+- worst ratio of current to limit 0.842: net ES, Via1 via at (9.25, 2.75) um, 1.01 mA against 1.2 mA; 282 items judged
+- cell size with every route 200 nm and single vias (commit b7b1edd): 30.00 x 21.00 um; with wires and vias sized for their current (this run): 30.00 x 21.00 um
 
 Beside the kit's cells and the source comparator:
 
@@ -58,10 +64,10 @@ Differential pairs, leg lengths measured by KLayout on the drawn GDS (checks/mat
 
 - D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
 - CLK_P/CLK_N: 2240 / 2240 nm, mismatch 0 nm, tolerance 22 nm
-- Q_P/Q_N: 30560 / 30560 nm, mismatch 0 nm, tolerance 305 nm
+- Q_P/Q_N: 33120 / 33120 nm, mismatch 0 nm, tolerance 331 nm
 
 The router's own match check (match.txt, second witness):
 
 - D_P/D_N: 1740 / 1740 nm, mismatch 0 nm, tolerance 17 nm
 - CLK_P/CLK_N: 2240 / 2240 nm, mismatch 0 nm, tolerance 22 nm
-- Q_P/Q_N: 30560 / 30560 nm, mismatch 0 nm, tolerance 305 nm
+- Q_P/Q_N: 31310 / 31310 nm, mismatch 0 nm, tolerance 313 nm
