@@ -22,6 +22,11 @@ from readers import spec
 from readers.kit import KitError, drc_script, klayout_env, python_exe
 
 TIMEOUT = 3600   # a hung run is a fail, not a wait
+# A run in which the kit's KLayout dies of a signal (seen once: a segmentation
+# fault while freeing its deep-mode store after the maximal deck, on a GDS that
+# passed three runs in a row) gave no verdict: it is run once more from
+# scratch, and the crash is written in drc.json's notes. Crashed in every run: fail.
+CRASH_RUNS = 2
 
 
 class DrcError(Exception):
@@ -122,10 +127,15 @@ def judge(run_dir, gds, topcell, returncode, output, extra_rules=True, max_items
     return problems, per_file, total
 
 
+def crashed(output, returncode):
+    """KLayout died of a signal: a negative exit, or its crash handler's lines."""
+    return returncode < 0 or "Signal number:" in output or "Crash log written" in output
+
+
 def run(gds, topcell, run_dir, threads=2):
     run_dir = pathlib.Path(run_dir)
     result = {"gate": "drc", "cell": topcell, "gds": str(gds), "verdict": "fail",
-              "problems": [], "items": None, "rules": {}, "reports": {}}
+              "problems": [], "notes": [], "items": None, "rules": {}, "reports": {}}
     run_dir.mkdir(parents=True, exist_ok=True)   # the verdict is written whatever happens
     try:
         if not pathlib.Path(gds).is_file():
@@ -135,20 +145,32 @@ def run(gds, topcell, run_dir, threads=2):
         if not script.is_file():
             raise KitError(f"{script}: the kit's run_drc.py is missing")
         stem = pathlib.Path(gds).stem
-        for pat in (f"{stem}_{topcell}_*.lyrdb", f"{stem}_{topcell}_*.log", "drc_run_*.log"):
-            for old in run_dir.glob(pat):
-                old.unlink()   # a stale report must not be read as this run's
         # --density_thr is run_drc.py's thread count for every deck (no rule changes)
         cmd = [python_exe(), str(script), f"--path={pathlib.Path(gds).resolve()}",
                f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep",
                "--mp=1", f"--density_thr={threads}"] + opts
         result["command"] = " ".join(cmd)
-        proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
-                              timeout=TIMEOUT)
-        output = proc.stdout + proc.stderr
-        (run_dir / "run_drc.out").write_text(output)
+        for n in range(1, CRASH_RUNS + 1):
+            for pat in (f"{stem}_{topcell}_*.lyrdb", f"{stem}_{topcell}_*.log", "drc_run_*.log",
+                        "run_drc*.out"):
+                for old in run_dir.glob(pat):
+                    if n == 1 or not old.name.startswith("run_drc.crash"):
+                        old.unlink()   # a stale report must not be read as this run's
+            proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
+                                  timeout=TIMEOUT)
+            output = proc.stdout + proc.stderr
+            (run_dir / "run_drc.out").write_text(output)
+            if not crashed(output, proc.returncode) or n == CRASH_RUNS:
+                break
+            (run_dir / f"run_drc.crash{n}.out").write_text(output)
+            sig = next((l.strip() for l in output.splitlines() if l.startswith("Signal number:")),
+                       f"exit {proc.returncode}")
+            result["notes"].append(f"run {n}: the kit's KLayout crashed ({sig}, run_drc.crash{n}.out); "
+                                   f"run again from scratch")
         problems, per_file, total = judge(run_dir, gds, topcell, proc.returncode, output,
                                           extra, max_items)
+        if crashed(output, proc.returncode):
+            problems.append(f"the kit's KLayout crashed in all {CRASH_RUNS} runs")
         result["problems"] += problems
         result["reports"] = per_file
         result["items"] = total

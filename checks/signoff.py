@@ -75,7 +75,8 @@ def verdicts(name, data, code):
         rows = [dict(g) for g in data["gates"]]
     else:
         ok = data.get("verdict") == "pass"
-        why = "; ".join(str(p) for p in data.get("problems", []) or data.get("reasons", []))
+        why = "; ".join(str(p) for p in (data.get("problems", []) or data.get("reasons", []))
+                        + data.get("notes", []))
         rows = [row(name, ok, why)]
     if code != 0 and all(r.get("verdict") == "pass" for r in rows):
         rows.append(row(name, False, f"exit {code} with a passing result"))

@@ -105,3 +105,44 @@ def test_kit_drc_spacing_cut_fails(kcase_gds, tmp_path):
     ly.write(str(bad))
     r = drc.run(bad, "kcase", tmp_path / "run")
     assert r["verdict"] == "fail" and r["rules"] == {"M1.b": 1}
+
+
+CRASH = ("Signal number: 11\nCrash log written to /tmp/x/klayout_crash.log"
+         "Traceback (most recent call last):\nsubprocess.CalledProcessError: ... exit status 11.\n")
+
+
+def crashing_runs(monkeypatch, outputs):
+    """run() with run_drc.py replaced: each call leaves the run dir as the
+    next output says (a crash leaves no report; a clean run the clean one)."""
+    calls = []
+
+    def fake(cmd, **kw):
+        run_dir = pathlib.Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+        out = outputs[len(calls)]
+        calls.append(out)
+        if out == DONE:
+            shutil.copy(CASES / "clean_report.xml", run_dir / "k_kcase_full.lyrdb")
+            for deck in drc.decks(True):
+                (run_dir / f"k_kcase_{deck}.log").write_text("... KLayout DRC run completed in 3 seconds\n")
+        return subprocess.CompletedProcess(cmd, 0 if out == DONE else 1, out, "")
+    monkeypatch.setattr(drc.subprocess, "run", fake)
+    return calls
+
+
+def test_a_crashed_run_is_run_again_and_noted(tmp_path, monkeypatch):
+    (tmp_path / "k.gds").write_text("not read: run_drc.py is replaced")
+    calls = crashing_runs(monkeypatch, [CRASH, DONE])
+    r = drc.run(tmp_path / "k.gds", "kcase", tmp_path / "drc")
+    assert len(calls) == 2 and r["verdict"] == "pass", r["problems"]
+    assert r["notes"] == ["run 1: the kit's KLayout crashed (Signal number: 11, run_drc.crash1.out); "
+                          "run again from scratch"]
+    assert (tmp_path / "drc" / "run_drc.crash1.out").read_text() == CRASH
+
+
+def test_a_run_that_crashes_every_time_fails(tmp_path, monkeypatch):
+    (tmp_path / "k.gds").write_text("not read: run_drc.py is replaced")
+    calls = crashing_runs(monkeypatch, [CRASH] * drc.CRASH_RUNS)
+    r = drc.run(tmp_path / "k.gds", "kcase", tmp_path / "drc")
+    assert len(calls) == drc.CRASH_RUNS and r["verdict"] == "fail"
+    assert f"the kit's KLayout crashed in all {drc.CRASH_RUNS} runs" in r["problems"]
+    assert "run_drc.py did not finish (no 'Total DRC Run time' line)" in r["problems"]

@@ -103,7 +103,7 @@ continuation that starts from a pulled, known slave state
 (benches/dcop.py) and checked to hold the wanted QM and Q.
 
 ## Gates (each fails `make` on a miss; checks/signoff.py runs them)
-1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run.
+1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run. A run in which the kit's KLayout dies of a signal gave no verdict: it is run once more from scratch and the crash is named in the gate's row (drc.json "notes"); a crash in both runs fails. This was seen once, in the clean-clone CI run of commit 3c656a3: a segmentation fault while KLayout 0.30.8 freed its deep-mode store after the maximal deck, on a GDS that then passed three runs in a row.
 2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on each of those arrays (rows "LVS array A|B"), against a flat schematic made from the hand schematics of its cells (a pair's from both) with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail, on the latch's array and on the cml_latch|cml_dff pair; the pair's LVS also fails when one cell's schematic has one device changed (a W, or two nets swapped).
 3. Pin labels (checks/pins.py, KLayout's LayoutToNetlist on the drawn metal, not the kit deck): every top-level label lands on metal, each interface port has exactly one label, no net carries two names, and the net under label X reaches every device terminal the schematic puts on X and none of another net's.
 4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match.
