@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit b7b1edd1294b with uncommitted changes)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 7fc7c95f0b1e)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
