@@ -194,8 +194,7 @@ const NetClass& Router::classOf(int net) const {
 bool Router::thinTarget(int t) const { return thinCurrent(tmpl_, tcur_[t]); }
 
 bool Router::covers(int net, int target) const {
-  const std::string& l = res.targets[target].label;
-  return cls_.count(net) && !thinNow_ && l.rfind("rail ", 0) != 0 && l.rfind("pin ", 0) != 0;
+  return cls_.count(net) && !thinNow_ && !isPort(res.targets[target]);
 }
 
 Box Router::squareOf(int net, int m, int p) const {
@@ -676,7 +675,8 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
     }
     // a wide connection of a sized net never feeds one device through
     // another's metal or a pin: it starts from the net's wide wiring or a rail
-    thinNow_ = sized && thinTarget(next);
+    // a pair's legs are mirror images: a branch is thin only if it is on both
+    thinNow_ = sized && thinTarget(next) && (!mirrorTarget || thinTarget(mirrorTarget->at(next)));
     std::vector<int> from;
     for (int t : done)
       if (!sized || thinNow_ || out.stubs.empty() || res.targets[t].label.rfind("rail ", 0) == 0)

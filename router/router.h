@@ -39,7 +39,6 @@ struct Stub {
   int len;     // centreline length
   Box box;     // thin box (the template's width); empty (len 0) when the node sits on the shape
   int x0, y0, x1, y1;
-  int width = 0;  // drawn width, set by sizeRoutes (0: the template's)
   Box term{};     // the target shape it lands on
   // a sized net's stub onto a device terminal spans the terminal's shape, so
   // the terminal's current enters metal as wide as the stub or the shape
@@ -118,6 +117,7 @@ Box blockBox(const GridInfo& g, int m, int tracks, int dir, int x, int y);
 Box padBox(const GridInfo& g, const NetClass& c, int x, int y);   // a net's via pad (both metals)
 std::pair<int, int> arrayCentre(const GridInfo& g, const NetClass& c, int x, int y);
 bool thinCurrent(const Template& t, double amps);             // one track and one cut carry amps
+bool isPort(const Target& t);                                // a rail or a pin, not a device terminal
 double targetCurrent(const Target& tg, const Currents& c);  // its largest current over the states
 std::map<std::string, NetClass> netClasses(const std::vector<Target>& targets, const Currents& c,
                                            const Template& t);

@@ -25,7 +25,7 @@ std::string amps(double a) {
 // per state, the current a target feeds into its net: a port's current into
 // the cell, minus a device terminal's current into the device
 std::vector<double> injection(const Target& tg, const Currents& c) {
-  bool port = tg.label.rfind("pin ", 0) == 0 || tg.label.rfind("rail ", 0) == 0;
+  bool port = isPort(tg);
   std::string key = port ? tg.label.substr(tg.label.find(' ') + 1) : tg.label;
   const auto& m = port ? c.port : c.term;
   auto it = m.find(key);
@@ -78,10 +78,6 @@ void symmetric(RouteResult& r, const Place& place, bool& again) {
         if (it == b->cuts[v].end()) continue;
         if (nc != it->second) nc = it->second = std::max(nc, it->second), again = true;
       }
-    for (auto& s : a->stubs)
-      for (auto& u : b->stubs)
-        if (u.layer == s.layer && u.node == g.mirror(s.node) && u.len == s.len)
-          s.width = u.width = std::max(s.width, u.width);
   }
 }
 
@@ -114,6 +110,8 @@ void notches(RouteResult& r, bool& again) {
 }
 
 }  // namespace
+
+bool isPort(const Target& t) { return t.label.rfind("rail ", 0) == 0 || t.label.rfind("pin ", 0) == 0; }
 
 bool thinCurrent(const Template& t, double a) {
   double k = marginOf(t) * a;
@@ -337,10 +335,8 @@ void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Tem
         n.cuts[e.m][e.a] = need;
       } else {  // a wide stub at the class width, covering a device terminal: drawn as the router checked it
         Stub& s = n.stubs[e.a];
-        const std::string& l = r.targets[s.target].label;
         if (tracksFor(t, e.m, a) > (s.thin ? 1 : classTracks(e.m))) over(std::string(kName[e.m]) + " stub", s.node, a);
-        s.width = wireWidth(t, e.m, s.thin ? 1 : nc.tracks[e.m]);
-        s.cover = !s.thin && l.rfind("rail ", 0) != 0 && l.rfind("pin ", 0) != 0;
+        s.cover = !s.thin && !isPort(r.targets[s.target]);
       }
     }
   }

@@ -243,3 +243,17 @@ TEST(Sizing, ALoopInTheWiringStops) {
   EXPECT_EQ(errorOf([&] { sizeRoutes(r, x->p, x->c, x->t); }),
             "agil: net P: its routed wiring has a loop; its currents cannot be split");
 }
+
+TEST(Sizing, APairLegThinOnItsOwnIsRoutedForItsMirror) {
+  // P's leg carries 0.1 mA, N's 1.0 mA in the one state: P's branches would be
+  // thin on their own, but N is routed as P's mirror image, so both are wide
+  auto x = route("pairx", casePath("sizing/pairx_thin_p.currents"));
+  const RouteResult& r = x->r;
+  EXPECT_TRUE(checkRoutes(x->placed, r).empty());
+  for (const char* name : {"P", "N", "XP", "XN"}) EXPECT_TRUE(net(r, name).thin.empty()) << name;
+  for (const char* name : {"P", "N"}) {  // mirror images: each leg the larger size of the two
+    const NetRoute& n = net(r, name);
+    for (int v = 0; v < 2; ++v)
+      for (int p : n.vias[v]) EXPECT_EQ(n.cuts[v].at(p), 3) << name;
+  }
+}
