@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 7fc7c95f0b1e)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 8e86220c6af7)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
