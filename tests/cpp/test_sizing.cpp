@@ -379,10 +379,11 @@ TEST(SizingMore, PairLegsTakeTheLargerSize) {
   EXPECT_EQ(x.r.nets[1].cuts[1].at(x.node(15, 5)), 3);
 }
 
-TEST(SizingMore, NarrowRunBesideItsOwnStubIsWidened) {
-  // a 2-track net: R1.1 takes 1 mA at (4,5), R2.1 0.1 mA at (8,5): the Metal2
-  // run (4,5)-(8,5) is drawn one track; a stub of the net onto pin A at (7,6)
-  // ends 150 nm above it (a notch): the run goes back to the class width
+// a 2-track net: R1.1 takes 1 mA at (4,5), R2.1 0.1 mA at (8,5); the Metal2
+// run (4,5)-(8,5) carries 0.1 mA, so it is drawn one track; a stub of the net
+// onto pin A at (7,6) ends 150 nm above it. thin: that run was routed thin.
+// Returns the net as sizeRoutes left it.
+static NetRoute notchCase(bool thin) {
   Tree x;
   int pa = x.target("pin A", "A"), r1 = x.target("R1.1", "A"), r2 = x.target("R2.1", "A");
   NetRoute n;
@@ -398,13 +399,23 @@ TEST(SizingMore, NarrowRunBesideItsOwnStubIsWidened) {
   s.y1 = x.r.grid.y(x.node(7, 6)) - 250;
   s.term = mkbox(3355, 2455, 3645, 2750);
   n.stubs = {s, x.stub(1, x.node(4, 5), r1), x.stub(1, x.node(8, 5), r2)};
+  if (thin) {
+    n.stubs[2].thin = true;
+    for (int ix = 5; ix <= 8; ++ix) n.thin.insert({1, x.node(ix, 5)});
+  }
   x.c.port["A"] = {1.1e-3};
   x.c.term["R1.1"] = {1.0e-3};
   x.c.term["R2.1"] = {0.1e-3};
   x.r.classes = netClasses(x.r.targets, x.c, x.t);
   x.r.nets = {n};
   sizeRoutes(x.r, x.place, x.c, x.t);
-  const NetRoute& r = x.r.nets[0];
+  return x.r.nets[0];
+}
+
+TEST(SizingMore, NarrowRunBesideItsOwnStubIsWidened) {
+  // the one-track run would leave a notch below the stub: back to the class width
+  NetRoute r = notchCase(false);
+  Tree x;
   EXPECT_EQ(r.width[1].at({x.node(6, 5), x.node(7, 5)}), 700);
   EXPECT_EQ(r.width[1].at({x.node(7, 5), x.node(8, 5)}), 700);
 }
@@ -492,32 +503,9 @@ TEST(CurrentsMore, MoreErrors) {
 
 
 TEST(SizingMore, ThinRunIsNeverWidened) {
-  // as NarrowRunBesideItsOwnStubIsWidened, but the run (4,5)-(8,5) was routed
-  // thin: it was checked at the template's width and stays at it
+  // routed thin, the run was checked at the template's width and stays at it
+  NetRoute r = notchCase(true);
   Tree x;
-  int pa = x.target("pin A", "A"), r1 = x.target("R1.1", "A"), r2 = x.target("R2.1", "A");
-  NetRoute n;
-  n.net = "A";
-  x.run(n, 1, x.node(2, 5), x.node(8, 5));
-  n.vias[1].insert(x.node(2, 5));
-  x.run(n, 2, x.node(2, 5), x.node(2, 8));
-  x.run(n, 2, x.node(2, 8), x.node(7, 8));
-  n.vias[1].insert(x.node(7, 8));
-  x.run(n, 1, x.node(7, 8), x.node(7, 6));
-  Stub s = x.stub(1, x.node(7, 6), pa);
-  s.len = 250;
-  s.y1 = x.r.grid.y(x.node(7, 6)) - 250;
-  s.term = mkbox(3355, 2455, 3645, 2750);
-  n.stubs = {s, x.stub(1, x.node(4, 5), r1), x.stub(1, x.node(8, 5), r2)};
-  n.stubs[2].thin = true;
-  for (int ix = 5; ix <= 8; ++ix) n.thin.insert({1, x.node(ix, 5)});
-  x.c.port["A"] = {1.1e-3};
-  x.c.term["R1.1"] = {1.0e-3};
-  x.c.term["R2.1"] = {0.1e-3};
-  x.r.classes = netClasses(x.r.targets, x.c, x.t);
-  x.r.nets = {n};
-  sizeRoutes(x.r, x.place, x.c, x.t);
-  const NetRoute& r = x.r.nets[0];
   for (int ix = 4; ix < 8; ++ix) EXPECT_EQ(r.width[1].at({x.node(ix, 5), x.node(ix + 1, 5)}), 200) << ix;
 }
 
