@@ -15,14 +15,23 @@ AGIL       := $(BUILD)/bin/agil
 KLAYOUT    := klayout -zz -r
 # pinned versions of what the project installs from PyPI
 PYTEST_VER := 8.3.4
+XDIST_VER  := 3.6.1
+EXECNET_VER := 2.1.1
 KPEX_VER   := 0.6.12
 PY312      ?= /root/.pyenv/versions/3.12.1/bin/python
 JOBS       ?= 2
+# Cells whose inputs do not depend on each other build side by side, each
+# in its own folder; a cell's own steps keep their order (their prerequisites).
+MAKEFLAGS  += -j$(JOBS)
+# Each build step runs through the step timer: build/times.txt gets the wall
+# time of every step of every cell (`make ci-time` prints them).
+TIMED       = $(PY) -m checks.citime step --log $(BUILD)/times.txt --cell $(1) --step $(2) --
 
-.PHONY: all setup test cells unmet clean spec $(CELLS)
+.PHONY: all setup test cells unmet clean spec ci-time $(CELLS)
 .DELETE_ON_ERROR:
 
-all: setup cells unmet
+all: setup cells
+	@$(PY) -m checks.unmet --build $(BUILD)
 
 cells: $(CELLS)
 
@@ -38,7 +47,7 @@ $(BUILD)/.apt:
 
 $(VENV)/.ok: $(BUILD)/.apt
 	$(PY) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install -q pytest==$(PYTEST_VER)
+	$(VENV)/bin/python -m pip install -q pytest==$(PYTEST_VER) pytest-xdist==$(XDIST_VER) execnet==$(EXECNET_VER)
 	@touch $@
 
 $(KPEX_VENV)/.ok:
@@ -51,32 +60,37 @@ $(AGIL): $(BUILD)/.apt $(shell find parsers placer router writer agil -name '*.c
 	cmake --build $(BUILD)/cmake -j$(JOBS)
 
 # ---- one cell, from its hand schematic, placement and the template to signed-off views
+# Every process that loads the kit's PCell library gets a temporary folder of
+# its own (TMPDIR under build/C/tmp): the library writes into it while it
+# loads, and cells build side by side (checks/kitrun.py).
 define CELL_RULES
 $(1): $(BUILD)/$(1)/signoff.ok
 
 $(BUILD)/$(1)/devices.txt: cells/$(1)/$(1).spice $(AGIL)
 	@mkdir -p $$(@D)
-	$(AGIL) devices $$< > $$@
+	$(call TIMED,$(1),devices) $(AGIL) devices $$< > $$@
 
 $(BUILD)/$(1)/footprints.txt: $(BUILD)/$(1)/devices.txt klayout/footprints.py
-	$(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
+	@mkdir -p $(BUILD)/$(1)/tmp/footprints
+	TMPDIR=$(BUILD)/$(1)/tmp/footprints $(call TIMED,$(1),footprints) $(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
 
 # the DC current into every terminal and port at the six proof points and
 # every logic state (ngspice on the hand schematic): the router sizes its
 # wires and vias for them, the electromigration gate judges the drawn layout
 $(BUILD)/$(1)/currents/currents.txt: cells/$(1)/$(1).spice $(wildcard benches/*.py) readers/spec.py spec/spec.yaml
-	$(PY) -m benches.currents --cell $(1) --netlist cells/$(1)/$(1).spice --out $(BUILD)/$(1)/currents --jobs $(JOBS)
+	$(call TIMED,$(1),currents) $(PY) -m benches.currents --cell $(1) --netlist cells/$(1)/$(1).spice --out $(BUILD)/$(1)/currents --jobs $(JOBS)
 
 $(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/slice.tmpl $(BUILD)/$(1)/footprints.txt $(BUILD)/$(1)/currents/currents.txt $(AGIL)
-	$(AGIL) layout --netlist cells/$(1)/$(1).spice --place cells/$(1)/$(1).place \
+	$(call TIMED,$(1),layout) $(AGIL) layout --netlist cells/$(1)/$(1).spice --place cells/$(1)/$(1).place \
 	  --template template/slice.tmpl --footprints $(BUILD)/$(1)/footprints.txt \
 	  --currents $(BUILD)/$(1)/currents/currents.txt --out $$@ --match $(BUILD)/$(1)/match.txt
 
 $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
-	$(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
+	@mkdir -p $(BUILD)/$(1)/tmp/assemble
+	TMPDIR=$(BUILD)/$(1)/tmp/assemble $(call TIMED,$(1),assemble) $(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
 
-$(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml
-	$(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
+$(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml $(KPEX_VENV)/.ok
+	$(call TIMED,$(1),signoff) $(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
 	@touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -96,13 +110,22 @@ spec:
 	rm -f spec/*
 	for f in $(SHARED_SPEC)/*; do install -m 644 "$$f" spec/; done
 
-# The unmet list is printed whatever the tests say; the tests' status is the exit.
+# The unmet list is printed whatever the tests say; the tests' status is the
+# exit. pytest runs its tests on $(JOBS) workers (pytest-xdist) and writes
+# every test's time to build/pytest.xml for `make ci-time`.
 test: setup cells
 	@status=0; \
-	ctest --test-dir $(BUILD)/cmake --output-on-failure || status=1; \
-	$(VENV)/bin/python -m pytest -q || status=1; \
+	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS) || status=1; \
+	$(VENV)/bin/python -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/pytest.xml || status=1; \
 	$(PY) -m checks.unmet --build $(BUILD); \
 	exit $$status
+
+# The benchmark (never a timed test): the wall time of every build step of
+# every cell (build/times.txt) and the slowest 20 tests (build/pytest.xml)
+# of the last `make test`, printed and written to reports/ci-time.md with
+# the whole-run figures measured on clean clones (checks/citime.py).
+ci-time:
+	$(PY) -m checks.citime report --build $(BUILD) --out reports/ci-time.md
 
 clean:
 	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/cmake $(BUILD)/bin

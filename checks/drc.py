@@ -3,7 +3,9 @@ spec.yaml "5 layout".drc (--no_density, the full deck: main and maximal),
 --run_mode=deep --mp=1, then every *.lyrdb of the run dir is parsed and its
 items counted per rule (category).
 
-python3 -m checks.drc --gds G --topcell T --run-dir D [--threads N]
+python3 -m checks.drc --gds G --topcell T --run-dir D
+(one thread, its own TMPDIR, a watchdog from the GDS's shape count, once
+more after a hang or a crash: checks/kitrun.py)
 Writes D/drc.json; prints the verdict and the rules that fired; exits 0 on
 pass, 1 on fail. Pass only when run_drc.py finished (its closing log line,
 each deck's own "completed" line), the expected lyrdb exists and parses,
@@ -13,20 +15,17 @@ import argparse
 import collections
 import json
 import pathlib
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
-from checks import gate
+from checks import gate, kitrun
 from readers import spec
 from readers.kit import KitError, drc_script, klayout_env, python_exe
 
-TIMEOUT = 3600   # a hung run is a fail, not a wait
-# A run in which the kit's KLayout dies of a signal (seen once: a segmentation
-# fault while freeing its deep-mode store after the maximal deck, on a GDS that
-# passed three runs in a row) gave no verdict: it is run once more from
-# scratch, and the crash is written in drc.json's notes. Crashed in every run: fail.
-CRASH_RUNS = 2
+# How a run is watched, run once more after a hang or a crash, and kept to
+# one thread: checks/kitrun.py. The crash seen once: a segmentation fault
+# while freeing the deep-mode store after the maximal deck, with two
+# threads, on a GDS that passed three runs in a row.
 
 
 class DrcError(Exception):
@@ -127,12 +126,7 @@ def judge(run_dir, gds, topcell, returncode, output, extra_rules=True, max_items
     return problems, per_file, total
 
 
-def crashed(output, returncode):
-    """KLayout died of a signal: a negative exit, or its crash handler's lines."""
-    return returncode < 0 or "Signal number:" in output or "Crash log written" in output
-
-
-def run(gds, topcell, run_dir, threads=2):
+def run(gds, topcell, run_dir):
     run_dir = pathlib.Path(run_dir)
     result = {"gate": "drc", "cell": topcell, "gds": str(gds), "verdict": "fail",
               "problems": [], "notes": [], "items": None, "rules": {}, "reports": {}}
@@ -145,32 +139,29 @@ def run(gds, topcell, run_dir, threads=2):
         if not script.is_file():
             raise KitError(f"{script}: the kit's run_drc.py is missing")
         stem = pathlib.Path(gds).stem
-        # --density_thr is run_drc.py's thread count for every deck (no rule changes)
+        shapes = kitrun.shape_count(gds, topcell)
+        result["watchdog_s"] = seconds = kitrun.watchdog(shapes)
+        result["shapes"] = shapes
+        # --density_thr is run_drc.py's thread count for every deck (no rule
+        # changes); --mp=1 runs the decks one after the other
         cmd = [python_exe(), str(script), f"--path={pathlib.Path(gds).resolve()}",
                f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep",
-               "--mp=1", f"--density_thr={threads}"] + opts
+               "--mp=1", f"--density_thr={kitrun.THREADS}"] + opts
         result["command"] = " ".join(cmd)
-        for n in range(1, CRASH_RUNS + 1):
+
+        def clean():   # a stale report must not be read as this run's
             for pat in (f"{stem}_{topcell}_*.lyrdb", f"{stem}_{topcell}_*.log", "drc_run_*.log",
-                        "run_drc*.out"):
+                        "run_drc.out"):
                 for old in run_dir.glob(pat):
-                    if n == 1 or not old.name.startswith("run_drc.crash"):
-                        old.unlink()   # a stale report must not be read as this run's
-            proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
-                                  timeout=TIMEOUT)
-            output = proc.stdout + proc.stderr
-            (run_dir / "run_drc.out").write_text(output)
-            if not crashed(output, proc.returncode) or n == CRASH_RUNS:
-                break
-            (run_dir / f"run_drc.crash{n}.out").write_text(output)
-            sig = next((l.strip() for l in output.splitlines() if l.startswith("Signal number:")),
-                       f"exit {proc.returncode}")
-            result["notes"].append(f"run {n}: the kit's KLayout crashed ({sig}, run_drc.crash{n}.out); "
-                                   f"run again from scratch")
-        problems, per_file, total = judge(run_dir, gds, topcell, proc.returncode, output,
+                    old.unlink()
+        for old in run_dir.glob("run_drc.*[0-9].out"):
+            old.unlink()   # an earlier sign-off's hang or crash record
+        r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "run_drc.py", clean, "run_drc.out")
+        result["notes"] += r["notes"]
+        if r["failure"]:
+            raise DrcError(r["failure"])
+        problems, per_file, total = judge(run_dir, gds, topcell, r["returncode"], r["output"],
                                           extra, max_items)
-        if crashed(output, proc.returncode):
-            problems.append(f"the kit's KLayout crashed in all {CRASH_RUNS} runs")
         result["problems"] += problems
         result["reports"] = per_file
         result["items"] = total
@@ -178,7 +169,7 @@ def run(gds, topcell, run_dir, threads=2):
         for f in per_file.values():
             rules.update(f["rules"])
         result["rules"] = dict(sorted(rules.items()))
-    except (DrcError, KitError, spec.SpecError, OSError, subprocess.TimeoutExpired) as e:
+    except (DrcError, KitError, kitrun.KitRunError, spec.SpecError, OSError) as e:
         result["problems"].append(str(e))
     if not result["problems"]:
         result["verdict"] = "pass"
@@ -191,9 +182,8 @@ def main(argv=None):
     ap.add_argument("--gds", required=True)
     ap.add_argument("--topcell", required=True)
     ap.add_argument("--run-dir", required=True)
-    ap.add_argument("--threads", type=int, default=2)
     a = ap.parse_args(argv)
-    r = run(a.gds, a.topcell, a.run_dir, a.threads)
+    r = run(a.gds, a.topcell, a.run_dir)
     return gate.report(f"drc {a.topcell} ({r['items']} items)", r,
                        [f"rule {rule}: {n}" for rule, n in r["rules"].items()])
 

@@ -10,7 +10,8 @@ gate fail or the figure 'undecided' (listed as unmet).
 
 Which limits are inclusive: swing 250..450 mV both ends in; tail current
 within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most
-their limit; toggle rate at or above its floor; DC proof V_CE strictly
+their limit; toggle rate at or above its floor (and the 4.13 target, a figure
+row of its own); DC proof V_CE strictly
 below 1.6 V, V_CE >= 0.40 V and I_C <= 3 mA x Nx (tests/test_figures.py
 and tests/test_dcproof.py hold each side).
 """
@@ -152,6 +153,21 @@ def judge_toggle_dff(fmax, corner, limits=None):
                   lambda v: v >= fl)
 
 
+# ---- 4.13 targets: reported beside the limits; a miss is an unmet row, never a gate
+TOGGLE_TARGET = "divide-by-2 target (4.13)"
+
+
+def toggle_target_dff(corner, limits=None):
+    """4.13: C3's divide-by-2 target at a figure corner (None where it sets none)."""
+    return number(((limits or figure_limits()).get("targets") or {}).get(f"dff_toggle_{corner}"))
+
+
+def judge_toggle_target_dff(fmax, corner, limits=None):
+    """The same measured rate as 4.6's row against the 4.13 target (at or above it)."""
+    tg = toggle_target_dff(corner, limits)
+    return figure(TOGGLE_TARGET, corner, fmax, "Hz", tg, lambda v: v >= tg)
+
+
 # ---- 4.2 each tail of a cell with several
 def judge_tails(tails, nominal, corners, limits=None, names=None):
     """tails: {corner: {tail: {state: amps}}}; one figure row a tail and
@@ -260,4 +276,6 @@ def judge_benches(data, corners, kind="latch", tails=None):
         if r and not r.get("bracketed"):
             f["note"] = "every bisection step passed: the rate may lie above its upper end"
         rows.append(f)
+        if kind == "dff":
+            rows.append(judge_toggle_target_dff(r.get("fmax_hz"), c))
     return gates, rows, {"swing": sw, "largest_delays": largest}

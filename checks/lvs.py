@@ -38,15 +38,13 @@ import argparse
 import json
 import pathlib
 import re
-import subprocess
 import sys
 
-from checks import gate
+from checks import gate, kitrun
 from readers import netlist
 from readers.kit import KitError, klayout_env, lvs_script, python_exe
 from readers.verilog import VerilogError, read_ports
 
-TIMEOUT = 3600   # a hung run is a fail, not a wait
 TOLERANCE = None  # W/L tolerance of the LVS setup: none, exact match
 MATCH = "Congratulations! Netlists match."
 STATUS = re.compile(r"\|\s*Status\s*\|\s*(\S+)\s*\|")
@@ -169,21 +167,28 @@ def kit_lvs(gds, schematic, topcell, run_dir, result, extra=()):
     run_dir.mkdir(parents=True, exist_ok=True)
     # outputs are named after the GDS file (kit notes), not the top cell
     base = pathlib.Path(gds).name.split(".")[0]
-    for pat in (f"{base}.log", f"{base}.lvsdb", f"{base}_extracted.cir", "lvs_run_*.log"):
-        for old in run_dir.glob(pat):
-            old.unlink()   # a stale log must not be read as this run's
     cmd = [python_exe(), str(script), f"--layout={pathlib.Path(gds).resolve()}",
            f"--netlist={pathlib.Path(schematic).resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir.resolve()}", "--run_mode=deep", *extra]
     result["command"] = " ".join(cmd)
-    proc = subprocess.run(cmd, env=klayout_env(), capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    (run_dir / "run_lvs.out").write_text(proc.stdout + proc.stderr)
+    # the LVS deck sets no thread count: KLayout's default, one (checks/kitrun.py)
+    result["watchdog_s"] = seconds = kitrun.watchdog(kitrun.shape_count(gds, topcell))
+
+    def clean():   # a stale log must not be read as this run's
+        for pat in (f"{base}.log", f"{base}.lvsdb", f"{base}_extracted.cir", "lvs_run_*.log"):
+            for old in run_dir.glob(pat):
+                old.unlink()
+    for old in run_dir.glob("run_lvs.*[0-9].out"):
+        old.unlink()   # an earlier run's hang or crash record
+    r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "run_lvs.py", clean, "run_lvs.out")
+    result["notes"] += r["notes"]
+    if r["failure"]:
+        raise LvsError(r["failure"])
     lvs_log = run_dir / f"{base}.log"
     drivers = sorted(run_dir.glob("lvs_run_*.log"))
     if not lvs_log.is_file() or len(drivers) != 1:
         raise LvsError(f"run_lvs.py left no {lvs_log.name} or not one lvs_run_*.log "
-                       f"(exit {proc.returncode}, see run_lvs.out)")
+                       f"(exit {r['returncode']}, see run_lvs.out)")
     result["problems"] += verdict(lvs_log.read_text(errors="replace"),
                                   drivers[0].read_text(errors="replace"))
     return run_dir / f"{base}.lvsdb"
@@ -200,7 +205,7 @@ def finish(result, run_dir):
 
 def run(gds, schematic, cell, ports_file, run_dir):
     run_dir = pathlib.Path(run_dir)
-    result = {"gate": "lvs", "cell": cell, "verdict": "fail", "problems": [],
+    result = {"gate": "lvs", "cell": cell, "verdict": "fail", "problems": [], "notes": [],
               "tolerance": "none (exact W/L match)"}
     try:
         for p, what in ((gds, "GDS"), (schematic, "schematic")):
@@ -213,8 +218,8 @@ def run(gds, schematic, cell, ports_file, run_dir):
             names = {(d.model.upper(), d.name[1:]): d.name
                      for d in netlist.one(schematic, cell).devices}
             result["mismatches"] = mismatches(lvsdb, names)
-    except (LvsError, KitError, VerilogError, netlist.NetlistError, OSError, RuntimeError,
-            subprocess.TimeoutExpired) as e:
+    except (LvsError, KitError, kitrun.KitRunError, VerilogError, netlist.NetlistError, OSError,
+            RuntimeError) as e:
         result["problems"].append(str(e))
     return finish(result, run_dir)
 
@@ -372,7 +377,7 @@ def run_array(gds, top, schematic, cell, run_dir, template=TEMPLATE):
     run_dir = pathlib.Path(run_dir)
     schematics, cells = as_list(schematic), as_list(cell)
     result = {"gate": "LVS array", "cell": top, "cells": [str(c) for c in cells],
-              "gds": str(gds), "verdict": "fail", "problems": [],
+              "gds": str(gds), "verdict": "fail", "problems": [], "notes": [],
               "tolerance": "none (exact W/L match)", "options": list(ARRAY_LVS_OPTIONS)}
     try:
         for p, what in ((gds, "array GDS"), *((s, "schematic") for s in schematics),
@@ -386,8 +391,8 @@ def run_array(gds, top, schematic, cell, run_dir, template=TEMPLATE):
         lvsdb = kit_lvs(gds, sch, top, run_dir, result, ARRAY_LVS_OPTIONS)
         if result["problems"] and lvsdb.is_file():
             result["mismatches"] = mismatches(lvsdb, names)
-    except (LvsError, KitError, netlist.NetlistError, OSError, RuntimeError,
-            subprocess.TimeoutExpired) as e:
+    except (LvsError, KitError, kitrun.KitRunError, netlist.NetlistError, OSError,
+            RuntimeError) as e:
         result["problems"].append(str(e))
     return finish(result, run_dir)
 

@@ -4,6 +4,8 @@ keeps every schematic device (model and parameters) and every port.
 python3 -m checks.pex --gds G --schematic S --cell C --out-dir D
 Writes D/<cell>.pex.spice and D/pex.json; exits 1 on a miss.
 klayout-pex runs the kit's LVS first; its verdict is read from its log.
+It runs with one thread, its own TMPDIR, a watchdog from the GDS's shape
+count, and once more after a hang or a crash (checks/kitrun.py).
 Wire resistance is not extracted (the RC modes stop on npn13G2 cells, see
 the kit notes): the netlist carries coupling capacitances only.
 """
@@ -13,10 +15,9 @@ import json
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 
-from checks import gate, lvs
+from checks import gate, kitrun, lvs
 from readers import netlist
 from readers.kit import KitError, pdk_root
 
@@ -27,8 +28,11 @@ KPEX_VERSION = "0.6.12"
 RC_TECHNOLOGY = "typical_rc"
 
 
+KPEX = ROOT / "build" / "kpex-venv" / "bin" / "kpex"   # `make setup` installs it
+
+
 def kpex_exe():
-    exe = os.environ.get("AGIL_KPEX") or str(ROOT / "build" / "kpex-venv" / "bin" / "kpex")
+    exe = str(KPEX)
     if not os.access(exe, os.X_OK):
         raise KitError(f"{exe}: klayout-pex is not installed (.ci/run installs it)")
     return exe
@@ -60,21 +64,28 @@ def run(gds, schematic_path, cell, out_dir):
     out_dir = pathlib.Path(out_dir)
     result = {"gate": "extraction", "cell": cell, "tool": f"klayout-pex {KPEX_VERSION} --2.5D",
               "rc": RC_TECHNOLOGY,
-              "verdict": "fail", "problems": []}
+              "verdict": "fail", "problems": [], "notes": []}
     try:
         if not pathlib.Path(gds).is_file():
             raise KitError(f"{gds}: no GDS")
         schematic = netlist.one(schematic_path, cell)
         exe = kpex_exe()
         work = out_dir / "kpex"
-        shutil.rmtree(work, ignore_errors=True)
+        for old in out_dir.glob("kpex.*[0-9].out"):
+            old.unlink()   # an earlier run's hang or crash record
         env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
         cmd = [exe, "--pdk", "ihp_sg13g2", "--gds", str(gds), "--schematic", str(schematic_path),
-               "--cell", cell, "--2.5D", "--blackbox", "true", "--out-dir", str(work)]
-        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=1800)
-        (out_dir / "kpex.out").write_text(proc.stdout + proc.stderr)
-        if proc.returncode != 0:
-            raise KitError(f"kpex exited {proc.returncode} (see {out_dir / 'kpex.out'})")
+               "--cell", cell, "--2.5D", "--blackbox", "true", "--threads", str(kitrun.THREADS),
+               "--out-dir", str(work)]
+        result["command"] = " ".join(cmd)
+        result["watchdog_s"] = seconds = kitrun.watchdog(kitrun.shape_count(gds, cell))
+        r = kitrun.run(cmd, out_dir, seconds, env, "klayout-pex",
+                       lambda: shutil.rmtree(work, ignore_errors=True), "kpex.out")
+        result["notes"] += r["notes"]
+        if r["failure"]:
+            raise KitError(r["failure"])
+        if r["returncode"] != 0:
+            raise KitError(f"kpex exited {r['returncode']} (see {out_dir / 'kpex.out'})")
         found = list(work.glob(f"{cell}__{cell}/{cell}_k25d_pex_netlist.spice"))
         logs = list(work.glob(f"{cell}__{cell}/{cell}_lvs.log"))
         if len(found) != 1 or len(logs) != 1:
@@ -92,7 +103,7 @@ def run(gds, schematic_path, cell, out_dir):
         result["coupling_total_fF"] = round(sum(c[3] for c in extracted.caps) * 1e15, 3)
         shutil.copy(found[0], out_dir / f"{cell}.pex.spice")
         result["netlist"] = str(out_dir / f"{cell}.pex.spice")
-    except (KitError, netlist.NetlistError, OSError, subprocess.TimeoutExpired) as e:
+    except (KitError, kitrun.KitRunError, netlist.NetlistError, OSError) as e:
         result["problems"].append(str(e))
     if not result["problems"]:
         result["verdict"] = "pass"

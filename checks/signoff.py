@@ -24,9 +24,10 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import time
 import traceback
 
-from checks import cells, dffmodel, figures, report
+from checks import cells, dffmodel, figures, kitrun, report
 from readers import kit, spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,9 +53,13 @@ def row(name, ok, reason=""):
 
 
 def run(cmd, log):
-    """Run one step; its output goes to a log beside its results."""
+    """Run one step; its output goes to a log beside its results. Steps run
+    side by side, so each has a temporary folder of its own (the kit's PCell
+    library writes into it while it loads: checks/kitrun.py), named after its log."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(kit.klayout_env(), PYTHONPATH=str(ROOT))   # a missing kit raises: a failing gate
+    tmp = log.parent.parent / "tmp" / log.stem
+    # a missing kit raises: a failing gate
+    env = kitrun.env(dict(kit.klayout_env(), PYTHONPATH=str(ROOT)), tmp)
     with open(log, "w") as f:
         return subprocess.run([str(c) for c in cmd], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT,
                               env=env).returncode
@@ -154,7 +159,7 @@ class Signoff:
         self.spice = ROOT / "cells" / cell / f"{cell}.spice"
         self.verilog = ROOT / "cells" / cell / f"{cell}.v"
         self.place = ROOT / "cells" / cell / f"{cell}.place"
-        self.results, self.benches, self.pairs = {}, {}, []
+        self.results, self.benches, self.pairs, self.times = {}, {}, [], {}
 
     def step(self, name, module, args, out):
         code = run([PY, "-m", module, *args], self.build / "logs" / f"{name.replace(' ', '_')}.txt")
@@ -165,7 +170,7 @@ class Signoff:
     # ---- the layout gates (independent of each other)
     def drc_cell(self):
         return self.step("DRC cell", "checks.drc", ["--gds", self.gds, "--topcell", self.cell,
-                         "--run-dir", self.build / "drc", "--threads", "1"], self.build / "drc" / "drc.json")
+                         "--run-dir", self.build / "drc"], self.build / "drc" / "drc.json")
 
     def array(self):
         """The abutment arrays of checks/cells.arrays(cell): the 2 x 2 array
@@ -209,7 +214,7 @@ class Signoff:
             why = f"could not run: klayout/array.py exited {code} (logs/array_{top}.txt)"
             return [row(n, False, why) for n in names]
         steps = [(names[0], "checks.drc", ["--gds", gds, "--topcell", top, "--run-dir",
-                                          out / "drc", "--threads", "1"], out / "drc" / "drc.json"),
+                                          out / "drc"], out / "drc" / "drc.json"),
                  (names[1], "checks.lvs", ["--array-top", top, "--gds", gds, "--schematic",
                                           ",".join(map(str, spices)), "--cell", ",".join(pair),
                                           "--run-dir", out / "lvs"], out / "lvs" / "lvs.json")]
@@ -312,12 +317,16 @@ class Signoff:
                          "--out", out], out / "corners.json")
 
     def guarded(self, name, fn):
-        """A step's rows; an exception becomes a failing row with its message."""
+        """A step's rows; an exception becomes a failing row with its message.
+        Its wall time goes to self.times (signoff.json step_seconds, make ci-time)."""
+        t0 = time.monotonic()
         try:
             return fn()
         except Exception as e:   # a step that raised fails its gate, never the run
             tb = traceback.format_exception_only(type(e), e)[-1].strip()
             return [row(name, False, f"could not run: raised {tb}")]
+        finally:
+            self.times[name] = round(time.monotonic() - t0, 1)
 
     def run(self):
         self.figures, self.judged = [], {}
@@ -348,7 +357,7 @@ def signoff(cell, build, jobs, runner=Signoff):
     summary = {"cell": cell, "run": report.run_id(), "gates": gates,
                "figures": getattr(s, "figures", []), "size_nm": size_of(s.layout),
                "pairs": s.pairs, "results": s.results, "benches": s.benches,
-               "judged": getattr(s, "judged", {})}
+               "judged": getattr(s, "judged", {}), "step_seconds": getattr(s, "times", {})}
     ok, added = rollup(gates, required(cell))
     summary["gates"] = gates + added
     summary["verdict"] = "pass" if ok else "fail"

@@ -27,6 +27,17 @@ NOT_BUILT = [
     ("cell", "N5 clock-return buffer", "next release (1.3)"),
     ("cell", "N6 Monte Carlo input offset per channel (4.12)", "next release (1.3)"),
     ("cell", "N7 8-channel array with a length-matched clock spine", "next release (1.3)"),
+    *[("cell", f"{c}{s} drive variant at {k:g} x the tail current (1.5)", "not drawn yet (issue 21)")
+      for c in ("cml_latch", "cml_dff") for s, k in (("_x05", 0.5), ("_x2", 2.0))],
+    ("target", "C3 divide-by-2 rate on the extracted netlist at least 0.80 of the same bench on "
+     "the hand schematic (4.13, typical)",
+     "not measured: the divide-by-2 bench runs on the extracted netlist only"),
+    ("target", "C2 CLK->Q on the extracted netlist at most 1.20 x the hand schematic's (4.13, typical)",
+     "not measured: the delay bench runs on the extracted netlist only"),
+    ("target", "C3 CLK->Q on the extracted netlist at most 1.20 x the hand schematic's (4.13, typical)",
+     "not measured: the delay bench runs on the extracted netlist only"),
+    ("target", "C3_x2 divide-by-2 >= 70 GHz (4.13, typical)", "cml_dff_x2 is not drawn yet (1.5)"),
+    ("target", "D1 samples correctly at >= 20 GS/s (4.13, typical)", "D1 is not built yet"),
     ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
     ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_latch.md only"),
@@ -46,6 +57,9 @@ NOT_BUILT = [
      "the netlist with D and CLK swapped no longer routes now that wires are sized for their current "
      "(agil: routing failed on a tail net), so that copy never reaches LVS; the built layout against "
      "the swapped schematic does fail LVS naming the D and CLK nets"),
+    ("check", "5.7 rails of the abutment arrays carry the current of every cell between two "
+     "straps (version 3)",
+     "the electromigration gate judges each cell alone; the arrays' rails are not judged yet (issue 17)"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
      "the cells not drawn yet have none"),
@@ -76,8 +90,31 @@ def figure_rows(build):
     return rows
 
 
+def ci_time_rows(runs_file=None):
+    """6.4: the newest clean-clone run of .ci/run on the specification's
+    core count (reports/ci-runs.tsv, checks/citime.py) against its limit."""
+    from checks import citime
+    from readers import spec
+    s = spec.section("6 views and block")
+    limit, cores = s["ci_minutes_max"], s["ci_cores"]
+    try:
+        run = citime.newest(citime.read_runs(runs_file), cores)
+    except citime.CiTimeError as e:
+        return [("figure", f"6.4 CI time on {cores} cores", f"unreadable: {e}")]
+    if run is None:
+        return [("figure", f"6.4 CI time on {cores} cores",
+                 "not measured on a clean clone (python3 -m checks.citime clone --cores 0,1)")]
+    minutes = run["seconds"] / 60
+    what = f"{minutes:.1f} min, limit {limit} min (run: .ci/run on a clean clone of {run['commit']}, {run['date']})"
+    if run["exit"] != 0:
+        return [("figure", f"6.4 CI time on {cores} cores", f"{what}: that run failed (exit {run['exit']})")]
+    if minutes > limit:
+        return [("figure", f"6.4 CI time on {cores} cores", f"{what}: over the limit")]
+    return []
+
+
 def rows(build):
-    return [*NOT_BUILT, *figure_rows(build)]
+    return [*NOT_BUILT, *figure_rows(build), *ci_time_rows()]
 
 
 def main(argv=None):

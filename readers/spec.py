@@ -11,7 +11,7 @@ import pathlib
 import yaml
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-VERSION = 2
+VERSION = 3
 
 
 class SpecError(Exception):

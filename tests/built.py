@@ -1,5 +1,7 @@
 """What the tests read from the main build, and copies of the tracked files
 with a deliberate test bug (tests/faults/*.patch) applied."""
+import fcntl
+import os
 import pathlib
 import shutil
 import subprocess
@@ -34,3 +36,22 @@ def patched_copy(tmp_path, patch, tag):
                        cwd=src, capture_output=True, text=True)
     assert p.returncode == 0, f"{pathlib.Path(patch).name} does not apply: {p.stdout}{p.stderr}"
     return src
+
+
+def once(factory, name, make):
+    """A folder filled by make(folder) once for the whole test run, across
+    pytest-xdist's workers: the first worker to take the lock makes it, the
+    others wait for it and read it. A make that fails leaves no mark, so
+    the next worker tries again (and fails the same way)."""
+    root = factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        root = root.parent   # the run's folder, above every worker's own
+    folder = root / f"once-{name}"
+    with open(root / f"once-{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / ".made").is_file():
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir()
+            make(folder)
+            (folder / ".made").write_text("")
+    return folder

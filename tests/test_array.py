@@ -23,6 +23,7 @@ import pytest
 from checks import cells, drc, lvs, signoff
 from readers import netlist
 from readers.kit import klayout_env, klayout_tech
+from tests import built
 from tests.built import need, patched_copy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -167,7 +168,7 @@ def test_real_latch_array_passes_drc_and_lvs(tmp_path, monkeypatch):
     out = tmp_path / f"{TOP}.gds"
     p = make_array(ROOT, need(BUILD / f"{CELL}.gds"), need(BUILD / "layout.txt"), out)
     assert p.returncode == 0, p.stderr
-    d = drc.run(out, TOP, tmp_path / "drc", threads=1)
+    d = drc.run(out, TOP, tmp_path / "drc")
     assert d["verdict"] == "pass" and d["items"] == 0, d["problems"]
     r = lvs.run_array(out, TOP, SPICE, CELL, tmp_path / "lvs")
     assert r["gate"] == "LVS array" and r["verdict"] == "pass", r["problems"]
@@ -217,7 +218,7 @@ def test_via_fault_inside_a_pcell_fails_the_array_lvs(tmp_path):
     assert via1_per_cell(out)[nx2[0]][0] == 8
 
     # DRC sees nothing wrong: a via left out breaks no rule
-    d = drc.run(out, TOP, tmp_path / "drc", threads=1)
+    d = drc.run(out, TOP, tmp_path / "drc")
     assert d["verdict"] == "pass" and d["items"] == 0, d["problems"]
 
     # LVS fails: each Q7's emitter is on a net of its own, cut off from ES
@@ -391,16 +392,17 @@ def test_pair_array_schematic_takes_each_instance_from_its_cell(tmp_path):
 @pytest.fixture(scope="module")
 def pair_gds(tmp_path_factory):
     """The real pair array cml_latch|cml_dff, built by klayout/array.py."""
-    out = tmp_path_factory.mktemp("pair") / f"{PAIR}.gds"
-    p = make_array(ROOT, f"{need(BUILD / f'{CELL}.gds')},{need(DFF_BUILD / f'{DFF}.gds')}",
-                   f"{need(BUILD / 'layout.txt')},{need(DFF_BUILD / 'layout.txt')}", out)
-    assert p.returncode == 0, p.stderr
-    assert f"array top cell: {PAIR}" in p.stdout
-    return out
+    def make(folder):
+        p = make_array(ROOT, f"{need(BUILD / f'{CELL}.gds')},{need(DFF_BUILD / f'{DFF}.gds')}",
+                       f"{need(BUILD / 'layout.txt')},{need(DFF_BUILD / 'layout.txt')}",
+                       folder / f"{PAIR}.gds")
+        assert p.returncode == 0, p.stderr
+        assert f"array top cell: {PAIR}" in p.stdout
+    return built.once(tmp_path_factory, "pair", make) / f"{PAIR}.gds"
 
 
 def test_real_pair_array_passes_drc_and_lvs(pair_gds, tmp_path, monkeypatch):
-    d = drc.run(pair_gds, PAIR, tmp_path / "drc", threads=1)
+    d = drc.run(pair_gds, PAIR, tmp_path / "drc")
     assert d["verdict"] == "pass" and d["items"] == 0, d["problems"]
     r = lvs.run_array(pair_gds, PAIR, [SPICE, DFF_SPICE], [CELL, DFF], tmp_path / "lvs")
     assert r["gate"] == "LVS array" and r["verdict"] == "pass", r["problems"]

@@ -11,6 +11,7 @@ import pytest
 
 from benches import bench, currents, spice
 from readers import netlist
+from tests import built
 from tests.built import need
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -27,10 +28,11 @@ LOGIC = ["clk1_d1_q1", "clk1_d0_q0", "clk0_d1_q1", "clk0_d1_q0", "clk0_d0_q1", "
 @pytest.fixture(scope="module")
 def latch(tmp_path_factory):
     """The bench's one real run: (run folder, the file read back)."""
-    out = tmp_path_factory.mktemp("currents")
-    code = currents.main(["--cell", "cml_latch", "--netlist", str(LATCH), "--out", str(out),
-                          "--jobs", "3"])
-    assert code == 0, json.loads((out / "currents.json").read_text()).get("error")
+    def make(out):
+        code = currents.main(["--cell", "cml_latch", "--netlist", str(LATCH), "--out", str(out),
+                              "--jobs", "2"])
+        assert code == 0, json.loads((out / "currents.json").read_text()).get("error")
+    out = built.once(tmp_path_factory, "currents", make)
     return out, currents.read(out / "currents.txt")
 
 

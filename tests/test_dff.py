@@ -786,3 +786,31 @@ def test_a_tail_never_measured_is_undecided_when_the_cell_names_it():
     _, figs, _ = figures.judge_benches({"tail": {"tails_a": tails, "nominal": 1e-3}}, ["typical", "slow"],
                                        "dff", bench.FACTS["cml_dff"]["tails"])
     assert sum(f["verdict"] == "undecided" for f in figs if f["name"] == "tail current (Q7S)") == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_toggle_target_of_4_13_each_side_and_one_corner_missed(order):
+    """4.13's divide-by-2 targets (60 GHz typical, 45 GHz slow, read from
+    spec.yaml): exactly the target is met, a part in 1e9 below it is not;
+    with one corner above its target and the other below (both orders),
+    exactly that corner's target row is unmet, beside 4.6's rows."""
+    targets = spec.section("4 figures")["targets"]
+    assert (targets["dff_toggle_typical"], targets["dff_toggle_slow"]) == (60e9, 45e9)
+    for c in ("typical", "slow"):
+        tg = targets[f"dff_toggle_{c}"]
+        assert figures.judge_toggle_target_dff(tg, c)["verdict"] == "met"
+        assert figures.judge_toggle_target_dff(tg * (1 - EPS), c)["verdict"] == "unmet"
+        assert figures.judge_toggle_target_dff(None, c)["verdict"] == "undecided"
+    assert figures.judge_toggle_target_dff(100e9, "fast")["verdict"] == "undecided"
+    above = {"typical": 61e9, "slow": 46e9}
+    below = {"typical": 59e9, "slow": 44e9}
+    fmax = {"typical": above["typical"], "slow": below["slow"]} if order == 0 else \
+        {"typical": below["typical"], "slow": above["slow"]}
+    data = {"toggle": {"corners": {c: {"fmax_hz": f, "bracketed": True} for c, f in fmax.items()}}}
+    _, rows, _ = figures.judge_benches(data, ["typical", "slow"], kind="dff")
+    got = [(r["corner"], r["verdict"]) for r in rows if r["name"] == figures.TOGGLE_TARGET]
+    missed = "slow" if order == 0 else "typical"
+    assert got == [(c, "unmet" if c == missed else "met") for c in ("typical", "slow")]
+    assert all(r["verdict"] == "met" for r in rows if r["name"].startswith("maximum toggle"))
+    _, latch_rows, _ = figures.judge_benches(data, ["typical", "slow"], kind="latch")
+    assert not [r for r in latch_rows if r["name"] == figures.TOGGLE_TARGET]

@@ -342,7 +342,7 @@ def test_F5b_drawn_detour_fails_the_drawn_match_alone_drc_and_lvs_clean(tmp_path
     assert r["problems"] == ["pair D_P D_N: mismatch 180 nm > tolerance 17 nm (legs 1920 1740 nm)"]
     assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 180, "CLK_P": 0, "Q_P": 0}
     assert router_rows()["D_P"] == ("D_N", 1740, 1740, 17)
-    d = drc.run(gds, CELL, tmp_path / "drc", threads=1)
+    d = drc.run(gds, CELL, tmp_path / "drc")
     assert d["verdict"] == "pass" and d["items"] == 0, (d["problems"], d["rules"])
     v = lvs.run(gds, ROOT / "cells" / CELL / f"{CELL}.spice", CELL,
                 ROOT / "cells" / CELL / f"{CELL}.v", tmp_path / "lvs")

@@ -48,10 +48,19 @@ def test_missing_gds_fails(tmp_path):
     assert r["verdict"] == "fail" and "no GDS" in r["problems"][0]
 
 
-def test_missing_kpex_fails(tmp_path, monkeypatch):
+def t1_gds(tmp_path):
+    """A GDS with the cell t1 (one Metal1 box): the gate counts its shapes."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell("t1").shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 200))
     gds = tmp_path / "t1.gds"
-    gds.write_bytes(b"")
-    monkeypatch.setenv("AGIL_KPEX", str(tmp_path / "no-kpex"))
+    ly.write(str(gds))
+    return gds
+
+
+def test_missing_kpex_fails(tmp_path, monkeypatch):
+    gds = t1_gds(tmp_path)
+    monkeypatch.setattr(pex, "KPEX", tmp_path / "no-kpex")
     r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path)
     assert r["verdict"] == "fail" and "not installed" in r["problems"][0]
 
@@ -88,9 +97,8 @@ def test_kpex_lvs_verdict_missing_or_failing_fails(tmp_path, monkeypatch, log, v
     exe = tmp_path / "kpex"
     exe.write_text(FAKE_KPEX.format(netlist=CASES / "extracted_ok.spice", log=log))
     exe.chmod(0o755)
-    gds = tmp_path / "t1.gds"
-    gds.write_bytes(b"")
-    monkeypatch.setenv("AGIL_KPEX", str(exe))
+    gds = t1_gds(tmp_path)
+    monkeypatch.setattr(pex, "KPEX", exe)
     r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path / "out")
     assert r["verdict"] == verdict, r["problems"]
     if words:

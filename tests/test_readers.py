@@ -30,7 +30,7 @@ def test_copy_equals_the_shared_specification():
     if SHARED.is_dir():
         bad = differing(ROOT / "spec", SHARED)
         assert not bad, f"spec/ differs from {SHARED} in: {', '.join(bad)} (run `make spec`)"
-    assert spec.load()["version"] == spec.VERSION == 2
+    assert spec.load()["version"] == spec.VERSION == 3
 
 
 def test_a_changed_or_missing_file_is_named(tmp_path):
@@ -70,8 +70,8 @@ def test_every_number_is_read_as_a_number():
 
 def test_wrong_version_or_missing_spec_is_an_error(tmp_path, monkeypatch):
     old = tmp_path / "spec.yaml"
-    old.write_text((ROOT / "spec" / "spec.yaml").read_text().replace("version: 2", "version: 1"))
-    with pytest.raises(spec.SpecError, match="not a version 2"):
+    old.write_text((ROOT / "spec" / "spec.yaml").read_text().replace("version: 3", "version: 2"))
+    with pytest.raises(spec.SpecError, match="not a version 3"):
         spec.load(old)
     monkeypatch.setenv("AGIL_SPEC", str(tmp_path / "none.yaml"))
     with pytest.raises(spec.SpecError, match="not found"):

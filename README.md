@@ -17,8 +17,48 @@ is on the unmet list that every run prints (`make unmet`).
     make test    # set-up and the main job, then the C++ and Python tests and the unmet list
 
 Both install what they use first (`make setup`): apt packages (cmake, Boost
-Graph, GoogleTest, Icarus Verilog), a venv with pytest, and klayout-pex
-0.6.12 in a Python 3.12 venv. `.ci/run` calls `make test`.
+Graph, GoogleTest, Icarus Verilog), a venv with pytest and pytest-xdist, and
+klayout-pex 0.6.12 in a Python 3.12 venv. `.ci/run` calls `make test`.
+
+Both run on `JOBS` cores (`.ci/run` gives `nproc`): make builds the cells
+whose inputs do not depend on each other side by side, each in its own
+folder (a cell's own steps keep their order); pytest runs its tests on
+`JOBS` workers (pytest-xdist), each test in its own tmp_path. `make
+ci-time` prints the wall time of every build step and the slowest 20 tests
+of the last `make test` and writes reports/ci-time.md with the `.ci/run`
+times measured on clean clones (`python3 -m checks.citime clone --cores
+0,1`): a benchmark, not a timed test. The specification's limit is 60
+minutes on two cores (6.4); the newest two-core run is on the unmet list
+when it is over that, failed, or was never measured.
+
+## Kit runs: one thread each, a temporary folder each, a watchdog
+Every run of a kit KLayout deck (DRC main and maximal, LVS) and of
+klayout-pex goes through checks/kitrun.py:
+- One thread: run_drc.py gets `--mp=1 --density_thr=1` (its decks' thread
+  count), kpex `--threads 1`; the LVS deck sets no thread count, and
+  KLayout's default is one (a test reads the deck). With two threads in
+  deep mode the kit's KLayout 0.30.8 hung once (two workers at 100 % for
+  an hour, in the clean-clone CI run of bdeb16f; the same GDS passed alone
+  in 18 s) and crashed once (a segmentation fault freeing its deep-mode
+  store, in the clean-clone CI run of 3c656a3); the kit notes record about
+  110 single-threaded runs with neither. Parallelism comes from several
+  runs side by side, each in its own run folder.
+- Its own TMPDIR inside its run folder, for every process that loads the
+  kit's PCell library (kit runs, the sign-off steps, the Makefile's
+  footprint and assembly steps, every test): the library writes
+  `<module>_pre.py` into Python's temporary folder while it loads and
+  deletes it again, so processes that share one folder race on that file
+  (seen in a clean-clone CI run of bdeb16f: FileNotFoundError for
+  rfcmim_code_pre.py).
+- A watchdog of 120 s plus 20 ms for every shape of the GDS top cell
+  (flattened), at most 900 s: the kit's DRC took 17 s on the latch (640
+  shapes) and 18 s on its 2 x 2 array (2560 shapes) alone. Each run starts
+  a session of its own; when the watchdog runs out every process of that
+  session is ended (a time-out of run_drc.py alone had left its KLayout
+  running with no parent), the hang is written in the gate's notes and the
+  run starts again from scratch, as after a crash. Hung or crashed in both
+  runs: the gate fails naming each run. tests/test_kitrun.py holds this
+  with a stand-in for the kit script (tests/cases/kitrun/standin.py).
 
 ## Template numbers (template/slice.tmpl, specification 5.1)
 | number | value | why |
@@ -103,7 +143,7 @@ continuation that starts from a pulled, known slave state
 (benches/dcop.py) and checked to hold the wanted QM and Q.
 
 ## Gates (each fails `make` on a miss; checks/signoff.py runs them)
-1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run. A run in which the kit's KLayout dies of a signal gave no verdict: it is run once more from scratch and the crash is named in the gate's row (drc.json "notes"); a crash in both runs fails. This was seen once, in the clean-clone CI run of commit 3c656a3: a segmentation fault while KLayout 0.30.8 freed its deep-mode store after the maximal deck, on a GDS that then passed three runs in a row.
+1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run. A run that hung or crashed gave no verdict: it is run once more from scratch and named in the gate's row (drc.json "notes"); hung or crashed in both runs fails ("Kit runs" above; the same for LVS and extraction).
 2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on each of those arrays (rows "LVS array A|B"), against a flat schematic made from the hand schematics of its cells (a pair's from both) with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail, on the latch's array and on the cml_latch|cml_dff pair; the pair's LVS also fails when one cell's schematic has one device changed (a W, or two nets swapped).
 3. Pin labels (checks/pins.py, KLayout's LayoutToNetlist on the drawn metal, not the kit deck): every top-level label lands on metal, each interface port has exactly one label, no net carries two names, and the net under label X reaches every device terminal the schematic puts on X and none of another net's.
 4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match.

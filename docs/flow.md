@@ -42,6 +42,28 @@ everything a run writes for a cell (never committed).
    a JSON verdict in its run folder under build/C; build/C/signoff.json and
    reports/C.md sum them up.
 
+## Kit runs, temporary folders and step times
+- Every run of the kit's run_drc.py, run_lvs.py and of klayout-pex goes
+  through checks/kitrun.py: one thread (run_drc.py `--mp=1
+  --density_thr=1`, kpex `--threads 1`; the LVS deck sets none and
+  KLayout's default is one), TMPDIR/TMP/TEMP in `<run folder>/tmp`, a
+  session of its own ended whole when its watchdog (120 s + 20 ms a shape
+  of the GDS top cell, at most 900 s) runs out, and once more from scratch
+  after a hang or a crash, each named in the gate's notes; hung or crashed
+  twice fails the gate. Why: the kit's KLayout 0.30.8 hung and crashed
+  with two threads in deep mode, a time-out of run_drc.py alone left its
+  KLayout running, and the kit's PCell library writes `<module>_pre.py`
+  into the temporary folder while it loads, so processes sharing one race
+  on it (README, "Kit runs").
+- The Makefile's footprint and assembly steps run with TMPDIR in
+  `build/C/tmp/<step>`; each sign-off step with TMPDIR in
+  `build/C/tmp/<its log's name>`; each test in its own tmp_path
+  (tests/conftest.py).
+- Every Makefile step of a cell runs through `python3 -m checks.citime
+  step`, which appends `<cell> <step> <seconds> <exit>` to build/times.txt;
+  build/C/signoff.json holds each sign-off step's seconds (step_seconds);
+  `make ci-time` reads both and build/pytest.xml.
+
 ## devices.txt
     device <pcell> <param>=<value> ...        e.g. device npn13G2 Nx=1 le=0.9u we=0.07u
 Values are the kit's PCell strings (`0.9u`); the netlist's `le=900n` is
