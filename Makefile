@@ -72,7 +72,7 @@ $(BUILD)/$(1)/devices.txt: cells/$(1)/$(1).spice $(AGIL)
 
 $(BUILD)/$(1)/footprints.txt: $(BUILD)/$(1)/devices.txt klayout/footprints.py
 	@mkdir -p $(BUILD)/$(1)/tmp/footprints
-	TMPDIR=$(BUILD)/$(1)/tmp/footprints $(call TIMED,$(1),footprints) $(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
+	TMPDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/footprints $(call TIMED,$(1),footprints) $(KLAYOUT) klayout/footprints.py -rd devices=$$< -rd out=$$@
 
 # the DC current into every terminal and port at the six proof points and
 # every logic state (ngspice on the hand schematic): the router sizes its
@@ -87,7 +87,7 @@ $(BUILD)/$(1)/layout.txt: cells/$(1)/$(1).spice cells/$(1)/$(1).place template/s
 
 $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 	@mkdir -p $(BUILD)/$(1)/tmp/assemble
-	TMPDIR=$(BUILD)/$(1)/tmp/assemble $(call TIMED,$(1),assemble) $(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
+	TMPDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/assemble $(call TIMED,$(1),assemble) $(KLAYOUT) klayout/assemble.py -rd layout=$$< -rd gds=$$@
 
 $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml $(KPEX_VENV)/.ok
 	$(call TIMED,$(1),signoff) $(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)

@@ -72,6 +72,25 @@ def read_json(path):
         return None
 
 
+FIRST_MISMATCHES = 5
+
+
+def what_failed(data):
+    """What a failing DRC or LVS result found, for its row: the rules that
+    fired with their counts (drc.json "rules"), the first FIRST_MISMATCHES
+    mismatched nets, devices and pins (lvs.json "mismatches")."""
+    said = []
+    rules = data.get("rules") or {}
+    if rules:
+        said.append("rules fired: " + ", ".join(f"{r} {n}" for r, n in rules.items()))
+    found = data.get("mismatches") or []
+    if found:
+        more = len(found) - FIRST_MISMATCHES
+        said.append("mismatches: " + "; ".join(found[:FIRST_MISMATCHES])
+                    + (f" (and {more} more in lvs.json)" if more > 0 else ""))
+    return said
+
+
 def verdicts(name, data, code):
     """Gate rows from one step's JSON; no JSON or a crash is a failure."""
     if data is None:
@@ -81,7 +100,7 @@ def verdicts(name, data, code):
     else:
         ok = data.get("verdict") == "pass"
         why = "; ".join(str(p) for p in (data.get("problems", []) or data.get("reasons", []))
-                        + data.get("notes", []))
+                        + data.get("notes", []) + what_failed(data))
         rows = [row(name, ok, why)]
     if code != 0 and all(r.get("verdict") == "pass" for r in rows):
         rows.append(row(name, False, f"exit {code} with a passing result"))

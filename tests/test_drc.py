@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from checks import drc
+from checks import drc, signoff
 from readers.kit import klayout_env
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -105,3 +105,6 @@ def test_kit_drc_spacing_cut_fails(kcase_gds, tmp_path):
     ly.write(str(bad))
     r = drc.run(bad, "kcase", tmp_path / "run")
     assert r["verdict"] == "fail" and r["rules"] == {"M1.b": 1}
+    # the sign-off row names the rule that fired and its count
+    row = signoff.verdicts("DRC cell", r, 1)[0]
+    assert row["verdict"] == "fail" and "rules fired: M1.b 1" in row["reason"], row

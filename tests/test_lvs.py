@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from checks import lvs
+from checks import lvs, signoff
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "klayout"
@@ -52,6 +52,10 @@ def test_kit_lvs_l_just_past_its_tolerance_fails(kcase_gds, tmp_path):
     assert r["verdict"] == "fail"
     assert any("no 'Congratulations" in p for p in r["problems"])
     assert any("RPPD" in m and "parameters differ" in m for m in r.get("mismatches", [])), r
+    # the sign-off row says which device differed, not only that LVS failed
+    row = signoff.verdicts("LVS", r, 0)[0]
+    assert row["verdict"] == "fail" and "mismatches: " in row["reason"]
+    assert any(m in row["reason"] for m in r["mismatches"] if "RPPD" in m), row["reason"]
 
 
 def test_kit_lvs_l_within_its_tolerance_matches(kcase_gds, tmp_path):

@@ -468,3 +468,35 @@ def test_run_id_marks_a_changed_source_but_not_the_reports_the_run_writes(tmp_pa
     assert "uncommitted" not in report.run_id()
     (tmp_path / "src.py").write_text("x = 2\n")
     assert report.run_id().endswith("with uncommitted changes)")
+
+
+# ---- rows that say what failed
+def test_a_drc_row_names_every_rule_that_fired_with_its_count():
+    data = {"verdict": "fail", "problems": ["3 DRC item(s), limit 0"], "notes": [],
+            "rules": {"M1.b": 2, "pSD.b": 1}}
+    r = signoff.verdicts("DRC cell", data, 1)[0]
+    assert r["verdict"] == "fail" and r["reason"].endswith("; rules fired: M1.b 2, pSD.b 1"), r
+
+
+@pytest.mark.parametrize("count", [signoff.FIRST_MISMATCHES, signoff.FIRST_MISMATCHES + 2])
+def test_an_lvs_row_names_the_first_mismatches(count):
+    found = [f"net N{i} (schematic): no match" for i in range(count)]
+    data = {"verdict": "fail", "problems": ["KLayout LVS: netlists don't match"], "mismatches": found}
+    r = signoff.verdicts("LVS", data, 0)[0]
+    first = "; ".join(found[:signoff.FIRST_MISMATCHES])
+    more = count - signoff.FIRST_MISMATCHES
+    assert r["reason"].endswith("mismatches: " + first + (f" (and {more} more in lvs.json)" if more else ""))
+    assert f"N{signoff.FIRST_MISMATCHES}" not in r["reason"]
+
+
+def test_unmet_list_names_every_drive_variant_of_the_specification():
+    """Specification 1.5: each of C2 and C3 at each suffix is a cell; none is
+    built yet, so each has one 'cell' row."""
+    from readers import spec
+    dv = spec.section("1 cells")["drive_variants"]
+    rows = [what for kind, what, _ in unmet.NOT_BUILT if kind == "cell"]
+    base = {"C2_cml_latch": "cml_latch", "C3_ms_dff": "cml_dff"}
+    assert set(dv["cells"]) == set(base)
+    for c in dv["cells"]:
+        for suffix in dv["suffixes"]:
+            assert len([r for r in rows if r.split()[0] == base[c] + suffix]) == 1, (c, suffix)
