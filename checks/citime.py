@@ -22,6 +22,7 @@ import datetime
 import json
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -32,6 +33,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "reports" / "ci-runs.tsv"
 RUN_FIELDS = ["cores", "seconds", "exit", "commit", "date", "tests"]
 SLOWEST = 20
+# pytest's closing line, e.g. "537 passed, 1 xfailed in 302.11s (0:05:02)"
+PYTEST_END = re.compile(r"^(\d+ (passed|failed)|no tests ran)\b.* in [\d.]+s\b")
 
 
 class CiTimeError(Exception):
@@ -107,18 +110,19 @@ def newest(runs, cores):
 
 
 def report(build, out):
-    from checks import report as rep
     from readers import spec
     build = pathlib.Path(build)
     limit = spec.section("6 views and block")
     steps = read_steps(build / "times.txt")
     tests, ntests = read_tests(build / "pytest.xml")
     runs = read_runs()
+    made = sorted({json.loads(p.read_text()).get("run", "unknown run")
+                   for p in build.glob("*/signoff.json")}) or ["no sign-off in this build"]
     lines = ["# CI time (specification 6.4)", "",
              f"The specification's limit: {limit['ci_minutes_max']} minutes for `.ci/run` on a "
              f"machine with {limit['ci_cores']} cores. Written by `make ci-time` "
-             "(checks/citime.py) from the run of " + rep.run_id() + "; a benchmark, never a "
-             "timed test.", "",
+             f"(checks/citime.py); the step and test times below are those of the build "
+             f"{build.resolve()} ({'; '.join(made)}). A benchmark, never a timed test.", "",
              "## Whole runs of `.ci/run` on clean clones (reports/ci-runs.tsv)", "",
              "| cores | wall time | exit | commit | date | tests |", "|---|---|---|---|---|---|"]
     for r in runs:
@@ -166,7 +170,7 @@ def clone(cores):
                                env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - t0
     tail = [l.strip() for l in (base / "ci.log").read_text(errors="replace").splitlines()
-            if " passed" in l or " failed" in l]
+            if PYTEST_END.match(l.strip())]
     fields = [str(n), f"{seconds:.0f}", str(code), commit,
               datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               (tail[-1] if tail else "no pytest closing line").replace("\t", " ")]

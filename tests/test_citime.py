@@ -71,12 +71,14 @@ def test_report_writes_every_section(tmp_path, monkeypatch):
     build = tmp_path / "build"
     (build / "c").mkdir(parents=True)
     (build / "times.txt").write_text("c layout 2.0 0\nc signoff 50.5 0\n")
-    (build / "c" / "signoff.json").write_text(json.dumps({"step_seconds": {"DRC cell": 20.0}}))
+    (build / "c" / "signoff.json").write_text(json.dumps({"run": "make (commit abc)",
+                                                          "step_seconds": {"DRC cell": 20.0}}))
     (build / "pytest.xml").write_text('<testsuite><testcase classname="t" name="x" time="3"/></testsuite>')
     monkeypatch.setattr(citime, "RUNS", runs_file(tmp_path, (2, 1500, 0), (8, 700, 0)))
     text = citime.report(build, tmp_path / "ci-time.md")
     for words in ("| 2 | 25.0 min | 0 | c0 |", "| 8 | 11.7 min | 0 | c1 |", "| c | signoff | 50.5 s | 0 |",
-                  "| DRC cell | 20.0 s |", "| 3.0 s | t::x |", f"limit: {LIMIT} minutes"):
+                  "| DRC cell | 20.0 s |", "| 3.0 s | t::x |", f"limit: {LIMIT} minutes",
+                  "(make (commit abc))"):
         assert words in text, words
     assert (tmp_path / "ci-time.md").read_text() == text
 
@@ -104,3 +106,13 @@ def test_a_garbled_runs_file_is_a_row_not_a_pass(tmp_path):
     f.write_text(HEAD + "2\t600\n")
     rows = unmet.ci_time_rows(f)
     assert len(rows) == 1 and "unreadable" in rows[0][2] and "ci-runs.tsv:2" in rows[0][2]
+
+
+@pytest.mark.parametrize("line, closing", [
+    ("537 passed, 1 xfailed in 302.11s (0:05:02)", True),
+    ("2 failed, 535 passed in 10.0s", True),
+    ("- [test] F1 on the flip-flop ... does fail LVS naming the D and CLK nets", False),
+    ("100% tests passed, 0 tests failed out of 95", False),   # ctest's, not pytest's
+])
+def test_pytest_closing_line_is_told_from_other_lines(line, closing):
+    assert bool(citime.PYTEST_END.match(line)) == closing

@@ -1,6 +1,6 @@
 # cml_dff: measured table
 
-Run: `make (commit 32a92cc9e83a)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 599e9500c73e)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
@@ -55,7 +55,9 @@ Figures judged against the specification:
 - tail current (Q7S) (slow): 0.0009769 A, limit [0.00085, 0.00115]: met
 - clk to q (slow): 1.128e-11 s, limit 2.5e-11: met
 - maximum toggle rate (divide-by-2) (typical): 5.156e+10 Hz, limit 35000000000.0: met
+- divide-by-2 target (4.13) (typical): 5.156e+10 Hz, limit 60000000000.0: unmet
 - maximum toggle rate (divide-by-2) (slow): 3.969e+10 Hz, limit 25000000000.0: met
+- divide-by-2 target (4.13) (slow): 3.969e+10 Hz, limit 45000000000.0: unmet
 
 Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of the DC operating points at the six proof points and every logic state):
 
@@ -65,7 +67,7 @@ Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of 
 Beside the latch, the kit's cells and the source comparator (typical corner):
 
 - this cell: area 60.00 x 21.00 um = 1260 um2 (this run's layout); CLK->Q 8.44 ps / 8.19 ps (rise / fall); power 6.64 mW, i.e. 0.664 pJ a clock cycle at 10 GHz (a CML cell draws its tail current whatever it does, so its energy a transition is its power over the rate).
-- the latch cml_latch (make (commit 32a92cc9e83a)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.37 ps (largest edge); power 3.33 mW.
+- the latch cml_latch (make (commit 599e9500c73e)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.37 ps (largest edge); power 3.33 mW.
 - the kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at 1.2 V, as the kit notes give it); it is a static CMOS cell at 1.2 V whose energy goes with its transitions, this a current-steering cell whose power does not.
 - the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch or flip-flop alone.
 

@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 32a92cc9e83a)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
+Run: `make (commit 599e9500c73e)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
 resistance) of the generated layout. Written by checks/signoff.py; every number
 below is from that run.
 
