@@ -36,8 +36,10 @@ std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
         if (e.second - e.first != step) continue;
         int w = widthOf(r, g, m, e);
         if (e.first - step >= 0 && has(e.first - step, w)) continue;
+        // along the run's unit edges, at most a grid row or column
         int b = e.second;
-        while (has(b, w)) b += step;
+        for (int k = 1; has(b, w); ++k, b += step)
+          if (k == std::max(g.NX, g.NY)) fail("net " + r.net + ": a straight run longer than a grid row or column");
         runs.push_back({m, e.first, b, w});
       }
     }

@@ -43,9 +43,15 @@ NetRoute mirrorRoute(const NetRoute& r, const GridInfo& g, const std::map<int, i
   return m;
 }
 
-// drop dead ends that reach no terminal
+// drop dead ends that reach no terminal; each pass but the last drops a unit
+// edge or a via: at most one pass more than the route has of them
 void pruneRoute(NetRoute& r, const GridInfo&) {
-  for (bool changed = true; changed;) {
+  size_t parts = r.edges[0].size() + r.edges[1].size() + r.edges[2].size() + r.vias[0].size() + r.vias[1].size();
+  bool changed = true;
+  for (size_t pass = 0; changed; ++pass) {
+    if (pass == parts + 1)
+      fail("net " + r.net + ": dead ends still dropped after " + std::to_string(pass) +
+           " passes, one more than its unit edges and vias");
     changed = false;
     std::map<std::pair<int, int>, int> deg;
     for (int m = 0; m < 3; ++m)
@@ -229,6 +235,8 @@ bool Router::routePair(const PairLine& pair) {
   netId(pair.n);
   long long lenP = rp.length(g.g);
   std::vector<std::pair<int, int>> firstBad;
+  // at most 16 rounds of moves (the cells take at most 2); a leg still not
+  // free after them is routed on its own, with a note
   for (int iter = 0; ok && iter < 16; ++iter) {
     auto bad = badNodes(cand);
     if (iter == 0) firstBad = bad;
@@ -243,9 +251,18 @@ bool Router::routePair(const PairLine& pair) {
       for (int step : {1, g.NX}) {
         auto has = [&](int a, int b) { return cand.edges[m].count({std::min(a, b), std::max(a, b)}) > 0; };
         if (!has(p0, p0 + step) && !has(p0, p0 - step)) continue;
+        // the straight run through p0: at most a grid row or column of nodes
         std::vector<int> run{p0};
-        while (has(run.front(), run.front() - step)) run.insert(run.begin(), run.front() - step);
-        while (has(run.back(), run.back() + step)) run.push_back(run.back() + step);
+        size_t most = static_cast<size_t>(std::max(g.NX, g.NY));
+        std::string tooLong = "net " + pair.n + ": a straight run longer than a grid row or column";
+        while (has(run.front(), run.front() - step)) {
+          if (run.size() == most) fail(tooLong);
+          run.insert(run.begin(), run.front() - step);
+        }
+        while (has(run.back(), run.back() + step)) {
+          if (run.size() == most) fail(tooLong);
+          run.push_back(run.back() + step);
+        }
         int k = static_cast<int>(run.size()) - 1, bi = k, bj = 0;
         for (int i = 0; i <= k; ++i)
           if (badSet.count({m, run[i]})) {

@@ -478,17 +478,26 @@ using FG = boost::filtered_graph<Graph, EdgeOk>;
 using Vertex = Graph::vertex_descriptor;
 
 struct Found {};
+struct PastBound {};
 
+// Stops the search at the goal, and past `limit` vertices examined: with a
+// consistent heuristic (below) A* examines each vertex at most once.
 struct GoalVisitor : boost::default_astar_visitor {
   Vertex goal;
-  explicit GoalVisitor(Vertex g) : goal(g) {}
+  long* examined;
+  long limit;
+  GoalVisitor(Vertex g, long* n, long lim) : goal(g), examined(n), limit(lim) {}
   template <class Gr>
   void examine_vertex(Vertex u, const Gr&) {
+    if (++*examined > limit) throw PastBound();
     if (u == goal) throw Found();
   }
 };
 
-// Manhattan distance plus the goal's stub: never more than the real cost
+// Manhattan distance plus the goal's stub: never more than the real cost, and
+// consistent: a step of one grid pitch costs at least one pitch, a via step
+// costs at least nothing, and the step from a goal node to the goal costs the
+// stub its own entry in goals counts
 struct Heuristic : boost::astar_heuristic<FG, long> {
   const Query* q;
   const GridInfo* g;
@@ -515,9 +524,10 @@ bool Router::search(const Query& q, Path& path) const {
   std::vector<boost::default_color_type> color(nv);
   auto idx = boost::get(boost::vertex_index, fg);
   auto weight = boost::make_function_property_map<Graph::edge_descriptor, long>(EdgeWeight{this, &q});
+  long examined = 0;
   try {
     boost::astar_search(fg, S, Heuristic(&q, &res.grid, NP_),
-                        boost::visitor(GoalVisitor(T))
+                        boost::visitor(GoalVisitor(T, &examined, static_cast<long>(nv)))
                             .predecessor_map(boost::make_iterator_property_map(pred.begin(), idx))
                             .distance_map(boost::make_iterator_property_map(dist.begin(), idx))
                             .rank_map(boost::make_iterator_property_map(rank.begin(), idx))
@@ -529,6 +539,9 @@ bool Router::search(const Query& q, Path& path) const {
       path.push_back({kLayerOf[v / NP_], static_cast<int>(v % NP_)});
     std::reverse(path.begin(), path.end());
     return true;
+  } catch (PastBound&) {
+    fail("net " + netName(q.net) + ": the path search examined more vertices than the routing graph's " +
+         std::to_string(nv));
   }
   return false;
 }
@@ -650,12 +663,17 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
           if (ma >= 0 && ma == mb && connects(a, b)) return true;
     return false;
   };
-  for (bool grew = true; grew;) {
+  // each pass but the last adds a target: at most as many passes as targets
+  bool grew = true;
+  for (size_t pass = 0; grew; ++pass) {
+    if (pass == tg.size())
+      fail("net " + net + ": terminals joined by metal still found after " + std::to_string(pass) + " passes");
     grew = false;
     for (int t : tg)
       if (std::find(done.begin(), done.end(), t) == done.end() && joinedByMetal(t)) done.push_back(t), grew = true;
   }
-  while (done.size() < tg.size()) {
+  // one connection to each target not yet reached
+  for (size_t left = tg.size() - done.size(); left > 0; --left) {
     int next = -1;
     long best = 0;
     bool wideLeft = false;
@@ -728,8 +746,10 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
     // up again beside each other), or a node of the path near the stub its
     // own end adds but not joined to it (a notch), or joined to it through
     // its own metal while the path goes round on another layer (a loop).
-    // Close that via or node and search again.
-    for (int tries = 0; found && tries < 64; ++tries) {
+    // Close that via or node and search again, at most kCloses times: each
+    // try is a whole search, and the cells take at most 8.
+    const int kCloses = 64;
+    for (int closed = 0; found; ++closed) {
       std::vector<std::pair<int, int>> vias;  // (via layer, node)
       for (size_t i = 0; i + 1 < path.size(); ++i)
         if (path[i].first != path[i + 1].first) vias.push_back({std::min(path[i].first, path[i + 1].first), path[i].second});
@@ -737,16 +757,21 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
       for (size_t i = 0; i < vias.size() && clash.first < 0; ++i)
         for (size_t j = i + 1; j < vias.size() && clash.first < 0; ++j)
           if (vias[i].first == vias[j].first && viasClash(id, vias[i].second, vias[j].second)) clash = vias[j];
-      if (clash.first >= 0) {
-        q.via[clash.first][clash.second] = 0;
-        found = search(q, path);
-        continue;
-      }
       std::pair<int, int> notch{-1, -1};
-      if (!treeHas(out, path.front().first, path.front().second)) notch = pathNotch(id, path, path.front(), from);
-      if (notch.first < 0) notch = pathNotch(id, path, path.back(), {next});
-      if (notch.first < 0) break;
-      q.state[notch.first][notch.second] = BLOCKED;
+      if (clash.first < 0) {
+        if (!treeHas(out, path.front().first, path.front().second)) notch = pathNotch(id, path, path.front(), from);
+        if (notch.first < 0) notch = pathNotch(id, path, path.back(), {next});
+        if (notch.first < 0) break;
+      }
+      if (closed == kCloses) {
+        thinNow_ = false;
+        failure = "net " + net + ": to " + res.targets[next].label + ", still a via clash or a notch on the path after " +
+                  std::to_string(kCloses) + " closed vias and nodes";
+        failedNet = net;
+        return false;
+      }
+      if (clash.first >= 0) q.via[clash.first][clash.second] = 0;
+      else q.state[notch.first][notch.second] = BLOCKED;
       found = search(q, path);
     }
     if (!found) {
@@ -854,11 +879,12 @@ bool Router::run(const std::vector<std::string>& order) {
 }
 
 RouteResult routeCell(const Placed& placed, const Place& place, const Template& t, const Currents* cur) {
-  // Start over, a bounded number of times: after a failed net with that net
-  // first; after a pair whose legs came out unequal with the nodes where its
-  // mirror image collided closed to its P leg, so P crosses elsewhere.
-  // The best complete result is kept (fewest pairs past tolerance, then the
-  // least total mismatch); the match check judges it afterwards.
+  // Start over, at most 12 passes (each a whole routing; the flip-flop takes
+  // 8): after a failed net with that net first; after a pair whose legs came
+  // out unequal with the nodes where its mirror image collided closed to its
+  // P leg, so P crosses elsewhere. The best complete result is kept (fewest
+  // pairs past tolerance, then the least total mismatch); the match check
+  // judges it afterwards. No complete result in 12 passes stops the run.
   std::vector<std::string> order;
   std::string lastFailure;
   std::map<std::string, std::set<std::pair<int, int>>> forbid;

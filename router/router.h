@@ -123,6 +123,18 @@ std::map<std::string, NetClass> netClasses(const std::vector<Target>& targets, c
                                            const Template& t);
 // each segment's, via's and stub's size from the current it carries on the routed tree
 void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Template& t);
+// sizeRoutes' last step, repeated until nothing changes: each pair's legs take
+// the larger size of the two at each mirrored place, and a run that would
+// leave a notch goes back to its class width. Pass maxPasses + 1 stops the run.
+void settleSizes(RouteResult& r, const Place& place, long maxPasses);
+// the passes settleSizes can need: 2 + 2 x the unit edges of the sized nets.
+// Sizes only grow. The first pass makes the legs alike; after it, a size
+// changes only to a class width (a run widened for a notch, or the mirror
+// image of one taking its width): a unit edge at most twice (its own net's
+// class width, its mirror's), a cut count never. Every pass that goes on has
+// changed a size, so: the first pass, at most one for each of those changes,
+// and the pass that finds nothing.
+long settlePasses(const RouteResult& r);
 // via cut boxes of an array of n cuts centred on (x, y), filled from the left (dir -1: right)
 std::vector<Box> arrayCuts(int x, int y, int n, int dir = 1);
 // a stub's box, across its node from lo to hi: from the terminal's edge (a

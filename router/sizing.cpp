@@ -82,12 +82,19 @@ void symmetric(RouteResult& r, const Place& place, bool& again) {
 }
 
 // a wire drawn narrower than the router checked it may leave a notch next to
-// the net's own metal: such a run goes back to the class width
+// the net's own metal: such a run goes back to the class width. Each pass but
+// the last raises one of the net's unit edges to the class width, which it
+// keeps: at most one pass more than the net has unit edges.
 void notches(RouteResult& r, bool& again) {
   for (auto& n : r.nets) {
     auto cl = r.classes.find(n.net);
     if (cl == r.classes.end()) continue;
-    for (bool changed = true; changed;) {
+    size_t edges = n.edges[0].size() + n.edges[1].size() + n.edges[2].size();
+    bool changed = true;
+    for (size_t pass = 0; changed; ++pass) {
+      if (pass == edges + 1)
+        fail("net " + n.net + ": runs still widened after " + std::to_string(pass) +
+             " passes, one more than its unit edges");
       changed = false;
       std::vector<DrawnShape> d;
       std::vector<std::vector<std::pair<int, int>>> runs;
@@ -290,11 +297,14 @@ void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Tem
     std::vector<int> order{root};
     std::map<int, int> up;  // vertex -> edge to its parent
     up[root] = -1;
+    // each vertex of the tree once: at most as many as adj holds
     for (size_t i = 0; i < order.size(); ++i)
       for (auto [w, ei] : adj[order[i]])
         if (!up.count(w)) {
           up[w] = ei;
           order.push_back(w);
+          if (order.size() > adj.size())
+            fail("net " + n.net + ": the walk of its tree passed the tree's " + std::to_string(adj.size()) + " vertices");
         }
     std::map<int, std::vector<double>> sum;
     std::vector<double> cur(es.size(), 0);
@@ -340,8 +350,23 @@ void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Tem
       }
     }
   }
-  // repeat until nothing changes (sizes only grow, up to the class):
-  for (bool again = true; again;) {
+  settleSizes(r, place, settlePasses(r));
+}
+
+long settlePasses(const RouteResult& r) {
+  long edges = 0;
+  for (auto& n : r.nets)
+    if (r.classes.count(n.net))
+      for (int m = 0; m < 3; ++m) edges += static_cast<long>(n.width[m].size());
+  return 2 + 2 * edges;
+}
+
+void settleSizes(RouteResult& r, const Place& place, long maxPasses) {
+  bool again = true;
+  for (long pass = 0; again; ++pass) {
+    if (pass == maxPasses)
+      fail("sizing did not settle: pair legs or notches still changed sizes on pass " + std::to_string(pass) +
+           ", the last one allowed");
     again = false;
     symmetric(r, place, again);
     notches(r, again);

@@ -420,6 +420,57 @@ TEST(SizingMore, NarrowRunBesideItsOwnStubIsWidened) {
   EXPECT_EQ(r.width[1].at({x.node(7, 5), x.node(8, 5)}), 700);
 }
 
+// ---- settleSizes: pair legs made alike and notches closed, in a bounded number of passes
+
+// pair P N, no wires: P's Via2 at (4,5) with p cuts, N's at its mirror image (15,5) with n
+static Tree viaPair(int p, int n) {
+  Tree x;
+  NetRoute a, b;
+  a.net = "P";
+  b.net = "N";
+  a.vias[1].insert(x.node(4, 5));
+  b.vias[1].insert(x.node(15, 5));
+  a.cuts[1][x.node(4, 5)] = p;
+  b.cuts[1][x.node(15, 5)] = n;
+  x.r.nets = {a, b};
+  x.place.pairs.push_back({"P", "N", 0});
+  return x;
+}
+
+TEST(Settle, PastItsBoundTheRunStops) {
+  // the first pass gives N P's 3 cuts, so a second pass must look again: a
+  // bound of one pass stops the run with the message
+  Tree x = viaPair(3, 1);
+  EXPECT_EQ(errorOf([&] { settleSizes(x.r, x.place, 1); }),
+            "agil: sizing did not settle: pair legs or notches still changed sizes on pass 1, the last one allowed");
+  Tree y = viaPair(3, 1);
+  EXPECT_EQ(errorOf([&] { settleSizes(y.r, y.place, 2); }), "");
+  EXPECT_EQ(y.r.nets[1].cuts[1].at(y.node(15, 5)), 3);
+}
+
+TEST(Settle, AlikeLegsSettleInOnePass) {
+  // nothing to change: the first pass finds that and is the last (with the
+  // != of symmetric()'s cut counts turned into ==, equal cuts count as a
+  // change and this stops at the bound)
+  Tree x = viaPair(3, 3);
+  EXPECT_EQ(errorOf([&] { settleSizes(x.r, x.place, 1); }), "");
+}
+
+TEST(Settle, BoundFromTheSizedUnitEdges) {
+  // 2 + 2 x the unit edges of the sized nets: A (sized) has 3, B (not sized) is not counted
+  Tree x;
+  NetRoute a, b;
+  a.net = "A";
+  b.net = "B";
+  x.run(a, 1, x.node(2, 5), x.node(5, 5));
+  x.run(b, 1, x.node(2, 8), x.node(5, 8));
+  for (auto& e : a.edges[1]) a.width[1][e] = 700;
+  for (auto& e : b.edges[1]) b.width[1][e] = 200;
+  x.r.nets = {a, b};
+  x.r.classes["A"] = NetClass();
+  EXPECT_EQ(settlePasses(x.r), 8);
+}
+
 // ---- routing with a thin branch (tests/cases/cpp/sizing/branch: RA 1 mA, RB 0.1 mA off net A)
 
 TEST(RouterSized, ThinBranchStaysThinAndEverythingIsDrawnAsSized) {

@@ -1,0 +1,63 @@
+# The ctest limit of CMakeLists.txt (AGIL_TEST_TIMEOUT) at work, run as a
+# ctest test by `cmake -DCHECK=... -P`. A miss, or a step that cannot run,
+# ends in FATAL_ERROR: the test fails.
+#   CHECK=every:   every test of the build in BUILD has the TIMEOUT property LIMIT.
+#   CHECK=reached: tests/cases/ctest_limit (SRC; one test that sleeps 30 s under
+#                  a limit of 1 s), configured in WORK and run by ctest: ctest
+#                  fails and names that test's time-out.
+cmake_minimum_required(VERSION 3.19)  # string(JSON)
+
+if(CHECK STREQUAL "every")
+  execute_process(COMMAND ${CMAKE_CTEST_COMMAND} --test-dir ${BUILD} --show-only=json-v1
+                  RESULT_VARIABLE rc OUTPUT_VARIABLE json ERROR_VARIABLE err)
+  if(NOT rc EQUAL 0)
+    message(FATAL_ERROR "ctest --show-only=json-v1 in ${BUILD} failed (${rc}): ${err}")
+  endif()
+  string(JSON count LENGTH "${json}" tests)
+  if(count EQUAL 0)
+    message(FATAL_ERROR "no tests listed in ${BUILD}")
+  endif()
+  math(EXPR last "${count} - 1")
+  set(wrong "")
+  foreach(i RANGE ${last})
+    string(JSON name GET "${json}" tests ${i} name)
+    string(JSON props GET "${json}" tests ${i} properties)
+    string(JSON np LENGTH "${props}")
+    set(limit "none")
+    if(np GREATER 0)
+      math(EXPR plast "${np} - 1")
+      foreach(k RANGE ${plast})
+        string(JSON key GET "${props}" ${k} name)
+        if(key STREQUAL "TIMEOUT")
+          string(JSON limit GET "${props}" ${k} value)
+        endif()
+      endforeach()
+    endif()
+    if(NOT limit EQUAL LIMIT)
+      list(APPEND wrong "${name} (TIMEOUT ${limit})")
+    endif()
+  endforeach()
+  if(wrong)
+    string(JOIN ", " wrong ${wrong})
+    message(FATAL_ERROR "tests without the limit of ${LIMIT} s: ${wrong}")
+  endif()
+  message(STATUS "${count} tests, each with TIMEOUT ${LIMIT}")
+elseif(CHECK STREQUAL "reached")
+  file(REMOVE_RECURSE ${WORK})
+  execute_process(COMMAND ${CMAKE_COMMAND} -S ${SRC} -B ${WORK}
+                  RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
+  if(NOT rc EQUAL 0)
+    message(FATAL_ERROR "configuring ${SRC} failed (${rc}): ${err}")
+  endif()
+  execute_process(COMMAND ${CMAKE_CTEST_COMMAND} --test-dir ${WORK}
+                  RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
+  message(STATUS "ctest on ${SRC}, exit ${rc}:\n${out}")
+  if(rc EQUAL 0)
+    message(FATAL_ERROR "the sleeper, 30 s under a limit of 1 s, did not fail ctest")
+  endif()
+  if(NOT out MATCHES "sleeper \\.+\\*\\*\\*Timeout" OR NOT out MATCHES "sleeper \\(Timeout\\)")
+    message(FATAL_ERROR "ctest failed, but not as the sleeper's time-out")
+  endif()
+else()
+  message(FATAL_ERROR "CHECK must be every or reached, not '${CHECK}'")
+endif()

@@ -19,6 +19,9 @@ is on the unmet list that every run prints (`make unmet`).
 Both install what they use first (`make setup`): apt packages (cmake, Boost
 Graph, GoogleTest, Icarus Verilog), a venv with pytest and pytest-xdist, and
 klayout-pex 0.6.12 in a Python 3.12 venv. `.ci/run` calls `make test`.
+Each C++ test has a ctest limit of 60 s (CMakeLists.txt, AGIL_TEST_TIMEOUT;
+the slowest takes about 5 s): a test that reaches it fails as a time-out,
+which the tests CtestLimit.* check.
 
 Both run on `JOBS` cores (`.ci/run` gives `nproc`): make builds the cells
 whose inputs do not depend on each other side by side, each in its own

@@ -178,6 +178,31 @@ sized pair are longer than the router's (both are in the reports); both
 legs stay mirror images, so both gates see the same mismatch. A hand edit
 of the GDS that lengthens a leg is seen there and not in match.txt.
 
+## Loops bounded by count
+Every loop of the router whose end depends on a search or on sizes that
+stop changing has a bound by count; past it the run stops with a message
+(`agil: ...`, exit non-zero, no output file), or, where the bound is a
+budget for a search, the router takes its stated way out.
+- Sizing's last step, the pair legs made alike and notches closed, repeated
+  until nothing changes: at most 2 + 2 x the unit edges of the sized nets
+  (router/router.h, settlePasses, says why); "sizing did not settle".
+  Each net's notch passes inside it: one more than its unit edges.
+- A* (Boost astar_search): at most the routing graph's vertices examined (its
+  heuristic is consistent, so each vertex at most once).
+- A connection's path with a via clash or a notch: at most 64 vias and
+  nodes closed, each a new search (the cells close at most 8); past them the
+  connection fails as an unroutable one ("still a via clash or a notch").
+- A cell's routing passes: at most 12 (the flip-flop takes 8); the best
+  complete result is kept, and with none the run stops ("routing failed").
+- A pair's mirror image freed by moving runs: at most 16 rounds (the cells
+  take 2); past them the N leg is routed on its own, with a note.
+- Dead-end pruning: one pass more than the route's unit edges and vias; the
+  targets a net reaches through device metal: as many passes as targets; a
+  straight run: at most a grid row or column; the walk of a net's tree in
+  sizing: each vertex once.
+The placer and the parsers have no such loop: theirs run over their input
+lines and containers.
+
 ## agil dff-model (the flip-flop's bit-level model, model/)
     agil dff-model --order 7 --bits N --seed S --latency L [--measured FILE]
 Without --measured: `sample <j> <bit>` for periods j = L..L+N-1 (the PRBS
