@@ -29,16 +29,25 @@ its net (at a port: into the cell from outside). Blank lines and lines
 starting with # are comments.
     cell <cell>
     netlist <netlist path as given>
-    states <N>
-    state <k> <point> <logic>          k = 1..N in order; point e.g.
-                                       hbt_typ/res_typ/cap_typ_27C_VEE-3.3V, logic
-                                       dcop's run name e.g. clk1_d1_q1
+    points <point> ...                 every DC proof point of spec.yaml 2.3, in its
+                                       order, e.g. hbt_typ/res_typ/cap_typ_27C_VEE-3.3V
+    logic <logic> ...                  every logic state of the cell (benches/dcop.py),
+                                       by dcop's run name, e.g. clk1_d1_q1
+    states <N>                         N = points x logic states
+    state <k> <point> <logic>          k = 1..N in order; every pair of a listed point
+                                       and a listed logic state once
     i <k> <device> <terminal> <amps>   every device terminal in every state, once
     port <k> <port> <amps>             every .subckt port but sub!, every state, once
     max <device> <terminal> <amps>     the largest |i| over the N states
     maxport <port> <amps>
     end                                the last line: a truncated file has none
-read(path) reads it back and checks all of that.
+A file is complete when it holds every proof point times every logic state
+of its cell. write() refuses rows that are not, naming the missing states;
+read(path) checks everything above: the points line against spec.yaml, the
+logic line against dcop's states of the file's cell (bench.FACTS), the state
+lines against both lines, naming what is missing. The points and logic lines
+let the router's reader (parsers/currents.cpp), which reads neither
+spec.yaml nor dcop, refuse a file without every pair of them.
 """
 import argparse
 import pathlib
@@ -135,6 +144,26 @@ def point_runs(cell, terms, p, folder):
     return rows, errors
 
 
+def wanted(cell):
+    """(points, logic) a currents file of the cell named `cell` must hold, every
+    pair of the two: spec.yaml's DC proof points and dcop's logic states."""
+    points = [point_name(p) for p in spec.section("2 corners")["dc_proof_points"]]
+    kind = bench.facts(cell)["kind"]
+    return points, [dcop.state_name(s) for s in dcop.states_of_kind(kind)]
+
+
+def missing(pairs, points, logic):
+    """A message naming the (point, logic) pairs of points x logic that pairs
+    lacks, or None when none is missing."""
+    have = set(pairs)
+    lack = [f"{p} {q}" for p in points for q in logic if (p, q) not in have]
+    if not lack:
+        return None
+    more = f" and {len(lack) - 6} more" if len(lack) > 6 else ""
+    return (f"{len(lack)} of {len(points)} points x {len(logic)} logic states missing: "
+            + ", ".join(lack[:6]) + more)
+
+
 def biggest(values):
     # of the values as written, so that the max line equals what a reader finds
     return max(abs(float(f"{v:.6e}")) for v in values)
@@ -142,16 +171,28 @@ def biggest(values):
 
 def write(path, cell, netlist_path, rows):
     """rows: [(point, logic, {(device, terminal): amps}, {port: amps})], all
-    with the same keys. Written to a temporary name and renamed."""
+    with the same keys, one for every proof point and logic state of the cell
+    (wanted) and nothing else: else CurrentsError naming what is missing or
+    extra, and nothing written. Written to a temporary name and renamed."""
     path = pathlib.Path(path)
+    points, logic = wanted(cell)
+    pairs = [(p, q) for p, q, _, _ in rows]
+    lack = missing(pairs, points, logic)
+    if lack:
+        raise CurrentsError(f"{path}: not written, {lack}")
+    extra = [f"{p} {q}" for k, (p, q) in enumerate(pairs)
+             if p not in points or q not in logic or (p, q) in pairs[:k]]
+    if extra:
+        raise CurrentsError(f"{path}: not written, states not asked for or twice: {', '.join(extra)}")
     keys, ports = list(rows[0][2]), list(rows[0][3])
     lines = [f"# AGIL DC currents of {cell}: the current into every device terminal and every",
              "# port, in amperes, signed, positive into the device terminal from its net (at a",
              "# port: into the cell). Made by python3 -m benches.currents from ngspice operating",
              "# points (.options savecurrents) at every DC proof point of spec.yaml 2.3 and every",
              "# logic state; substrate terminals not written. Format: benches/currents.py.",
-             f"cell {cell}", f"netlist {netlist_path}", f"states {len(rows)}"]
-    lines += [f"state {k} {p} {logic}" for k, (p, logic, _, _) in enumerate(rows, 1)]
+             f"cell {cell}", f"netlist {netlist_path}", f"points {' '.join(points)}",
+             f"logic {' '.join(logic)}", f"states {len(rows)}"]
+    lines += [f"state {k} {p} {q}" for k, (p, q) in enumerate(pairs, 1)]
     for k, (_, _, cur, prt) in enumerate(rows, 1):
         lines += [f"i {k} {d} {t} {cur[(d, t)]:.6e}" for d, t in keys]
         lines += [f"port {k} {p} {prt[p]:.6e}" for p in ports]
@@ -168,16 +209,18 @@ def write(path, cell, netlist_path, rows):
 
 
 def read(path):
-    """currents.txt as {"cell", "netlist", "states": [(point, logic)],
+    """currents.txt as {"cell", "netlist", "points", "logic", "states": [(point, logic)],
     "i": {(device, terminal): [amps per state]}, "ports": {port: [amps]},
     "max": {(device, terminal): amps}, "maxport": {port: amps}}.
-    Anything malformed, missing or inconsistent raises CurrentsError "file:line: message"."""
+    Anything malformed, missing or inconsistent raises CurrentsError "file:line: message";
+    so does a file without every proof point x every logic state of its cell."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
     except OSError as e:
         raise CurrentsError(f"{path}:0: cannot read ({e})")
-    head, states, state_line = {}, [], {}
+    head, head_line, states, state_line = {}, {}, [], {}
+    lists = {}                              # points|logic: (names, line)
     vals = {"i": {}, "port": {}}            # kind: {key: {k: amps}}
     maxes = {"max": {}, "maxport": {}}      # kind: {key: (amps, line)}
     nstates = end = None
@@ -206,10 +249,11 @@ def read(path):
         if end is not None:
             fail(ln, "text after end")
         w = line.split()
-        key, arity = w[0], {"cell": 2, "netlist": 2, "states": 2, "state": 4, "i": 5,
-                            "port": 4, "max": 4, "maxport": 3, "end": 1}.get(w[0])
-        if key == "netlist" and len(w) > 1:
-            arity = len(w)                   # a path as given, spaces and all
+        key, arity = w[0], {"cell": 2, "netlist": 2, "points": 2, "logic": 2, "states": 2,
+                            "state": 4, "i": 5, "port": 4, "max": 4, "maxport": 3,
+                            "end": 1}.get(w[0])
+        if key in ("netlist", "points", "logic") and len(w) > 1:
+            arity = len(w)                   # a path as given, spaces and all; a list of names
         if arity is None:
             fail(ln, f"unknown keyword '{key}'")
         if len(w) != arity:
@@ -218,11 +262,26 @@ def read(path):
             if key in head:
                 fail(ln, f"a second {key} line")
             head[key] = line[len(key):].strip()
+            head_line[key] = ln
             if key == "states":
                 if not w[1].isdigit() or int(w[1]) < 1:
                     fail(ln, f"states {w[1]}: not a positive whole number")
                 nstates = int(w[1])
+        elif key in ("points", "logic"):
+            if key in lists:
+                fail(ln, f"a second {key} line")
+            twice = sorted({n for n in w[1:] if w[1:].count(n) > 1})
+            if twice:
+                fail(ln, f"{key}: {', '.join(twice)} listed twice")
+            lists[key] = (w[1:], ln)
         elif key == "state":
+            if len(lists) < 2:
+                fail(ln, "a state line before the points and logic lines")
+            for n, key2 in ((w[2], "points"), (w[3], "logic")):
+                if n not in lists[key2][0]:
+                    fail(ln, f"state {w[1]}: {n} is not on the {key2} line")
+            if (w[2], w[3]) in states:
+                fail(ln, f"state {w[1]}: {w[2]} {w[3]} is state {states.index((w[2], w[3])) + 1} already")
             k = index(ln, w[1])
             if k != len(states) + 1:
                 fail(ln, f"state {k} out of order (expected {len(states) + 1})")
@@ -243,12 +302,29 @@ def read(path):
             end = ln
     if end is None:
         fail(last, "no end line (truncated?)")
-    for key in ("cell", "netlist", "states"):
-        if key not in head:
+    for key in ("cell", "netlist", "points", "logic", "states"):
+        if key not in head and key not in lists:
             fail(end, f"no {key} line")
+    try:
+        need = dict(zip(("points", "logic"), wanted(head["cell"])))
+    except (spec.SpecError, netlist.NetlistError, ValueError) as e:
+        fail(end, f"cannot tell which states cell {head['cell']} needs: {e}")
+    for key, whose in (("points", "spec.yaml's DC proof points"),
+                       ("logic", f"the logic states of {head['cell']} (benches/dcop.py)")):
+        got, ln = lists[key]
+        if got != need[key]:
+            lack = [n for n in need[key] if n not in got]
+            extra = [n for n in got if n not in need[key]]
+            why = "; ".join(([f"missing {', '.join(lack)}"] if lack else []) +
+                            ([f"not one of them: {', '.join(extra)}"] if extra else []))
+            fail(ln, f"the {key} line differs from {whose}: {why or 'another order'}")
+    lack = missing(states, need["points"], need["logic"])
+    if lack:
+        fail(head_line["states"], lack)
     if len(states) != nstates:
         fail(end, f"states {nstates} but {len(states)} state lines")
-    out = {"cell": head["cell"], "netlist": head["netlist"], "states": states}
+    out = {"cell": head["cell"], "netlist": head["netlist"], "points": need["points"],
+           "logic": need["logic"], "states": states}
     for key, mkey, outkey in (("i", "max", "i"), ("port", "maxport", "ports")):
         out[outkey], out[mkey] = {}, {}
         for name, got in vals[key].items():

@@ -7,7 +7,8 @@ reached by continuation: one ngspice DC sweep of a control voltage s from 0
 to 2. At s=0 the latch is transparent with D at the wanted output state q;
 s 0..1 moves the clock to its wanted level, s 1..2 moves D to its wanted
 level. The last point (s=2, every source at its stated level) is the
-operating point used; it is checked to hold the wanted output state.
+operating point used; it is checked to hold the wanted output state (held,
+below).
 
 The flip-flop (op_state_dff): at any clock level one of its latches holds,
 so no start point is determined by its sources alone. Its sweep of s from 0
@@ -19,10 +20,19 @@ its wanted level, s 2..3 moves D to its wanted level. The last point has no
 pull and every source at its stated level; it is checked to hold the wanted
 Q and master output QM (the master's output found through the device map as
 Q2M's and Q1M's collectors).
+
+Held: an output pair holds its wanted state when P - N (N - P for the low
+state) is at least the least single-ended swing of specification 4.1
+(spec.yaml "4 figures".swing_se[0]; exactly that passes): in a resolved state
+one output is high and the other low, so P - N is each output's swing. A
+metastable point (P = N), one the wrong way or a missing or non-numeric
+voltage fails (spice.SimError naming the output and its state).
 """
+import math
 import pathlib
 
 from benches import bench, spice
+from readers import spec
 
 STEPS = 40
 
@@ -38,7 +48,14 @@ DFF_STATES = [(1, d, qm, qm) for d in (1, 0) for qm in (1, 0)] + \
 
 
 def states_of(cell):
-    return DFF_STATES if cell.facts["kind"] == "dff" else STATES
+    return states_of_kind(cell.facts["kind"])
+
+
+def states_of_kind(kind):
+    """The logic states of a cell of this kind (bench.FACTS "kind")."""
+    if kind not in ("latch", "dff"):
+        raise ValueError(f"no logic states known for a cell of kind {kind!r}")
+    return DFF_STATES if kind == "dff" else STATES
 
 
 def state_label(*state):
@@ -69,6 +86,19 @@ def state_sources(clk, d, q, c=bench.CELL):
     ])
 
 
+def not_held(label, want, vp, vn):
+    """None when the pair label (P at vp, N at vn) holds state want (1: P
+    high) as the module docstring says; else why not."""
+    least = spec.section("4 figures")["swing_se"][0]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (vp, vn)):
+        return f"not in state {label}={want}: no voltage of {label} ({label}_P {vp}, {label}_N {vn})"
+    diff, how = (vp - vn, "P - N") if want else (vn - vp, "N - P")
+    if diff >= least:
+        return None
+    return (f"not in state {label}={want} ({label}_P {vp:.4f} V, {label}_N {vn:.4f} V: "
+            f"{how} {diff:.4f} V, less than the least swing of 4.1, {least} V)")
+
+
 def options(warn, currents):
     opts = (["warn=1"] if warn else []) + (["savecurrents"] if currents else [])
     return f".options {' '.join(opts)}" if opts else ""
@@ -91,7 +121,7 @@ def sweep(cell, corner, sources, extra, folder, name, end, steps):
 def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, check_state=True):
     """The operating point with CLK high (clk=1) or low, D high (d=1) or low,
     and the outputs' state q (Q_P high when q=1). Returns ({vector: value}, log).
-    check_state: the outputs must differ by half the stated swing the right way."""
+    check_state: the outputs must hold q (not_held)."""
     if clk and d != q:
         raise ValueError("a transparent latch has Q = D")
     hi, lo = cell.facts["d_high"], cell.facts["d_low"]
@@ -99,10 +129,9 @@ def op_state(cell, corner, clk, d, q, folder, name, warn=False, currents=False, 
     extra = f".nodeset v(qp)={qp} v(qn)={qn} v(q2p)={qp} v(q2n)={qn}\n" + options(warn, currents)
     last, log, raw = sweep(cell, corner, state_sources(clk, d, q, cell.facts), extra,
                            folder, name, 2, STEPS)
-    vqp, vqn = last["v(qp)"], last["v(qn)"]
-    margin = (hi - lo) / 2
-    if check_state and (vqp - vqn if q else vqn - vqp) < margin:
-        raise spice.SimError(f"{raw}: not in state q={q} (Q_P {vqp:.3f} V, Q_N {vqn:.3f} V)")
+    why = check_state and not_held("Q", q, last.get("v(qp)"), last.get("v(qn)"))
+    if why:
+        raise spice.SimError(f"{raw}: {why}")
     return last, log
 
 
@@ -145,14 +174,11 @@ def op_state_dff(cell, corner, clk, d, qm, q, folder, name, warn=False, currents
     last, log, raw = sweep(cell, corner, dff_state_sources(cell.facts, clk, d, qm, q),
                            options(warn, currents), folder, name, 3, DFF_STEPS)
     if check_state:
-        margin = (cell.facts["d_high"] - cell.facts["d_low"]) / 2
         for label, want, (pos, neg) in (("Q", q, ("Q_P", "Q_N")),
                                         ("QM", qm, (("Q2M", "c"), ("Q1M", "c")))):
             vp = last.get(cell.node_vector(cell.node(pos), "x1", bench.DUT_NODES).lower())
             vn = last.get(cell.node_vector(cell.node(neg), "x1", bench.DUT_NODES).lower())
-            if vp is None or vn is None:
-                raise spice.SimError(f"{raw}: no voltage of {label}")
-            if (vp - vn if want else vn - vp) < margin:
-                raise spice.SimError(f"{raw}: not in state {label}={want} "
-                                     f"({label}_P {vp:.3f} V, {label}_N {vn:.3f} V)")
+            why = not_held(label, want, vp, vn)
+            if why:
+                raise spice.SimError(f"{raw}: {why}")
     return last, log

@@ -3,7 +3,10 @@
 python3 -m checks.dcproof [--cell C] [--netlist N] [--names M] [--out D]
 For every point and every logic state, one ngspice DC operating point of
 the cell bench (benches/bench.py, reached by the continuation of
-benches/dcop.py), with .options warn=1 savecurrents. The latch's states:
+benches/dcop.py), with .options warn=1 savecurrents. Only resolved states
+are judged: an operating point that does not hold its wanted state (dcop's
+"Held": each output pair at least the least swing of 4.1 apart the wanted
+way; metastable or the wrong way) is an error naming its point and state. The latch's states:
 CLK high with D = Q high or low; CLK low with D high or low and the held Q
 high or low: six. The flip-flop's: CLK high (slave transparent, Q = QM)
 with D high or low and the held QM high or low; CLK low (master

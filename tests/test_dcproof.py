@@ -183,3 +183,81 @@ def test_overstressed_point_fails_on_both_witnesses(tmp_path):
     names = [h["name"] for h in cell.hbts]
     assert not figures.judge_dc_proof(recs, [label], states, names, soa)["pass"]
     assert not figures.judge_dc_proof(recs, [label], states, names, [])["pass"]
+
+
+# ---- resolved states only: the operating point must hold the wanted state
+# (benches/dcop.py "Held"): P - N (N - P for low) at least the least swing of 4.1
+LEAST = spec.section("4 figures")["swing_se"][0]
+LAST = spec.section("2 corners")["dc_proof_points"][-1]
+
+
+def test_least_swing_is_the_specifications():
+    assert LEAST == 0.250     # specification 4.1: single-ended swing 250 to 450 mV
+
+
+def planted(monkeypatch, values):
+    """dcop's sweep returns values as its last point, no ngspice run."""
+    monkeypatch.setattr(dcproof.dcop, "sweep",
+                        lambda *a, **kw: (dict(values), "", pathlib.Path("planted.raw")))
+
+
+@pytest.mark.parametrize("q, qp, qn, held", [
+    (1, 0.0, -LEAST, True), (1, 0.0, -LEAST + 1e-6, False),     # just at and just past the least swing
+    (0, -LEAST, 0.0, True), (0, -LEAST + 1e-6, 0.0, False),
+    (1, 0.0, -0.3, True), (0, -0.3, 0.0, True),                  # the stated levels
+    (1, -0.15, -0.15, False), (0, -0.15, -0.15, False),          # metastable: outputs equal
+    (1, -0.3, 0.0, False), (0, 0.0, -0.3, False),                # the wrong way
+    (1, float("nan"), -0.3, False), (1, 0.0, None, False),       # no number, no vector
+])
+def test_latch_state_check_threshold(monkeypatch, tmp_path, q, qp, qn, held):
+    cell = bench.Cell(bench.DEFAULT_NETLIST)
+    planted(monkeypatch, {k: v for k, v in (("v(qp)", qp), ("v(qn)", qn)) if v is not None})
+    if held:
+        dcproof.dcop.op_state(cell, LAST, 0, 1, q, tmp_path, "s")
+    else:
+        with pytest.raises(dcproof.spice.SimError, match=f"not in state Q={q}"):
+            dcproof.dcop.op_state(cell, LAST, 0, 1, q, tmp_path, "s")
+
+
+def plant_in_real_sweep(monkeypatch, target, vectors, how):
+    """The real sweeps, but in the run named target at the last proof point
+    the two vectors (P, N) are made equal (how 'metastable', both at their
+    mean) or swapped ('wrong')."""
+    real = dcproof.dcop.sweep
+
+    def sweep(cell, corner, sources, extra, folder, name, end, steps):
+        last, log, raw = real(cell, corner, sources, extra, folder, name, end, steps)
+        if name == target and corner == LAST:
+            p, n = (last[v] for v in vectors)
+            last = dict(last)
+            last[vectors[0]], last[vectors[1]] = ((p + n) / 2, (p + n) / 2) if how == "metastable" else (n, p)
+        return last, log, raw
+    monkeypatch.setattr(dcproof.dcop, "sweep", sweep)
+
+
+@pytest.mark.parametrize("how", ["metastable", "wrong"])
+def test_latch_unresolved_state_fails_the_dc_proof(monkeypatch, tmp_path, how):
+    """The latch holding Q low against D high at the last proof point, its
+    outputs planted equal or swapped: the DC proof fails naming that point
+    and state; every other state and every device value passes."""
+    cell = bench.Cell(bench.DEFAULT_NETLIST)
+    state = (0, 1, 0)
+    plant_in_real_sweep(monkeypatch, dcproof.state_name(state), ("v(qp)", "v(qn)"), how)
+    recs, soa, errors = dcproof.prove_point(cell, LAST, tmp_path)
+    label, st = dcproof.point_label(LAST), dcproof.state_label(*state)
+    assert len(errors) == 1 and errors[0].startswith(f"{label}, {st}: ") and "not in state Q=0" in errors[0], errors
+    others = [dcproof.state_label(*s) for s in dcproof.STATES if s != state]
+    names = [h["name"] for h in cell.hbts]
+    assert figures.judge_dc_proof(recs, [label], others, names, soa)["pass"]
+    assert not figures.judge_dc_proof(recs, [label], others + [st], names, soa)["pass"]
+
+
+def test_latch_metastable_state_fails_the_gate(monkeypatch, tmp_path):
+    """The same through the command: exit 1 and the gate's reason names it."""
+    plant_in_real_sweep(monkeypatch, "clk0_d1_q0", ("v(qp)", "v(qn)"), "metastable")
+    assert dcproof.main(["--out", str(tmp_path)]) == dcproof.EXIT_MISS
+    res = json.loads((tmp_path / "dcproof.json").read_text())
+    gate = res["gates"][0]
+    assert gate["verdict"] == "fail" and len(res["errors"]) == 1 and not res["misses"]
+    assert f"{dcproof.point_label(LAST)}, CLK low, D high, Q low: " in gate["reason"], gate["reason"]
+    assert "not in state Q=0" in gate["reason"]

@@ -814,3 +814,53 @@ def test_toggle_target_of_4_13_each_side_and_one_corner_missed(order):
     assert all(r["verdict"] == "met" for r in rows if r["name"].startswith("maximum toggle"))
     _, latch_rows, _ = figures.judge_benches(data, ["typical", "slow"], kind="latch")
     assert not [r for r in latch_rows if r["name"] == figures.TOGGLE_TARGET]
+
+
+# ---- the DC proof judges resolved states only: the master's output QM, the
+# inner pair, must hold its state as Q must (benches/dcop.py "Held")
+LAST = spec.section("2 corners")["dc_proof_points"][-1]
+
+
+def qm_vectors(cell):
+    """The raw vectors of QM_P and QM_N (Q2M's and Q1M's collectors), as dcop finds them."""
+    return tuple(cell.node_vector(cell.node((d, "c")), "x1", bench.DUT_NODES).lower() for d in ("Q2M", "Q1M"))
+
+
+@pytest.mark.parametrize("qm, qmp, qmn, held", [
+    (1, 0.0, -LEAST, True), (1, 0.0, -LEAST + 1e-6, False),     # just at and just past the least swing
+    (0, -LEAST, 0.0, True), (0, -LEAST + 1e-6, 0.0, False),
+    (1, -0.15, -0.15, False), (1, -0.3, 0.0, False),             # metastable, the wrong way
+    (1, float("nan"), -0.3, False),
+])
+def test_inner_pair_state_check_threshold(monkeypatch, tmp_path, qm, qmp, qmn, held):
+    """CLK high, D low, the slave transparent (Q = QM): Q at its stated levels,
+    QM planted; the check of QM alone decides."""
+    cell = bench.Cell(DFF, "cml_dff")
+    p, n = qm_vectors(cell)
+    qp, qn = (0.0, -0.3) if qm else (-0.3, 0.0)
+    values = {"v(qp)": qp, "v(qn)": qn, p: qmp, n: qmn}
+    monkeypatch.setattr(dcproof.dcop, "sweep", lambda *a, **kw: (values, "", pathlib.Path("planted.raw")))
+    if held:
+        dcproof.dcop.op_state_dff(cell, LAST, 1, 0, qm, qm, tmp_path, "s")
+    else:
+        with pytest.raises(dcproof.spice.SimError, match=f"not in state QM={qm}"):
+            dcproof.dcop.op_state_dff(cell, LAST, 1, 0, qm, qm, tmp_path, "s")
+
+
+@pytest.mark.parametrize("how", ["metastable", "wrong"])
+def test_inner_pair_unresolved_fails_the_dc_proof(monkeypatch, tmp_path, how):
+    """CLK high with D low and QM = Q high (the master holding against D) at the
+    last proof point, the real operating point with QM planted equal or
+    swapped: the DC proof fails naming that point and state, the rest passes."""
+    from tests.test_dcproof import plant_in_real_sweep
+    cell = bench.Cell(DFF, "cml_dff")
+    state = (1, 0, 1, 1)
+    plant_in_real_sweep(monkeypatch, dcproof.state_name(state), qm_vectors(cell), how)
+    recs, soa, errors = dcproof.prove_point(cell, LAST, tmp_path)
+    label, st = dcproof.point_label(LAST), dcproof.state_label(*state)
+    assert st == "CLK high, D low, QM high, Q high"
+    assert len(errors) == 1 and errors[0].startswith(f"{label}, {st}: ") and "not in state QM=1" in errors[0], errors
+    others = [l for l in WANT_LABELS if l != st]
+    names = [h["name"] for h in cell.hbts]
+    assert figures.judge_dc_proof(recs, [label], others, names, soa)["pass"]
+    assert not figures.judge_dc_proof(recs, [label], WANT_LABELS, names, soa)["pass"]

@@ -11,8 +11,13 @@ label). Limits come from spec/spec.yaml (Metal1 0.36 mA up to 0.36 um, then
 1 mA/um; Metal2 0.6 mA up to 0.30 um, then 2 mA/um; Via1 0.4 mA a cut; Cont
 0.3 mA a cut; rppd head 1.2 mA/um). The currents files for the error cases
 are in tests/cases/em/ (read by the shared reader benches.currents.read,
-then cross-checked by the gate); the latch run reads the main build
-(build/cml_latch) with tests/cases/em/cml_latch.currents.txt (written for the test, not simulated).
+then cross-checked by the gate; written by tests/cases/em/make_currents.py);
+the latch run reads the main build (build/cml_latch) with
+tests/cases/em/cml_latch.currents.txt (written for the test, not simulated).
+A currents file holds every DC proof point times every logic state of its
+cell (benches/currents.py): emcase is given the latch's six logic states
+here (the fixture emcase_states), and its files hold the states a test
+gives first, then no current in the others.
 The synthetic layouts drawn as the current-sized router draws (700 nm wires
 one track off their grid line, 2 x 2 via arrays in pads, node squares,
 stubs covering a terminal bar) check that overlapping shapes of one tree
@@ -23,13 +28,12 @@ import decimal
 import fractions
 import json
 import pathlib
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 import yaml
 
+from benches import bench, currents
 from checks import em
 from readers import spec
 from tests.built import need
@@ -111,11 +115,23 @@ class Case:
         return gds
 
 
+@pytest.fixture(autouse=True)
+def emcase_states(monkeypatch):
+    """The test cell emcase has the latch's logic states (benches/dcop.py)."""
+    monkeypatch.setitem(bench.FACTS, "emcase", {"name": "emcase", "kind": "latch"})
+
+
 def currents_file(tmp_path, states, name="currents.txt"):
     """A currents.txt of states [({(dev, term): amps}, {port: amps})], amps as
-    decimal strings; max lines the largest |value|."""
-    lines = ["cell emcase", "netlist emcase.spice", f"states {len(states)}"]
-    lines += [f"state {k} hbt_typ/res_typ/cap_typ_27C_VEE-3.3V s{k}" for k in range(1, len(states) + 1)]
+    decimal strings, then no current in each further state of every proof
+    point x logic state; max lines the largest |value|."""
+    points, logic = currents.wanted("emcase")
+    pairs = [(p, q) for p in points for q in logic]
+    zero = ({key: "0" for key in states[0][0]}, {p: "0" for p in states[0][1]})
+    states = states + [zero] * (len(pairs) - len(states))
+    lines = ["cell emcase", "netlist emcase.spice", f"points {' '.join(points)}",
+             f"logic {' '.join(logic)}", f"states {len(states)}"]
+    lines += [f"state {k} {p} {q}" for k, (p, q) in enumerate(pairs, 1)]
     for k, (terms, ports) in enumerate(states, 1):
         lines += [f"i {k} {d} {t} {a}" for (d, t), a in terms.items()]
         lines += [f"port {k} {p} {a}" for p, a in ports.items()]
@@ -680,7 +696,7 @@ def test_kcl_miss_names_the_net(tmp_path):
     r = gate(tmp_path, c, currents_file(tmp_path, [(state, {"A": "0.31e-3", "B": "-0.3e-3"})]))
     assert r["verdict"] == "fail"
     assert [p for p in r["problems"] if "KCL" in p] == \
-        [f"net A: KCL miss in state 1 (hbt_typ/res_typ/cap_typ_27C_VEE-3.3V s1): the currents of its terminals and port sum "
+        [f"net A: KCL miss in state 1 (hbt_typ/res_typ/cap_typ_27C_VEE-2.5V clk1_d1_q1): the currents of its terminals and port sum "
          f"to 1e-05 A, not 0 ({tmp_path / 'currents.txt'})"]
 
 
@@ -722,19 +738,22 @@ def test_worst_of_two_nets_in_either_order(tmp_path, order):
 
 @pytest.mark.parametrize("name, message", [
     # refused by the shared reader, benches.currents.read
-    ("truncated", "truncated.currents.txt:12: no end line (truncated?)"),
-    ("garbled", "garbled.currents.txt:9: '-0.3e-3x' is not a number"),
-    ("missing", "missing.currents.txt:7: state 2 has no i line for R1 2"),
-    ("badmax", "badmax.currents.txt:16: max R1 1 is 2.000000e-04, the largest |i| is 3.000000e-04"),
-    ("keyword", "keyword.currents.txt:15: unknown keyword 'prot'"),
-    ("twice", "twice.currents.txt:16: a second port line for B in state 2"),
+    ("truncated", "truncated.currents.txt:50: no end line (truncated?)"),
+    ("garbled", "garbled.currents.txt:47: '-0.3e-3x' is not a number"),
+    ("missing", "missing.currents.txt:11: state 2 has no i line for R1 2"),
+    ("badmax", "badmax.currents.txt:190: max R1 1 is 2.000000e-04, the largest |i| is 3.000000e-04"),
+    ("keyword", "keyword.currents.txt:53: unknown keyword 'prot'"),
+    ("twice", "twice.currents.txt:54: a second port line for B in state 2"),
     ("absent", "absent.currents.txt:0: cannot read"),
+    # the last state left out, the file otherwise whole (35 states)
+    ("incomplete", "incomplete.currents.txt:11: 1 of 6 points x 6 logic states missing: "
+                   "hbt_bcs/res_bcs/cap_bcs_-40C_VEE-3.3V clk0_d0_q0"),
     # read, then refused by the gate's own cross-checks against the schematic
-    ("unknown", "unknown.currents.txt:11: R9 2 is no device terminal of"),
-    ("unknownport", "unknownport.currents.txt:13: C is no port of emcase in"),
-    ("lacking", "lacking.currents.txt:6: no 'i' lines for R1 2, a device terminal of"),
-    ("lackingport", "lackingport.currents.txt:6: no 'port' lines for B, a port of emcase in"),
-    ("othercell", "othercell.currents.txt:3: cell cml_latch, not emcase"),
+    ("unknown", "unknown.currents.txt:49: R9 2 is no device terminal of"),
+    ("unknownport", "unknownport.currents.txt:51: C is no port of emcase in"),
+    ("lacking", "lacking.currents.txt:10: no 'i' lines for R1 2, a device terminal of"),
+    ("lackingport", "lackingport.currents.txt:10: no 'port' lines for B, a port of emcase in"),
+    ("othercell", "othercell.currents.txt:5: cell cml_latch, not emcase"),
 ])
 def test_bad_currents_file_fails_naming_file_and_line(tmp_path, name, message):
     c = Case()
@@ -766,19 +785,21 @@ def test_malformed_spec_entry_fails_naming_it(tmp_path, monkeypatch):
         r["problems"]
 
 
-def test_command_line_exit_codes(tmp_path):
+def test_command_line_exit_codes(tmp_path, capsys):
+    """em.main, in this process: emcase's logic states are this test file's."""
     c = Case()
     base(c, a_width=360)
     gds = c.write(tmp_path)
     for amps, rc in (("0.36e-3", 0), ("0.3601e-3", 1)):
         cur = currents_file(tmp_path, through_r1(amps))
-        p = subprocess.run([sys.executable, "-m", "checks.em", "--gds", gds, "--cell", "emcase",
-                            "--schematic", tmp_path / "emcase.spice", "--layout", tmp_path / "layout.txt",
-                            "--footprints", tmp_path / "footprints.txt", "--currents", cur,
-                            "--out-dir", tmp_path / "em"], cwd=ROOT, capture_output=True, text=True)
-        assert p.returncode == rc, p.stdout + p.stderr
-        assert p.stdout.startswith(f"electromigration emcase: {'PASS' if rc == 0 else 'FAIL'}\n")
-        assert "worst ratio" in p.stdout
+        code = em.main([str(a) for a in ["--gds", gds, "--cell", "emcase",
+                        "--schematic", tmp_path / "emcase.spice", "--layout", tmp_path / "layout.txt",
+                        "--footprints", tmp_path / "footprints.txt", "--currents", cur,
+                        "--out-dir", tmp_path / "em"]])
+        out = capsys.readouterr().out
+        assert code == rc, out
+        assert out.startswith(f"electromigration emcase: {'PASS' if rc == 0 else 'FAIL'}\n")
+        assert "worst ratio" in out
         written = json.loads((tmp_path / "em" / "em.json").read_text())
         assert written["gate"] == "electromigration" and written["verdict"] == ("pass" if rc == 0 else "fail")
 

@@ -91,8 +91,8 @@ TEST(Cli, UnroutableNet) {
 TEST(Cli, BadOrMissingCurrents) {
   auto d = tempDir();
   Files f;
-  f.currents = edited(f.currents, d, 9, "i 1 RA 2 -1.0e-03 A");
-  expectStopped(layout(f, d + "/out"), d + "/out", f.currents + ":9: expected cell, netlist, states, state, i, port");
+  f.currents = edited(f.currents, d, 11, "i 1 RA 2 -1.0e-03 A");
+  expectStopped(layout(f, d + "/out"), d + "/out", f.currents + ":11: expected cell, netlist, points, logic, states, state, i, port");
   f.currents = casePath("obst.currents");  // measured on another cell
   expectStopped(layout(f, d + "/out"), d + "/out",
                 "agil: " + casePath("obst.currents") + ": currents of cell obst, not of pairx");

@@ -294,19 +294,74 @@ TEST(Currents, Errors) {
   auto d = tempDir();
   const std::string src = casePath("pairx.currents");
   auto n = static_cast<int>(readAll(src).size());
-  auto f = edited(src, d, 8, "i 1 RA 1 1.0e-03x");
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: 1.0e-03x is not a current");
-  f = edited(src, d, 8, "i 3 RA 1 1.0e-03");
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: state 3 is not 1..2");
-  f = edited(src, d, 8, "current 1 RA 1 1.0e-03");
+  auto f = edited(src, d, 10, "i 1 RA 1 1.0e-03x");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":10: 1.0e-03x is not a current");
+  f = edited(src, d, 10, "i 3 RA 1 1.0e-03");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":10: state 3 is not 1..2");
+  f = edited(src, d, 10, "current 1 RA 1 1.0e-03");
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }),
-            f + ":8: expected cell, netlist, states, state, i, port, max, maxport or end, got 'current 1 RA 1 1.0e-03'");
-  f = edited(src, d, 9, "i 1 RA 1 1.0e-03");  // RA.1 twice in state 1 (RA.2 gone)
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":9: RA.1 given twice in state 1");
+            f + ":10: expected cell, netlist, points, logic, states, state, i, port, max, maxport or end, got 'current 1 RA 1 1.0e-03'");
+  f = edited(src, d, 11, "i 1 RA 1 1.0e-03");  // RA.1 twice in state 1 (RA.2 gone)
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":11: RA.1 given twice in state 1");
   f = edited(src, d, 0, "", n - 1);  // no end line
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n - 1) + ": no 'end' line (truncated file?)");
-  f = edited(src, d, 28, "max RA 1 0.9e-03");  // not the largest of 1.0 and 0.2 mA
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":28: terminal RA.1: max is not the largest |current| of its states");
-  f = edited(src, d, 8, "# RA.1 of state 1 left out");
+  f = edited(src, d, 30, "max RA 1 0.9e-03");  // not the largest of 1.0 and 0.2 mA
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":30: terminal RA.1: max is not the largest |current| of its states");
+  f = edited(src, d, 10, "# RA.1 of state 1 left out");
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": terminal RA.1: no value in state 1");
+}
+
+// pairx.currents lists one point and two logic states: its two states are
+// every pair of them. A file without one of the pairs is refused, naming it,
+// also when its states line and values agree with what it holds.
+std::string withoutState2(const std::string& dir) {
+  std::vector<std::string> kept;
+  for (auto& l : readAll(casePath("pairx.currents"))) {
+    if (l.rfind("state 2 ", 0) == 0 || l.rfind("i 2 ", 0) == 0 || l.rfind("port 2 ", 0) == 0) continue;
+    kept.push_back(l == "states 2" ? "states 1" : l);
+  }
+  std::string f = dir + "/one.currents";
+  writeAll(f, kept);
+  return f;
+}
+
+TEST(Currents, ListsAndStatesRead) {
+  Currents c = parseCurrents(casePath("pairx.currents"));
+  EXPECT_EQ(c.points, std::vector<std::string>({"test"}));
+  EXPECT_EQ(c.logic, std::vector<std::string>({"s1", "s2"}));
+}
+
+TEST(Currents, MissingStateIsNamed) {
+  auto d = tempDir();
+  const std::string src = casePath("pairx.currents");
+  auto f = withoutState2(d);  // the last state gone, max lines still those of both
+  auto e = errorOf([&] { parseCurrents(f); });
+  EXPECT_EQ(e, f + ":7: 1 of 1 points x 2 logic states missing: test s2");
+  f = edited(src, d, 9, "# state 2 left out");  // its values still there
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":7: 1 of 1 points x 2 logic states missing: test s2");
+  f = edited(src, d, 6, "logic s1 s2 s3");  // a third logic state listed and not held
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":7: 1 of 1 points x 3 logic states missing: test s3");
+  f = edited(src, d, 5, "points test other");  // a second point listed and not held
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }),
+            f + ":7: 2 of 2 points x 2 logic states missing: other s1, other s2");
+}
+
+TEST(Currents, StateLinesAgainstTheLists) {
+  auto d = tempDir();
+  const std::string src = casePath("pairx.currents");
+  auto f = edited(src, d, 9, "state 2 test s1");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":9: state 2: test s1 given twice");
+  f = edited(src, d, 9, "state 2 other s2");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":9: state 2: other is not on the 'points' line");
+  f = edited(src, d, 9, "state 2 test s3");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":9: state 2: s3 is not on the 'logic' line");
+  f = edited(src, d, 6, "logic s1 s2 s1");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":6: logic: s1 listed twice");
+  f = edited(src, d, 5, "# no points line");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: a state line before the 'points' and 'logic' lines");
+  auto lines = readAll(src);
+  lines.insert(lines.begin() + 6, "points test");
+  f = d + "/twice.currents";
+  writeAll(f, lines);
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":7: a second 'points' line");
 }

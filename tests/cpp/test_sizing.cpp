@@ -4,6 +4,7 @@
 // and currents (make runs before ctest).
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <climits>
 #include <functional>
 #include <map>
@@ -476,27 +477,27 @@ TEST(CurrentsMore, MoreErrors) {
   auto d = tempDir();
   const std::string src = casePath("pairx.currents");
   auto n = static_cast<int>(readAll(src).size());
-  auto f = edited(src, d, 8, "i 0 RA 1 1.0e-03");
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: state 0 is not 1..2");
-  f = edited(src, d, 6, "state 2 test s1");
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":6: state 2 out of order");
-  f = edited(src, d, 7, "# state 2 left out");
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": 1 state lines, 'states' says 2");
+  auto f = edited(src, d, 10, "i 0 RA 1 1.0e-03");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":10: state 0 is not 1..2");
+  f = edited(src, d, 8, "state 2 test s1");
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: state 2 out of order");
+  f = edited(src, d, 7, "states 3");  // every pair held, one state more announced
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": 2 state lines, 'states' says 3");
   auto lines = readAll(src);
   lines.push_back("i 1 RA 1 1.0e-03");
   f = d + "/after.currents";
   writeAll(f, lines);
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n + 1) + ": text after 'end'");
-  f = edited(src, d, 28, "max RA 1 1.1e-03");  // larger than every state's
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":28: terminal RA.1: max is not the largest |current| of its states");
-  f = edited(src, d, 28, "max RA 1 1.001e-03");  // 0.1 % off
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":28: terminal RA.1: max is not the largest |current| of its states");
-  f = edited(src, d, 28, "# no max line");
+  f = edited(src, d, 30, "max RA 1 1.1e-03");  // larger than every state's
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":30: terminal RA.1: max is not the largest |current| of its states");
+  f = edited(src, d, 30, "max RA 1 1.001e-03");  // 0.1 % off
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":30: terminal RA.1: max is not the largest |current| of its states");
+  f = edited(src, d, 30, "# no max line");
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": terminal RA.1: no max line");
   f = edited(src, d, 1, "max RZ 9 1.0e-03");
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":1: terminal RZ.9: a max line without values");
-  f = edited(src, d, 8, "i 1 RA 1 1e300t");  // finite as read, infinite once scaled
-  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":8: 1e300t is not a current");
+  f = edited(src, d, 10, "i 1 RA 1 1e300t");  // finite as read, infinite once scaled
+  EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":10: 1e300t is not a current");
   f = edited(src, d, 3, "# no cell line");
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":" + std::to_string(n) + ": no 'cell' or 'states' line");
 }
@@ -693,6 +694,25 @@ void routesSizedAndClean(const std::string& cell) {
 
 TEST(RouterSized, LatchRoutesSizedAndClean) { routesSizedAndClean("cml_latch"); }
 TEST(RouterSized, FlipFlopRoutesSizedAndClean) { routesSizedAndClean("cml_dff"); }
+
+// The main build's currents of the latch with their last state (the last
+// proof point, hbt_bcs -40 C VEE -3.3 V, the last logic state) left out, the
+// states line saying 35: the router's reader refuses it, naming that state.
+TEST(RouterSized, BuiltCurrentsWithoutTheirLastStateStop) {
+  auto d = tempDir();
+  std::vector<std::string> kept;
+  for (auto& l : readAll(rootPath("build/cml_latch/currents/currents.txt"))) {
+    if (l.rfind("state 36 ", 0) == 0 || l.rfind("i 36 ", 0) == 0 || l.rfind("port 36 ", 0) == 0) continue;
+    kept.push_back(l == "states 36" ? "states 35" : l);
+  }
+  ASSERT_EQ(std::count(kept.begin(), kept.end(), "states 35"), 1);
+  std::string f = d + "/currents.txt";
+  writeAll(f, kept);
+  auto e = errorOf([&] { parseCurrents(f); });
+  EXPECT_NE(e.find(": 1 of 6 points x 6 logic states missing: hbt_bcs/res_bcs/cap_bcs_-40C_VEE-3.3V clk0_d0_q0"),
+            std::string::npos) << e;
+  EXPECT_EQ(e.rfind(f + ":", 0), 0u) << e;
+}
 
 // ---- Router internals the tests may reach (router/router_impl.h)
 

@@ -140,7 +140,8 @@ maximum toggle rate as a divide-by-2 (Q_N fed to D, a sine clock); the DC
 proof in its eight states (CLK high with D high/low and QM = Q high/low;
 CLK low with D high/low, QM = D and Q high/low), each reached by a DC
 continuation that starts from a pulled, known slave state
-(benches/dcop.py) and checked to hold the wanted QM and Q.
+(benches/dcop.py) and checked to hold the wanted QM and Q (each pair at
+least the least swing of 4.1 apart, the wanted way).
 
 ## Gates (each fails `make` on a miss; checks/signoff.py runs them)
 1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run. A run that hung or crashed gave no verdict: it is run once more from scratch and named in the gate's row (drc.json "notes"); hung or crashed in both runs fails ("Kit runs" above; the same for LVS and extraction).
@@ -149,15 +150,15 @@ continuation that starts from a pulled, known slave state
 4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match.
 5. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md.
 6. Corners applied (checks/corners.py): every bench deck's three .lib sections, .temp and VEE source, and ngspice's own log ("Doing analysis at TEMP", the rail it printed), equal the corner of specification 2.2 or 2.3 the deck was written for; every corner and proof point has its decks.
-7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness.
+7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness. It judges resolved states only: each operating point must hold its wanted state, every output pair (the flip-flop's inner pair QM too) at least the least single-ended swing of 4.1 apart the wanted way (benches/dcop.py); a metastable point (outputs equal) or one the wrong way fails the proof naming its point and state (tests/test_dcproof.py, tests/test_dff.py).
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
-11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file: the gate fails naming it. The report prints the worst ratio and where.
+11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where.
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
-Limits, inclusive or not (tests hold each side): swing 250 to 450 mV, both ends in; tail current within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most their limit; toggle rate at or above its floor; V_CE strictly below 1.6 V; V_CE at least 0.40 V for a conducting HBT; I_C at most 3 mA x Nx; pair mismatch at most the tolerance. LVS has no tolerance of its own: the kit deck sets none, and KLayout's comparison tells a 1e-5 relative change apart and not a 1e-6 one (both sides are tests).
+Limits, inclusive or not (tests hold each side): swing 250 to 450 mV, both ends in; tail current within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most their limit; toggle rate at or above its floor; V_CE strictly below 1.6 V; V_CE at least 0.40 V for a conducting HBT; I_C at most 3 mA x Nx; a DC proof state's output pair at least the least swing (250 mV) apart the wanted way, exactly that is held; pair mismatch at most the tolerance. LVS has no tolerance of its own: the kit deck sets none, and KLayout's comparison tells a 1e-5 relative change apart and not a 1e-6 one (both sides are tests).
 
 ## The specification
 spec/ is a byte-for-byte copy of ../shared/spec (`make spec` makes it; it is committed), so a clone runs with nothing beside it. When ../shared/spec is there and differs, tests/test_readers.py fails and names the file. The checks and benches read it through readers/spec.py (version 2).
@@ -189,6 +190,10 @@ Beside the specification's list, tests/faults/em_route_narrowed.patch (on
 both cells) draws the longest two-track Metal2 wire of an emitter net one
 track wide: DRC and LVS still pass and the electromigration gate fails
 naming that net and Metal2 (tests/test_faults.py).
+tests/faults/currents_last_point_errors_dropped.patch makes the currents
+bench forget the last proof point's errors: with Q7's emitter current 1 %
+off there (a KCL miss), the patched bench still exits 2 and writes no
+currents.txt, its writer naming the state it lacks (tests/test_currents.py).
 
 ## Layout of the repository
 - `cells/<cell>/`: hand schematic (`.spice`, in the form the kit's LVS reads), symbolic placement (`.place`), Verilog model (`.v`).

@@ -15,7 +15,14 @@ everything a run writes for a cell (never committed).
    (ngspice operating points; the file format is in benches/currents.py's
    docstring), written to build/C/currents/currents.txt: the router sizes
    wires and vias for it, the electromigration gate judges the drawn GDS
-   with it.
+   with it. The file lists the proof points and the cell's logic states
+   (its `points` and `logic` lines) and must hold every pair of the two as
+   a state. The writer refuses rows without every pair; the Python reader
+   (benches.currents.read, the electromigration gate's) holds the points
+   line to spec.yaml, the logic line to benches/dcop.py's states of the
+   file's cell, and the state lines to both lines; the router's reader
+   (parsers/currents.cpp) reads neither spec.yaml nor dcop and holds the
+   state lines to the file's own two lines. Each names the states missing.
 4. `build/bin/agil layout --netlist cells/C/C.spice --place cells/C/C.place
    --template template/slice.tmpl --footprints build/C/footprints.txt
    --currents build/C/currents/currents.txt
