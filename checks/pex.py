@@ -1,13 +1,17 @@
 """Extraction gate: klayout-pex 2.5D on the cell's GDS; the extracted netlist
 keeps every schematic device (model and parameters) and every port.
 
-python3 -m checks.pex --gds G --schematic S --cell C --out-dir D
-Writes D/<cell>.pex.spice and D/pex.json; exits 1 on a miss.
+python3 -m checks.pex --gds G --schematic S --cell C --layout L --footprints F --out-dir D
+Writes D/<cell>.pex.spice (klayout-pex's, capacitance only), D/<cell>.rnet.txt
+(the resistor networks of the drawn metal, checks/rnet.py), D/<cell>.rc.spice
+(the two merged: the netlist the benches judge) and D/pex.json; exits 1 on a
+miss, naming the net where a network is at fault.
 klayout-pex runs the kit's LVS first; its verdict is read from its log.
 It runs with one thread, its own TMPDIR, a watchdog from the GDS's shape
 count, and once more after a hang or a crash (checks/kitrun.py).
-Wire resistance is not extracted (the RC modes stop on npn13G2 cells, see
-the kit notes): the netlist carries coupling capacitances only.
+klayout-pex's RC modes stop on npn13G2 cells (the kit notes), so its
+netlist carries coupling capacitances only; the wire resistance comes from
+KLayout's own pex module (checks/rnet.py) and is merged in.
 """
 import argparse
 import collections
@@ -17,7 +21,8 @@ import pathlib
 import shutil
 import sys
 
-from checks import gate, kitrun, lvs
+from checks import gate, kitrun, lvs, pins, rnet
+from checks.gdsnets import GdsError
 from readers import netlist
 from readers.kit import KitError, pdk_root
 
@@ -60,7 +65,35 @@ def lvs_matched(log_text):
     return "Congratulations! Netlists match." in log_text and "don't match" not in log_text
 
 
-def run(gds, schematic_path, cell, out_dir):
+def device_names(lvsdb, schematic):
+    """{extracted device X$n: the schematic's name}, from kpex's LVS database."""
+    return {"X" + k: v for k, v in lvs.device_map(lvsdb, schematic).items()}
+
+
+def wires(result, gds, schematic, cell, layout, footprints, out_dir):
+    """Wire resistance (checks/rnet.py): the networks of the drawn metal,
+    written and read back, merged into klayout-pex's netlist. result gets
+    the merged netlist (the one the benches judge), each net's largest
+    resistance from its anchor (pin, else first terminal) to a port, or the
+    problems, each naming its net."""
+    nws, problems = rnet.networks(gds, cell, schematic, layout, footprints)
+    result["problems"] += problems
+    if problems:
+        return
+    path = out_dir / f"{cell}.rnet.txt"
+    rnet.write_networks(nws, path)
+    nws = rnet.read_networks(path)
+    merged = out_dir / f"{cell}.rc.spice"
+    result["resistors"] = rnet.merge(result["netlist_c"], cell, result["names"], schematic, nws, merged)
+    result["networks"] = {}
+    for net, nw in nws.items():
+        port, ohms = nw.largest_from_anchor()
+        result["networks"][net] = {"anchor": nw.anchor, "furthest": port, "ohms": round(ohms, 4),
+                                   "resistors": len(nw.elements)}
+    result["netlist"] = str(merged)
+
+
+def run(gds, schematic_path, cell, out_dir, layout, footprints):
     out_dir = pathlib.Path(out_dir)
     result = {"gate": "extraction", "cell": cell, "tool": f"klayout-pex {KPEX_VERSION} --2.5D",
               "rc": RC_TECHNOLOGY,
@@ -96,14 +129,18 @@ def run(gds, schematic_path, cell, out_dir):
         result["problems"] += compare(schematic, extracted)
         # extracted device X$3 is layout device $3; name it as the schematic does
         lvsdb = list(work.glob(f"{cell}__{cell}/{cell}.lvsdb*"))
-        if len(lvsdb) == 1:
-            result["names"] = {"X" + k: v for k, v in lvs.device_map(lvsdb[0], schematic).items()}
+        if len(lvsdb) != 1:
+            raise KitError(f"kpex left {len(lvsdb)} .lvsdb files under {work}, not one: no device map")
+        result["names"] = device_names(lvsdb[0], schematic)
         result["devices"] = len(extracted.devices)
         result["couplings"] = len(extracted.caps)
         result["coupling_total_fF"] = round(sum(c[3] for c in extracted.caps) * 1e15, 3)
         shutil.copy(found[0], out_dir / f"{cell}.pex.spice")
-        result["netlist"] = str(out_dir / f"{cell}.pex.spice")
-    except (KitError, kitrun.KitRunError, netlist.NetlistError, OSError) as e:
+        result["netlist_c"] = str(out_dir / f"{cell}.pex.spice")
+        if not result["problems"]:
+            wires(result, gds, schematic_path, cell, layout, footprints, out_dir)
+    except (KitError, kitrun.KitRunError, rnet.RnetError, pins.PinsError, GdsError,
+            netlist.NetlistError, OSError) as e:
         result["problems"].append(str(e))
     if not result["problems"]:
         result["verdict"] = "pass"
@@ -116,10 +153,12 @@ def main(argv=None):
     ap.add_argument("--gds", required=True)
     ap.add_argument("--schematic", required=True)
     ap.add_argument("--cell", required=True)
+    ap.add_argument("--layout", required=True, help="build/C/layout.txt (device placement)")
+    ap.add_argument("--footprints", required=True, help="build/C/footprints.txt")
     ap.add_argument("--out-dir", required=True)
     a = ap.parse_args(argv)
     pathlib.Path(a.out_dir).mkdir(parents=True, exist_ok=True)
-    r = run(a.gds, a.schematic, a.cell, a.out_dir)
+    r = run(a.gds, a.schematic, a.cell, a.out_dir, a.layout, a.footprints)
     return gate.report(f"extraction {a.cell}", r)
 
 

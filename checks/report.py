@@ -130,9 +130,9 @@ def dff_table(s):
     return head + rows
 
 
-HEADER = ["Run: `{run}`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire",
-          "resistance) of the generated layout. Written by checks/signoff.py; every number",
-          "below is from that run.", ""]
+HEADER = ["Run: `{run}`, on the merged netlist of the generated layout: klayout-pex 2.5D",
+          "coupling capacitance and the resistor networks of the drawn metal (checks/rnet.py).",
+          "Written by checks/signoff.py; every number below is from that run.", ""]
 KIT_DFF = ("The kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q "
            "0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at "
            "1.2 V, as the kit notes give it)")
@@ -301,6 +301,34 @@ def em(cell, s):
     return lines
 
 
+def wires(s):
+    """Each net's largest resistance from its anchor (its pin, else its first
+    terminal) to a port, and every figure with and without wire resistance."""
+    pex = (s.get("results", {}) or {}).get("extraction") or {}
+    nets = pex.get("networks") or {}
+    lines = ["", "Wire resistance (checks/rnet.py: KLayout's pex module on Metal1-3 and Via1-2, "
+             "sheet and via resistances of the process specification's 2.13 and 2.14, "
+             "tech/wire_resistance.yaml), each net's largest resistance from its pin (or, "
+             "without one, its first terminal) to a port:", ""]
+    if not nets:
+        lines.append("- no networks in this run")
+    for net, n in nets.items():
+        lines.append(f"- {net}: {n['ohms']:.2f} ohm, {n['anchor']} to {n['furthest']} "
+                     f"({n['resistors']} resistor{'' if n['resistors'] == 1 else 's'})")
+    with_c = {(f["name"], f.get("corner")): f.get("value") for f in s.get("figures_c", []) or []}
+    lines += ["", "Each figure with wire resistance (judged) and on the capacitance-only netlist "
+              "(the same benches, not judged):", "",
+              "| figure | corner | with wire resistance | capacitance only | change |",
+              "|---|---|---|---|---|"]
+    for f in s.get("figures", []) or []:
+        v, c = f.get("value"), with_c.get((f["name"], f.get("corner")))
+        change = "-" if v is None or not c else f"{(v - c) / c * 100:+.1f} %"
+        lines.append(f"| {f['name']} | {f.get('corner')} | {'-' if v is None else f'{v:.4g}'} "
+                     f"{f.get('unit', '')} | {'-' if c is None else f'{c:.4g}'} {f.get('unit', '')} "
+                     f"| {change} |")
+    return lines
+
+
 def write(cell, s, path, latch_summary=None):
     """reports/<cell>.md from a sign-off summary s. The flip-flop's report sets
     it beside the latch (latch_summary: the latch's signoff.json)."""
@@ -311,7 +339,7 @@ def write(cell, s, path, latch_summary=None):
                                                      b.get("toggle") or {})
     else:
         lines += latch_table(s) + [""] + bench_statement((b.get("function") or {}).get("freq"))
-    lines += common(s) + em(cell, s)
+    lines += common(s) + wires(s) + em(cell, s)
     if area(s):
         lines += beside_dff(s, latch_summary) if cell == "cml_dff" else beside_latch(s)
     lines += pairs(s)

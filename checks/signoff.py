@@ -291,34 +291,47 @@ class Signoff:
     def extraction(self):
         out = self.build / "pex"
         return self.step("extraction", "checks.pex", ["--gds", self.gds, "--schematic", self.spice,
-                         "--cell", self.cell, "--out-dir", out], out / "pex.json")
+                         "--cell", self.cell, "--layout", self.layout, "--footprints",
+                         self.build / "footprints.txt", "--out-dir", out], out / "pex.json")
 
     # ---- the benches on the extracted netlist, then their judges
     def run_benches(self):
+        """The benches and the DC proof on the merged netlist (wire
+        resistance and capacitance): these are judged. Then the figure
+        benches once more on klayout-pex's capacitance-only netlist, for the
+        report's side-by-side table only (self.figures_c)."""
         pex = self.results.get("extraction") or {}
-        netlist = pex.get("netlist")
-        if pex.get("verdict") != "pass" or not netlist:
+        netlist, netlist_c = pex.get("netlist"), pex.get("netlist_c")
+        self.figures_c = []
+        if pex.get("verdict") != "pass" or not netlist or not netlist_c:
             return [row(b, False, "could not run: no extracted netlist")
                     for b in BENCHES + ["DC proof"]]
-        shutil.rmtree(self.build / "benches", ignore_errors=True)   # no stale decks
+        for folder in ("benches", "benches_c"):
+            shutil.rmtree(self.build / folder, ignore_errors=True)   # no stale decks
 
-        def bench(mod):
+        def bench(job):
+            mod, net, folder = job
             short = mod.split(".")[1]
-            out = self.build / "benches" / short
-            code = run([PY, "-m", mod, "--cell", self.cell, "--netlist", netlist,
+            out = self.build / folder / short
+            code = run([PY, "-m", mod, "--cell", self.cell, "--netlist", net,
                         "--names", self.build / "pex" / "pex.json", "--out", out],
-                       self.build / "logs" / f"{short}.txt")
-            return short, code, read_json(out / f"{short}.json")
+                       self.build / "logs" / f"{folder}_{short}.txt")
+            return short, folder, code, read_json(out / f"{short}.json")
 
-        mods = [f"benches.{b}" for b in BENCHES] + ["checks.dcproof"]
-        rows = []
+        jobs = [(f"benches.{b}", netlist, "benches") for b in BENCHES] + \
+               [("checks.dcproof", netlist, "benches")] + \
+               [(f"benches.{b}", netlist_c, "benches_c") for b in BENCHES]
+        rows, self.benches_c = [], {}
         with cf.ThreadPoolExecutor(max_workers=max(1, self.jobs // 2)) as pool:
-            for short, code, data in pool.map(bench, mods):
-                self.benches[short] = data
-                if data is None or data.get("error") or code not in (0, 1):
+            for short, folder, code, data in pool.map(bench, jobs):
+                ok = not (data is None or data.get("error") or code not in (0, 1))
+                if folder == "benches_c":
+                    self.benches_c[short] = data if ok else None
+                    continue
+                self.benches[short] = data if ok else None
+                if not ok:
                     rows.append(row(short if short != "dcproof" else "DC proof", False,
                                     f"could not run (exit {code}): {(data or {}).get('error', '')}"))
-                    self.benches[short] = None
                 elif short == "dcproof":
                     rows += [dict(g) for g in data.get("gates", [])]
         corners = list(spec.section("2 corners")["figure_corners"])
@@ -326,6 +339,7 @@ class Signoff:
         kind = facts["kind"]
         gates, self.figures, self.judged = figures.judge_benches(self.benches, corners, kind,
                                                                  facts["tails"])
+        _, self.figures_c, _ = figures.judge_benches(self.benches_c, corners, kind, facts["tails"])
         if self.cell in MODEL_CELLS:   # 4.3: C3's samples against the bit-level C++ model
             gates += dffmodel.judge(self.benches.get("function"), corners, self.build / "model")
         return rows + gates
@@ -376,7 +390,8 @@ def signoff(cell, build, jobs, runner=Signoff):
     summary = {"cell": cell, "run": report.run_id(), "gates": gates,
                "figures": getattr(s, "figures", []), "size_nm": size_of(s.layout),
                "pairs": s.pairs, "results": s.results, "benches": s.benches,
-               "judged": getattr(s, "judged", {}), "step_seconds": getattr(s, "times", {})}
+               "judged": getattr(s, "judged", {}), "step_seconds": getattr(s, "times", {}),
+               "figures_c": getattr(s, "figures_c", [])}
     ok, added = rollup(gates, required(cell))
     summary["gates"] = gates + added
     summary["verdict"] = "pass" if ok else "fail"

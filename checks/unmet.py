@@ -45,8 +45,9 @@ NOT_BUILT = [
     ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_dff.md only"),
     ("view", "cml_dff one-page datasheet (1.4)", "not built: reports/cml_dff.md holds the measured table"),
-    ("figure", "wire resistance in HBT cells (2.4)",
-     "klayout-pex 2.5D gives coupling capacitance only; its RC modes stop on npn13G2 (layer emwind_drw 33/0 missing from its technology data)"),
+    ("figure", "wire resistance at the temperature of each corner (2.4)",
+     "the networks use the process specification's 2.13 sheet resistance at its measuring "
+     "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
     ("step", "router length balancing (5.4)",
      "not built: pairs are matched by mirrored routing with track shifts where the mirror collides; "
      "no meanders are added, so a pair that routing alone cannot match fails the match gate"),

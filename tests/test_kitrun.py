@@ -128,7 +128,7 @@ def test_kpex_that_hangs_twice_fails_naming_it_with_one_thread(tmp_path, monkeyp
     exe.chmod(0o755)
     monkeypatch.setattr(pex, "KPEX", exe)
     r = pex.run(small_gds(tmp_path, "t1"), ROOT / "tests" / "cases" / "pex" / "schematic.spice", "t1",
-                tmp_path / "pex")
+                tmp_path / "pex", "layout.txt", "footprints.txt")
     assert r["verdict"] == "fail"
     assert any("klayout-pex gave no verdict in 2 runs: run 1 hung" in x for x in r["problems"])
     assert "--threads 1 " in r["command"] + " "

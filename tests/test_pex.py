@@ -44,7 +44,8 @@ def test_unknown_device_line_is_an_error(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    r = pex.run(tmp_path / "none.gds", CASES / "schematic.spice", "t1", tmp_path)
+    r = pex.run(tmp_path / "none.gds", CASES / "schematic.spice", "t1", tmp_path, "layout.txt",
+                "footprints.txt")
     assert r["verdict"] == "fail" and "no GDS" in r["problems"][0]
 
 
@@ -61,7 +62,7 @@ def t1_gds(tmp_path):
 def test_missing_kpex_fails(tmp_path, monkeypatch):
     gds = t1_gds(tmp_path)
     monkeypatch.setattr(pex, "KPEX", tmp_path / "no-kpex")
-    r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path)
+    r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path, "layout.txt", "footprints.txt")
     assert r["verdict"] == "fail" and "not installed" in r["problems"][0]
 
 
@@ -83,6 +84,7 @@ FAKE_KPEX = """#!/bin/sh
 out=""; while [ $# -gt 0 ]; do [ "$1" = --out-dir ] && out="$2"; shift; done
 mkdir -p "$out/t1__t1"
 cp "{netlist}" "$out/t1__t1/t1_k25d_pex_netlist.spice"
+touch "$out/t1__t1/t1.lvsdb"
 {log}
 """
 
@@ -99,7 +101,10 @@ def test_kpex_lvs_verdict_missing_or_failing_fails(tmp_path, monkeypatch, log, v
     exe.chmod(0o755)
     gds = t1_gds(tmp_path)
     monkeypatch.setattr(pex, "KPEX", exe)
-    r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path / "out")
+    # this test is about kpex's LVS verdict: its device map and the networks are stubbed
+    monkeypatch.setattr(pex, "device_names", lambda lvsdb, sch: {"X$1": "R1"})
+    monkeypatch.setattr(pex, "wires", lambda result, *a: result.update(netlist="merged"))
+    r = pex.run(gds, CASES / "schematic.spice", "t1", tmp_path / "out", "layout.txt", "footprints.txt")
     assert r["verdict"] == verdict, r["problems"]
     if words:
         assert any(words in p for p in r["problems"]), r["problems"]

@@ -500,3 +500,18 @@ def test_unmet_list_names_every_drive_variant_of_the_specification():
     for c in dv["cells"]:
         for suffix in dv["suffixes"]:
             assert len([r for r in rows if r.split()[0] == base[c] + suffix]) == 1, (c, suffix)
+
+
+def test_report_sets_each_figure_beside_its_capacitance_only_value():
+    s = {"figures": [{"name": "clk to q", "corner": "slow", "value": 11e-12, "unit": "s"},
+                     {"name": "tail current", "corner": "typical", "value": 0.96e-3, "unit": "A"}],
+         "figures_c": [{"name": "tail current", "corner": "typical", "value": 1.0e-3, "unit": "A"},
+                       {"name": "clk to q", "corner": "slow", "value": 10e-12, "unit": "s"}],
+         "results": {"extraction": {"networks": {"D_P": {"anchor": "pin", "furthest": "Q1.B",
+                                                          "ohms": 9.78, "resistors": 1}}}}}
+    text = "\n".join(report.wires(s))
+    assert "| clk to q | slow | 1.1e-11 s | 1e-11 s | +10.0 % |" in text
+    assert "| tail current | typical | 0.00096 A | 0.001 A | -4.0 % |" in text
+    assert "- D_P: 9.78 ohm, pin to Q1.B (1 resistor)" in text
+    s["figures_c"] = []
+    assert "| clk to q | slow | 1.1e-11 s | - s | - |" in "\n".join(report.wires(s))

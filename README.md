@@ -6,7 +6,8 @@ front ends beside a radiometer's correlator. Each cell is generated from a
 hand-written SPICE schematic, a symbolic placement file and one template of
 slice numbers, by a C++17 placer and grid router, assembled from the kit's
 own SG13_dev PCells in KLayout, and signed off with the kit's DRC and LVS,
-klayout-pex extraction and ngspice benches on the extracted netlist.
+klayout-pex extraction with the wire resistance of the drawn metal merged in,
+and ngspice benches on that extracted netlist.
 
 Built so far: the CML latch `cml_latch` (the specification's C2) and the
 master-slave flip-flop `cml_dff` (C3). Everything else of the specification
@@ -146,12 +147,35 @@ continuation that starts from a pulled, known slave state
 (benches/dcop.py) and checked to hold the wanted QM and Q (each pair at
 least the least swing of 4.1 apart, the wanted way).
 
+## Wire resistance (checks/rnet.py, specification 2.4)
+klayout-pex's RC modes stop on any cell with an npn13G2 (the kit notes), so
+the resistance comes from KLayout's own pex module: for every net of the
+hand schematic, the net's drawn Metal1-3 and Via1-2 (nets by KLayout's
+LayoutToNetlist with the kit's connectivity, the PCells' own metal
+included), ports at its pin label and at every device terminal's shape
+(footprints.txt, placed as layout.txt places the device), square counting.
+Sheet and via resistances are the target values of the kit's "SG13G2
+Process Specification" (Rev. 1.2), 2.13 (Metal1 110, Metal2 and Metal3 88
+mohm/sq) and 2.14 (Via1 and Via2 9 ohm a cut), in tech/wire_resistance.yaml;
+as 2.4 asks, every device corner uses them (the kit has one parasitic
+technology). The merged netlist hangs each device terminal on its own node
+of its net's network. klayout-pex's coupling capacitances are kept as they
+are, and each end is attached at its net's anchor: the pin of a port net,
+else the net's first device terminal in the hand schematic's order.
+The networks leave out the metals' temperature coefficients (2.13: 3400 to
+3500 ppm/K, by which the wires would be about a third more resistive at
+125 C than at 27 C; on the unmet list), the line width deltas of 2.13, and
+the capacitance along the wires (each net's capacitance sits at one node). With every resistance
+zero the merged netlist is the capacitance-only one again (a test runs
+both). reports/C.md lists each net's largest resistance from its anchor to
+a port, and every figure with and without wire resistance.
+
 ## Gates (each fails `make` on a miss; checks/signoff.py runs them)
 1. DRC: the kit's run_drc.py, full deck, --no_density: 0 items on the cell and on its 2 x 2 abutment arrays (second row flipped, rails shared), built from the cells' GDS as written (their PCells are not re-evaluated). A cell's sign-off builds the array of the cell with itself, and the pair array (A B, then B A flipped) with every cell before it in the list of built cells, checks/cells.py (cml_latch, then cml_dff; the Makefile's CELLS must be the same list, a test compares them): cml_latch's sign-off builds cml_latch|cml_latch, cml_dff's builds cml_dff|cml_dff and cml_latch|cml_dff, so each pair is checked once. The gate rows are "DRC array A|B"; a partner cell whose GDS or layout.txt is missing fails its pair's rows as could not run. A run that hung or crashed gave no verdict: it is run once more from scratch and named in the gate's row (drc.json "notes"); hung or crashed in both runs fails ("Kit runs" above; the same for LVS and extraction).
 2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on each of those arrays (rows "LVS array A|B"), against a flat schematic made from the hand schematics of its cells (a pair's from both) with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail, on the latch's array and on the cml_latch|cml_dff pair; the pair's LVS also fails when one cell's schematic has one device changed (a W, or two nets swapped).
 3. Pin labels (checks/pins.py, KLayout's LayoutToNetlist on the drawn metal, not the kit deck): every top-level label lands on metal, each interface port has exactly one label, no net carries two names, and the net under label X reaches every device terminal the schematic puts on X and none of another net's.
-4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match.
-5. Benches on the extracted netlist at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md.
+4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match. Then the wire resistance ("Wire resistance" below): each net's resistor network from the drawn metal, written to build/C/pex/C.rnet.txt, read back and merged into kpex's netlist as build/C/pex/C.rc.spice. The gate fails, naming the net, when a net's pin and terminals lie on more than one drawn net, a port got no node in its network, a network falls apart, or the network file is missing or garbled.
+5. Benches on the merged netlist (wire resistance and capacitance) at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md. The figure benches run a second time on kpex's capacitance-only netlist; the report sets each figure with and without wire resistance side by side (only the first is judged).
 6. Corners applied (checks/corners.py): every bench deck's three .lib sections, .temp and VEE source, and ngspice's own log ("Doing analysis at TEMP", the rail it printed), equal the corner of specification 2.2 or 2.3 the deck was written for; every corner and proof point has its decks.
 7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness. It judges resolved states only: each operating point must hold its wanted state, every output pair (the flip-flop's inner pair QM too) at least the least single-ended swing of 4.1 apart the wanted way (benches/dcop.py); a metastable point (outputs equal) or one the wrong way fails the proof naming its point and state (tests/test_dcproof.py, tests/test_dff.py).
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.

@@ -39,8 +39,11 @@ everything a run writes for a cell (never committed).
    DRC and LVS of the cell and of its abutment arrays, pin labels, LEF,
    kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
    router's match.txt, electromigration on the drawn GDS (checks/em.py, with
-   build/C/currents/currents.txt), extraction (klayout-pex 2.5D), then the benches on
-   the extracted netlist (they measure; checks/figures.py judges), the DC
+   build/C/currents/currents.txt), extraction (klayout-pex 2.5D, then the
+   resistor networks of the drawn metal merged in: checks/rnet.py, "Wire
+   resistance" below), then the benches on the merged netlist (they
+   measure; checks/figures.py judges) and the figure benches once more on
+   the capacitance-only netlist for the report, the DC
    proof and the check that every deck applied its corner; for the
    flip-flop also its samples against the C++ model (`agil dff-model`,
    checks/dffmodel.py). The benches get `--cell C` and the extraction's
@@ -70,6 +73,18 @@ everything a run writes for a cell (never committed).
   step`, which appends `<cell> <step> <seconds> <exit>` to build/times.txt;
   build/C/signoff.json holds each sign-off step's seconds (step_seconds);
   `make ci-time` reads both and build/pytest.xml.
+
+## Wire resistance (checks/rnet.py; build/C/pex/)
+    C.pex.spice   klayout-pex's netlist (devices and coupling capacitances)
+    C.rnet.txt    each net's resistor network (format in checks/rnet.py's docstring)
+    C.rc.spice    the two merged: every device terminal on its own node of its
+                  net's network, RW resistors, the capacitances at each net's anchor
+The networks come from KLayout's pex module (RNetExtractor, square counting)
+on each net's Metal1-3 and Via1-2, sub-cell metal included; ports: the pin
+label (a vertex port) and every device terminal's footprint shape (a
+polygon port). Resistances: tech/wire_resistance.yaml (the process
+specification's 2.13 and 2.14); a via's per-cut value is given to the
+module per area with the cut size of the kit's DRC deck.
 
 ## devices.txt
     device <pcell> <param>=<value> ...        e.g. device npn13G2 Nx=1 le=0.9u we=0.07u
