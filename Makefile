@@ -18,6 +18,10 @@ PYTEST_VER := 8.3.4
 XDIST_VER  := 3.6.1
 EXECNET_VER := 2.1.1
 KPEX_VER   := 0.6.12
+# the datasheets' page (checks/datasheet.py): matplotlib and what it pulls in
+# that the machine's Python does not have (numpy, pyparsing, python-dateutil)
+MPL_VER    := 3.11.2
+MPL_DEPS   := contourpy==1.3.3 cycler==0.12.1 fonttools==4.69.1 kiwisolver==1.5.1 pillow==13.0.0
 PY312      ?= /root/.pyenv/versions/3.12.1/bin/python
 JOBS       ?= 2
 # Cells whose inputs do not depend on each other build side by side, each
@@ -36,8 +40,8 @@ all: setup cells
 cells: $(CELLS)
 
 # ---- set-up: apt packages, the test venv, the klayout-pex venv, the C++ build
-APT_PKGS := build-essential cmake libboost-dev libboost-graph-dev libgtest-dev iverilog
-setup: $(BUILD)/.apt $(VENV)/.ok $(KPEX_VENV)/.ok $(AGIL)
+APT_PKGS := build-essential cmake libboost-dev libboost-graph-dev libgtest-dev iverilog poppler-utils
+setup: $(BUILD)/.apt $(VENV)/.ok $(VENV)/.plot $(KPEX_VENV)/.ok $(AGIL)
 
 $(BUILD)/.apt:
 	@mkdir -p $(BUILD)
@@ -48,6 +52,11 @@ $(BUILD)/.apt:
 $(VENV)/.ok: $(BUILD)/.apt
 	$(PY) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install -q pytest==$(PYTEST_VER) pytest-xdist==$(XDIST_VER) execnet==$(EXECNET_VER)
+	@touch $@
+
+# its own mark, so that a venv made before the datasheets gets it too
+$(VENV)/.plot: $(VENV)/.ok
+	$(VENV)/bin/python -m pip install -q matplotlib==$(MPL_VER) $(MPL_DEPS)
 	@touch $@
 
 $(KPEX_VENV)/.ok:
@@ -64,7 +73,7 @@ $(AGIL): $(BUILD)/.apt $(shell find parsers placer router writer agil -name '*.c
 # its own (TMPDIR under build/C/tmp): the library writes into it while it
 # loads, and cells build side by side (checks/kitrun.py).
 define CELL_RULES
-$(1): $(BUILD)/$(1)/signoff.ok
+$(1): $(BUILD)/$(1)/datasheet.pdf
 
 $(BUILD)/$(1)/devices.txt: cells/$(1)/$(1).spice $(AGIL)
 	@mkdir -p $$(@D)
@@ -92,6 +101,13 @@ $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml $(KPEX_VENV)/.ok
 	$(call TIMED,$(1),signoff) $(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
 	@touch $$@
+
+# the one-page datasheet from what the sign-off wrote (signoff.json, the GDS,
+# the delay bench's raw files), read back before it is kept
+$(BUILD)/$(1)/datasheet.pdf: $(BUILD)/$(1)/signoff.ok checks/datasheet.py checks/report.py $(VENV)/.plot
+	@mkdir -p $(BUILD)/$(1)/tmp/datasheet
+	TMPDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/datasheet MPLCONFIGDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/datasheet \
+	  $(call TIMED,$(1),datasheet) $(VENV)/bin/python -m checks.datasheet --cell $(1) --build $(BUILD)/$(1) --out $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS

@@ -41,10 +41,8 @@ NOT_BUILT = [
     ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
     ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_latch.md only"),
-    ("view", "cml_latch one-page datasheet (1.4)", "not built: reports/cml_latch.md holds the measured table"),
     ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_dff.md only"),
-    ("view", "cml_dff one-page datasheet (1.4)", "not built: reports/cml_dff.md holds the measured table"),
     ("figure", "wire resistance at the temperature of each corner (2.4)",
      "the networks use the process specification's 2.13 sheet resistance at its measuring "
      "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
@@ -91,6 +89,16 @@ def figure_rows(build):
     return rows
 
 
+def datasheet_rows(build):
+    """1.4: a built cell whose datasheet (build/C/datasheet.pdf, made by
+    `make` after its sign-off and read back by checks/datasheet.py) is not
+    in this build."""
+    build = pathlib.Path(build)
+    return [("view", f"{cell} one-page datasheet (1.4)",
+             f"no {build / cell / 'datasheet.pdf'} in this build (`make` writes it after the sign-off)")
+            for cell in BUILT.values() if not (build / cell / "datasheet.pdf").is_file()]
+
+
 def ci_time_rows(runs_file=None):
     """6.4: the newest clean-clone run of .ci/run on the specification's
     core count (reports/ci-runs.tsv, checks/citime.py) against its limit."""
@@ -115,7 +123,7 @@ def ci_time_rows(runs_file=None):
 
 
 def rows(build):
-    return [*NOT_BUILT, *figure_rows(build), *ci_time_rows()]
+    return [*NOT_BUILT, *datasheet_rows(build), *figure_rows(build), *ci_time_rows()]
 
 
 def main(argv=None):

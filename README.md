@@ -18,7 +18,9 @@ is on the unmet list that every run prints (`make unmet`).
     make test    # set-up and the main job, then the C++ and Python tests and the unmet list
 
 Both install what they use first (`make setup`): apt packages (cmake, Boost
-Graph, GoogleTest, Icarus Verilog), a venv with pytest and pytest-xdist, and
+Graph, GoogleTest, Icarus Verilog, poppler-utils), a venv with pytest,
+pytest-xdist and matplotlib 3.11.2 (for the datasheets; what it pulls in that
+the machine's Python lacks is pinned beside it in the Makefile), and
 klayout-pex 0.6.12 in a Python 3.12 venv. `.ci/run` calls `make test`.
 Each C++ test has a ctest limit of 60 s (CMakeLists.txt, AGIL_TEST_TIMEOUT;
 the slowest takes about 5 s): a test that reaches it fails as a time-out,
@@ -34,6 +36,37 @@ times measured on clean clones (`python3 -m checks.citime clone --cores
 0,1`): a benchmark, not a timed test. The specification's limit is 60
 minutes on two cores (6.4); the newest two-core run is on the unmet list
 when it is over that, failed, or was never measured.
+
+## What a built cell ships (specification 1.4)
+| view | where | made by |
+|---|---|---|
+| hand-written SPICE schematic | cells/C/C.spice | hand |
+| symbolic placement | cells/C/C.place | hand |
+| Verilog model | cells/C/C.v | hand |
+| layout | build/C/C.gds (not committed) | `make`: agil, then klayout/assemble.py |
+| LEF | lef/C.lef (committed) | klayout/lef.py; the sign-off regenerates it and compares |
+| measured table | reports/C.md (committed) | the sign-off (checks/report.py) |
+| one-page datasheet | build/C/datasheet.pdf (not committed) | `make`, after the sign-off (checks/datasheet.py) |
+| Liberty | not built | on the unmet list |
+
+## The datasheet (checks/datasheet.py)
+One A4 landscape page (297 x 210 mm) a cell, made from what the sign-off
+wrote, nothing measured again: the run that made it (signoff.json "run") and
+its verdict; pins with their direction (the Verilog model's header) and
+interface levels, the bias (tail current, the VB mirror reference) and the
+figure corners (benches/bench.py's facts, spec.yaml); the measured table at
+both corners, the rows checks/report.py makes from the same signoff.json for
+reports/C.md, cell for cell; the area as the report gives it; a picture of
+build/C/C.gds as written (KLayout's Python module with the kit's sg13g2.lyp,
+no PCell re-evaluation); and the delay bench's transients at both corners
+(differential D, CLK and Q from build/C/benches/delay/{typical,slow}/delay.raw,
+the waveforms the table's CLK->Q and D->Q are measured on). The step reads
+the page back (pdfinfo, pdftotext) and keeps it only when it has one page and
+each corner's line of its table holds the report row's numbers, units and
+rounding in order; tests/test_datasheet.py does the same against the report
+written again from build/C/signoff.json, and plants a page with one number
+changed and a page of two (pdfunite) that must fail. The step takes about
+3 s a cell (build/times.txt, step "datasheet").
 
 ## Kit runs: one thread each, a temporary folder each, a watchdog
 Every run of a kit KLayout deck (DRC main and maximal, LVS) and of
@@ -233,4 +266,4 @@ currents.txt, its writer naming the state it lacks (tests/test_currents.py).
 - `spec/`: the specification, copied from ../shared/spec by `make spec`.
 - `docs/flow.md`: the steps and the files between them.
 - `tests/`: pytest and GoogleTest; `tests/faults/` the fixed fault list as patches.
-- `lef/`, `reports/`: committed views and measured tables.
+- `lef/`, `reports/`: committed views and measured tables; the datasheets are build/<cell>/datasheet.pdf (not committed).

@@ -51,6 +51,12 @@ everything a run writes for a cell (never committed).
    a device or an inner net by its schematic name. Each step writes
    a JSON verdict in its run folder under build/C; build/C/signoff.json and
    reports/C.md sum them up.
+7. `build/venv/bin/python -m checks.datasheet --cell C --build build/C --out build/C/datasheet.pdf`
+   the one-page datasheet (A4 landscape) from build/C/signoff.json, build/C/C.gds
+   and the delay bench's raw files build/C/benches/delay/{typical,slow}/delay.raw
+   (README, "The datasheet"); read back with pdfinfo and pdftotext before it
+   is kept: one page, each corner's table line the report row's numbers.
+   Exit 0 written, 1 the read-back failed, 2 could not make it (no file kept).
 
 ## Kit runs, temporary folders and step times
 - Every run of the kit's run_drc.py, run_lvs.py and of klayout-pex goes
@@ -65,8 +71,9 @@ everything a run writes for a cell (never committed).
   KLayout running, and the kit's PCell library writes `<module>_pre.py`
   into the temporary folder while it loads, so processes sharing one race
   on it (README, "Kit runs").
-- The Makefile's footprint and assembly steps run with TMPDIR in
-  `build/C/tmp/<step>`; each sign-off step with TMPDIR in
+- The Makefile's footprint, assembly and datasheet steps run with TMPDIR in
+  `build/C/tmp/<step>` (the datasheet step loads no PCell library, and its
+  matplotlib cache, MPLCONFIGDIR, goes there too); each sign-off step with TMPDIR in
   `build/C/tmp/<its log's name>`; each test in its own tmp_path
   (tests/conftest.py).
 - Every Makefile step of a cell runs through `python3 -m checks.citime
