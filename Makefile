@@ -27,10 +27,10 @@ MAKEFLAGS  += -j$(JOBS)
 # time of every step of every cell (`make ci-time` prints them).
 TIMED       = $(PY) -m checks.citime step --log $(BUILD)/times.txt --cell $(1) --step $(2) --
 
-.PHONY: all setup test cells unmet clean spec ci-time $(CELLS)
+.PHONY: all setup test cells block unmet clean spec ci-time $(CELLS)
 .DELETE_ON_ERROR:
 
-all: setup cells
+all: setup cells block
 	@$(PY) -m checks.unmet --build $(BUILD)
 
 cells: $(CELLS)
@@ -98,6 +98,28 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # (checks/cells.py), from that cell's GDS and layout.txt.
 $(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
 
+# ---- the block of specification 6.2 (checks/block.py, blocks/), after every
+# cell's sign-off: OpenROAD places, powers and routes blocks/$(BLOCK).v
+# (route: the DEF, its log and the DEF read against the Verilog), KLayout
+# merges the DEF with the cells' GDS (merge), then DRC, LVS, the rails'
+# electromigration and the pairs' lengths (signoff: build/block/signoff.json,
+# reports/block.md). Each step fails make on a failed gate.
+BLOCK      := cml_shiftreg_div2
+BLOCK_DIR  := $(BUILD)/block
+block: $(BLOCK_DIR)/signoff.ok
+
+$(BLOCK_DIR)/$(BLOCK).def: blocks/$(BLOCK).v blocks/$(BLOCK).tcl lef/agil_site.lef \
+    $(foreach c,$(CELLS),lef/$(c).lef $(BUILD)/$(c)/signoff.ok) checks/block.py readers/lefdef.py
+	@mkdir -p $(@D)
+	$(call TIMED,block,route) $(PY) -m checks.block route --build $(@D)
+
+$(BLOCK_DIR)/$(BLOCK).gds: $(BLOCK_DIR)/$(BLOCK).def klayout/merge_def.py
+	$(call TIMED,block,merge) $(PY) -m checks.block merge --build $(@D)
+
+$(BLOCK_DIR)/signoff.ok: $(BLOCK_DIR)/$(BLOCK).gds spec/spec.yaml
+	$(call TIMED,block,signoff) $(PY) -m checks.block signoff --build $(@D) --jobs $(JOBS)
+	@touch $@
+
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)
 
@@ -113,7 +135,7 @@ spec:
 # The unmet list is printed whatever the tests say; the tests' status is the
 # exit. pytest runs its tests on $(JOBS) workers (pytest-xdist) and writes
 # every test's time to build/pytest.xml for `make ci-time`.
-test: setup cells
+test: setup cells block
 	@status=0; \
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS) || status=1; \
 	$(VENV)/bin/python -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/pytest.xml || status=1; \
@@ -128,4 +150,4 @@ ci-time:
 	$(PY) -m checks.citime report --build $(BUILD) --out reports/ci-time.md
 
 clean:
-	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/cmake $(BUILD)/bin
+	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BLOCK_DIR) $(BUILD)/cmake $(BUILD)/bin

@@ -71,7 +71,7 @@ import pathlib
 import sys
 
 from checks import gate
-from checks.gdsnets import METALS, VIAS, GdsError, Nets
+from checks.gdsnets import GdsError, Nets
 from readers import spec
 
 GATE = "match (drawn)"
@@ -217,7 +217,7 @@ def terminals(nets, net, what):
     polygons a sub-cell via joins are one terminal."""
     import klayout.db as db
     polys = []   # (metal, polygon)
-    for metal in METALS:
+    for metal in nets.metals:
         region = db.Region()
         for p in sub_cell_region(nets, net, metal):
             region.insert(p)
@@ -228,7 +228,7 @@ def terminals(nets, net, what):
         while parent[i] != i:
             i = parent[i]
         return i
-    for via, (_ld, lo, hi) in VIAS.items():
+    for via, (_ld, lo, hi) in nets.vias.items():
         for cut in sub_cell_region(nets, net, via):
             hit = [i for i, (m, p) in enumerate(polys)
                    if m in (lo, hi) and db.Region(p).interacting(db.Region(cut)).count()]
@@ -326,10 +326,10 @@ def leg(nets, name, label_metal, lp, net, start=None):
     that cannot be measured. start: the start terminal's point of an inner
     pair (lp is then that point, not a label)."""
     g = Graph()
-    wires = {m: boxes_of(nets.shapes(net, m, False), f"net {name} {m}") for m in METALS}
+    wires = {m: boxes_of(nets.shapes(net, m, False), f"net {name} {m}") for m in nets.metals}
     lines = {m: [centreline(b) for b in bs] for m, bs in wires.items()}
-    points = {m: set() for m in METALS}   # every node on a layer's centrelines
-    for m in METALS:
+    points = {m: set() for m in nets.metals}   # every node on a layer's centrelines
+    for m in nets.metals:
         for (x0, x1), (y0, y1) in lines[m]:
             points[m] |= {(x0, y0), (x1, y1)}
         bs = wires[m]
@@ -351,7 +351,7 @@ def leg(nets, name, label_metal, lp, net, start=None):
                 g.edge(node, (metal, *q), l1(c, q), l1(c, q))
                 n += 1
         return n
-    for via, (_ld, lo, hi) in VIAS.items():
+    for via, (_ld, lo, hi) in nets.vias.items():
         for x0, y0, x1, y1 in boxes_of(nets.shapes(net, via, False), f"net {name} {via}"):
             c = ((x0 + x1) / 2, (y0 + y1) / 2)
             attach((via, *c), lo, c)
@@ -394,7 +394,7 @@ def leg(nets, name, label_metal, lp, net, start=None):
         entries.append((label, ends))
     if start is not None and not g.adj[src]:
         raise MatchError(f"net {name}: the start terminal at {start} meets no top-cell wire")
-    for m in METALS:   # cut every segment at the nodes on it
+    for m in nets.metals:   # cut every segment at the nodes on it
         for (x0, x1), (y0, y1) in lines[m]:
             on = sorted(p for p in points[m] if x0 <= p[0] <= x1 and y0 <= p[1] <= y1)
             for p, q in zip(on, on[1:]):

@@ -64,8 +64,13 @@ NOT_BUILT = [
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
      "the cells not drawn yet have none"),
-    ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
-    ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),
+    ("block", "6.2 OpenSTA reads the row cells' Liberty",
+     "no Liberty yet (issue 9); the rest of 6.2, the OpenROAD block cml_shiftreg_div2 of every "
+     "built row cell and its merged GDS through 5.2 and 5.3, is built and signed off by "
+     "checks/block.py: its failed gates and unmet figures are rows of this list"),
+    ("block", "block timing (6.3): needs the Liberty files (issue 9)",
+     "no SDC from spec.yaml 6.3 (clock, derates, limits, corner-RC pairs), no slack per corner; "
+     "checks/block.py timing() is the hook"),
 ]
 
 
@@ -114,8 +119,17 @@ def ci_time_rows(runs_file=None):
     return []
 
 
+def block_rows(build):
+    """The block's sign-off (checks/block.py): missing, it is a row; its failed
+    gates and unmet figures come with the cells' (figure_rows)."""
+    if not (pathlib.Path(build) / "block" / "signoff.json").is_file():
+        return [("run", "block sign-off (6.2)",
+                 "no build/block/signoff.json: the block was not signed off, nothing of it counts as met")]
+    return []
+
+
 def rows(build):
-    return [*NOT_BUILT, *figure_rows(build), *ci_time_rows()]
+    return [*NOT_BUILT, *figure_rows(build), *block_rows(build), *ci_time_rows()]
 
 
 def main(argv=None):

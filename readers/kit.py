@@ -27,6 +27,16 @@ def lvs_script():
     return klayout_tech() / "tech" / "lvs" / "run_lvs.py"
 
 
+def tech_lef():
+    """The kit's technology LEF (layers, vias, rules; no site)."""
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+
+def layer_map():
+    """The kit's LEF/DEF layer map for KLayout (pins and their labels included)."""
+    return klayout_tech() / "tech" / "sg13g2.map"
+
+
 def ngspice_models():
     return pdk_root() / "libs.tech" / "ngspice" / "models"
 

@@ -9,12 +9,14 @@ own SG13_dev PCells in KLayout, and signed off with the kit's DRC and LVS,
 klayout-pex extraction with the wire resistance of the drawn metal merged in,
 and ngspice benches on that extracted netlist.
 
-Built so far: the CML latch `cml_latch` (the specification's C2) and the
-master-slave flip-flop `cml_dff` (C3). Everything else of the specification
-is on the unmet list that every run prints (`make unmet`).
+Built so far: the CML latch `cml_latch` (the specification's C2), the
+master-slave flip-flop `cml_dff` (C3), and the block `cml_shiftreg_div2` of
+both (6.2, without its timing): placed and routed by OpenROAD, merged with
+the cells' GDS and signed off with the kit's DRC and LVS. Everything else of
+the specification is on the unmet list that every run prints (`make unmet`).
 
 ## Two commands (a fresh machine: Debian with the kit in $PDK_ROOT)
-    make         # the main job: set-up, then every cell from source through its sign-off gates
+    make         # the main job: set-up, then every cell from source through its sign-off gates, then the block
     make test    # set-up and the main job, then the C++ and Python tests and the unmet list
 
 Both install what they use first (`make setup`): apt packages (cmake, Boost
@@ -73,7 +75,7 @@ klayout-pex goes through checks/kitrun.py:
 | VEE and GND rails | Metal1, 2.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail; 2.5 mA at the process specification's 1 mA/um for Metal1 (2.15): the flip-flop draws 2.02 mA from each rail at its worst proof point (build/cml_dff/currents), more than a 1.5 um rail's 1.5 mA |
 | VB rail | its own Metal3 track at y = 2.0 um, 0.5 um wide, full cell width | the bias never shares a supply rail; abutting cells chain it |
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
-| LEF site | AGILSite, 0.5 x 21.0 um | the routing grid by the slice height |
+| LEF site | AGILSite, 0.5 x 21.0 um, SYMMETRY X | the routing grid by the slice height; lef/agil_site.lef, written from this template (`python3 -m checks.block site`) and held to it by the block's gate "site LEF"; rows flip about X and share a rail |
 | em_margin_pct | 110 | wires and vias are sized for 110 % of the largest DC current they carry (docs/flow.md, "Wires sized for their current"): wire resistance, not yet in the extraction, moves the DC currents by a few percent (on the latch's tail by -5 %, ../shared/kit-notes.md), and an array's cuts do not share evenly |
 | substrate taps | one ptap1 in every cell, tied to VEE | the npn13G2 substrate ring has no metal; sub! reaches VEE only through a ptap1 |
 
@@ -96,7 +98,92 @@ carries, 2.5 mA on GND and on VEE (even if one strap fed them all): a strap
 beside every flip-flop, or after every two latches (2.02 mA). VB carries
 base currents only: 1.0 mA is about 240 latches or 120 flip-flops between
 straps. The straps themselves (TopMetal1, 15 mA/um) belong to the block
-(6.2), which is not built yet.
+("The block" below): its gate judges its rails by the cells' taps, not by
+whole cells.
+
+## The block (specification 6.2; checks/block.py, blocks/)
+`blocks/cml_shiftreg_div2.v`, hand-written: the flip-flop `u_ff` (D to S),
+the lock-up latch `u_lock` (S to Q, its clock pins swapped: transparent
+while CLK is low, so Q follows half a period later) and the divide-by-2
+`u_div` (a flip-flop whose D is its own Q_N, out on DIV): every built row
+cell, every pin connected (a gate checks both against checks/cells.py and
+the cells' Verilog models). A cell that lands joins the block and the list.
+
+`make` builds it after every cell's sign-off, in three timed steps (block
+route, merge, signoff in build/times.txt):
+1. route: `openroad -exit blocks/cml_shiftreg_div2.tcl` through
+   `python3 -m checks.block route` (one thread, its own session, a watchdog
+   of 600 s). The script reads the kit's technology LEF where it lies under
+   PDK_ROOT, then lef/agil_site.lef, then the cells' LEFs and the Verilog;
+   two rows of AGILSite in a 125 x 42 um core (die 145 x 84 um, the core's
+   lower edge 21 um up); the template's 0.5 um track grid on Metal1-5;
+   pdngen with GND as power and VEE as ground: Metal1 followpins 2.5 um
+   over the cells' rails and TopMetal1 straps 2.2 um wide, GND and VEE
+   alternating, 10 um from one strap of a net to the next, via stacks from
+   Metal1 to TopMetal1 (a 2 x 2 TopVia1 array on each rail), the straps
+   running to the die edge as the block's GND and VEE pins; block pins by
+   place_pins (Metal2 and Metal3); global placement at density 0.8 (0.6
+   warned and diverged on three cells), detailed placement,
+   check_placement; global route; detailed route on Metal2-Metal5 with
+   `-min_access_points 1` and at most 64 iterations, its DRC report
+   written; write_def. The step fails on any ERROR line and on any WARNING
+   whose code it does not list with why (checks/block.py, KNOWN_WARNINGS:
+   ORD-2011 and GRT-0300, no Liberty yet; DRT-0349, a rule of the kit's
+   technology LEF the router skips), on a crash, hang or non-zero exit, a
+   log that does not reach the script's last line, router violations, a
+   DEF that is missing, garbled or different from the Verilog, and an
+   unrouted signal net.
+2. merge: klayout/merge_def.py, KLayout's LEF/DEF reader with the kit's
+   sg13g2.map, the cells' layouts from their stored GDS only (never the
+   LEF's geometry, never re-evaluated: plain Python without the kit
+   library), the DEF's vias drawn into the top cell; a self-check holds
+   every instance to its DEF component and every cell, flattened, to its
+   GDS as written.
+3. signoff: the gates site LEF, block netlist, OpenROAD, DRC block (the
+   kit's run_drc.py as for the cells, 0 items), LVS block (the kit's
+   run_lvs.py, strict ports, against the Verilog written as SPICE: each
+   cell's hand schematic a subcircuit with the substrate sub! as an added
+   last port, since the cells extracted from layout carry one),
+   electromigration (block) and pairs measured; build/block/signoff.json
+   and reports/block.md.
+
+Two findings on the way, in trial runs of the block: the kit's technology
+LEF leaves USEMINSPACING OBS at LEF's default (ON), under which the
+detailed router kept only the least spacing to the cells' obstructions and
+drew a wire 0.225 um from a wide Metal2 obstruction (4 M2.e items of the
+kit's DRC); lef/agil_site.lef sets it OFF and the DRC gives 0 items. And
+the cells' full-width Metal3 VB pins made pin access take 86 s of an 89 s
+run (a 200 x 84 um die); `-min_access_points 1` brought it to 15 s with the
+cells' LEFs unchanged.
+
+Electromigration of the block's power wiring (5.7): a rail between two
+straps carries at most what the cells' taps in between draw (the rail-net
+terminals of each hand schematic: load heads on GND, tail-resistor heads
+and the tap on VEE, placed by the cell's layout.txt, with their currents in
+every state from the cell's currents file), per cell the largest sum over
+its states, summed over the cells of both rows that share the rail; a tap
+under a strap counts on both sides. The gate judges every such stretch
+(Metal1, 2.5 mA), every strap's via stack, every strap and every signal
+route; checks/block.py's rails() has every rule. Straps every 10 um: a
+stretch with the half straps beside it spans 12.2 um, less than the 15 um
+between a flip-flop's master and slave load heads. In the run of
+reports/block.md the worst stretch carries 2.019 mA of 2.5 mA, drawn by two
+cells (u_ff below and u_lock above the shared GND rail), and no stretch of
+any rail has more than two cells.
+
+The pairs: OpenROAD routes every net on its own, so the legs of a pair
+differ (in the run of reports/block.md from 3 um, S inside the shift
+register, to 48 um, the clock); each pair is measured on the block GDS
+(checks/match.py's leg on Metal1-5, from the block pin or the first cell
+pin) and a pair over 5.4's tolerance is an unmet-list figure, not a gate.
+
+Timing (6.3) is not built: it needs the Liberty files (issue 9).
+checks/block.py's timing() is the hook; the unmet list keeps the rows
+'6.2 OpenSTA reads the row cells' Liberty' and 'block timing (6.3)'.
+
+Cost in the run of reports/block.md: route 17.8 s, merge 0.6 s, signoff
+21.2 s (DRC and LVS side by side), in build/times.txt; tests/test_block.py
+runs OpenROAD once more for F9.
 
 ## The latch (C2)
 `cells/cml_latch/`: a clocked input pair Q1/Q2 and a cross-coupled hold pair
@@ -203,7 +290,9 @@ the drawn match gate alone, pair D_P D_N; tests/test_match_drawn.py), F6
 removed: LVS, pin VB), F9 (a LEF pin moved off its shape: LEF check, D_P),
 F11 (RL1 1e-5 longer in the schematic: LVS alone, RL1; beside it, 1e-6
 longer still matches), F12 (D_P and D_N swapped in the .subckt line: LVS
-alone, port order). tests/faults/array_via_removed.patch erases the eight
+alone, port order). F9 also breaks the block (tests/test_block.py): with the
+patched latch LEF the router lands u_lock's D_P where the cell has no metal
+and the block's LVS fails naming D_P. tests/faults/array_via_removed.patch erases the eight
 Via1s of Q7's second emitter finger inside its PCell cell, the PCell context
 kept, so that a reader with the kit library would bring them back: the
 array built from that GDS fails its LVS (tests/test_array.py). One Via1 of
@@ -228,9 +317,10 @@ currents.txt, its writer naming the state it lacks (tests/test_currents.py).
 - `parsers/ placer/ router/ writer/ model/ agil/`: the C++17 tool `agil` (CMake; Boost Graph, Boost Polygon); model/ holds the flip-flop's bit-level model and its PRBS-7 (`agil dff-model`).
 - `klayout/`: KLayout scripts: footprints from the kit PCells, GDS assembly, LEF, abutment arrays, kit-cell XOR.
 - `benches/`: ngspice benches, one process a corner, one thread each; they measure and import `readers/` only.
-- `checks/`: the gates and figure judges (they may run benches); `checks/unmet.py` holds the unmet list.
-- `readers/`: what benches and checks both read: the specification copy, the kit's paths, SPICE netlists, the Verilog interface.
+- `checks/`: the gates and figure judges (they may run benches); `checks/unmet.py` holds the unmet list; `checks/block.py` the block's steps and gates.
+- `blocks/`: the block's structural Verilog and its OpenROAD Tcl script.
+- `readers/`: what benches and checks both read: the specification copy, the kit's paths, SPICE netlists, the Verilog interface and the block's structural Verilog, the block's DEF (readers/lefdef.py).
 - `spec/`: the specification, copied from ../shared/spec by `make spec`.
 - `docs/flow.md`: the steps and the files between them.
 - `tests/`: pytest and GoogleTest; `tests/faults/` the fixed fault list as patches.
-- `lef/`, `reports/`: committed views and measured tables.
+- `lef/`, `reports/`: committed views and measured tables; `lef/agil_site.lef` the row site.

@@ -231,3 +231,33 @@ Without --measured: `sample <j> <bit>` for periods j = L..L+N-1 (the PRBS
 bits in order). With it: FILE holds `<period> <bit>` lines for exactly those
 periods; prints `compare <N> samples, <k> differ, first at <j|none>` and
 exits 0 equal, 1 different, 2 bad input (FILE:LINE and why).
+
+## The block (build/block/, checks/block.py; README "The block")
+Three Makefile steps after every cell's sign-off, each timed in build/times.txt:
+1. `python3 -m checks.block route --build build/block` runs
+   `openroad -exit blocks/cml_shiftreg_div2.tcl` in build/block with
+   AGIL_TECH_LEF (the kit's sg13g2_tech.lef), AGIL_LEFS (lef/agil_site.lef,
+   then lef/<cell>.lef for every cell of checks/cells.py), AGIL_VERILOG and
+   AGIL_OUT in its environment. It writes
+       openroad.log             the whole log (stdout and stderr)
+       drt.rpt                  the detailed router's DRC report (empty: none)
+       cml_shiftreg_div2.def    placed, powered and routed
+       route.json               the step's verdict, wire length, area, placement
+   and fails (exit 1, route.json's problems) as checks/block.py's docstring
+   lists. readers/lefdef.py reads the DEF (every statement of its
+   sections, or a DefError naming file:line).
+2. `python3 -m checks.block merge --build build/block` runs
+   `python3 klayout/merge_def.py --def ... --lef <tech>,<site>,<cells> --gds <cells' GDS>
+   --map <kit's sg13g2.map> --top cml_shiftreg_div2 --out build/block/cml_shiftreg_div2.gds`:
+   the DEF's wires, vias (drawn into the top cell), special nets and pins
+   (with their labels: Metal2/Metal3 for signals, TopMetal1 for GND and VEE)
+   over the cells' GDS as written; its self-check or no output.
+3. `python3 -m checks.block signoff --build build/block --jobs J`: the
+   gates, each in its own folder (drc/, lvs/ with the schematic
+   lvs/cml_shiftreg_div2.spice written from the Verilog), then
+   build/block/signoff.json (gates, figures, and each gate's record) and
+   reports/block.md. The unmet list reads signoff.json as a cell's: a
+   failed gate or an unmet pair figure is a row; no signoff.json is a row.
+lef/agil_site.lef is written from template/slice.tmpl by
+`python3 -m checks.block site` and committed; the gate "site LEF" holds it
+to the template.
