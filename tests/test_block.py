@@ -167,7 +167,9 @@ def test_openroad_missing_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("what,named", [("crash", "openroad crashed (signal 11"),
                                         ("hang", "openroad hung"), ("exit3", "openroad exited 3")])
 def test_openroad_crash_hang_or_exit_fails(tmp_path, monkeypatch, what, named):
-    r = block.route(tmp_path / "b", openroad=standin(monkeypatch, what), seconds=3)
+    # the watchdog a few seconds for the hang only: a loaded machine may take that to start python
+    r = block.route(tmp_path / "b", openroad=standin(monkeypatch, what),
+                    seconds=3 if what == "hang" else block.OPENROAD_S)
     assert r["verdict"] == "fail" and any(named in p for p in r["problems"]), r["problems"]
 
 
