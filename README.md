@@ -181,9 +181,11 @@ Timing (6.3) is not built: it needs the Liberty files (issue 9).
 checks/block.py's timing() is the hook; the unmet list keeps the rows
 '6.2 OpenSTA reads the row cells' Liberty' and 'block timing (6.3)'.
 
-Cost in the run of reports/block.md: route 17.8 s, merge 0.6 s, signoff
-21.2 s (DRC and LVS side by side), in build/times.txt; tests/test_block.py
-runs OpenROAD once more for F9.
+Cost in the run of reports/block.md (`make test JOBS=4` on six cores
+shared with other work): route 25.4 s, merge 0.7 s, signoff 26.9 s (DRC and
+LVS side by side), from build/times.txt; tests/test_block.py's 47 tests
+took 51.6 s of test time, 36.6 s of it F9's (OpenROAD, merge and LVS once
+more).
 
 ## The latch (C2)
 `cells/cml_latch/`: a clocked input pair Q1/Q2 and a cross-coupled hold pair
