@@ -2,7 +2,7 @@
 # Both first install what they use (`make setup`, idempotent).
 
 # the built cells in build order: the list of checks/cells.py (tests/test_array.py)
-CELLS      := cml_latch cml_dff
+CELLS      := cml_latch cml_dff gilbert_gain
 BUILD      := build
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
@@ -97,6 +97,7 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
 # (checks/cells.py), from that cell's GDS and layout.txt.
 $(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
+$(BUILD)/gilbert_gain/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt $(BUILD)/cml_dff/cml_dff.gds $(BUILD)/cml_dff/layout.txt
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)

@@ -11,7 +11,11 @@ Bench (every deck):
   X2 = the load, a second instance of the same netlist whose D_P/D_N are
   X1's Q_P/Q_N: for the latch clocked in antiphase (the slave of a
   master-slave pair), for the flip-flop on the same clock (the next stage
-  of a shift register).
+  of a shift register); for the gain cell, whose IN sits one V_BE below its
+  OUT, X2's IN_P/IN_N are X1's OUT_P/OUT_N shifted down by ideal 0.85 V
+  sources (the next gain stage behind an emitter follower).
+The mirror reference takes the cell's ref_current (the gain cell: 1 mA, its
+tails being half-size replicas of 0.5 mA), else its tail_nominal.
 """
 import concurrent.futures
 import json
@@ -62,6 +66,25 @@ FACTS = {
         # the master's output QM is an inner net: found as Q2M's and Q1M's collectors
         "outputs": [("QM", ("Q2M", "c"), ("Q1M", "c")), ("Q", "Q_P", "Q_N")],
     },
+    "gilbert_gain": {
+        "name": "gilbert_gain", "kind": "gain",
+        # the inputs' interface levels (one V_BE below the data levels)
+        "in_high": -0.85, "in_low": -1.15,
+        "tail_nominal": 0.5e-3,  # each tail: a half-size replica of the 1 mA reference
+        "ref_current": 1.0e-3,
+        "ref_nx": 2,
+        "test_rate": 10.0e9,     # the function gate's bit rate
+        # I_B (the outer pair's tail) and I_E (the inner pair's): their HBTs' collector currents
+        "tails": ["Q7", "Q8"],
+        "outer_tail": "Q7", "inner_tail": "Q8",
+        "inputs": ["Q1", "Q2"],   # the degenerated outer pair (V_T/I_E of 4.7's corrected formula)
+        "loads": ["RL1", "RL2"], "emitter_resistors": ["RE1", "RE2"],
+        "load": ("OUT_P/OUT_N drive IN_P/IN_N of a second instance of the same netlist through "
+                 "ideal 0.85 V level shifts (the next gain stage; the shift stands in for an "
+                 "emitter follower)"),
+        "load_shift": 0.85,
+        "outputs": [("OUT", "OUT_P", "OUT_N")],
+    },
 }
 for _f in FACTS.values():
     # the interface is the Verilog model's module header (as the LVS step reads it)
@@ -72,6 +95,15 @@ LOAD = CELL["load"]
 TAIL_DEFINITION = "the cell's VEE pin current, i(VIEE), positive out of the pin"
 TAIL_DEFINITION_HBT = ("each tail HBT's collector current (the current its latch's pairs "
                        "steer), from the kit's VBIC instance")
+
+
+def figure_benches(kind):
+    """The figure benches a cell of this kind runs at the figure corners
+    (benches/<name>.py; the DC proof besides): a linear gain stage has no
+    clock, so no delay or toggle rate, and its own gain bench."""
+    if kind == "gain":
+        return ["function", "swing", "tail", "gain"]
+    return ["function", "swing", "tail", "delay", "toggle"]
 
 
 def facts(name):
@@ -109,6 +141,7 @@ class Cell:
         self.form = "schematic, converted" if self.converted else "as given"
         # the schematic's name of each HBT (an X line of the sim form is 'X' + the Q name)
         self.names_given = names is not None
+        self.device_names = names   # every device's (None: the netlist's own, the sim form's X dropped)
         if names is None:
             names = {h["name"]: h["name"][1:] if self.converted else h["name"] for h in self.hbts}
         self.schematic_names = {h["name"]: names.get(h["name"]) for h in self.hbts}
@@ -122,6 +155,25 @@ class Cell:
                    "an extracted netlist needs its map, --names")
             raise netlist.NetlistError(f"{self.path}: {len(found)} HBTs map to the schematic's "
                                        f"{schematic_name} ({how})")
+        return found[0]
+
+    def resistor(self, schematic_name):
+        """(instance, model, {param: value}) of the resistor the schematic
+        calls schematic_name, as this netlist draws it (the extracted one: w
+        and l from the layout)."""
+        found = []
+        for _n, line in self.sub.body:
+            pos, params = netlist.split_params(line.split())
+            if pos[-1].lower() not in netlist.RES_MODELS:
+                continue
+            inst = pos[0]
+            own = (self.device_names or {}).get(inst) if self.device_names is not None else \
+                (inst[1:] if self.converted else inst)
+            if own == schematic_name:
+                found.append((inst, pos[-1], params))
+        if len(found) != 1:
+            raise netlist.NetlistError(f"{self.path}: {len(found)} resistors map to the schematic's "
+                                       f"{schematic_name}")
         return found[0]
 
     def node(self, where):
@@ -165,16 +217,33 @@ def read_names(path):
 
 
 DUT_NODES = {"D_P": "dp", "D_N": "dn", "CLK_P": "cp", "CLK_N": "cn",
-             "Q_P": "qp", "Q_N": "qn", "VB": "vb", "GND": "agnd", "VEE": "veed"}
+             "Q_P": "qp", "Q_N": "qn", "VB": "vb", "GND": "agnd", "VEE": "veed",
+             "IN_P": "dp", "IN_N": "dn", "OUT_P": "qp", "OUT_N": "qn"}   # the gain cell's
 LOAD_NODES = {"D_P": "qp", "D_N": "qn", "CLK_P": "cn", "CLK_N": "cp",
               "Q_P": "q2p", "Q_N": "q2n", "VB": "vb", "GND": "agnd", "VEE": "vee"}
 
 
+# the gain cell's load: its inputs on X1's outputs shifted down by load_shift (load_lines)
+GAIN_LOAD_NODES = {"IN_P": "lp", "IN_N": "ln", "OUT_P": "q2p", "OUT_N": "q2n",
+                   "VB": "vb", "GND": "agnd", "VEE": "vee"}
+
+
 def load_nodes(cell):
-    """X2's nodes: D on X1's Q, the clock in antiphase (latch) or the same (flip-flop)."""
+    """X2's nodes: D on X1's Q, the clock in antiphase (latch) or the same
+    (flip-flop); the gain cell's inputs on X1's level-shifted outputs."""
+    if cell.facts["kind"] == "gain":
+        return GAIN_LOAD_NODES
     if cell.facts["load_clock"] == "same":
         return dict(LOAD_NODES, CLK_P="cp", CLK_N="cn")
     return LOAD_NODES
+
+
+def load_lines(cell):
+    """The gain cell's level shifts between X1's outputs and X2's inputs."""
+    if "load_shift" not in cell.facts:
+        return ""
+    v = cell.facts["load_shift"]
+    return f"VLSP qp lp {v}\nVLSN qn ln {v}"
 
 
 def deck(cell, corner, sources, control, extra="", load=True):
@@ -187,12 +256,13 @@ def deck(cell, corner, sources, control, extra="", load=True):
         f"VEE vee 0 {corner['vee']}",
         "VGND agnd 0 0",
         "VIEE veed vee 0",
-        f"IREF agnd vb {cell.facts['tail_nominal']}",
+        f"IREF agnd vb {cell.facts.get('ref_current', cell.facts['tail_nominal'])}",
         f"XQREF vb vb eref vee npn13G2 le=0.9u we=0.07u Nx={cell.facts['ref_nx']}",
         "XRREF eref vee vee rppd w=1u l=0.5u b=0 m=1",
         sources,
         cell.instance("X1", DUT_NODES),
         cell.instance("X2", load_nodes(cell)) if load else "",
+        load_lines(cell) if load else "",
         extra,
         ".control",
         "set num_threads=1",
@@ -210,6 +280,14 @@ def run_deck(cell, text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(cell.text)
     return spice.run(text, folder, name)
+
+
+def gain_sources(inp, c):
+    """DC sources of the gain cell: inp 1 (IN_P high), 0 (IN_N high) or None
+    (both at the middle of the levels, the amplifier's quiescent point)."""
+    hi, lo = c["in_high"], c["in_low"]
+    p, n = (hi, lo) if inp == 1 else (lo, hi) if inp == 0 else ((hi + lo) / 2,) * 2
+    return f"VDP dp 0 {p}\nVDN dn 0 {n}"
 
 
 def dc_sources(d, clk, c=CELL):

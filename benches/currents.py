@@ -130,7 +130,7 @@ def point_runs(cell, terms, p, folder):
     for state in dcop.states_of(cell):
         name = dcop.state_name(state)
         where = f"{point_name(p)} {name}"
-        op = dcop.op_state_dff if len(state) == 4 else dcop.op_state
+        op = dcop.op_of(state)
         try:
             data, _ = op(cell, p, *state, folder, name, warn=True, currents=True)
             cur = {(d, t): spice.vector(data, v, f"{folder}/{name}.raw") for d, t, _, v in terms}

@@ -21,6 +21,11 @@ pull and every source at its stated level; it is checked to hold the wanted
 Q and master output QM (the master's output found through the device map as
 Q2M's and Q1M's collectors).
 
+The gain cell (op_state_gain): one DC sweep of s from 0 to 1 moving both
+inputs from the middle of the IN levels (its quiescent point) to the
+state's levels; the last point is checked to hold OUT = IN (a buffer on
+the sign). Its states are IN high and IN low.
+
 Held: an output pair holds its wanted state when P - N (N - P for the low
 state) is at least the least single-ended swing of specification 4.1
 (spec.yaml "4 figures".swing_se[0]; exactly that passes): in a resolved state
@@ -47,27 +52,32 @@ DFF_STATES = [(1, d, qm, qm) for d in (1, 0) for qm in (1, 0)] + \
              [(0, d, d, q) for d in (1, 0) for q in (1, 0)]
 
 
+# the gain cell's (in,): IN high (IN_P above IN_N) and IN low, the levels of
+# its interface; a buffer on the sign, so OUT follows IN (the Verilog model)
+GAIN_STATES = [(1,), (0,)]
+
+
 def states_of(cell):
     return states_of_kind(cell.facts["kind"])
 
 
 def states_of_kind(kind):
     """The logic states of a cell of this kind (bench.FACTS "kind")."""
-    if kind not in ("latch", "dff"):
+    if kind not in ("latch", "dff", "gain"):
         raise ValueError(f"no logic states known for a cell of kind {kind!r}")
-    return DFF_STATES if kind == "dff" else STATES
+    return {"dff": DFF_STATES, "gain": GAIN_STATES}.get(kind, STATES)
 
 
 def state_label(*state):
-    """(clk, d, q) of the latch or (clk, d, qm, q) of the flip-flop."""
+    """(clk, d, q) of the latch, (clk, d, qm, q) of the flip-flop or (in,) of the gain cell."""
     hl = lambda v: "high" if v else "low"
-    names = ("CLK", "D", "Q") if len(state) == 3 else ("CLK", "D", "QM", "Q")
+    names = {1: ("IN",), 3: ("CLK", "D", "Q")}.get(len(state), ("CLK", "D", "QM", "Q"))
     return ", ".join(f"{n} {hl(v)}" for n, v in zip(names, state))
 
 
 def state_name(state):
-    """A state's run name (its ngspice files), e.g. clk1_d1_q1 or clk0_d1_qm1_q0."""
-    keys = ("clk", "d", "qm", "q") if len(state) == 4 else ("clk", "d", "q")
+    """A state's run name (its ngspice files), e.g. clk1_d1_q1, clk0_d1_qm1_q0 or in1."""
+    keys = {1: ("in",), 4: ("clk", "d", "qm", "q")}.get(len(state), ("clk", "d", "q"))
     return "_".join(f"{k}{v}" for k, v in zip(keys, state))
 
 
@@ -182,3 +192,31 @@ def op_state_dff(cell, corner, clk, d, qm, q, folder, name, warn=False, currents
             if why:
                 raise spice.SimError(f"{raw}: {why}")
     return last, log
+
+
+def gain_state_sources(c, inp):
+    """The gain cell's sweep: both inputs from the middle of their levels
+    (s = 0, the quiescent point) to the state's levels (s = 1)."""
+    hi, lo = c["in_high"], c["in_low"]
+    mid = (hi + lo) / 2
+    p, n = (hi, lo) if inp else (lo, hi)
+    return "\n".join(["VS s 0 0",
+                      f"BDP dp 0 V = {mid} + ({p} - ({mid}))*v(s)",
+                      f"BDN dn 0 V = {mid} + ({n} - ({mid}))*v(s)"])
+
+
+def op_state_gain(cell, corner, inp, folder, name, warn=False, currents=False, check_state=True):
+    """The gain cell's operating point with IN high (inp=1) or low, reached by
+    a DC sweep from its quiescent point. Returns ({vector: value}, log).
+    check_state: OUT must hold inp (not_held: a buffer on the sign)."""
+    last, log, raw = sweep(cell, corner, gain_state_sources(cell.facts, inp), options(warn, currents),
+                           folder, name, 1, STEPS)
+    why = check_state and not_held("OUT", inp, last.get("v(qp)"), last.get("v(qn)"))
+    if why:
+        raise spice.SimError(f"{raw}: {why}")
+    return last, log
+
+
+def op_of(state):
+    """The operating-point function of a state of any kind (its length tells the kind)."""
+    return {1: op_state_gain, 4: op_state_dff}.get(len(state), op_state)

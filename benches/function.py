@@ -72,7 +72,8 @@ def check(cell, corner, freq, folder, bits=None):
     """The function check at one corner and clock frequency -> judge dict."""
     folder = pathlib.Path(folder)
     dff = cell.facts["kind"] == "dff"
-    make = stimulus.prbs_stimulus_dff if dff else stimulus.prbs_stimulus
+    make = {"dff": stimulus.prbs_stimulus_dff, "gain": stimulus.prbs_stimulus_gain}.get(
+        cell.facts["kind"], stimulus.prbs_stimulus)
     stim = make(freq, bits or prbs_bits())
     ref = stimulus.reference_bits(stim, model_of(cell), folder, cell.facts["name"])
     data = transient(cell, corner, stim, folder, "function", ["v(qp)", "v(qn)"])

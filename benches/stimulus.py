@@ -14,6 +14,8 @@ during clock period k, [kT, (k+1)T): bit 0 from 0, bit k from kT + T/4 (a
 quarter period after the rising edge at kT, while the master holds); the
 rising edge at (k+1)T takes bit k; one sample a period, at jT + 0.6T for
 periods j = 1..n, which shows bit j-1 (latency DFF_LATENCY = 1 period).
+Timeline of the gain cell (prbs_stimulus_gain, no clock): IN shows bit k
+from kT (bit 0 from 0); one sample a bit at kT + 0.75T, which shows bit k.
 Times are the 50 % points of linear edges of T/10 (0-100 %).
 The divide-by-2 clock (divider_clock) is a differential sine instead.
 """
@@ -46,6 +48,9 @@ def fs(t):
     return round(t * 1e15) / 1e15
 
 
+GAIN_SAMPLE_PHASE = 0.75     # gain cell: one sample a bit, 0.75 T after the bit starts
+
+
 class Stimulus:
     """Clock and data events (time of the 50 % point, new level 1/0), the
     levels at time 0 (CLK high, D = d0), sample instants and the end."""
@@ -73,6 +78,10 @@ class Stimulus:
         return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(lines) + " )"
 
     def spice_sources(self, cell):
+        if cell["kind"] == "gain":   # no clock; IN at the gain cell's levels
+            inv = [(t, 1 - v) for t, v in self.d]
+            return "\n".join([self.pwl("VDP", "dp", self.d, self.d0, cell["in_high"], cell["in_low"]),
+                              self.pwl("VDN", "dn", inv, 1 - self.d0, cell["in_high"], cell["in_low"])])
         dh, dl, ch, cl = cell["d_high"], cell["d_low"], cell["clk_high"], cell["clk_low"]
         b0 = self.d0
         inv = [(t, 1 - v) for t, v in self.d]
@@ -93,11 +102,15 @@ class Stimulus:
         if len({t for t, _ in ev}) != len(ev):
             raise ValueError("two stimulus events at one instant")
         lines = ["`timescale 1ps/1fs", "module tb;",
-                 "  reg D_P, D_N, CLK_P, CLK_N; wire Q_P, Q_N;",
-                 f"  {module} dut(.D_P(D_P), .D_N(D_N), .CLK_P(CLK_P), .CLK_N(CLK_N),",
-                 "    .Q_P(Q_P), .Q_N(Q_N), .VB(1'b1), .GND(), .VEE());",
-                 "  initial begin",
-                 f"    D_P = 1'b{self.d0}; D_N = 1'b{1 - self.d0}; CLK_P = 1'b1; CLK_N = 1'b0;"]
+                 "  reg D_P, D_N, CLK_P, CLK_N; wire Q_P, Q_N;"]
+        if getattr(self, "unclocked", False):   # the gain cell: IN and OUT, no clock
+            lines += [f"  {module} dut(.IN_P(D_P), .IN_N(D_N), .OUT_P(Q_P), .OUT_N(Q_N),",
+                      "    .VB(1'b1), .GND(), .VEE());"]
+        else:
+            lines += [f"  {module} dut(.D_P(D_P), .D_N(D_N), .CLK_P(CLK_P), .CLK_N(CLK_N),",
+                      "    .Q_P(Q_P), .Q_N(Q_N), .VB(1'b1), .GND(), .VEE());"]
+        lines += ["  initial begin",
+                  f"    D_P = 1'b{self.d0}; D_N = 1'b{1 - self.d0}; CLK_P = 1'b1; CLK_N = 1'b0;"]
         now = 0.0
         for t, what in ev:
             lines.append(f"    #{(t - now) * 1e12:.3f} {what}")
@@ -135,6 +148,19 @@ def prbs_stimulus_dff(freq, bits):
     samples = [(fs(j * T + DFF_SAMPLE_PHASE * T), i) for i, j in enumerate(periods)]
     stim = Stimulus(T, T * EDGE_FRACTION, clk, d, bits[0], samples, fs((n + DFF_LATENCY) * T + T))
     stim.freq, stim.bits, stim.periods = freq, list(bits), periods
+    return stim
+
+
+def prbs_stimulus_gain(freq, bits):
+    """The gain cell's function stimulus: NRZ, bit k on IN from kT (edges
+    centred on kT), one sample a bit at kT + GAIN_SAMPLE_PHASE T, which shows
+    bit k (a buffer on the sign has no latency beyond its delay)."""
+    T = 1.0 / freq
+    n = len(bits)
+    d = [(fs(k * T), bits[k]) for k in range(1, n) if bits[k] != bits[k - 1]]
+    samples = [(fs(k * T + GAIN_SAMPLE_PHASE * T), k) for k in range(n)]
+    stim = Stimulus(T, T * EDGE_FRACTION, [], d, bits[0], samples, fs(n * T))
+    stim.freq, stim.bits, stim.unclocked = freq, list(bits), True
     return stim
 
 

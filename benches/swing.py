@@ -7,7 +7,7 @@ load (benches/bench.py) in place. The latch: Q_P and Q_N, transparent (CLK
 high) with D high and low. The flip-flop: the slave's Q_P, Q_N and the
 master's QM_P, QM_N (an inner net, found through the device map), with CLK
 high (the slave transparent, the master holding) and D = QM = Q high and
-low. Writes D/swing.json (the gate is checks/figures.judge_swing); exit 0
+low. The gain cell: OUT_P and OUT_N with IN high and low. Writes D/swing.json (the gate is checks/figures.judge_swing); exit 0
 measured, 2 could not run.
 """
 import argparse
@@ -20,6 +20,8 @@ from benches import bench, dcop
 def levels(cell, corner, folder):
     """{state: op vectors} with every output high (1) and low (0)."""
     folder = pathlib.Path(folder)
+    if cell.facts["kind"] == "gain":
+        return {v: dcop.op_state_gain(cell, corner, v, folder, f"in{v}", currents=True)[0] for v in (1, 0)}
     if cell.facts["kind"] == "dff":
         return {v: dcop.op_state_dff(cell, corner, 1, v, v, v, folder, f"clk1_d{v}", currents=True)[0]
                 for v in (1, 0)}

@@ -7,7 +7,9 @@ states), against the cell's stated nominal (1 mA a tail):
   positive out of the pin (tail, substrate tie and all);
   the flip-flop: each latch's tail current = the collector current of its
   tail HBT (Q7M, Q7S, found through the device map), and the VEE pin
-  current beside them (for the power figure).
+  current beside them (for the power figure);
+  the gain cell: I_B and I_E, the collector currents of its tail HBTs (Q7,
+  Q8; 0.5 mA each), with IN high and low, and the VEE pin current.
 Writes D/tail.json (the figure is checks/figures.judge_tail); exit 0
 measured, 2 could not run.
 """
@@ -24,11 +26,12 @@ def run(args):
     nominal = cell.facts["tail_nominal"]
     tails = cell.facts["tails"]
     pin, per_tail = {}, {}
+    key = "in" if cell.facts["kind"] == "gain" else "d"   # the state: IN or D high (1) / low (0)
     for n, c in corners.items():
         ops = swing.levels(cell, c, pathlib.Path(args.out) / n)
-        pin[n] = {f"d{d}": ops[d]["i(viee)"] for d in ops}
+        pin[n] = {f"{key}{d}": ops[d]["i(viee)"] for d in ops}
         if tails:
-            per_tail[n] = {t: {f"d{d}": ops[d][cell.ic_vector(cell.hbt(t)).lower()] for d in ops}
+            per_tail[n] = {t: {f"{key}{d}": ops[d][cell.ic_vector(cell.hbt(t)).lower()] for d in ops}
                            for t in tails}
     out = {"bench": "tail", "nominal": nominal, "cell": cell.facts["name"],
            "netlist": str(cell.path), "form": cell.form, "vee_pin_a": pin}

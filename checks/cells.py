@@ -7,7 +7,7 @@ pair array (klayout/array.py: A B / flipped B A) with every cell before it
 here, A the earlier cell: so every pair of built cells is checked once, by
 the sign-off of its later cell.
 """
-CELLS = ["cml_latch", "cml_dff"]
+CELLS = ["cml_latch", "cml_dff", "gilbert_gain"]
 
 
 def arrays(cell):

@@ -1,10 +1,12 @@
 """Corners gate (specification 2.2, 2.3): every bench deck of a sign-off
 run applied the corner it was written for.
 
-python3 -m checks.corners --benches build/C/benches --out D
+python3 -m checks.corners --benches build/C/benches --out D [--cell C]
 A bench writes one folder a corner under its own folder: <bench>/<corner>/
-(function, swing, tail, delay, toggle: typical and slow, the figure
-corners of 2.2) or dcproof/point<i>/ (the i-th DC proof point of 2.3).
+(the figure benches of the cell's kind, benches/bench.figure_benches:
+function, swing, tail, delay, toggle, or a gain cell's function, swing,
+tail, gain; typical and slow, the figure corners of 2.2) or
+dcproof/point<i>/ (the i-th DC proof point of 2.3).
 In every deck (*.sp) of such a folder: the three .lib lines (cornerHBT,
 cornerRES, cornerCAP) name the corner's sections, .temp is its
 temperature and the VEE source its supply; in ngspice's own log beside
@@ -23,7 +25,7 @@ import sys
 from checks import gate
 from readers import spec
 
-BENCHES = ("function", "swing", "tail", "delay", "toggle")
+BENCHES = ("function", "swing", "tail", "delay", "toggle")   # without --cell
 LIBS = {"cornerHBT.lib": "hbt", "cornerRES.lib": "res", "cornerCAP.lib": "cap"}
 TEMP_LOG = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 VEE_LOG = re.compile(r"^mean\(v\(vee\)\) = ([-+0-9.eE]+)", re.M)
@@ -82,13 +84,14 @@ def expected(folder_name, corners, points):
     return None
 
 
-def run(benches, out):
+def run(benches, out, names=BENCHES):
+    """names: the figure benches whose folders must be there."""
     result = {"gate": "corners applied", "verdict": "fail", "problems": [], "decks": 0}
     try:
         c = spec.section("2 corners")
         corners, points = c["figure_corners"], c["dc_proof_points"]
         benches = pathlib.Path(benches)
-        want = {b: set(corners) for b in BENCHES}
+        want = {b: set(corners) for b in names}
         want["dcproof"] = {f"point{i}" for i in range(len(points))}
         for bench, folders in want.items():
             for folder in sorted(folders):
@@ -119,8 +122,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--benches", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--cell", help="the cell whose kind's figure benches must be there (default: a latch's)")
     a = ap.parse_args(argv)
-    r = run(a.benches, a.out)
+    names = BENCHES
+    if a.cell:
+        from benches import bench
+        names = bench.figure_benches(bench.facts(a.cell)["kind"])
+    r = run(a.benches, a.out, names)
     return gate.report(f"corners ({r['decks']} decks)", r)
 
 

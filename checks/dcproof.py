@@ -11,6 +11,8 @@ CLK high with D = Q high or low; CLK low with D high or low and the held Q
 high or low: six. The flip-flop's: CLK high (slave transparent, Q = QM)
 with D high or low and the held QM high or low; CLK low (master
 transparent, QM = D) with D high or low and the held Q high or low: eight.
+The gain cell's: IN high and IN low (the stage switched fully; OUT, a
+buffer on the sign, at least the least swing apart the input's way): two.
 Every HBT of the cell under test (X1): V_CE = v(c) - v(e) at its terminals,
 I_C = the kit's VBIC instance's collector current; judged by
 checks/figures.judge_dc_proof against spec.yaml section 3. Second witness:
@@ -55,10 +57,7 @@ def prove_point(cell, p, folder):
         st = state_label(*state)
         name = state_name(state)
         try:
-            if len(state) == 4:
-                data, log = dcop.op_state_dff(cell, p, *state, folder, name, warn=True, currents=True)
-            else:
-                data, log = dcop.op_state(cell, p, *state, folder, name, warn=True, currents=True)
+            data, log = dcop.op_of(state)(cell, p, *state, folder, name, warn=True, currents=True)
         except (spice.SimError, ValueError) as e:
             errors.append(f"{label}, {st}: {e}")
             continue

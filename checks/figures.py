@@ -13,7 +13,10 @@ within 15 % of nominal, exactly 15 % off is met; CLK->Q and D->Q at most
 their limit; toggle rate at or above its floor (and the 4.13 target, a figure
 row of its own); DC proof V_CE strictly
 below 1.6 V, V_CE >= 0.40 V and I_C <= 3 mA x Nx (tests/test_figures.py
-and tests/test_dcproof.py hold each side).
+and tests/test_dcproof.py hold each side); the gain cell's 4.7: I_E/I_B
+within 5 % and the gain over the corrected formula within 20 %, both ends
+in; gain at or above 12 dB, bandwidth at or above 15 GHz
+(tests/test_gilbert.py).
 """
 import math
 
@@ -236,6 +239,65 @@ def judge_dc_proof(records, points, states, devices, soa=None, limits=None):
                        "conducting_ic": icon, "ic_max_per_nx": icmax}}
 
 
+# ---- 4.7 the Gilbert gain cell
+def mean(values):
+    vals = [number(v) for v in (values or {}).values()]
+    return None if not vals or None in vals else sum(vals) / len(vals)
+
+
+def gain_formulas(c):
+    """From one corner of benches/gain.py: A_I = 1 + I_E/I_B, R_L and R_E
+    (the means of the loads and of the emitter resistors as drawn), the
+    formula A_v = (R_L/R_E)*A_I (Eq. 3) and 4.7's corrected one, R_E
+    replaced by R_E + V_T/I_E + the model's emitter resistance (I_E there:
+    the DC emitter current of the degenerated outer-pair HBT, V_T/I_E its
+    dynamic emitter resistance; the means over the pair). None where a
+    value is missing or not positive."""
+    ib, ie = number((c or {}).get("i_b")), number((c or {}).get("i_e"))
+    rl, re = mean((c or {}).get("r_load")), mean((c or {}).get("r_emitter"))
+    iin, rem, vt = mean((c or {}).get("ie_inputs")), mean((c or {}).get("re_model")), number((c or {}).get("v_t"))
+    ok = lambda *v: all(x is not None and x > 0 for x in v)
+    ai = 1 + ie / ib if ok(ib) and ie is not None else None
+    av = rl / re * ai if ok(rl, re, ai) else None
+    re_corr = re + vt / iin + rem if ok(re, vt, iin, rem) else None
+    corr = rl / re_corr * ai if ok(rl, re_corr, ai) else None
+    return {"a_i": ai, "r_l": rl, "r_e": re, "a_v": av, "r_e_corrected": re_corr, "a_v_corrected": corr}
+
+
+def judge_gain(data, corners, limits=None):
+    """Figure rows of 4.7 from benches/gain.py's JSON: I_E/I_B within
+    ai_tolerance of 1 and the extracted gain over the corrected formula
+    within formula_tolerance of 1, at every corner (both inclusive; the
+    relative deviation rounded to 1e-12 as judge_tail's); the gain in dB at
+    least its floor at typical, the 3 dB bandwidth at least its floor at
+    slow. A gain read at another frequency than gain_freq is undecided."""
+    g = (limits or figure_limits())["gilbert"]
+    per = (data or {}).get("corners") or {}
+    at_freq = number((data or {}).get("f_gain_hz")) == number(g["gain_freq"])
+    rows = []
+    for c in corners:
+        r = per.get(c) or {}
+        f = gain_formulas(r)
+        tol, ftol = g["ai_tolerance"], g["formula_tolerance"]
+        ratio = None if f["a_i"] is None else f["a_i"] - 1
+        rows.append(figure("I_E / I_B", c, ratio, "", [1 - tol, 1 + tol],
+                           lambda v: round(abs(v - 1), 12) <= tol))
+        gain = number(r.get("gain")) if at_freq else None
+        rows.append(figure("gain / corrected formula", c,
+                           None if gain is None or f["a_v_corrected"] is None else gain / f["a_v_corrected"],
+                           "", [1 - ftol, 1 + ftol], lambda v: round(abs(v - 1), 12) <= ftol))
+        if c == "typical":
+            db = number(r.get("gain_db")) if at_freq else None
+            rows.append(figure("gain at 1 GHz", c, db, "dB", g["gain_min_db_typical"],
+                               lambda v: v >= g["gain_min_db_typical"]))
+        if c == "slow":
+            bw = figure("3 dB bandwidth", c, r.get("bw_hz"), "Hz", g["bw_min_slow"], lambda v: v >= g["bw_min_slow"])
+            if r and not r.get("bracketed"):
+                bw["note"] = "the gain did not fall 3 dB within the sweep"
+            rows.append(bw)
+    return rows
+
+
 # ---- the benches' results as gate rows and figure rows
 def gate_row(name, ok, reason=""):
     return {"name": name, "verdict": "pass" if ok else "fail", "reason": reason}
@@ -243,8 +305,8 @@ def gate_row(name, ok, reason=""):
 
 def judge_benches(data, corners, kind="latch", tails=None):
     """data: {bench: its JSON, or None when it could not run}; corners: the
-    figure corners that must all be there; kind: the cell's ('latch' or
-    'dff'); tails: the tail names a cell with several must have. Returns (gate rows, figure rows, {'swing': swing verdict,
+    figure corners that must all be there; kind: the cell's ('latch', 'dff'
+    or 'gain'); tails: the tail names a cell with several must have. Returns (gate rows, figure rows, {'swing': swing verdict,
     'largest_delays': {corner: {kind: s}}})."""
     data = {k: v or {} for k, v in (data or {}).items()}
     gates, rows = [], []
@@ -260,11 +322,14 @@ def judge_benches(data, corners, kind="latch", tails=None):
     gates.append(gate_row("swing", sw["pass"], "; ".join(sw["misses"])))
     tail = data.get("tail") or {}
     cur = tail.get("current_a") or {}
-    if kind == "dff":
+    if kind in ("dff", "gain"):   # a cell with several tails: each one
         rows += judge_tails(tail.get("tails_a"), tail.get("nominal"), corners, names=tails)
     else:
         rows += judge_tail({c: list(v.values()) for c, v in cur.items() if isinstance(v, dict)},
                            tail.get("nominal"), corners)
+    if kind == "gain":   # a linear stage: no clock, so no delays or toggle rate
+        rows += judge_gain(data.get("gain"), corners)
+        return gates, rows, {"swing": sw, "largest_delays": {}}
     delay_rows, largest = judge_delays((data.get("delay") or {}).get("delays_s"), corners,
                                        kind_of_cell=kind)
     rows += delay_rows

@@ -130,6 +130,106 @@ def dff_table(s):
     return head + rows
 
 
+def gain_table(s):
+    """The gain cell's measured table rows (4.7): the gain bench's numbers
+    and 4.7's formulas from them (checks/figures.gain_formulas)."""
+    from checks import figures
+    b = s.get("benches", {}) or {}
+    swing = (b.get("swing") or {}).get("swing_v", {})
+    per = (b.get("gain") or {}).get("corners") or {}
+    head = ["| corner | least swing | I_B / I_E (quiescent point) | I_E/I_B | R_L / R_E as drawn | (R_L/R_E)*A_I | "
+            "corrected formula | gain at 1 GHz | gain / corrected | 3 dB bandwidth |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = []
+    for corner in ("typical", "slow"):
+        c = per.get(corner) or {}
+        f = figures.gain_formulas(c)
+        sw = swing.get(corner) or {}
+        g = figures.number(c.get("gain"))
+        ratio = None if g is None or not f["a_v_corrected"] else g / f["a_v_corrected"]
+        db = figures.number(c.get("gain_db"))
+        rows.append(f"| {corner} | {fmt(min(sw.values()) if sw else None, 'mV', 1e3, 1)} | "
+                    f"{fmt(figures.number(c.get('i_b')), 'mA', 1e3, 4)} / {fmt(figures.number(c.get('i_e')), 'mA', 1e3, 4)} | "
+                    f"{fmt(None if f['a_i'] is None else f['a_i'] - 1, '', 1, 4)} | "
+                    f"{fmt(f['r_l'], 'ohm', 1, 1)} / {fmt(f['r_e'], 'ohm', 1, 2)} | {fmt(f['a_v'], '', 1, 1)} | "
+                    f"{fmt(f['a_v_corrected'], '', 1, 3)} | {fmt(g, '', 1, 3)} ({fmt(db, 'dB', 1, 2)}) | "
+                    f"{fmt(ratio, '', 1, 3)} | {fmt(figures.number(c.get('bw_hz')), 'GHz', 1e-9, 1)} |")
+    return head + rows
+
+
+def gain_statement(s):
+    """What the gain cell's benches drove, loaded and measured."""
+    from benches import bench, gain, stimulus
+    c = bench.FACTS["gilbert_gain"]
+    b = s.get("benches", {}) or {}
+    freq = (b.get("function") or {}).get("freq")
+    per = (b.get("gain") or {}).get("corners") or {}
+    ie = {k: (per.get(k) or {}).get("ie_inputs") for k in per}
+    rem = {k: (per.get(k) or {}).get("re_model") for k in per}
+    f = f"{freq / 1e9:g} Gb/s" if freq else "the stated test rate"
+    return [
+        "The bench (benches/bench.py, the same for every figure):", "",
+        f"- Output load: {c['load']}.",
+        f"- Inputs: ideal sources at the interface levels, IN high {c['in_high']:g} V / low "
+        f"{c['in_low']:g} V; VB from the mirror reference (an ideal {c['ref_current'] * 1e3:g} mA into "
+        f"a diode-connected npn13G2 Nx={c['ref_nx']} over an rppd w=1u l=0.5u, the bench's stand-in "
+        "for C5); each tail is a half-size replica of it (Nx=1 over an rppd w=0.5u l=0.5u).",
+        f"- Function gate: PRBS-7 NRZ on IN at {f}, linear 0-100 % edges of {stimulus.EDGE_FRACTION:g} "
+        f"of the bit; one sample a bit, {stimulus.GAIN_SAMPLE_PHASE:g} T after the bit starts, as the sign "
+        "of v(OUT_P) - v(OUT_N), compared with the Verilog model (a buffer on the sign of the input) "
+        "under Icarus on the same stimulus.",
+        "- Swing: OUT_P and OUT_N, DC levels with IN high and with IN low (the stage switched fully).",
+        "- Tail currents I_B (Q7, the outer pair's tail) and I_E (Q8, the inner pair's): each tail "
+        "HBT's collector current, with IN high and low; the value further from the 0.5 mA nominal is "
+        "judged.",
+        f"- Gain (benches/gain.py): the quiescent point, both inputs at {(c['in_high'] + c['in_low']) / 2:g} V; "
+        f"an AC analysis {gain.F_START / 1e6:g} MHz to {gain.F_STOP / 1e12:g} THz, {gain.PER_DECADE} points a "
+        "decade, inputs +-0.5 V in antiphase: gain = |v(OUT_P) - v(OUT_N)| over the 1 V differential "
+        "input at 1 GHz; 3 dB bandwidth: the first frequency above 1 GHz where the gain falls to the "
+        "1 GHz gain / sqrt(2), interpolated on log f. I_E = I_B from the same quiescent point.",
+        "- 4.7's formulas, from the same run: A_I = 1 + I_E/I_B; R_L and R_E as the extracted "
+        "netlist draws them (their w and l from the layout's LVS extraction, each resistor simulated "
+        "alone at the corner, 1 mV across it; the means of RL1/RL2 and of RE1/RE2); A_v = "
+        "(R_L/R_E)*A_I (Eq. 3 of the paper); the corrected formula with R_E + V_T/I_E + the model's "
+        "emitter resistance in place of R_E, I_E there being the DC emitter current of each "
+        "degenerated outer-pair HBT (Q1, Q2; V_T/I_E its dynamic emitter resistance), V_T = kT/q at the "
+        "corner's temperature, the model's emitter resistance the npn13G2 model's re at Nx=1 for the "
+        "corner's section and temperature (readers/kit.py, read from the kit's model files): "
+        + "; ".join(f"{k}: I_E {', '.join(f'{v * 1e3:.4f} mA' for v in (ie[k] or {}).values())}, "
+                    f"re {', '.join(f'{v:.2f} ohm' for v in (rem[k] or {}).values())}"
+                    for k in ("typical", "slow") if k in per) + ".",
+        "- The specification's I_E of 4.7 reads also as the inner pair's bias current (its 'I_E = "
+        "I_B'); V_T over that current (twice the HBT's emitter current here) would be half the HBT's "
+        "dynamic emitter resistance. The corrected formula above takes the HBT's own emitter "
+        "current.",
+    ]
+
+
+def beside_gain(s):
+    w, h = area(s)
+    return ["", "Beside the source comparator:", "",
+            f"- area {w:.2f} x {h:.2f} um = {w * h:.0f} um2 (this run's layout).",
+            "- the source comparator (Ryman et al., 'A SiGe 8-Channel Comparator for Application in "
+            "a Synthetic Aperture Radiometer', Sec. II, Eqs. 1-3) sets A_I = 1 + I_E/I_B with equal "
+            "inner and outer currents (A_I = 2) and A_v = (R_L/R_E)*A_I; its Sec. III.A gives the "
+            "simulated response of its whole input chain (two gain stages), 42 dB and 3.3 GHz at "
+            "VEE -3.3 V, 33 dB and 2.1 GHz at -2.5 V (typical corner, RC-extracted); it gives no "
+            "figure for one stage alone."]
+
+
+def centroid_lines(s):
+    r = (s.get("results", {}) or {}).get("common centroid") or {}
+    if not r:
+        return []
+    lines = ["", "Common-centroid groups on the drawn GDS (checks/centroid.py: emitter-window "
+             "centres of each group's devices):", ""]
+    for g in r.get("groups") or []:
+        cen = "; ".join(f"{L} ({c[0] / 1000:.4f}, {c[1] / 1000:.4f}) um" for L, c in g["centroids_nm"].items())
+        lines.append(f"- {g['name']} {g['pattern']}: {cen}; {g['distance_nm']:.1f} nm apart, "
+                     f"tolerance {g['tol_nm']} nm")
+    return lines
+
+
 HEADER = ["Run: `{run}`, on the merged netlist of the generated layout: klayout-pex 2.5D",
           "coupling capacitance and the resistor networks of the drawn metal (checks/rnet.py).",
           "Written by checks/signoff.py; every number below is from that run.", ""]
@@ -337,11 +437,14 @@ def write(cell, s, path, latch_summary=None):
     if cell == "cml_dff":
         lines += dff_table(s) + [""] + dff_statement((b.get("function") or {}).get("freq"),
                                                      b.get("toggle") or {})
+    elif cell == "gilbert_gain":
+        lines += gain_table(s) + [""] + gain_statement(s)
     else:
         lines += latch_table(s) + [""] + bench_statement((b.get("function") or {}).get("freq"))
     lines += common(s) + wires(s) + em(cell, s)
     if area(s):
-        lines += beside_dff(s, latch_summary) if cell == "cml_dff" else beside_latch(s)
-    lines += pairs(s)
+        lines += (beside_dff(s, latch_summary) if cell == "cml_dff" else
+                  beside_gain(s) if cell == "gilbert_gain" else beside_latch(s))
+    lines += centroid_lines(s) + pairs(s)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -4,10 +4,12 @@ python3 -m checks.signoff --cell C --build build/C [--jobs N]
 Runs, each in its own run folder under build/C: DRC of the cell, the
 abutment arrays (DRC and LVS), LVS with the port-order check, the pin-label
 check, LEF regeneration and pin check, the kit-cell XOR, the pair match on
-the drawn GDS and the router's own match.txt, electromigration (5.7) on the
+the drawn GDS and the router's own match.txt, the common-centroid groups
+on the drawn GDS (cells whose placement has any), electromigration (5.7) on the
 drawn GDS with build/C/currents/currents.txt, klayout-pex extraction; then
-the benches on the extracted netlist (function, swing, tail, delays, toggle
-rate, DC proof) and the check that every bench deck applied its corner.
+the benches on the extracted netlist (function, swing, tail, delays and
+toggle rate, or a gain cell's gain bench; DC proof) and the check that
+every bench deck applied its corner.
 The benches measure; checks/figures.py judges what they wrote.
 
 The roll-up (rollup) passes only when every gate of required(C) is there with
@@ -27,7 +29,7 @@ import sys
 import time
 import traceback
 
-from checks import cells, dffmodel, figures, kitrun, report
+from checks import cells, centroid, dffmodel, figures, kitrun, report
 from readers import kit, spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -38,7 +40,12 @@ VERDICTS = ("pass", "fail")
 REQUIRED = ["DRC cell", "LVS", "pin labels", "extraction", "LEF",
             "kit XOR", "match (router)", "match (drawn)", "electromigration", "function (typical)",
             "function (slow)", "swing", "DC proof", "corners applied"]
-BENCHES = ["function", "swing", "tail", "delay", "toggle"]
+
+
+def benches_of(cell):
+    """The figure benches of the cell's kind (benches/bench.figure_benches)."""
+    from benches import bench
+    return bench.figure_benches(bench.facts(cell)["kind"])
 
 
 def bench_facts(cell):
@@ -144,12 +151,26 @@ MODEL_GATES = ["C++ model (typical)", "C++ model (slow)"]
 MODEL_CELLS = ["cml_dff"]
 
 
+def has_groups(cell):
+    """Whether the cell's placement names common-centroid groups (a group
+    line that cannot be read counts as one: its gate then fails; a missing
+    placement fails the gates that read it)."""
+    place = ROOT / "cells" / cell / f"{cell}.place"
+    if not place.is_file():
+        return False
+    try:
+        return bool(centroid.read_groups(place))
+    except centroid.CentroidError:
+        return True
+
+
 def required(cell):
     """Every gate `cell`'s sign-off must hold: REQUIRED, the C++ model rows
-    of a flip-flop, then the DRC and LVS rows of each array its sign-off
-    builds (checks/cells.arrays: the cell with itself, and the pair with
-    every cell built before it)."""
+    of a flip-flop, the common-centroid gate of a cell with groups, then the
+    DRC and LVS rows of each array its sign-off builds (checks/cells.arrays:
+    the cell with itself, and the pair with every cell built before it)."""
     return (REQUIRED + (MODEL_GATES if cell in MODEL_CELLS else [])
+            + ([centroid.GATE] if has_groups(cell) else [])
             + [g for a, b in cells.arrays(cell) for g in array_gates(a, b)])
 
 
@@ -284,6 +305,15 @@ class Signoff:
                          self.build / "footprints.txt", "--currents",
                          self.build / "currents" / "currents.txt", "--out-dir", out], out / "em.json")
 
+    def centroid(self):
+        """The placement's common-centroid groups on the drawn GDS (a cell without groups has no row)."""
+        if not has_groups(self.cell):
+            return []
+        out = self.build / "centroid"
+        return self.step(centroid.GATE, "checks.centroid", ["--gds", self.gds, "--cell", self.cell,
+                         "--place", self.place, "--layout", self.layout, "--template",
+                         ROOT / "template" / "slice.tmpl", "--out-dir", out], out / "centroid.json")
+
     def match_router(self):
         rows, self.pairs = match_gate(self.build)
         return rows
@@ -305,7 +335,7 @@ class Signoff:
         self.figures_c = []
         if pex.get("verdict") != "pass" or not netlist or not netlist_c:
             return [row(b, False, "could not run: no extracted netlist")
-                    for b in BENCHES + ["DC proof"]]
+                    for b in benches_of(self.cell) + ["DC proof"]]
         for folder in ("benches", "benches_c"):
             shutil.rmtree(self.build / folder, ignore_errors=True)   # no stale decks
 
@@ -318,9 +348,10 @@ class Signoff:
                        self.build / "logs" / f"{folder}_{short}.txt")
             return short, folder, code, read_json(out / f"{short}.json")
 
-        jobs = [(f"benches.{b}", netlist, "benches") for b in BENCHES] + \
+        names = benches_of(self.cell)
+        jobs = [(f"benches.{b}", netlist, "benches") for b in names] + \
                [("checks.dcproof", netlist, "benches")] + \
-               [(f"benches.{b}", netlist_c, "benches_c") for b in BENCHES]
+               [(f"benches.{b}", netlist_c, "benches_c") for b in names]
         rows, self.benches_c = [], {}
         with cf.ThreadPoolExecutor(max_workers=max(1, self.jobs // 2)) as pool:
             for short, folder, code, data in pool.map(bench, jobs):
@@ -347,7 +378,7 @@ class Signoff:
     def corners(self):
         out = self.build / "corners"
         return self.step("corners applied", "checks.corners", ["--benches", self.build / "benches",
-                         "--out", out], out / "corners.json")
+                         "--out", out, "--cell", self.cell], out / "corners.json")
 
     def guarded(self, name, fn):
         """A step's rows; an exception becomes a failing row with its message.
@@ -366,6 +397,7 @@ class Signoff:
         layout_steps = [("DRC cell", self.drc_cell), ("arrays", self.array), ("LVS", self.lvs),
                         ("pin labels", self.pins), ("LEF", self.lef), ("kit XOR", self.xor),
                         ("match (drawn)", self.match_drawn), ("match (router)", self.match_router),
+                        (centroid.GATE, self.centroid),
                         ("electromigration", self.em), ("extraction", self.extraction)]
         gates = []
         with cf.ThreadPoolExecutor(max_workers=self.jobs) as pool:

@@ -12,14 +12,13 @@ import pathlib
 import sys
 
 # The specification's cells built so far (spec.yaml 1 cells -> the cell's folder).
-BUILT = {"C2_cml_latch": "cml_latch", "C3_ms_dff": "cml_dff"}
+BUILT = {"C1_gilbert_gain": "gilbert_gain", "C2_cml_latch": "cml_latch", "C3_ms_dff": "cml_dff"}
 # Everything else of the specification, with why.
 NOT_BUILT = [
-    ("cell", "C1 Gilbert gain cell (4.7)", "not drawn yet (issue 10)"),
     ("cell", "C4 CML output driver with preamp (4.8)", "not drawn yet"),
     ("cell", "C5 bias mirror (4.9)", "not drawn yet; the latch benches bias VB from an ideal 1 mA mirror reference instead"),
     ("cell", "C6 100 ohm differential termination (4.10)", "not drawn yet"),
-    ("cell", "D1 comparator channel (1.2, 4.11) and its block LEF", "needs C1, C4-C6"),
+    ("cell", "D1 comparator channel (1.2, 4.11) and its block LEF", "needs C4-C6 (C1, C3 are built)"),
     ("cell", "N1 emitter-follower level shift with calibration inputs", "next release (1.3)"),
     ("cell", "N2 CML XOR", "next release (1.3)"),
     ("cell", "N3 CML AND", "next release (1.3)"),
@@ -39,6 +38,14 @@ NOT_BUILT = [
     ("target", "C3_x2 divide-by-2 >= 70 GHz (4.13, typical)", "cml_dff_x2 is not drawn yet (1.5)"),
     ("target", "D1 samples correctly at >= 20 GS/s (4.13, typical)", "D1 is not built yet"),
     ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
+    ("view", "gilbert_gain Liberty (1.4)",
+     "not built: C1 is a linear stage with no clock; a Liberty view of it would hold its delay arcs "
+     "IN -> OUT, which no bench measures yet"),
+    ("view", "gilbert_gain one-page datasheet (1.4)", "not built: reports/gilbert_gain.md holds the measured table"),
+    ("cell", "D1's chain of two C1 stages",
+     "C1's inputs sit one V_BE below its outputs (IN high -0.85 V, its output high 0 V), so a C1 "
+     "drives a C1 only through a level shift (an emitter follower, as N1 or the paper's first stage "
+     "has); the benches load C1 with a second C1 through ideal 0.85 V shifts"),
     ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
      "not built: the measured delays are in reports/cml_latch.md only"),
     ("view", "cml_latch one-page datasheet (1.4)", "not built: reports/cml_latch.md holds the measured table"),
@@ -48,11 +55,8 @@ NOT_BUILT = [
     ("figure", "wire resistance at the temperature of each corner (2.4)",
      "the networks use the process specification's 2.13 sheet resistance at its measuring "
      "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
-    ("step", "router length balancing (5.4)",
-     "not built: pairs are matched by mirrored routing with track shifts where the mirror collides; "
-     "no meanders are added, so a pair that routing alone cannot match fails the match gate"),
     ("figure", "5.5 width beside a hand-placed first version",
-     "no hand-placed first version of the latch or the flip-flop was drawn"),
+     "no hand-placed first version of the latch, the flip-flop or the gain cell was drawn"),
     ("test", "F1 on the flip-flop with its layout generated from the swapped schematic "
      "(tests/test_faults.py::test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs, xfail)",
      "the netlist with D and CLK swapped no longer routes now that wires are sized for their current "
@@ -62,8 +66,8 @@ NOT_BUILT = [
      "straps (version 3)",
      "the electromigration gate judges each cell alone; the arrays' rails are not judged yet (issue 17)"),
     ("check", "5.2 abutment arrays of every cell pair",
-     "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
-     "the cells not drawn yet have none"),
+     "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
+     "with each other); the cells not drawn yet have none"),
     ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
     ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),
 ]

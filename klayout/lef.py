@@ -3,8 +3,8 @@
 python3 klayout/lef.py --gds G --layout L --template T --out O
 SIZE from the layout.txt cell line, CLASS CORE, SYMMETRY X Y, SITE from the
 template's 'site <name>' line. PINs are the layout.txt pin boxes, by net:
-GND USE POWER, VEE USE GROUND (both INOUT, SHAPE ABUTMENT); D*, CLK*, VB
-DIRECTION INPUT; Q* DIRECTION OUTPUT; any other net is an error. OBS is all
+GND USE POWER, VEE USE GROUND (both INOUT, SHAPE ABUTMENT); D*, CLK*, IN*,
+VB DIRECTION INPUT; Q*, OUT* DIRECTION OUTPUT; any other net is an error. OBS is all
 other drawn metal of the GDS (flattened) on Metal1-3. Exits 1 with a
 message on any error and leaves no output file.
 """
@@ -25,11 +25,11 @@ def direction(net):
         return "INOUT", "POWER", True
     if net == "VEE":
         return "INOUT", "GROUND", True
-    if net.startswith(("D", "CLK")) or net == "VB":
+    if net.startswith(("D", "CLK", "IN")) or net == "VB":
         return "INPUT", "SIGNAL", False
-    if net.startswith("Q"):
+    if net.startswith(("Q", "OUT")):
         return "OUTPUT", "SIGNAL", False
-    raise LayoutError(f"pin {net}: no DIRECTION rule (GND, VEE, D*, CLK*, VB, Q*)")
+    raise LayoutError(f"pin {net}: no DIRECTION rule (GND, VEE, D*, CLK*, IN*, VB, Q*, OUT*)")
 
 
 def template_site(path):

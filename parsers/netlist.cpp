@@ -65,7 +65,7 @@ const std::vector<ModelInfo>& models() {
   static const std::vector<ModelInfo> m = {
       {"npn13G2", 'q', "npn13G2", 4, {"C", "B", "E"}, true, {"Nx", "le", "we", "m"}, {"Nx", "le", "we"}},
       {"rppd", 'r', "rppd", 3, {"1", "2"}, true, {"w", "l", "b", "m"}, {"w", "l"}},
-      {"rsil", 'r', "rsil", 3, {"1", "2"}, true, {"w", "l", "b", "m"}, {"w", "l"}},
+      {"rsil", 'r', "rsil", 3, {"1", "2"}, true, {"w", "l", "m"}, {"w", "l"}},  // the rsil PCell has no b
       {"ptap1", 'r', "ptap1", 2, {"1"}, true, {"A", "P", "m"}, {}},
       {"cap_cmim", 'c', "cmim", 2, {"1", "2"}, false, {"w", "l", "m"}, {"w", "l"}},
   };
@@ -159,9 +159,9 @@ Device parseDevice(const std::string& file, const Stmt& st) {
     length("le", 1);
     length("we", 1);
   } else if (d.pcell == "rppd" || d.pcell == "rsil") {
-    length("w", d.pcell == "rppd" ? 500 : 1);  // rppd PCell Wmin/Lmin 0.5u
-    length("l", d.pcell == "rppd" ? 500 : 1);
-    integer("b", 0, 100, 0);
+    length("w", 500);  // the PCells' Wmin/Lmin 0.5u
+    length("l", 500);
+    if (d.pcell == "rppd") integer("b", 0, 100, 0);
   } else if (d.pcell == "ptap1") {
     for (auto& p : kv) {
       double v;

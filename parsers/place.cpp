@@ -1,6 +1,7 @@
 #include "parsers/place.h"
 
 #include <algorithm>
+#include <map>
 #include <set>
 
 #include "parsers/netlist.h"
@@ -39,6 +40,27 @@ Place parsePlace(const std::string& file) {
     auto count = [&](size_t n, const char* form) {
       if (t.size() != n) fail(file, ln, std::string("expected '") + form + "'");
     };
+    // a whole column or a half one ("1.5": centred between columns 1 and 2), in half columns
+    auto col2Of = [&](const std::string& text) {
+      std::string c = text;
+      bool half = c.size() > 2 && c.compare(c.size() - 2, 2, ".5") == 0;
+      if (half) c.erase(c.size() - 2);
+      long v;
+      if (!parseInt(c, v) || c[0] == '-' || c[0] == '+') fail(file, ln, "col " + text + " is not a number (whole or .5)");
+      long c2 = 2 * v + (half ? 1 : 0);
+      if (c2 < 0 || c2 > 2 * (pl.columns - 1))
+        fail(file, ln, "col " + text + " out of range 0.." + std::to_string(pl.columns - 1));
+      return c2;
+    };
+    auto list = [&](const std::string& text, const char* what) {
+      std::vector<std::string> out;
+      size_t a = 0;
+      for (size_t b; (b = text.find(',', a)) != std::string::npos; a = b + 1) out.push_back(text.substr(a, b - a));
+      out.push_back(text.substr(a));
+      for (auto& x : out)
+        if (x.empty()) fail(file, ln, std::string("an empty entry in the ") + what + " list " + text);
+      return out;
+    };
     const std::string& kw = t[0];
     if (kw != "cell" && pl.cellLine == 0) fail(file, ln, "the first line must be 'cell <name> columns <n>'");
     if (kw == "cell") {
@@ -61,18 +83,8 @@ Place parsePlace(const std::string& file) {
       PlaceLine p;
       p.dev = t[1];
       p.row = t[2];
-      {
-        // a whole column or a half one ("1.5": centred between columns 1 and 2)
-        std::string c = t[3];
-        bool half = c.size() > 2 && c.compare(c.size() - 2, 2, ".5") == 0;
-        if (half) c.erase(c.size() - 2);
-        long v;
-        if (!parseInt(c, v) || c[0] == '-' || c[0] == '+') fail(file, ln, "col " + t[3] + " is not a number (whole or .5)");
-        p.col2 = 2 * v + (half ? 1 : 0);
-      }
+      p.col2 = col2Of(t[3]);
       p.line = ln;
-      if (p.col2 < 0 || p.col2 > 2 * (pl.columns - 1))
-        fail(file, ln, "col " + t[3] + " out of range 0.." + std::to_string(pl.columns - 1));
       std::set<std::string> seen;
       for (size_t k = 4; k < t.size(); ++k) {
         if (!seen.insert(t[k]).second) fail(file, ln, t[k] + " given twice");
@@ -89,6 +101,71 @@ Place parsePlace(const std::string& file) {
       }
       if (pl.place(p.dev)) fail(file, ln, "device " + p.dev + " placed twice");
       pl.places.push_back(p);
+    } else if (kw == "group") {
+      const char* form = "group <name> <pattern> rows <row>,.. cols <col>,.. <letter>=<device>,.. (two letters or more)";
+      if (t.size() < 8 || t[3] != "rows" || t[5] != "cols") fail(file, ln, std::string("expected '") + form + "'");
+      GroupLine g{t[1], t[2], {}, ln};
+      for (auto& o : pl.groups)
+        if (o.name == g.name) fail(file, ln, "group " + g.name + " defined twice");
+      for (size_t i = 0; i < g.pattern.size(); ++i)
+        if (g.pattern[i] != '/' && (g.pattern[i] < 'A' || g.pattern[i] > 'Z'))
+          fail(file, ln, "pattern " + g.pattern + ": letters A-Z, rows split by '/'");
+      std::vector<std::string> prow;
+      {
+        size_t a = 0;
+        for (size_t b; (b = g.pattern.find('/', a)) != std::string::npos; a = b + 1) prow.push_back(g.pattern.substr(a, b - a));
+        prow.push_back(g.pattern.substr(a));
+      }
+      for (auto& r : prow)
+        if (r.empty()) fail(file, ln, "pattern " + g.pattern + ": an empty pattern row");
+      auto rows = list(t[4], "rows"), cols = list(t[6], "cols");
+      if (rows.size() != prow.size())
+        fail(file, ln, "pattern " + g.pattern + " has " + std::to_string(prow.size()) + " rows, rows names " +
+                           std::to_string(rows.size()));
+      for (auto& r : prow)
+        if (r.size() != cols.size())
+          fail(file, ln, "pattern row " + r + " has " + std::to_string(r.size()) + " places, cols names " +
+                             std::to_string(cols.size()));
+      std::vector<long> c2;
+      for (auto& c : cols) {
+        c2.push_back(col2Of(c));
+        if (std::count(c2.begin(), c2.end(), c2.back()) > 1) fail(file, ln, "col " + c + " given twice");
+      }
+      std::set<std::string> rowSeen(rows.begin(), rows.end());
+      if (rowSeen.size() != rows.size()) fail(file, ln, "a row named twice in " + t[4]);
+      // letter -> its devices, handed out in reading order
+      std::map<char, std::vector<std::string>> devs;
+      std::map<char, size_t> used;
+      for (size_t k = 7; k < t.size(); ++k) {
+        auto eq = t[k].find('=');
+        if (eq != 1 || t[k][0] < 'A' || t[k][0] > 'Z') fail(file, ln, "expected <letter>=<device>,.. not " + t[k]);
+        if (devs.count(t[k][0])) fail(file, ln, std::string("letter ") + t[k][0] + " given twice");
+        devs[t[k][0]] = list(t[k].substr(2), "device");
+      }
+      if (devs.size() < 2) fail(file, ln, std::string("expected '") + form + "'");
+      for (size_t r = 0; r < prow.size(); ++r)
+        for (size_t k = 0; k < prow[r].size(); ++k) {
+          char L = prow[r][k];
+          auto it = devs.find(L);
+          if (it == devs.end()) fail(file, ln, std::string("letter ") + L + " of the pattern has no devices");
+          if (used[L] == it->second.size())
+            fail(file, ln, std::string("letter ") + L + " has " + std::to_string(it->second.size()) +
+                               " devices, fewer than its places in " + g.pattern);
+          PlaceLine p;
+          p.dev = it->second[used[L]++];
+          p.row = rows[r];
+          p.col2 = c2[k];
+          p.mirror = p.col2 > pl.columns - 1;  // right of the cell's axis: the mirror image of its partner
+          p.line = ln;
+          if (pl.place(p.dev)) fail(file, ln, "device " + p.dev + " placed twice");
+          pl.places.push_back(p);
+          g.devs.push_back(p.dev);
+        }
+      for (auto& [L, d] : devs)
+        if (used[L] != d.size())
+          fail(file, ln, std::string("letter ") + L + " has " + std::to_string(d.size()) + " devices, more than its " +
+                             std::to_string(used[L]) + " places in " + g.pattern);
+      pl.groups.push_back(g);
     } else if (kw == "mirror") {
       count(3, "mirror <device> <device>");
       if (t[1] == t[2]) fail(file, ln, "mirror " + t[1] + " with itself");
@@ -101,6 +178,14 @@ Place parsePlace(const std::string& file) {
       for (int k = 1; k <= 2; ++k)
         if (!paired.insert(t[k]).second) fail(file, ln, t[k] + " is in two pairs");
       pl.pairs.push_back({t[1], t[2], ln});
+    } else if (kw == "wide") {
+      count(4, "wide <net> <tracks 1..3> <cuts 1..4>");
+      long k = num(2, "tracks"), c = num(3, "cuts");
+      if (k < 1 || k > 3) fail(file, ln, "tracks " + t[2] + " out of range 1..3");
+      if (c < 1 || c > 4) fail(file, ln, "cuts " + t[3] + " out of range 1..4 (a 2 x 2 array at most)");
+      for (auto& w : pl.wides)
+        if (w.net == t[1]) fail(file, ln, "wide " + t[1] + " given twice");
+      pl.wides.push_back({t[1], static_cast<int>(k), static_cast<int>(c), ln});
     } else if (kw == "pin") {
       count(5, "pin <net> <layer> <x> <y>");
       PinLine p;
@@ -136,6 +221,16 @@ void checkPlace(const Place& pl, const Netlist& n, const Template& t) {
     if (!n.find(p.dev)) fail(f, p.line, "place names device " + p.dev + " that is not in " + n.file);
   for (auto& d : n.devices)
     if (!pl.place(d.name)) fail(n.file, d.line, "device " + d.name + " has no place line in " + f);
+  for (auto& g : pl.groups)
+    for (auto& d : g.devs) {
+      const Device* a = n.find(d);
+      const Device* first = n.find(g.devs[0]);
+      if (!a) fail(f, g.line, "group " + g.name + " names device " + d + " that is not in " + n.file);
+      // the drawn check (checks/centroid.py) measures emitter windows
+      if (a->pcell != "npn13G2") fail(f, g.line, "group " + g.name + ": " + d + " is a " + a->pcell + "; groups hold npn13G2 only");
+      if (a->key() != first->key())
+        fail(f, g.line, "group " + g.name + ": different variants (" + first->key() + " / " + a->key() + ")");
+    }
   for (auto& m : pl.mirrors) {
     const Device* a = n.find(m.a);
     const Device* b = n.find(m.b);
@@ -147,6 +242,10 @@ void checkPlace(const Place& pl, const Netlist& n, const Template& t) {
         pa->mirror == pb->mirror)
       fail(f, m.line, "mirror " + m.a + " " + m.b + ": not at mirrored columns/rows (same row, col a + col b = " +
                           std::to_string(pl.columns - 1) + ", dx opposite, one of them mirror)");
+  }
+  for (auto& w : pl.wides) {
+    if (!n.hasNet(w.net)) fail(f, w.line, "wide " + w.net + ": no such net in " + n.file);
+    if (isRailNet(w.net)) fail(f, w.line, "wide " + w.net + ": it is a rail of the template");
   }
   for (auto& p : pl.pairs)
     for (auto* net : {&p.p, &p.n})

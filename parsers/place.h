@@ -1,5 +1,5 @@
-// The symbolic placement file (cells/*/*.place): cell, row, place, mirror,
-// pair and pin lines.
+// The symbolic placement file (cells/*/*.place): cell, row, place, group,
+// mirror, pair, wide and pin lines.
 #pragma once
 #include <string>
 #include <vector>
@@ -31,6 +31,24 @@ struct PairLine {
   std::string p, n;
   int line;
 };
+// group <name> <pattern> rows <row>[,<row>..] cols <col>,<col>[,..] <L>=<dev>,<dev>..
+// a common-centroid group: pattern rows split by '/', one per named row;
+// letter k of a pattern row goes to column k of cols; a letter's devices
+// take its places in reading order (rows in turn, left to right)
+struct GroupLine {
+  std::string name, pattern;
+  std::vector<std::string> devs;  // the device at each place, in reading order
+  int line;
+};
+// wide <net> <tracks> <cuts>: the net's Metal2/Metal3 wires at least
+// `tracks` tracks and its via arrays at least `cuts` cuts wherever its
+// current does not already ask for more (a low-resistance net: the emitter
+// paths of a degenerated pair); its thin branches (bases, pins) stay thin
+struct WideLine {
+  std::string net;
+  int tracks, cuts;
+  int line;
+};
 struct PinLine {
   std::string net;
   Layer layer;
@@ -44,7 +62,9 @@ struct Place {
   long columns = 0;
   int cellLine = 0;
   std::vector<RowLine> rows;
-  std::vector<PlaceLine> places;
+  std::vector<PlaceLine> places;  // group places included (their line: the group's)
+  std::vector<GroupLine> groups;
+  std::vector<WideLine> wides;
   std::vector<MirrorLine> mirrors;
   std::vector<PairLine> pairs;
   std::vector<PinLine> pins;

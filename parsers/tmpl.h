@@ -21,6 +21,7 @@ struct Template {
   int tapLine = 0;
   long wire_width[3] = {0, 0, 0};  // Metal1..Metal3
   long em_margin_pct = 0;          // wires and vias are sized for this % of the operating-point current
+  long centroid_tol = 0;           // nm: a common-centroid group's letters may have centroids this far apart
 };
 
 Template parseTemplate(const std::string& file);

@@ -1,6 +1,9 @@
 #include "placer/placer.h"
 
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <map>
 
 #include "parsers/rules.h"
 
@@ -87,6 +90,37 @@ Placed placeCell(const Netlist& n, const Place& pl, const Template& t, const Foo
       fail(pl.file, m.line, "mirror " + m.a + " " + m.b + ": origins (" + std::to_string(a->x) + "," +
                                 std::to_string(a->y) + ") and (" + std::to_string(b->x) + "," + std::to_string(b->y) +
                                 ") are not symmetric about x = " + std::to_string(P.width / 2));
+  }
+  // common-centroid groups: each letter's emitter centroid (the E terminal's
+  // centre, after snapping) within the template's centroid_tol of the others'
+  for (auto& g : pl.groups) {
+    std::map<char, std::vector<std::pair<double, double>>> at;
+    std::string letters;
+    for (char c : g.pattern)
+      if (c != '/') letters += c;
+    for (size_t k = 0; k < g.devs.size(); ++k)
+      for (auto& term : P.terms)
+        if (term.term == g.devs[k] + ".E") {
+          const Box& b = term.shapes[0].second;
+          at[letters[k]].push_back({(X0(b) + X1(b)) / 2.0, (Y0(b) + Y1(b)) / 2.0});
+        }
+    std::vector<std::pair<char, std::pair<double, double>>> cen;
+    for (auto& [L, pts] : at) {
+      double x = 0, y = 0;
+      for (auto& p : pts) x += p.first, y += p.second;
+      cen.push_back({L, {x / pts.size(), y / pts.size()}});
+    }
+    for (size_t i = 0; i < cen.size(); ++i)
+      for (size_t j = i + 1; j < cen.size(); ++j) {
+        double d = std::hypot(cen[i].second.first - cen[j].second.first, cen[i].second.second - cen[j].second.second);
+        if (d > t.centroid_tol) {
+          char buf[200];
+          std::snprintf(buf, sizeof buf, "group %s: centroids of %c (%.1f, %.1f) and %c (%.1f, %.1f) lie %.1f nm apart, more than centroid_tol %ld",
+                        g.name.c_str(), cen[i].first, cen[i].second.first, cen[i].second.second, cen[j].first,
+                        cen[j].second.first, cen[j].second.second, d, t.centroid_tol);
+          fail(pl.file, g.line, buf);
+        }
+      }
   }
   // rails span the full width, centred on the cell edges; VB on its own track
   int hw = static_cast<int>(t.rail_width / 2);

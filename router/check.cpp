@@ -29,11 +29,13 @@ std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
   std::vector<Run> runs;
   for (int m = 0; m < 3; ++m)
     for (int step : {1, g.NX}) {
+      // a bumped edge is drawn on its own (its U), so it ends a run
       auto has = [&](int a, int w) {
-        return r.edges[m].count({a, a + step}) > 0 && widthOf(r, g, m, {a, a + step}) == w;
+        return r.edges[m].count({a, a + step}) > 0 && !r.bumped(m, {a, a + step}) &&
+               widthOf(r, g, m, {a, a + step}) == w;
       };
       for (auto& e : r.edges[m]) {
-        if (e.second - e.first != step) continue;
+        if (e.second - e.first != step || r.bumped(m, e)) continue;
         int w = widthOf(r, g, m, e);
         if (e.first - step >= 0 && has(e.first - step, w)) continue;
         // along the run's unit edges, at most a grid row or column
@@ -48,9 +50,33 @@ std::vector<Run> runsOf(const NetRoute& r, const GridInfo& g) {
 
 }  // namespace
 
+// A gap narrower than the spacing between two of a net's own shapes on one
+// metal, across a stretch where both face each other, is a notch the kit's
+// DRC flags (a via array's pad one node from a turn of the same path): the
+// gap is filled. Only for the final drawing: sizing's notch pass widens runs
+// first, and the result's spacing to other nets is checked (checkRoutes).
+void fillNotches(std::vector<DrawnShape>& out, size_t from) {
+  size_t end = out.size();
+  for (size_t i = from; i < end; ++i)
+    for (size_t j = i + 1; j < end; ++j) {
+      const Box &a = out[i].box, &b = out[j].box;
+      int m = metalIndex(out[i].layer);
+      if (m < 0 || out[j].layer != out[i].layer) continue;
+      int s = rules::spacing(m, rules::isWide(m, a) || rules::isWide(m, b));
+      int ix0 = std::max(X0(a), X0(b)), ix1 = std::min(X1(a), X1(b));
+      int iy0 = std::max(Y0(a), Y0(b)), iy1 = std::min(Y1(a), Y1(b));
+      if (ix1 > ix0 && iy1 < iy0 && iy0 - iy1 < s) out.push_back({out[i].layer, mkbox(ix0, iy1, ix1, iy0), out[i].net});
+      if (iy1 > iy0 && ix1 < ix0 && ix0 - ix1 < s) out.push_back({out[i].layer, mkbox(ix1, iy0, ix0, iy1), out[i].net});
+    }
+}
+
 std::vector<DrawnShape> drawRoutes(const RouteResult& r) {
   std::vector<DrawnShape> out;
-  for (auto& n : r.nets) drawNet(r, n, out, nullptr);
+  for (auto& n : r.nets) {
+    size_t from = out.size();
+    drawNet(r, n, out, nullptr);
+    fillNotches(out, from);
+  }
   return out;
 }
 
@@ -82,6 +108,15 @@ void drawNet(const RouteResult& r, const NetRoute& n, std::vector<DrawnShape>& o
         out.push_back({kMetal[v], padBox(g, c, x, y), n.net});
         out.push_back({kMetal[v + 1], padBox(g, c, x, y), n.net});
       }
+    // a bump: its three segments at the template's width
+    for (auto& b : n.bumps)
+      for (auto& sg : bumpSegments(g, b)) {
+        int hw = g.hw[b.m];
+        out.push_back({kMetal[b.m],
+                       mkbox(std::min(sg[0], sg[2]) - hw, std::min(sg[1], sg[3]) - hw, std::max(sg[0], sg[2]) + hw,
+                             std::max(sg[1], sg[3]) + hw),
+                       n.net});
+      }
     const NetClass* c = cl == r.classes.end() ? nullptr : &cl->second;
     for (auto& s : n.stubs) {
       out.push_back({kMetal[s.layer], g.square(s.layer, s.node), n.net});
@@ -98,6 +133,8 @@ std::vector<Segment> routeSegments(const RouteResult& r) {
   for (auto& n : r.nets) {
     for (auto& run : runsOf(n, g))
       out.push_back({n.net, kMetal[run.m], g.x(run.a), g.y(run.a), g.x(run.b), g.y(run.b)});
+    for (auto& b : n.bumps)
+      for (auto& sg : bumpSegments(g, b)) out.push_back({n.net, kMetal[b.m], sg[0], sg[1], sg[2], sg[3]});
     for (auto& s : n.stubs)
       if (s.len > 0) out.push_back({n.net, kMetal[s.layer], s.x0, s.y0, s.x1, s.y1});
   }

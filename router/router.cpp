@@ -3,6 +3,7 @@
 #include <boost/graph/filtered_graph.hpp>
 #include <boost/property_map/function_property_map.hpp>
 #include <limits>
+#include <memory>
 
 #include "parsers/rules.h"
 #include "router/router_impl.h"
@@ -30,6 +31,7 @@ long long NetRoute::length(int g) const {
   long long len = 0;
   for (int m = 0; m < 3; ++m) len += static_cast<long long>(edges[m].size()) * g;
   for (auto& s : stubs) len += s.len;
+  for (auto& b : bumps) len += 2LL * b.depth;
   return len;
 }
 
@@ -63,6 +65,14 @@ Router::Router(const Placed& placed, const Place& place, const Template& t, cons
   }
   // sizes from the currents, and how far an obstacle can reach a node's metal
   if (cur) res.classes = netClasses(res.targets, *cur, t);
+  // the placement's wide nets: Metal2/Metal3 and vias at least their floor
+  if (cur)
+    for (auto& w : place.wides) {
+      NetClass& c = res.classes[w.net];
+      for (int m : {1, 2}) c.tracks[m] = std::max(c.tracks[m], w.tracks);
+      c.cuts = std::max(c.cuts, w.cuts);
+      res.floors[w.net] = {w.tracks, w.cuts};
+    }
   // a pair's legs share one class, N's wires mirrored: its even-track wires lie left
   for (auto& pr : place.pairs) {
     auto a = res.classes.find(pr.p), b = res.classes.find(pr.n);
@@ -757,6 +767,13 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
       for (size_t i = 0; i < vias.size() && clash.first < 0; ++i)
         for (size_t j = i + 1; j < vias.size() && clash.first < 0; ++j)
           if (vias[i].first == vias[j].first && viasClash(id, vias[i].second, vias[j].second)) clash = vias[j];
+      // a via on a pin's own node leaves the pin's Metal2 below the minimum
+      // area (Mn.d 0.144 um2): the pin is reached along Metal2 instead
+      for (auto& v : vias)
+        for (int t : tg)
+          for (auto& a : access_[t])
+            if (clash.first < 0 && a.len == 0 && a.node == v.second && res.targets[t].label.rfind("pin ", 0) == 0)
+              clash = v;
       std::pair<int, int> notch{-1, -1};
       if (clash.first < 0) {
         if (!treeHas(out, path.front().first, path.front().second)) notch = pathNotch(id, path, path.front(), from);
@@ -885,13 +902,16 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
   // P leg, so P crosses elsewhere. The best complete result is kept (fewest
   // pairs past tolerance, then the least total mismatch); the match check
   // judges it afterwards. No complete result in 12 passes stops the run.
+  // Legs still unequal on the best pass get meanders (balancePairs), on that
+  // pass's router, after sizing.
   std::vector<std::string> order;
   std::string lastFailure;
   std::map<std::string, std::set<std::pair<int, int>>> forbid;
-  RouteResult best;
+  std::unique_ptr<Router> best;
   std::pair<int, long long> bestScore{-1, 0};
   for (int attempt = 0; attempt < 12; ++attempt) {
-    Router r(placed, place, t, cur);
+    auto rp = std::make_unique<Router>(placed, place, t, cur);
+    Router& r = *rp;
     r.forbid = forbid;
     if (order.empty()) order = r.defaultOrder();
     if (r.run(order)) {
@@ -905,14 +925,16 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
         score.first += std::llabs(a - b) > matchTolerance(a, b);
         score.second += std::llabs(a - b);
       }
+      bool done = score.second == 0 || r.retry.empty();
+      std::map<std::string, std::set<std::pair<int, int>>> retry = r.retry;
       if (bestScore.first < 0 || score < bestScore) {
         bestScore = score;
-        best = r.res;
-        best.tries = attempt + 1;
+        best = std::move(rp);
+        best->res.tries = attempt + 1;
       }
-      if (score.second == 0 || r.retry.empty()) break;
+      if (done) break;
       bool grew = false;
-      for (auto& [net, nodes] : r.retry)
+      for (auto& [net, nodes] : retry)
         for (auto& n : nodes) grew |= forbid[net].insert(n).second;
       if (!grew) break;
       continue;
@@ -928,11 +950,13 @@ RouteResult routeCell(const Placed& placed, const Place& place, const Template& 
     order.insert(order.begin(), first);
   }
   if (bestScore.first >= 0) {
-    if (best.tries > 1)
-      best.notes.push_back("routed on pass " + std::to_string(best.tries) +
-                           " (earlier passes: a net unrouted or a pair's legs unequal)");
-    if (cur) sizeRoutes(best, place, *cur, t);
-    return best;
+    RouteResult& res = best->res;
+    if (res.tries > 1)
+      res.notes.push_back("routed on pass " + std::to_string(res.tries) +
+                          " (earlier passes: a net unrouted or a pair's legs unequal)");
+    if (cur) sizeRoutes(res, place, *cur, t);
+    best->balancePairs();
+    return res;
   }
   fail("routing failed: " + lastFailure);
 }

@@ -2,6 +2,7 @@
 // searched with boost::astar_search one connection at a time; differential
 // pairs are routed as mirror images about the cell's vertical axis.
 #pragma once
+#include <array>
 #include <map>
 #include <set>
 #include <string>
@@ -46,6 +47,15 @@ struct Stub {
   bool thin = false;  // routed for a small current: checked and drawn at the template's width
 };
 
+// A unit edge drawn as a U (length balancing, 5.4): from its two nodes
+// `depth` nm across (side +1: up or right, -1: down or left) and along;
+// adds 2 x depth to the leg. Only on edges drawn at the template's width.
+struct Bump {
+  int m;
+  std::pair<int, int> e;
+  int side, depth;
+};
+
 struct NetRoute {
   std::string net;
   std::set<std::pair<int, int>> edges[3];  // unit grid edges per metal, (a, b) with a < b
@@ -59,6 +69,8 @@ struct NetRoute {
   std::set<std::pair<int, int>> thin;
   bool thinEdge(int m, std::pair<int, int> e) const { return thin.count({m, e.first}) || thin.count({m, e.second}); }
   bool thinVia(int v, int p) const { return thin.count({v, p}) || thin.count({v + 1, p}); }
+  std::vector<Bump> bumps;  // meanders added by balancePairs
+  bool bumped(int m, std::pair<int, int> e) const;
   long long length(int g) const;
 };
 
@@ -93,6 +105,7 @@ struct Segment {
 struct RouteResult {
   GridInfo grid;
   std::map<std::string, NetClass> classes;  // nets sized from currents (absent: thin)
+  std::map<std::string, std::pair<int, int>> floors;  // the placement's wide lines: (tracks, cuts)
   std::vector<Target> targets;
   std::vector<NetRoute> nets;
   std::vector<std::string> notes;  // what did not go as planned (printed on stderr)
@@ -103,6 +116,13 @@ struct RouteResult {
 // wire the template's width, every via one cut)
 RouteResult routeCell(const Placed& placed, const Place& place, const Template& t,
                       const Currents* cur = nullptr);
+
+// length balancing (router/balance.cpp): the depths of the U bumps that add
+// `add` nm to a leg: as few as add needs, each 250..500 nm on the 5 nm grid,
+// their sum 2 x depth within 5 nm of add; empty when add < 495
+std::vector<int> bumpDepths(long long add);
+// the three centreline segments of a bump (x0 y0 x1 y1 each)
+std::vector<std::array<int, 4>> bumpSegments(const GridInfo& g, const Bump& b);
 
 // sizing (router/sizing.cpp)
 int wireWidth(const Template& t, int m, int tracks);         // a wire `tracks` grid tracks wide

@@ -86,6 +86,12 @@ class Router {
   const std::vector<Access>& accessOf(int target) const { return access_[target]; }
   // nodes of the tree that break a rule for its net (given the shapes registered so far)
   std::vector<std::pair<int, int>> badNodes(const NetRoute& t) const;
+  // length balancing (router/balance.cpp): each pair whose legs still differ
+  // by more than the match tolerance gets U bumps on its shorter leg (and,
+  // under 500 nm, one on the longer), on thin edges with free room; a pair
+  // with no room keeps its mismatch, with a note, for the match check
+  void balancePairs();
+  long long hiddenStubs(const NetRoute& n) const;
 
  private:
   const Placed& placed_;
@@ -99,6 +105,7 @@ class Router {
   int NP_ = 0;
 
   void addObs(int layer, const Box& b, int net, int owner);
+  bool addBumps(NetRoute& n, long long add);
   bool stubLegal(int net, int target, const Access& a) const;
   Query makeQuery(int net, const NetRoute& tree, const std::vector<int>& srcTargets, int goal) const;
   bool search(const Query& q, Path& path) const;

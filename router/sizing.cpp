@@ -6,6 +6,8 @@
 #include <cstdio>
 #include <functional>
 #include <numeric>
+#include <set>
+#include <algorithm>
 
 #include "parsers/rules.h"
 #include "router/router.h"
@@ -292,6 +294,33 @@ void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Tem
         inj[3 * NP + s.target] = injection(r.targets[s.target], c);
         for (double x : inj[3 * NP + s.target]) big = std::max(big, std::fabs(x));
       }
+    // a rail's current also feeds the terminals whose own metal lies on it
+    // (a load's head on GND): they draw theirs through the rail, not the tree
+    std::set<int> inTree;
+    for (auto& s : n.stubs) inTree.insert(s.target);
+    for (int t : std::set<int>(inTree)) {
+      if (r.targets[t].label.rfind("rail ", 0) != 0) continue;
+      std::vector<int> onRail{t};
+      // each pass but the last adds a terminal: at most one pass more than the targets
+      for (size_t pass = 0, grew = 1; grew; ++pass) {
+        if (pass > r.targets.size()) fail("net " + n.net + ": terminals on its rail still found after " + std::to_string(pass) + " passes");
+        grew = 0;
+        for (size_t u = 0; u < r.targets.size(); ++u) {
+          if (r.targets[u].net != n.net || inTree.count(static_cast<int>(u)) ||
+              std::find(onRail.begin(), onRail.end(), static_cast<int>(u)) != onRail.end())
+            continue;
+          bool on = false;
+          for (int j : onRail)
+            for (auto& [ma, a] : r.targets[u].shapes)
+              for (auto& [mb, b] : r.targets[j].shapes) on |= ma >= 0 && ma == mb && joined(a, b);
+          if (on) onRail.push_back(static_cast<int>(u)), grew = 1;
+        }
+      }
+      for (size_t k = 1; k < onRail.size(); ++k) {
+        auto v = injection(r.targets[onRail[k]], c);
+        for (int st = 0; st < c.states; ++st) inj[3 * NP + t][st] += v[st];
+      }
+    }
     // subtree sums from a root, in reverse DFS order
     int root = es.front().u;
     std::vector<int> order{root};
@@ -332,16 +361,19 @@ void sizeRoutes(RouteResult& r, const Place& place, const Currents& c, const Tem
            ") carries " + amps(a) + " (margin included), more than the size it was routed at");
     };
     static const char* kName[3] = {"Metal1", "Metal2", "Metal3"};
+    auto fl = r.floors.find(n.net);   // a wide line's floor, never on a thin branch
     for (size_t i = 0; i < es.size(); ++i) {
       const E& e = es[i];
       double a = k * cur[i];
       if (e.kind == 0) {
         int need = tracksFor(t, e.m, a);
         if (need > (n.thinEdge(e.m, {e.a, e.b}) ? 1 : classTracks(e.m))) over(std::string(kName[e.m]) + " wire", e.a, a);
+        if (fl != r.floors.end() && e.m > 0 && !n.thinEdge(e.m, {e.a, e.b})) need = std::max(need, fl->second.first);
         n.width[e.m][{e.a, e.b}] = wireWidth(t, e.m, need);
       } else if (e.kind == 1) {
         int need = cutsFor(a);
         if (need > (n.thinVia(e.m, e.a) ? 1 : nc.cuts)) over(e.m ? "Via2" : "Via1", e.a, a);
+        if (fl != r.floors.end() && !n.thinVia(e.m, e.a)) need = std::max(need, fl->second.second);
         n.cuts[e.m][e.a] = need;
       } else {  // a wide stub at the class width, covering a device terminal: drawn as the router checked it
         Stub& s = n.stubs[e.a];

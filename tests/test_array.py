@@ -300,9 +300,11 @@ def test_a_cells_signoff_waits_for_every_cell_before_it():
 
 def test_each_pair_of_built_cells_is_checked_once():
     # written out, not derived, so that a change of the rule is seen
-    assert cells.CELLS == ["cml_latch", "cml_dff"]
+    assert cells.CELLS == ["cml_latch", "cml_dff", "gilbert_gain"]
     assert cells.arrays("cml_latch") == [("cml_latch", "cml_latch")]
     assert cells.arrays("cml_dff") == [("cml_dff", "cml_dff"), ("cml_latch", "cml_dff")]
+    assert cells.arrays("gilbert_gain") == [("gilbert_gain", "gilbert_gain"), ("cml_latch", "gilbert_gain"),
+                                            ("cml_dff", "gilbert_gain")]
     # over all sign-offs: every cell with itself and every two cells, each once
     every = [p for c in cells.CELLS for p in cells.arrays(c)]
     n = len(cells.CELLS)
@@ -314,7 +316,10 @@ def test_required_names_each_array_of_the_cell():
     assert arrays == {
         "cml_latch": ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"],
         "cml_dff": ["DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff",
-                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"]}
+                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"],
+        "gilbert_gain": ["DRC array gilbert_gain|gilbert_gain", "LVS array gilbert_gain|gilbert_gain",
+                         "DRC array cml_latch|gilbert_gain", "LVS array cml_latch|gilbert_gain",
+                         "DRC array cml_dff|gilbert_gain", "LVS array cml_dff|gilbert_gain"]}
     for c in cells.CELLS:
         assert signoff.required(c)[:len(signoff.REQUIRED)] == signoff.REQUIRED
 

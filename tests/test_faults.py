@@ -246,3 +246,30 @@ def test_em_route_narrowed_fails_only_the_electromigration_gate(tmp_path, cell):
     r = lvs.run(gds, ROOT / "cells" / cell / f"{cell}.spice", cell, ROOT / "cells" / cell / f"{cell}.v",
                 tmp_path / "lvs")
     assert r["verdict"] == "pass", r.get("mismatches")
+
+
+# ---- the gain cell gilbert_gain: F8 (an inner node cut)
+GAIN = "gilbert_gain"
+GAIN_BUILD = ROOT / "build" / GAIN
+
+
+def gain_lvs(tmp_path, gds):
+    return lvs.run(gds, ROOT / "cells" / GAIN / f"{GAIN}.spice", GAIN, ROOT / "cells" / GAIN / f"{GAIN}.v",
+                   tmp_path / "lvs")
+
+
+def test_gain_unpatched_copy_passes_lvs(tmp_path):
+    """The control for the gain cell's fault."""
+    gds = assemble(ROOT, need(GAIN_BUILD / "layout.txt"), tmp_path / f"{GAIN}.gds")
+    r = gain_lvs(tmp_path, gds)
+    assert r["verdict"] == "pass", r["problems"]
+
+
+def test_F8_gain_inner_node_cut_fails_lvs_naming_it(tmp_path):
+    """F8 on C1: X1, the common-centroid group's crossing net, cut in the drawn GDS."""
+    src = fault_copy(tmp_path, "F8_inner_node_cut_gain")
+    gds = assemble(src, need(GAIN_BUILD / "layout.txt"), tmp_path / f"{GAIN}.gds")
+    r = gain_lvs(tmp_path, gds)
+    assert r["verdict"] == "fail"
+    said = " | ".join(r.get("mismatches", []))
+    assert "net X1" in said, said

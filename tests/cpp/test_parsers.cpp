@@ -365,3 +365,22 @@ TEST(Currents, StateLinesAgainstTheLists) {
   writeAll(f, lines);
   EXPECT_EQ(errorOf([&] { parseCurrents(f); }), f + ":7: a second 'points' line");
 }
+
+TEST(Place, WideLines) {
+  std::string d = tempDir();
+  auto w = parsePlace(edited(kPlace, d, 9, "wide P 2 4"));
+  ASSERT_EQ(w.wides.size(), 1u);
+  EXPECT_EQ(w.wides[0].net, "P");
+  EXPECT_EQ(w.wides[0].tracks, 2);
+  EXPECT_EQ(w.wides[0].cuts, 4);
+  EXPECT_NE(errorOf([&] { parsePlace(edited(kPlace, d, 9, "wide P 2 5")); }).find("pairx.place:9: cuts 5 out of range 1..4"),
+            std::string::npos);
+  EXPECT_NE(errorOf([&] { parsePlace(edited(kPlace, d, 9, "wide P 0 4")); }).find("pairx.place:9: tracks 0 out of range"),
+            std::string::npos);
+  EXPECT_NE(errorOf([&] { parsePlace(edited(kPlace, d, 9, "wide P 2")); }).find("pairx.place:9: expected 'wide"),
+            std::string::npos);
+  auto bad = errorOf([&] {
+    checkPlace(parsePlace(edited(kPlace, d, 9, "wide Z 2 4")), parseNetlist(kSpice), parseTemplate(casePath("slice.tmpl")));
+  });
+  EXPECT_NE(bad.find("pairx.place:9: wide Z: no such net"), std::string::npos) << bad;
+}

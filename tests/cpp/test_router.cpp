@@ -257,3 +257,33 @@ TEST(Sizing, APairLegThinOnItsOwnIsRoutedForItsMirror) {
       for (int p : n.vias[v]) EXPECT_EQ(n.cuts[v].at(p), 3) << name;
   }
 }
+
+TEST(Sizing, AWideNetKeepsItsFloor) {
+  // pairx with `wide P 2 4`: P's Metal2/Metal3 wires at least 2 tracks and its
+  // vias at least 4 cuts, though its current asks for less; N, its pair, the
+  // same class (the legs stay alike), and XP without a wide line as before
+  std::string d = tempDir();
+  auto lines = readAll(casePath("pairx.place"));
+  lines.push_back("wide P 2 4");
+  writeAll(d + "/pairx.place", lines);
+  Netlist n = parseNetlist(casePath("pairx.spice"));
+  Place p = parsePlace(d + "/pairx.place");
+  Template t = parseTemplate(casePath("slice.tmpl"));
+  Footprints f = parseFootprints(casePath("fp.txt"));
+  checkPlace(p, n, t);
+  Placed placed = placeCell(n, p, t, f);
+  Currents c = parseCurrents(casePath("pairx.currents"));
+  RouteResult r = routeCell(placed, p, t, &c);
+  EXPECT_TRUE(checkRoutes(placed, r).empty());
+  ASSERT_TRUE(r.classes.count("P"));
+  EXPECT_GE(r.classes.at("P").tracks[1], 2);
+  EXPECT_GE(r.classes.at("P").cuts, 4);
+  EXPECT_EQ(r.classes.at("N").cuts, r.classes.at("P").cuts);
+  const NetRoute& pn = net(r, "P");
+  for (int m : {1, 2})
+    for (auto& [e, w] : pn.width[m])
+      if (!pn.thinEdge(m, e)) EXPECT_GE(w, wireWidth(t, m, 2)) << "metal " << m + 1;
+  for (int v = 0; v < 2; ++v)
+    for (auto& [node, k] : pn.cuts[v])
+      if (!pn.thinVia(v, node)) EXPECT_GE(k, 4);
+}

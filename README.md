@@ -9,8 +9,9 @@ own SG13_dev PCells in KLayout, and signed off with the kit's DRC and LVS,
 klayout-pex extraction with the wire resistance of the drawn metal merged in,
 and ngspice benches on that extracted netlist.
 
-Built so far: the CML latch `cml_latch` (the specification's C2) and the
-master-slave flip-flop `cml_dff` (C3). Everything else of the specification
+Built so far: the CML latch `cml_latch` (the specification's C2), the
+master-slave flip-flop `cml_dff` (C3) and the Gilbert gain cell
+`gilbert_gain` (C1). Everything else of the specification
 is on the unmet list that every run prints (`make unmet`).
 
 ## Two commands (a fresh machine: Debian with the kit in $PDK_ROOT)
@@ -74,6 +75,7 @@ klayout-pex goes through checks/kitrun.py:
 | VB rail | its own Metal3 track at y = 2.0 um, 0.5 um wide, full cell width | the bias never shares a supply rail; abutting cells chain it |
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
 | LEF site | AGILSite, 0.5 x 21.0 um | the routing grid by the slice height |
+| centroid_tol | 5 nm | a common-centroid group's letters may have their emitter centroids this far apart, on the placer's grid and on the drawn GDS (checks/centroid.py): one 5 nm manufacturing-grid step, more than the placer's snapping moves an origin (2.5 nm) |
 | em_margin_pct | 110 | wires and vias are sized for 110 % of the largest DC current they carry (docs/flow.md, "Wires sized for their current"): wire resistance, not yet in the extraction, moves the DC currents by a few percent (on the latch's tail by -5 %, ../shared/kit-notes.md), and an array's cuts do not share evenly |
 | substrate taps | one ptap1 in every cell, tied to VEE | the npn13G2 substrate ring has no metal; sub! reaches VEE only through a ptap1 |
 
@@ -82,11 +84,11 @@ Per cell, the largest DC current over the six proof points and every
 logic state (build/C/currents/currents.txt, written by benches/currents.py
 from the hand schematic; the port lines):
 
-| rail | limit (2.15) | cml_latch | cml_dff |
-|---|---|---|---|
-| GND, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.017 mA |
-| VEE, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.019 mA |
-| VB, Metal3 0.5 um | 1.0 mA | 4.1 uA | 8.1 uA |
+| rail | limit (2.15) | cml_latch | cml_dff | gilbert_gain |
+|---|---|---|---|---|
+| GND, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.017 mA | 1.014 mA |
+| VEE, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.019 mA | 1.014 mA |
+| VB, Metal3 0.5 um | 1.0 mA | 4.1 uA | 8.1 uA | 4.1 uA |
 
 Inside a cell the electromigration gate judges each rail fed from either
 cell edge (the whole cell's current at the far edge). In a row the rail
@@ -147,6 +149,57 @@ continuation that starts from a pulled, known slave state
 (benches/dcop.py) and checked to hold the wanted QM and Q (each pair at
 least the least swing of 4.1 apart, the wanted way).
 
+## The Gilbert gain cell (C1)
+`cells/gilbert_gain/`: the comparator's gain stage ("A SiGe 8-Channel
+Comparator for Application in a Synthetic Aperture Radiometer", Sec. II,
+Fig. 2, Eqs. 1-3), a current amplifier with A_I = 1 + I_E/I_B and equal
+inner and outer currents, I_E = I_B = 0.5 mA (A_I = 2). The outer pair
+Q1/Q2 with emitter resistors RE1/RE2 (rsil w=3u l=0.5u, about 4 ohm; its
+tail Q7 carries I_B) turns the input into a current that flows through the
+common-base pair Q3/Q4 (bases on GND) into the loads RL1/RL2 (rppd w=1u
+l=1u, about 330 ohm); their emitters X1/X2 drive the inner pair Q5/Q6 (tail
+Q8, I_E), whose loop GND-Q3-Q5 = GND-Q4-Q6 gives I5/I6 = I4/I3, so the inner
+pair adds I_E/I_B times the signal current to the same loads; A_v =
+(R_L/R_E)*A_I (Eq. 3). Q9/Q10 (bases on GND) cascode the inner pair's
+collectors (an inner HBT that is off would otherwise sit at two V_BE, 1.65 V
+at -40 C, past 3.1), and RCI in the inner tail keeps Q8 below 1.6 V at
+125 C and VEE -3.3 V. Every HBT is Nx=1; each tail is a half-size replica
+(Nx=1 over an rppd w=0.5u l=0.5u) of the 1 mA mirror reference, so the
+outputs carry I_B + I_E = 1 mA at most, as the latch's do: the router sizes
+a net for a 2 x 2 via array at most, about 1.09 mA.
+
+Interface levels: IN high -0.85 V, low -1.15 V, one V_BE below the data
+levels (the outer pair's collectors sit one V_BE below GND), as the latch's
+CLK; OUT high 0 V, low about -0.33 V (the data levels of C2/C3, so C1
+drives a flip-flop directly; a second C1 needs a level shift between, on
+the unmet list). Its Verilog model is a buffer on the sign of the input
+(OUT_P = IN_P). Its DC proof's logic states, and those of its currents
+file, are IN high and IN low (the stage switched fully, OUT the input's
+sign); the AC figures are taken at the quiescent point between them.
+
+Placement (one of 7 columns, 52.5 x 21.0 um): the translinear loop is a
+2 x 2 cross-quad common-centroid group (`group quad AB/BA rows pair,tail
+cols 1,5 A=Q3,Q5 B=Q4,Q6`), so a linear gradient changes Is3*Is5 and
+Is4*Is6 alike; its nets X1 (Q1.C, Q3.E, Q5.B) and X2 cross the cell's axis
+and are a pair. The emitter paths that degenerate the two pairs (E1, E2,
+EB, and EI between Q5 and Q6) are `wide` nets: 2-track Metal2/Metal3 and
+2 x 2 via arrays, since every Via1/Via2 cut adds 9 ohm to R_E. The
+measured table of the last committed run is reports/gilbert_gain.md,
+which also states what each bench drives, loads and reads.
+
+Figures of 4.7, judged at both figure corners (benches/gain.py, checks/
+figures.judge_gain): I_E/I_B within 5 % (at the quiescent point), the
+extracted gain at 1 GHz within 20 % of the corrected formula, R_E replaced
+by R_E + V_T/I_E + the npn13G2 model's emitter resistance (read from the
+kit's model files at the corner's section and temperature), with R_L and
+R_E as the extracted netlist draws them, each simulated alone at the
+corner, and A_I = 1 + I_E/I_B of the same run; the gain at least 12 dB at
+typical; the 3 dB bandwidth at least 15 GHz at slow; the tail currents I_B
+and I_E within 15 % of 0.5 mA; the uncorrected (R_L/R_E)*A_I printed beside.
+I_E in V_T/I_E is the DC emitter current of each degenerated outer-pair
+HBT (V_T/I_E its dynamic emitter resistance); read as the inner pair's
+bias current (4.7's "I_E = I_B"), it would give half that resistance.
+
 ## Wire resistance (checks/rnet.py, specification 2.4)
 klayout-pex's RC modes stop on any cell with an npn13G2 (the kit notes), so
 the resistance comes from KLayout's own pex module: for every net of the
@@ -175,13 +228,14 @@ a port, and every figure with and without wire resistance.
 2. LVS: the kit's run_lvs.py against the hand schematic, the verdict read from its logs (one "Congratulations" line and exactly one summary status line, PASS); plus the port order of the .subckt line against the Verilog model's module header (the cell's interface). Mismatched nets, devices and pins are read from the .lvsdb. The same LVS on each of those arrays (rows "LVS array A|B"), against a flat schematic made from the hand schematics of its cells (a pair's from both) with the nets the abutment joins (GND through the array, VEE and VB along each row, one substrate; checks/lvs.py). The array has no top-level labels, so its LVS runs with the kit's --ignore_top_ports_mismatch (the strict port mode would compare pin names the array does not have); devices, nets and their connections are compared as in the cell's LVS, which keeps the strict mode. A control test joins the two rows' VEE in the schematic and must fail, on the latch's array and on the cml_latch|cml_dff pair; the pair's LVS also fails when one cell's schematic has one device changed (a W, or two nets swapped).
 3. Pin labels (checks/pins.py, KLayout's LayoutToNetlist on the drawn metal, not the kit deck): every top-level label lands on metal, each interface port has exactly one label, no net carries two names, and the net under label X reaches every device terminal the schematic puts on X and none of another net's.
 4. Extraction: klayout-pex 0.6.12 2.5D; the extracted netlist keeps every schematic device with its parameters (no device more or fewer) and every port, and kpex's own LVS log must say the netlists match. Then the wire resistance ("Wire resistance" below): each net's resistor network from the drawn metal, written to build/C/pex/C.rnet.txt, read back and merged into kpex's netlist as build/C/pex/C.rc.spice. The gate fails, naming the net, when a net's pin and terminals lie on more than one drawn net, a port got no node in its network, a network falls apart, or the network file is missing or garbled.
-5. Benches on the merged netlist (wire resistance and capacitance) at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list. The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md. The figure benches run a second time on kpex's capacitance-only netlist; the report sets each figure with and without wire resistance side by side (only the first is judged).
+5. Benches on the merged netlist (wire resistance and capacitance) at the typical and slow corners (one ngspice process a corner, one thread). The benches measure (benches/); checks/figures.py judges what they wrote: function against the Verilog model (run in Icarus) on PRBS-7 and the single-ended swing are gates; tail current, CLK->Q, D->Q and the maximum toggle rate (a 7-step bisection) are figures, judged every run, a miss listed on the unmet list; the gain cell has no clock, so no delays or toggle rate, and its gain bench gives the figures of 4.7 ("The Gilbert gain cell" above). The flip-flop has also the gate "C++ model" at each corner (its samples against the bit-level C++ model, checks/dffmodel.py, which first checks that every sample lies in the clock period it is labelled with), each latch's tail current as a figure, CLK->Q judged against 4.6 and the divide-by-2 toggle rate against 4.6's floors at each corner. What the bench drives, loads and samples is stated in reports/cml_latch.md and reports/cml_dff.md. The figure benches run a second time on kpex's capacitance-only netlist; the report sets each figure with and without wire resistance side by side (only the first is judged).
 6. Corners applied (checks/corners.py): every bench deck's three .lib sections, .temp and VEE source, and ngspice's own log ("Doing analysis at TEMP", the rail it printed), equal the corner of specification 2.2 or 2.3 the deck was written for; every corner and proof point has its decks.
 7. DC proof of specification 3 at the six points of 2.3 and every logic state (the latch's six, the flip-flop's eight), from ngspice operating points, with `.option warn=1` SOA messages as a second witness. It judges resolved states only: each operating point must hold its wanted state, every output pair (the flip-flop's inner pair QM too) at least the least single-ended swing of 4.1 apart the wanted way (benches/dcop.py); a metastable point (outputs equal) or one the wrong way fails the proof naming its point and state (tests/test_dcproof.py, tests/test_dff.py).
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
 11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where.
+12. Common centroid (checks/centroid.py), for a cell whose placement has `group` lines (gilbert_gain): on the drawn GDS, each group device is the instance of its PCell nearest the origin layout.txt gives it (at most 1 um away, so a device moved by a hand edit is still found), its point the centre of its emitter windows (EmWind 33/0); every two letters' centroids at most the template's centroid_tol (5 nm) apart, exactly it passes. The placer holds the same rule on its own placement (a group that is not common-centroid stops agil, naming the group's line).
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
@@ -212,7 +266,13 @@ LVS sees it; the test for it asserts that the array keeps it erased.
 On the flip-flop cml_dff (tests/test_faults.py): F8 (the inner node between
 master and slave cut: QM_P's longest Metal2 wire left out of the GDS: LVS,
 net QM_P) and F1 (the layout generated from a schematic with D and CLK
-swapped: LVS names the D and CLK nets). F10 is on the unmet list.
+swapped: LVS names the D and CLK nets). On the gain cell gilbert_gain: F8
+(an inner node cut: X1's longest Metal2 wire, the run that crosses the
+cell's axis from Q1/Q3 to the inner pair's Q5, left out of the GDS: LVS,
+net X1). F5's patch (in the writer, so after the router's length
+balancing) is still caught by the router's match check on the latch, and
+a balanced leg one nm past its tolerance fails the same check
+(tests/cpp/test_balance.cpp). F10 is on the unmet list.
 Beside the specification's list, tests/faults/em_route_narrowed.patch (on
 both cells) draws the longest two-track Metal2 wire of an emitter net one
 track wide: DRC and LVS still pass and the electromigration gate fails

@@ -46,7 +46,11 @@ everything a run writes for a cell (never committed).
    the capacitance-only netlist for the report, the DC
    proof and the check that every deck applied its corner; for the
    flip-flop also its samples against the C++ model (`agil dff-model`,
-   checks/dffmodel.py). The benches get `--cell C` and the extraction's
+   checks/dffmodel.py); for a cell with common-centroid groups the
+   centroid gate on the drawn GDS (checks/centroid.py). A gain cell
+   (gilbert_gain) runs function, swing, tail and its gain bench
+   (benches/gain.py) in place of the delay and toggle benches
+   (benches/bench.figure_benches). The benches get `--cell C` and the extraction's
    device map (`--names build/C/pex/pex.json`), through which a bench finds
    a device or an inner net by its schematic name. Each step writes
    a JSON verdict in its run folder under build/C; build/C/signoff.json and
@@ -166,6 +170,13 @@ The router sizes for the template's em_margin_pct (110 %) of each current.
    wire.
 
 ## Grid and rules the router keeps (SG13G2 layout rules)
+A pin is reached along Metal2, never by a via on its own node (a via there
+leaves the pin's Metal2 below Mn.d's 0.144 um2): such a via is closed and
+the path searched again, as a via clash is. A gap narrower than the spacing
+between two of a net's own shapes facing each other (a via array's pad one
+node from a turn of the same path) is filled in the final drawing.
+A rail's current also feeds the terminals whose own metal lies on it (a
+load's head on GND); sizing takes theirs off the rail's share.
 Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm (sized nets: above); via pads 290 x 290
 (Via1/Via2 190 nm with 50 nm enclosure on every side, which covers V1.c/c1
 and Vn.c/c1). M1.b 180, Mn.b 210; wide-metal spacing M1.e 220 and Mn.e 240
@@ -185,8 +196,43 @@ cell's vertical axis. Where the mirror collides with P (the cross-coupled
 Q_P/Q_N both cross the axis) the colliding straight run moves one to three
 tracks and the choice with the least mismatch is kept; if the legs still
 differ the cell is routed again with those spots closed (at most 12
-passes). No further length balancing (meanders) is built: a pair the
-mirror cannot match fails the match check.
+passes). A pair whose terminals are not mirror images is routed leg by
+leg.
+
+## Length balancing (router/balance.cpp)
+Where the legs still differ by more than the match tolerance on the best
+pass (terminals that are not mirror images, or an image moved off a
+collision), after sizing the router adds U bumps to the shorter leg: a
+unit edge drawn out across and back, 250 to 500 nm deep on the 5 nm grid,
+adding twice its depth (`bumpDepths`: as few bumps as the length needs,
+their total within 5 nm of it). Under 495 nm no bump fits: the longer leg
+gets one of 250 nm and the shorter the difference more. Bumps sit only on
+unit edges drawn at the template's width (a sized net's thin branches, or
+an unsized net), whose ends carry no via or stub, with both new nodes free
+for the net (wireLegal, the full 500 nm U checked, so a shallower one
+fits), and never share a node; later bumps keep clear of them. The
+router's lengths count the stubs onto terminals; the drawn check counts a
+stub as device metal where the node's own metal reaches the terminal, so
+half the legs' difference in such stubs is left over: both checks see the
+same mismatch. A pair with no room keeps its mismatch, with a note, and
+fails the match check. layout.txt: a bump's three centreline segments are
+route lines and its three boxes shape lines (tests/cpp/test_balance.cpp,
+tests/test_balance.py).
+
+## Common-centroid groups and wide nets (placement file)
+    group <name> <pattern> rows <row>,.. cols <col>,.. <L>=<dev>,<dev>.. ...
+The pattern's rows are split by '/', one per named row; letter k of a row
+goes to column k of cols (whole or .5); a letter's devices take its places
+in reading order (rows in turn, left to right). A device right of the
+cell's axis is placed mirrored. A group holds npn13G2 of one variant; each
+letter's emitter centroid (the E terminal's centre after snapping) must lie
+within the template's centroid_tol of every other letter's, else agil
+stops naming the group's line. The drawn check is checks/centroid.py.
+    wide <net> <tracks> <cuts>
+The net's Metal2/Metal3 wires at least `tracks` tracks and its via arrays
+at least `cuts` cuts wherever its current does not ask for more; its thin
+branches (to a base or a pin) stay thin. For low resistance where it
+counts: the gain cell's emitter paths.
 
 The sign-off measures the pairs a second time on the drawn GDS
 (checks/match.py, its docstring has the whole definition): the wire
@@ -216,6 +262,9 @@ budget for a search, the router takes its stated way out.
   connection fails as an unroutable one ("still a via clash or a notch").
 - A cell's routing passes: at most 12 (the flip-flop takes 8); the best
   complete result is kept, and with none the run stops ("routing failed").
+- Length balancing: each pair once, each unit edge of the shorter leg and
+  side at most once; the bumps a length needs are counted before any is
+  placed.
 - A pair's mirror image freed by moving runs: at most 16 rounds (the cells
   take 2); past them the N leg is routed on its own, with a note.
 - Dead-end pruning: one pass more than the route's unit edges and vias; the
