@@ -222,3 +222,14 @@ def test_the_models_emitter_resistance():
         28.52 * 1.27 * (398.15 / 300.15) ** -0.42)
     with pytest.raises(kit.KitError):
         kit.hbt_emitter_resistance("hbt_nothing", 1, 27)
+
+
+@pytest.mark.parametrize("swings", [{"OUT_P": 0.31, "OUT_N": 0.33}, {"OUT_P": 0.33, "OUT_N": 0.31}])
+def test_the_reports_least_swing_whatever_the_order(swings):
+    from checks import report
+    s = {"benches": {"swing": {"swing_v": {"typical": swings, "slow": swings}},
+                     "gain": {"f_gain_hz": LIM["gain_freq"], "corners": {"typical": corner(), "slow": corner()}}}}
+    rows = report.gain_table(s)
+    assert rows[2].startswith("| typical | 310.0 mV |") and rows[3].startswith("| slow | 310.0 mV |")
+    # the formulas' columns: R_L / R_E, (R_L/R_E)*A_I = 300, the corrected one 300/130*2
+    assert "300.0 ohm / 2.00 ohm" in rows[2] and "| 300.0 " in rows[2] and "4.615" in rows[2]
