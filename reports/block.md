@@ -1,6 +1,6 @@
 # Block cml_shiftreg_div2 (specification 6.2)
 
-Run: make (commit e66aaa67de88); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
+Run: make (commit 4e7b92afe62a); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
 
 ## Cells, area, wire
 
@@ -10,7 +10,7 @@ Run: make (commit e66aaa67de88); the block's steps `python3 -m checks.block rout
 | die | 145.0 x 84.0 um, 2 rows of AGILSite |
 | cell area | 3150.0 um2, utilisation 60.0 % (OpenROAD's report_design_area) |
 | signal wire length | 851.0 um (the detailed router's total) |
-| OpenROAD run | 24.5 s, one thread |
+| OpenROAD run | 29.9 s, one thread |
 
 ## Gates
 

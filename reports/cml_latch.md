@@ -1,13 +1,13 @@
 # cml_latch: measured table
 
-Run: `make (commit 599e9500c73e)`, on the klayout-pex 2.5D netlist (coupling capacitance, no wire
-resistance) of the generated layout. Written by checks/signoff.py; every number
-below is from that run.
+Run: `make (commit 4e7b92afe62a)`, on the merged netlist of the generated layout: klayout-pex 2.5D
+coupling capacitance and the resistor networks of the drawn metal (checks/rnet.py).
+Written by checks/signoff.py; every number below is from that run.
 
 | corner | least single-ended swing | tail current | power (tail x abs(VEE)) | CLK->Q (largest edge) | D->Q (largest edge) | maximum toggle rate |
 |---|---|---|---|---|---|---|
-| typical | 302.5 mV | 1.009 mA | 3.33 mW | 7.37 ps | 5.11 ps | 51.6 GHz |
-| slow | 314.7 mV | 0.989 mA | 2.47 mW | 9.87 ps | 6.32 ps | 39.7 GHz |
+| typical | 296.7 mV | 0.968 mA | 3.20 mW | 7.86 ps | 5.45 ps | 48.6 GHz |
+| slow | 309.5 mV | 0.953 mA | 2.38 mW | 10.44 ps | 6.79 ps | 38.2 GHz |
 
 The bench (benches/bench.py, the same for every figure):
 
@@ -19,8 +19,8 @@ The bench (benches/bench.py, the same for every figure):
 - Power: the tail current times abs(VEE), i.e. everything the cell draws from VEE (tail and substrate tie). It does not include the VB mirror reference (a C5 cell's share), the input sources or the load instance.
 
 DC proof over the six points of specification 2.3 and every logic state (6 states):
-- largest V_CE 1.425 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
-- least V_CE of a conducting HBT 0.499 V: Q2 (X$7 extracted) at 0.99 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D low, Q low
+- largest V_CE 1.416 V: Q7 (X$3 extracted), hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK low, D low, Q low
+- least V_CE of a conducting HBT 0.495 V: Q1 (X$6 extracted) at 0.95 mA, hbt_wcs/res_wcs/cap_wcs 125 C VEE -3.3 V, CLK high, D high, Q high
 
 Gates:
 
@@ -43,12 +43,39 @@ Gates:
 
 Figures judged against the specification:
 
-- tail current (typical): 0.001009 A, limit [0.00085, 0.00115]: met
-- tail current (slow): 0.0009889 A, limit [0.00085, 0.00115]: met
-- clk to q (slow): 9.872e-12 s, limit 2.5e-11: met
-- d to q (slow): 6.318e-12 s, limit 2e-11: met
-- maximum toggle rate (typical): 5.156e+10 Hz, limit 10000000000.0: met
-- maximum toggle rate (slow): 3.969e+10 Hz, limit 10000000000.0: met
+- tail current (typical): 0.0009684 A, limit [0.00085, 0.00115]: met
+- tail current (slow): 0.0009531 A, limit [0.00085, 0.00115]: met
+- clk to q (slow): 1.044e-11 s, limit 2.5e-11: met
+- d to q (slow): 6.79e-12 s, limit 2e-11: met
+- maximum toggle rate (typical): 4.859e+10 Hz, limit 10000000000.0: met
+- maximum toggle rate (slow): 3.82e+10 Hz, limit 10000000000.0: met
+
+Wire resistance (checks/rnet.py: KLayout's pex module on Metal1-3 and Via1-2, sheet and via resistances of the process specification's 2.13 and 2.14, tech/wire_resistance.yaml), each net's largest resistance from its pin (or, without one, its first terminal) to a port:
+
+- D_P: 9.78 ohm, pin to Q1.B (1 resistor)
+- D_N: 9.78 ohm, pin to Q2.B (1 resistor)
+- CLK_P: 9.94 ohm, pin to Q5.B (1 resistor)
+- CLK_N: 9.94 ohm, pin to Q6.B (1 resistor)
+- Q_P: 47.21 ohm, pin to Q3.B (21 resistors)
+- Q_N: 47.28 ohm, pin to Q4.B (21 resistors)
+- VB: 18.96 ohm, pin to Q7.B (1 resistor)
+- GND: 0.17 ohm, pin to RL2.2 (2 resistors)
+- VEE: 0.26 ohm, pin to RT.1 (3 resistors)
+- ED: 13.84 ohm, Q1.E to Q2.E (42 resistors)
+- EH: 18.47 ohm, Q3.E to Q6.C (57 resistors)
+- ET: 20.91 ohm, Q5.E to Q6.E (42 resistors)
+- ES: 9.58 ohm, Q7.E to RE.2 (40 resistors)
+
+Each figure with wire resistance (judged) and on the capacitance-only netlist (the same benches, not judged):
+
+| figure | corner | with wire resistance | capacitance only | change |
+|---|---|---|---|---|
+| tail current | typical | 0.0009684 A | 0.001009 A | -4.0 % |
+| tail current | slow | 0.0009531 A | 0.0009889 A | -3.6 % |
+| clk to q | slow | 1.044e-11 s | 9.872e-12 s | +5.7 % |
+| d to q | slow | 6.79e-12 s | 6.318e-12 s | +7.5 % |
+| maximum toggle rate | typical | 4.859e+10 Hz | 5.156e+10 Hz | -5.8 % |
+| maximum toggle rate | slow | 3.82e+10 Hz | 3.969e+10 Hz | -3.7 % |
 
 Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of the DC operating points at the six proof points and every logic state):
 
