@@ -18,9 +18,10 @@ read_verilog $::env(AGIL_VERILOG)
 link_design $top
 
 # Two rows of AGILSite (the second flipped, sharing the GND rail) in a
-# 125 um wide core; the core's lower edge a whole slice height (21 um) above
-# the die's, the margins left for the block pins and their wires.
-initialize_floorplan -site AGILSite -die_area {0 0 145 84} -core_area {10 21 135 63}
+# 155 um wide core (the cells' 202.5 um of width in 310 um of rows); the
+# core's lower edge a whole slice height (21 um) above the die's, the
+# margins left for the block pins and their wires.
+initialize_floorplan -site AGILSite -die_area {0 0 175 84} -core_area {10 21 165 63}
 # The template's 0.5 um routing grid on Metal1-5 (the cells' pins lie on it);
 # the kit's own pitches on the top metals.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

@@ -185,16 +185,16 @@ def unroute(net):
 
 
 def test_an_unrouted_net_fails_naming_it(tmp_path, monkeypatch):
-    src = copy_of_run(tmp_path, unroute("D_N"))
+    src = copy_of_run(tmp_path, unroute("IN_N"))
     r = block.route(tmp_path / "b", openroad=standin(monkeypatch, f"copy:{src}"))
-    assert r["problems"] == ["net D_N is unrouted (no wiring in the DEF)"]
+    assert r["problems"] == ["net IN_N is unrouted (no wiring in the DEF)"]
 
 
 @pytest.mark.parametrize("edit,named", [
     (lambda t: t[:t.index("END NETS")], "has no END"),
-    (lambda t: t.replace("NETS 13 ;", "NETS 14 ;"), "announces 14 items, holds 13"),
+    (lambda t: t.replace("NETS 15 ;", "NETS 16 ;"), "announces 16 items, holds 15"),
     (lambda t: t.replace("+ USE SIGNAL", "+ USE SIGNAL + FROB 1", 1), "unknown '+ FROB'"),
-    (lambda t: t.replace("( PIN D_P ) ( u_ff D_P )", "( PIN D_P )"), "net D_P connects")])
+    (lambda t: t.replace("( PIN IN_P ) ( u_gain IN_P )", "( PIN IN_P )"), "net IN_P connects")])
 def test_a_garbled_or_different_def_fails_naming_it(tmp_path, monkeypatch, edit, named):
     src = copy_of_run(tmp_path, edit)
     r = block.route(tmp_path / "b", openroad=standin(monkeypatch, f"copy:{src}"))
@@ -334,8 +334,8 @@ def test_pair_at_its_tolerance_is_met_past_it_unmet(len_n, met):
 def test_the_built_blocks_pairs_are_measured_and_judged():
     data = json.loads(need(BUILD / "signoff.json").read_text())
     pairs = {(p["p"], p["n"]): p for p in data["pairs"]["pairs"]}
-    assert set(pairs) == {("CLK_P", "CLK_N"), ("DIV_P", "DIV_N"), ("D_P", "D_N"), ("Q_P", "Q_N"),
-                          ("S_P", "S_N")}
+    assert set(pairs) == {("CLK_P", "CLK_N"), ("DIV_P", "DIV_N"), ("IN_P", "IN_N"), ("G_P", "G_N"),
+                          ("Q_P", "Q_N"), ("S_P", "S_N")}
     for p in pairs.values():
         assert p["met"] == (p["mismatch"] <= p["tol"]) and p["len_p"] > 0 and p["len_n"] > 0
     unmet = {f["name"] for f in data["figures"] if f["verdict"] == "unmet"}

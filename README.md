@@ -137,10 +137,12 @@ straps. The straps themselves (TopMetal1, 15 mA/um) belong to the block
 whole cells.
 
 ## The block (specification 6.2; checks/block.py, blocks/)
-`blocks/cml_shiftreg_div2.v`, hand-written: the flip-flop `u_ff` (D to S),
-the lock-up latch `u_lock` (S to Q, its clock pins swapped: transparent
-while CLK is low, so Q follows half a period later) and the divide-by-2
-`u_div` (a flip-flop whose D is its own Q_N, out on DIV): every built row
+`blocks/cml_shiftreg_div2.v`, hand-written: the Gilbert gain cell `u_gain`
+(the input IN to G; its clock-level inputs and D-level outputs drive a
+flip-flop's D directly), the flip-flop `u_ff` (G to S), the lock-up latch
+`u_lock` (S to Q, its clock pins swapped: transparent while CLK is low, so
+Q follows half a period later) and the divide-by-2 `u_div` (a flip-flop
+whose D is its own Q_N, out on DIV): every built row
 cell, every pin connected (a gate checks both against checks/cells.py and
 the cells' Verilog models). A cell that lands joins the block and the list.
 
@@ -150,7 +152,7 @@ route, merge, signoff in build/times.txt):
    `python3 -m checks.block route` (one thread, its own session, a watchdog
    of 600 s). The script reads the kit's technology LEF where it lies under
    PDK_ROOT, then lef/agil_site.lef, then the cells' LEFs and the Verilog;
-   two rows of AGILSite in a 125 x 42 um core (die 145 x 84 um, the core's
+   two rows of AGILSite in a 155 x 42 um core (die 175 x 84 um, the core's
    lower edge 21 um up); the template's 0.5 um track grid on Metal1-5;
    pdngen with GND as power and VEE as ground: Metal1 followpins 2.5 um
    over the cells' rails and TopMetal1 straps 2.2 um wide, GND and VEE
