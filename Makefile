@@ -27,10 +27,10 @@ MAKEFLAGS  += -j$(JOBS)
 # time of every step of every cell (`make ci-time` prints them).
 TIMED       = $(PY) -m checks.citime step --log $(BUILD)/times.txt --cell $(1) --step $(2) --
 
-.PHONY: all setup test cells unmet clean spec ci-time $(CELLS)
+.PHONY: all setup test cells liberty liberty-update unmet clean spec ci-time $(CELLS)
 .DELETE_ON_ERROR:
 
-all: setup cells
+all: setup cells liberty
 	@$(PY) -m checks.unmet --build $(BUILD)
 
 cells: $(CELLS)
@@ -92,11 +92,40 @@ $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout.txt klayout/assemble.py
 $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml $(KPEX_VENV)/.ok
 	$(call TIMED,$(1),signoff) $(PY) -m checks.signoff --cell $(1) --build $(BUILD)/$(1) --jobs $(JOBS)
 	@touch $$@
+
+# the Liberty tables of a signed-off cell, on its merged extracted netlist
+$(BUILD)/$(1)/char/char.json: $(BUILD)/$(1)/signoff.ok $(wildcard benches/*.py) readers/spec.py spec/spec.yaml
+	$(call TIMED,$(1),char) $(PY) -m benches.char --cell $(1) --pex $(BUILD)/$(1)/pex/pex.json --out $(BUILD)/$(1)/char --jobs $(JOBS)
+
+# the second bench, on the values of the regenerated Liberty files
+$(BUILD)/$(1)/resim/resim.json: $(BUILD)/liberty/regen.ok $(wildcard benches/*.py) readers/liberty.py
+	$(call TIMED,$(1),resim) $(PY) -m benches.resim --cell $(1) --pex $(BUILD)/$(1)/pex/pex.json --out $(BUILD)/$(1)/resim --liberty $(BUILD)/liberty --jobs $(JOBS)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
 # (checks/cells.py), from that cell's GDS and layout.txt.
 $(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
+
+# ---- Liberty (specification 6.1, 6.2): written from every built cell's
+# characterisation, then its gates (liberty/check.py): the committed files
+# lib/agil_<corner>.lib against the regenerated ones, the Verilog models'
+# specify blocks against the committed files, OpenSTA, the second bench
+liberty: $(BUILD)/liberty/liberty.ok
+
+$(BUILD)/liberty/regen.ok: $(foreach c,$(CELLS),$(BUILD)/$(c)/char/char.json) liberty/write.py
+	$(call TIMED,liberty,write) $(PY) -m liberty.write --build $(BUILD) --out $(BUILD)/liberty
+	@touch $@
+
+$(BUILD)/liberty/liberty.ok: $(foreach c,$(CELLS),$(BUILD)/$(c)/resim/resim.json cells/$(c)/$(c).v) \
+		$(wildcard lib/*.lib liberty/*.py liberty/*.v readers/*.py)
+	$(call TIMED,liberty,check) $(PY) -m liberty.check --build $(BUILD)
+	@touch $@
+
+# accept the regenerated Liberty files: copy them to lib/ and rewrite the
+# Verilog models' specify blocks from them (then commit both)
+liberty-update: $(BUILD)/liberty/regen.ok
+	cp $(BUILD)/liberty/agil_*.lib lib/
+	$(PY) -m liberty.verilog --liberty lib --update
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)
@@ -113,7 +142,7 @@ spec:
 # The unmet list is printed whatever the tests say; the tests' status is the
 # exit. pytest runs its tests on $(JOBS) workers (pytest-xdist) and writes
 # every test's time to build/pytest.xml for `make ci-time`.
-test: setup cells
+test: setup cells liberty
 	@status=0; \
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS) || status=1; \
 	$(VENV)/bin/python -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/pytest.xml || status=1; \
@@ -128,4 +157,4 @@ ci-time:
 	$(PY) -m checks.citime report --build $(BUILD) --out reports/ci-time.md
 
 clean:
-	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/cmake $(BUILD)/bin
+	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/liberty $(BUILD)/cmake $(BUILD)/bin

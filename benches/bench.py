@@ -259,6 +259,18 @@ def common_args(parser, bench, corners=True):
                             help="figure corner name from spec.yaml (repeatable; default all)")
 
 
+def from_pex(args):
+    """--pex: the extraction's pex.json (checks/pex.py) gives the netlist
+    the benches judge ("netlist") and the device map."""
+    if getattr(args, "pex", None):
+        try:
+            args.netlist = json.loads(pathlib.Path(args.pex).read_text())["netlist"]
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise netlist.NetlistError(f"{args.pex}: no extracted netlist named ({e})")
+        args.names = args.pex
+    return args
+
+
 def open_cell(args):
     """The cell under test from the common arguments."""
     return Cell(args.netlist, args.cell, read_names(args.names))

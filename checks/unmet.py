@@ -38,12 +38,7 @@ NOT_BUILT = [
      "not measured: the delay bench runs on the extracted netlist only"),
     ("target", "C3_x2 divide-by-2 >= 70 GHz (4.13, typical)", "cml_dff_x2 is not drawn yet (1.5)"),
     ("target", "D1 samples correctly at >= 20 GS/s (4.13, typical)", "D1 is not built yet"),
-    ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
-    ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
-     "not built: the measured delays are in reports/cml_latch.md only"),
     ("view", "cml_latch one-page datasheet (1.4)", "not built: reports/cml_latch.md holds the measured table"),
-    ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
-     "not built: the measured delays are in reports/cml_dff.md only"),
     ("view", "cml_dff one-page datasheet (1.4)", "not built: reports/cml_dff.md holds the measured table"),
     ("figure", "wire resistance at the temperature of each corner (2.4)",
      "the networks use the process specification's 2.13 sheet resistance at its measuring "
@@ -64,9 +59,53 @@ NOT_BUILT = [
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
      "the cells not drawn yet have none"),
-    ("block", "6.2 OpenSTA/OpenROAD block of every row cell, merged GDS through 5.2/5.3", "not built"),
-    ("block", "6.3 block constraints (clock, derates, limits, corner-RC pairs) and their test against spec.yaml", "not built"),
+    ("block", "6.2 OpenROAD block of every row cell, merged GDS through 5.2/5.3",
+     "not built; OpenSTA reads the Liberty files and times the two-cell netlist liberty/block.v"),
+    ("block", "6.3 block constraints on a block",
+     "written as SDC from spec.yaml (liberty/sta.py) and used on liberty/block.v only (no block is "
+     "built); its fast corner-RC pair has no Liberty file: 2.2's figure corners are typical and slow"),
 ]
+# Rows that stay on the list until build/liberty/liberty.json (liberty/check.py)
+# holds every Liberty gate row, each passing.
+LIBERTY_ROWS = [
+    ("fault", "F10 a Liberty delay halved", ["Liberty regenerated"]),
+    ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from "
+     "Liberty, one arc re-simulated)", ["Liberty regenerated", "Verilog specify (cml_latch)",
+                                        "re-simulation (cml_latch)", "OpenSTA"]),
+    ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from "
+     "Liberty, one arc re-simulated)", ["Liberty regenerated", "Verilog specify (cml_dff)",
+                                        "re-simulation (cml_dff)", "OpenSTA"]),
+]
+
+
+def liberty_rows(build):
+    """The Liberty rows of LIBERTY_ROWS not yet built in this build, with
+    why; and the OpenSTA netlist's negative slacks (figures)."""
+    path = pathlib.Path(build) / "liberty" / "liberty.json"
+    try:
+        gates = json.loads(path.read_text())["gates"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return [(k, what, f"not built in this build (no readable {path})") for k, what, _ in LIBERTY_ROWS]
+    rows = []
+    for kind, what, need in LIBERTY_ROWS:
+        found = [g for g in gates if any(str(g.get("name", "")).startswith(n) for n in need)]
+        missing = [n for n in need if not any(str(g.get("name", "")).startswith(n) for g in found)]
+        bad = [g for g in found if g.get("verdict") != "pass"]
+        if missing or bad:
+            why = [f"{n}: no row" for n in missing] + [f"{g['name']}: {g.get('verdict')} {g.get('reason', '')}"
+                                                         for g in bad]
+            rows.append((kind, what, "; ".join(why)))
+    sta = pathlib.Path(build) / "liberty" / "sta" / "sta.json"
+    try:
+        slacks = json.loads(sta.read_text()).get("slacks_ps", {})
+    except (OSError, ValueError):
+        slacks = {}
+    for corner, s in slacks.items():
+        for kind, v in s.items():
+            if v is not None and v < 0:
+                rows.append(("figure", f"OpenSTA {'setup' if kind == 'max' else 'hold'} slack of liberty/block.v "
+                             f"under 6.3 ({corner})", f"{v:g} ps (build/liberty/sta/sta.log)"))
+    return rows
 
 
 def figure_rows(build):
@@ -115,7 +154,7 @@ def ci_time_rows(runs_file=None):
 
 
 def rows(build):
-    return [*NOT_BUILT, *figure_rows(build), *ci_time_rows()]
+    return [*NOT_BUILT, *liberty_rows(build), *figure_rows(build), *ci_time_rows()]
 
 
 def main(argv=None):

@@ -8,4 +8,17 @@ module cml_dff (input D_P, input D_N, input CLK_P, input CLK_N,
                 output reg Q_P, output Q_N, input VB, inout GND, inout VEE);
   always @(posedge CLK_P) if (CLK_N === 1'b0) Q_P <= D_P;
   assign Q_N = ~Q_P;
+  // BEGIN specify from Liberty (liberty/verilog.py writes this block; do not edit)
+  // cell_rise/cell_fall at input transition 10 ps and load 10 fF a leg;
+  // agil_typical.lib, or agil_slow.lib with `define AGIL_SLOW
+  specify
+`ifdef AGIL_SLOW
+    (posedge CLK_P => (Q_P +: D_P)) = (13.0693, 12.7204);
+    (posedge CLK_P => (Q_N -: D_P)) = (12.7204, 13.0693);
+`else
+    (posedge CLK_P => (Q_P +: D_P)) = (10.2711, 10.0611);
+    (posedge CLK_P => (Q_N -: D_P)) = (10.0611, 10.2711);
+`endif
+  endspecify
+  // END specify from Liberty
 endmodule

@@ -8,4 +8,21 @@ module cml_latch (input D_P, input D_N, input CLK_P, input CLK_N,
                   output reg Q_P, output Q_N, input VB, inout GND, inout VEE);
   always @(*) if (CLK_P === 1'b1 && CLK_N === 1'b0) Q_P = D_P;
   assign Q_N = ~Q_P;
+  // BEGIN specify from Liberty (liberty/verilog.py writes this block; do not edit)
+  // cell_rise/cell_fall at input transition 10 ps and load 10 fF a leg;
+  // agil_typical.lib, or agil_slow.lib with `define AGIL_SLOW
+  specify
+`ifdef AGIL_SLOW
+    (D_P +=> Q_P) = (8.0069, 8.4304);
+    (D_P -=> Q_N) = (8.4304, 8.0069);
+    (posedge CLK_P => (Q_P +: D_P)) = (11.2971, 11.2651);
+    (posedge CLK_P => (Q_N -: D_P)) = (11.2651, 11.2971);
+`else
+    (D_P +=> Q_P) = (6.6160, 7.0901);
+    (D_P -=> Q_N) = (7.0901, 6.6160);
+    (posedge CLK_P => (Q_P +: D_P)) = (8.9799, 8.9590);
+    (posedge CLK_P => (Q_N -: D_P)) = (8.9590, 8.9799);
+`endif
+  endspecify
+  // END specify from Liberty
 endmodule
