@@ -22,9 +22,10 @@ transition, so its 0-100 % time is that / 0.6.
 Index values: input transition TRANSITION_FRACTIONS of the block's
 max_transition and load LOAD_FRACTIONS of its max_capacitance (spec.yaml
 6.3): the last index is the limit itself, so no legal value lies beyond a
-table; the smallest lie below anything the cells drive or present (an
-output transition of about 4 ps, an input pin of about 8 fF), the points
-are denser at the small end where one or two cells load an output.
+table; the smallest lie below the least output transition and the least
+input pin capacitance of the built cells (both are in the Liberty files),
+and the points are denser at the small end, where one or two cells load
+an output.
 
 Runs, one ngspice process at a time in each run folder D/<corner>/<run>:
 - t<i>_c<j>: one transient a table point (input transition i, load j)
@@ -58,7 +59,6 @@ Writes D/char.json; exit 0 measured, 2 could not run.
 """
 import argparse
 import concurrent.futures
-import math
 import pathlib
 import sys
 

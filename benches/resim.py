@@ -215,7 +215,7 @@ def single_arc(cell, corner, slew, load, folder):
     return {"arc": arc, "transition_s": slew, "load_f": load, "edges": out}
 
 
-def constraint_deck(cell, corner, what, rise, x, slew, load):
+def constraint_deck(cell, what, rise, x, slew):
     """The sources of one setup or hold run at separation x (as the
     characterisation's: benches/char.py) and its times."""
     dff = cell.facts["kind"] == "dff"
@@ -242,7 +242,7 @@ def constraint_step(cell, corner, what, rise, x, slew, load, folder, name, ref):
     reference; None: this run is that reference."""
     dff = cell.facts["kind"] == "dff"
     ramp = slew * SLEW_TO_RAMP
-    srcs, tc, t_in, inp = constraint_deck(cell, corner, what, rise, x, slew, load)
+    srcs, tc, t_in, inp = constraint_deck(cell, what, rise, x, slew)
     tstop = tc + GAP
     look = tc - ramp / 2 - PS if dff else PS      # Q's level before, and watched from here on
     meas = [f"meas tran lo FIND qd AT={look:.6e}", f"meas tran fin FIND qd AT={tstop - PS:.6e}",

@@ -66,7 +66,7 @@ NOT_BUILT = [
      "built); its fast corner-RC pair has no Liberty file: 2.2's figure corners are typical and slow"),
 ]
 # Rows that stay on the list until build/liberty/liberty.json (liberty/check.py)
-# holds every Liberty gate row, each passing.
+# holds each gate row named, passing ("Liberty regenerated" at every figure corner).
 LIBERTY_ROWS = [
     ("fault", "F10 a Liberty delay halved", ["Liberty regenerated"]),
     ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from "
@@ -81,19 +81,20 @@ LIBERTY_ROWS = [
 def liberty_rows(build):
     """The Liberty rows of LIBERTY_ROWS not yet built in this build, with
     why; and the OpenSTA netlist's negative slacks (figures)."""
+    from readers import spec
     path = pathlib.Path(build) / "liberty" / "liberty.json"
     try:
-        gates = json.loads(path.read_text())["gates"]
+        gates = {g["name"]: g for g in json.loads(path.read_text())["gates"]}
     except (OSError, ValueError, KeyError, TypeError):
         return [(k, what, f"not built in this build (no readable {path})") for k, what, _ in LIBERTY_ROWS]
+    corners = list(spec.section("2 corners")["figure_corners"])
     rows = []
     for kind, what, need in LIBERTY_ROWS:
-        found = [g for g in gates if any(str(g.get("name", "")).startswith(n) for n in need)]
-        missing = [n for n in need if not any(str(g.get("name", "")).startswith(n) for g in found)]
-        bad = [g for g in found if g.get("verdict") != "pass"]
-        if missing or bad:
-            why = [f"{n}: no row" for n in missing] + [f"{g['name']}: {g.get('verdict')} {g.get('reason', '')}"
-                                                         for g in bad]
+        names = [n2 for n in need for n2 in
+                 ([f"{n} ({c})" for c in corners] if n == "Liberty regenerated" else [n])]
+        why = [f"{n}: no row" if n not in gates else f"{n}: {gates[n].get('verdict')} {gates[n].get('reason', '')}"
+               for n in names if gates.get(n, {}).get("verdict") != "pass"]
+        if why:
             rows.append((kind, what, "; ".join(why)))
     sta = pathlib.Path(build) / "liberty" / "sta" / "sta.json"
     try:

@@ -50,8 +50,7 @@ STILL = 0.1                     # of the output swing: Q did not move on that cl
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 TIME_ATTRS = ("default_max_transition",)
-# the arcs of Q_P: resim's name -> (related pin, timing_type, timing_sense) the bench's
-# runs must show (the types a latch's or flip-flop's arc has: combinational or rising_edge)
+# the arcs of Q_P: the benches' name -> the related pin
 ARC_PIN = {"d_to_q": "D_P", "clk_to_q": "CLK_P"}
 
 
@@ -67,7 +66,9 @@ def regen_tolerance():
 
 
 def within(a, b, rel, ab=0.0):
-    return abs(a - b) <= max(rel * abs(b), ab)
+    """|a - b| at most the larger of rel x |b| and ab; exactly the limit is
+    within (1e-9 of the unit allowed for the binary rounding of decimals)."""
+    return abs(a - b) - max(rel * abs(b), ab) <= 1e-9
 
 
 def fnum(text):
@@ -154,10 +155,6 @@ def compare(committed, regenerated):
 
 
 # ---- against the second bench
-def timing_of(lib, cell, arc, ttype):
-    return liberty.timing(lib, cell, "Q_P", ARC_PIN[arc], ttype)
-
-
 def arc_types(lib, cell):
     """{resim arc name: timing group} of Q_P's arcs."""
     out = {}

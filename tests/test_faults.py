@@ -6,7 +6,7 @@ deliberate test bug). A test copies the repository's tracked files, applies
 the patch to the copy, rebuilds from the copy what the patch touches, and
 asserts that the named gate fails for the named reason. The main build
 (`make`) must have run: its layout, GDS and LEF are the unpatched inputs.
-F10 is on the unmet list (no Liberty yet).
+F10 (a Liberty delay halved) is in tests/test_liberty.py.
 """
 import os
 import pathlib
