@@ -7,14 +7,17 @@ hand-written SPICE schematic, a symbolic placement file and one template of
 slice numbers, by a C++17 placer and grid router, assembled from the kit's
 own SG13_dev PCells in KLayout, and signed off with the kit's DRC and LVS,
 klayout-pex extraction with the wire resistance of the drawn metal merged in,
-and ngspice benches on that extracted netlist.
+and ngspice benches on that extracted netlist. The signed-off cells are
+characterised on the same netlist into Liberty files, one a figure corner
+(lib/), from which the Verilog models' path delays are written.
 
 Built so far: the CML latch `cml_latch` (the specification's C2) and the
 master-slave flip-flop `cml_dff` (C3). Everything else of the specification
 is on the unmet list that every run prints (`make unmet`).
 
 ## Two commands (a fresh machine: Debian with the kit in $PDK_ROOT)
-    make         # the main job: set-up, then every cell from source through its sign-off gates
+    make         # the main job: set-up, then every cell from source through its sign-off gates,
+                 # then the Liberty files and their gates
     make test    # set-up and the main job, then the C++ and Python tests and the unmet list
 
 Both install what they use first (`make setup`): apt packages (cmake, Boost
@@ -182,6 +185,7 @@ a port, and every figure with and without wire resistance.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
 11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where.
+12. Liberty (after both cells' sign-off; liberty/check.py, its own rows in build/liberty/liberty.json, "Liberty" below): Liberty regenerated (typical, slow), Verilog specify (each cell), OpenSTA, re-simulation (each cell), corners applied (characterisation).
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
@@ -189,6 +193,177 @@ Limits, inclusive or not (tests hold each side): swing 250 to 450 mV, both ends 
 
 ## The specification
 spec/ is a byte-for-byte copy of ../shared/spec (`make spec` makes it; it is committed), so a clone runs with nothing beside it. When ../shared/spec is there and differs, tests/test_readers.py fails and names the file. The checks and benches read it through readers/spec.py (version 2).
+
+## Liberty (lib/agil_typical.lib, lib/agil_slow.lib; specification 1.4, 6.1 to 6.3)
+After both cells' sign-off, `make` characterises each on its merged
+extracted netlist (benches/char.py, build/C/char/), writes one Liberty file
+a figure corner of 2.2 (liberty/write.py, build/liberty/agil_<corner>.lib),
+re-simulates with a second bench (benches/resim.py, build/C/resim/) and runs
+the Liberty gates (liberty/check.py, build/liberty/liberty.json). The
+committed files are lib/agil_typical.lib and lib/agil_slow.lib; `make
+liberty-update` copies the regenerated ones there and rewrites the Verilog
+models' specify blocks from them (commit both).
+
+What a file holds (units ps, fF, V, mA, uW): `voltage_map (GND, 0)` and
+`voltage_map (VEE, <the corner's VEE>)`, `nom_voltage` and the operating
+conditions at that VEE and temperature; in every cell `pg_pin (GND)` as
+primary_power (GND is the positive rail) and `pg_pin (VEE)` as
+primary_ground, the area of the layout, `cell_leakage_power`, a `latch` or
+`ff` group, every input pin's capacitance (VB an input pin: a bias),
+Q_P's timing tables and D_P's setup and hold.
+
+Differential convention (stated in each file's header too): a pin pair
+X_P/X_N is one logic signal, high when X_P is above X_N. Timing arcs, setup
+and hold are on the P pins (D_P, CLK_P, Q_P); each N pin is the complement
+of its P pin: `complementary_pin` on D_P and CLK_P, `function : "IQN"` on
+Q_N. An N pin switches at the same instants as its P pin with rise and
+fall exchanged, since every time is read on the differential P - N.
+
+Thresholds: CML has no rail-to-rail levels, so every time is read on the
+differential between its settled levels before and after the edge (read
+just before the input starts to move and at the end of the window, each
+checked to have moved less than 0.5 % of the swing in the 10 ps before).
+Delays run from the input's 50 % to the output's 50 %
+(`input_threshold_pct_*` and `output_threshold_pct_*` 50), transitions from
+20 % to 80 % (`slew_lower/upper_threshold_pct_*` 20 and 80,
+`slew_derate_from_library : 1`): an output settles as the RC of its load
+resistor, and its last 10 % is slow and depends on how long one waits, while
+20 to 80 % is the part that switches the next stage. An input is a linear
+ramp whose 20-80 % time is the table's input transition.
+
+Index values: input transition 2, 5, 10, 15, 20 ps (0.1, 0.25, 0.5, 0.75
+and 1 x the max_transition of spec.yaml 6.3), load 2, 5, 10, 20, 50 fF a
+leg (0.04, 0.1, 0.2, 0.4 and 1 x its max_capacitance). The last index is
+the 6.3 limit, so no legal value lies beyond a table; the smallest lie
+below the least output transition the cells drive (7.71 ps typical, 9.71
+ps slow) and the least pin capacitance they present (7.16 fF typical), and
+the points are denser at the small end, where one or two cells load an
+output. The load is a capacitor on Q_P and the same on Q_N (a differential
+route loads both legs alike); a pin's capacitance is per leg with both legs
+switching in antiphase, so it adds to a load index directly.
+
+Arcs: the latch, D_P->Q_P `combinational` `positive_unate` (transparent)
+and CLK_P->Q_P `rising_edge` (the opening edge), setup and hold
+`setup_falling`/`hold_falling` against the closing edge; the flip-flop,
+CLK_P->Q_P `rising_edge`, `setup_rising`/`hold_rising`. Each table point is
+one transient of the cell alone (VB from the benches' mirror reference)
+with every arc of the cell, 150 ps between events. Setup and hold: each a
+bisection of 8 steps in -25..25 ps (0.2 ps a step) at a 10 ps D and CLK
+transition and 10 fF a leg, written as the least passing time in a 1 x 1
+table whose indices state those transitions. A setup time passes when Q
+takes the new value (crosses its 50 % once, ends beyond 80 %) no later
+than 1.1 x its delay with D 75 ps before the edge (the flip-flop's CLK->Q,
+the latch's D->Q); a hold time when the flip-flop takes the value D had at
+the edge in the same way and keeps it, or when the latch's Q never crosses
+its 50 % towards D's late value. Input pin capacitance: the charge into
+the pin over each of its edges (the settled pin current before and after
+taken off) over its voltage step, in every clock state, the greatest; VB:
+the imaginary part of its small-signal admittance at 1 GHz over 2 pi f.
+`cell_leakage_power`: the greatest over the logic states of the VEE pin
+current times abs(VEE): a CML cell draws its tails whatever it does, so
+no internal power is written.
+
+The kit's HBT model heats itself (selft=1; its thermal time constant is
+some ns), so a delay depends on the edges of the last few ns; every table
+point has the same history (from the DC operating point of its first
+state, events 150 ps apart). The 6.1 arc of the second bench (below), a
+single edge from the DC operating point, lies up to 0.46 ps from the
+tables in the run below, partly for this.
+
+The figures at the Verilog point (10 ps, 10 fF a leg) of the `make test`
+run of commit 9098382 (build/liberty/agil_<corner>.lib, equal to the
+committed files):
+
+| corner | cell | CLK->Q rise / fall | D->Q rise / fall | setup rise / fall | hold rise / fall | D_P / CLK_P / VB | static power |
+|---|---|---|---|---|---|---|---|
+| typical | cml_latch | 8.98 / 8.96 ps | 6.62 / 7.09 ps | 8.79 / 8.59 ps | -2.34 / -1.76 ps | 7.77 / 7.16 / 9.37 fF | 3.20 mW |
+| typical | cml_dff | 10.27 / 10.06 ps | - | 11.33 / 10.16 ps | 2.34 / 2.93 ps | 7.75 / 23.92 / 20.57 fF | 6.38 mW |
+| slow | cml_latch | 11.30 / 11.27 ps | 8.01 / 8.43 ps | 8.79 / 8.79 ps | -2.73 / -2.15 ps | 9.31 / 8.51 / 11.60 fF | 2.40 mW |
+| slow | cml_dff | 13.07 / 12.72 ps | - | 16.02 / 13.28 ps | 3.12 / 4.10 ps | 9.26 / 26.64 / 25.15 fF | 4.76 mW |
+
+Verilog delays: each model cells/C/C.v carries a specify block (between
+its BEGIN and END lines, after the module header, which stays the LVS
+port-order check's interface) written by liberty/verilog.py: cell_rise and
+cell_fall of every Q_P arc at the table point (10 ps, 10 fF), typical by
+default and slow under `define AGIL_SLOW, and the same paths to Q_N with
+rise and fall exchanged. Icarus applies them with -gspecify and ignores
+them without it (the function benches). Setup and hold are not written:
+Icarus does not support timing checks.
+
+OpenSTA (liberty/sta.py): reads both files as the corners typical and
+slow, each paired with its 6.3 corner-RC pair (typical_rc; the netlist is
+not routed, so no parasitics are read), links liberty/block.v (a flip-flop
+feeding a latch on one clock) and reads an SDC written from spec.yaml 6.3
+in ps and fF: the clock clk of 100 ps on clk_p with 5 ps uncertainty,
+input and output delay 0, derates 0.95/1.05, max_transition 20 ps,
+max_capacitance 50 fF, max_fanout 4; 6.3 gives no input transition, so
+the inputs and the ideal clock get 10 ps, the setup and hold transition.
+6.3's fast corner-RC pair has no Liberty file (2.2's figure corners are
+typical and slow). In that run the worst setup slack is 0 ps at both
+corners (the latch borrows time) and the worst hold slack -7.93 ps typical
+and -9.10 ps slow: the input port feeds the flip-flop with 0 input delay
+and 5 ps clock uncertainty against its 2.93 ps (4.10 ps) hold; both are on
+the unmet list as figures. No limit is violated.
+
+The Liberty gates (each fails `make` on a miss; liberty/check.py):
+1. Liberty regenerated (typical, slow): the committed file against the
+   regenerated one: the same groups, attributes and table indices, every
+   number within 6.1's liberty_regen (a time 1 % or 0.5 ps, the larger;
+   any other number 1 %; exactly the limit passes). A miss names cell, arc
+   and entry. A rebuild from source gave the same numbers to the last
+   digit written.
+2. Verilog specify (cml_latch, cml_dff): the block in the model equals
+   what liberty/verilog.py makes from the committed files.
+3. OpenSTA: sta exits 0, prints no warning or error and reports a max and
+   a min path with a slack at each corner (slacks and limit violators are
+   the netlist's timing, written beside the verdict).
+4. re-simulation (cml_latch, cml_dff): the second bench, benches/resim.py:
+   its own decks, PWL sources and measures (ngspice `meas` only), importing
+   nothing of benches/char.py. The 6.1 arc: the latch's D->Q (a single
+   edge from the DC operating point) and the flip-flop's CLK->Q (a single
+   clocked edge), at 7 ps and 7 fF (between the indices), delay and
+   transition of both edges against the committed table interpolated
+   there, within 6.1's arc_resim (5 % or 2 ps, the larger): in that run
+   within 0.46 ps. Every entry type against the regenerated file: cell_rise,
+   cell_fall, rise_transition and fall_transition of every arc at the points
+   (2 ps, 2 fF), (15 ps, 5 fF) and (20 ps, 50 fF), with the
+   characterisation's edge history, within 0.1 % or 0.01 ps (the larger);
+   each arc's timing_sense and timing_type from which way Q_P went for which
+   way the input went and from Q staying after the closing clock edges; each
+   setup and hold value must pass at itself + 0.05 ps and fail at itself -
+   0.25 ps (one bisection step and the margin); every pin's capacitance
+   within 0.1 % or 0.01 fF (VB 5 %: the second bench steps VB by 10 mV, the
+   characterisation takes its small-signal value); cell_leakage_power within
+   0.02 %. In that run the two benches agreed within 0.0002 ps, 0.0008 fF,
+   1.8 % on VB and 0.008 % on the power. So the check catches a factor of 2;
+   rise and fall exchanged wherever they differ by more than its tolerance
+   (in that run every arc's delay tables and transition tables did at one of
+   the points checked at least: by 0.02 to 0.93 ps, the latch's CLK->Q
+   delays the least); a wrong timing sense or edge; setup written as hold;
+   and the least written for the greatest of a pin's capacitance (over its
+   edges and states) or of the power (over the states: 0.068 % and more
+   apart). These tolerances are the project's (the specification gives
+   only 6.1's).
+5. corners applied (characterisation): every deck of both benches applied
+   its corner (checks/corners.py's check of each deck and its log).
+
+Planted cases (tests/test_liberty.py): on copies of the committed files,
+F10 (above), cml_latch's D->Q cell_rise and cell_fall exchanged, the delay
+template's index_1 and index_2 exchanged, the slow file without its last
+two lines, cml_dff's slow fall_transition table removed: gate 1 fails
+naming each. On copies of the writer: delays doubled, rise and fall
+exchanged, the latch's D->Q sense negative, setup written as hold (the
+second bench re-run on that file), the least capacitance and power written
+for the greatest: gate 4 fails naming each. Each limit has a case just
+inside and just past it on each side; the greatest written (capacitance,
+power) is tested on unequal lists in both orders.
+
+Cost in that run (build/times.txt, `make ci-time`; JOBS=4 on 6 cores,
+both cells side by side): char 44.1 s (latch) and 96.7 s (flip-flop),
+write 0.2 s, resim 22.7 s and 39.7 s, check 1.2 s. The characterisation
+is 70 transients a cell and corner (25 table points, 4 bisections of 11
+runs, one pins run), one ngspice process at a time in each run folder;
+the second bench 18.
 
 ## Faults (tests/faults/, specification 7)
 Each is a patch that a test applies to a copy of the tracked files; the
@@ -212,7 +387,10 @@ LVS sees it; the test for it asserts that the array keeps it erased.
 On the flip-flop cml_dff (tests/test_faults.py): F8 (the inner node between
 master and slave cut: QM_P's longest Metal2 wire left out of the GDS: LVS,
 net QM_P) and F1 (the layout generated from a schematic with D and CLK
-swapped: LVS names the D and CLK nets). F10 is on the unmet list.
+swapped: LVS names the D and CLK nets). F10 (tests/test_liberty.py): the
+committed typical Liberty file with cml_dff's CLK_P->Q_P cell_rise at its
+middle point halved: the regeneration gate fails naming cell, arc and entry
+("Liberty" above has the other planted Liberty cases).
 Beside the specification's list, tests/faults/em_route_narrowed.patch (on
 both cells) draws the longest two-track Metal2 wire of an emitter net one
 track wide: DRC and LVS still pass and the electromigration gate fails
@@ -233,4 +411,5 @@ currents.txt, its writer naming the state it lacks (tests/test_currents.py).
 - `spec/`: the specification, copied from ../shared/spec by `make spec`.
 - `docs/flow.md`: the steps and the files between them.
 - `tests/`: pytest and GoogleTest; `tests/faults/` the fixed fault list as patches.
-- `lef/`, `reports/`: committed views and measured tables.
+- `liberty/`: the Liberty writer, the gates on the Liberty files, the Verilog specify blocks, OpenSTA and its netlist block.v.
+- `lef/`, `lib/`, `reports/`: committed views (LEF, Liberty) and measured tables.

@@ -52,6 +52,54 @@ everything a run writes for a cell (never committed).
    a JSON verdict in its run folder under build/C; build/C/signoff.json and
    reports/C.md sum them up.
 
+## Liberty, after every cell's sign-off (Makefile; README "Liberty")
+7. `python3 -m benches.char --cell C --pex build/C/pex/pex.json --out build/C/char --jobs N`
+   (after build/C/signoff.ok) characterises the merged extracted netlist
+   at both figure corners: a transient a table point, a bisection each for
+   setup and hold of D's rising and falling edge, one run for the pins and
+   the static power; each ngspice process in its own run folder
+   build/C/char/<corner>/<run>/ (t<i>_c<j>, setup_rise, ..., pins), N at a
+   time. Writes build/C/char/char.json: the index values and thresholds,
+   every table (`tables[arc][entry][i][j]`, s), every setup and hold value
+   with its bisection steps, each input pin's capacitance at each of its
+   edges (`edges`), VB's (`vb_f`) and the static power in each state
+   (`power_states_w`).
+8. `python3 -m liberty.write --build build --out build/liberty` (after
+   every cell's step 7) writes build/liberty/agil_<corner>.lib, one a
+   figure corner of spec.yaml, taking the greatest capacitance and power
+   over the edges and states, and each cell's area from build/C/layout.txt.
+9. `python3 -m benches.resim --cell C --pex build/C/pex/pex.json --liberty build/liberty --out build/C/resim`
+   the second bench (its own decks and `meas` measures) on the values of
+   the regenerated files: the 6.1 arc, the table entries at three points,
+   each setup and hold value just above and below itself, the pins and the
+   power; build/C/resim/<corner>/<run>/ and build/C/resim/resim.json.
+10. `python3 -m liberty.check --build build` the Liberty gates against the
+   committed lib/agil_<corner>.lib and cells/C/C.v (README "Liberty"):
+   build/liberty/liberty.json; OpenSTA's run in build/liberty/sta/ (block.sdc
+   from spec.yaml 6.3, run.tcl, sta.log, sta.json). The unmet list drops F10
+   and each cell's Liberty row only when that file holds their rows, each
+   passing.
+`make liberty-update` copies the regenerated files to lib/ and rewrites the
+specify blocks (`python3 -m liberty.verilog --liberty lib --update`).
+
+## The Verilog models' specify blocks
+Between the lines `// BEGIN specify from Liberty ...` and `// END specify
+from Liberty` of cells/C/C.v, below the module's always and assign lines:
+
+    specify
+    `ifdef AGIL_SLOW
+      <path> = (<rise>, <fall>);   // agil_slow.lib
+    `else
+      <path> = (<rise>, <fall>);   // agil_typical.lib
+    `endif
+    endspecify
+
+a path per Q_P arc (`(D_P +=> Q_P)` for a combinational arc, `(posedge
+CLK_P => (Q_P +: D_P))` for a rising_edge arc) and the same to Q_N
+(`-=>`, `-:`) with rise and fall exchanged; the values are cell_rise and
+cell_fall at the table point liberty/verilog.py's POINT, in ps to four
+decimals as the Liberty file writes them.
+
 ## Kit runs, temporary folders and step times
 - Every run of the kit's run_drc.py, run_lvs.py and of klayout-pex goes
   through checks/kitrun.py: one thread (run_drc.py `--mp=1
