@@ -1,7 +1,7 @@
 /*
  agil_typical: the AGIL CML cells at the typical corner of specification 2.2
  (hbt_typ, res_typ, cap_typ, 27 C, VEE -3.3 V).
- Written by liberty/write.py in make (commit 9267c1b00ee2) from benches/char.py on each cell's
+ Written by liberty/write.py in make (commit 143535a219cf) from benches/char.py on each cell's
  extracted netlist (klayout-pex 2.5D with the wire resistance of checks/rnet.py).
  Differential convention: every pin pair X_P/X_N is one logic signal, high when
  X_P is above X_N. Timing arcs, setup and hold are written on the P pins (Q_P, D_P,

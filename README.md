@@ -363,7 +363,12 @@ both cells side by side): char 44.1 s (latch) and 96.7 s (flip-flop),
 write 0.2 s, resim 22.7 s and 39.7 s, check 1.2 s. The characterisation
 is 70 transients a cell and corner (25 table points, 4 bisections of 11
 runs, one pins run), one ngspice process at a time in each run folder;
-the second bench 18.
+the second bench 18. On two cores (`python3 -m checks.citime clone --cores
+0,1`, the clean clone of commit 143535a in reports/ci-runs.tsv: 19.7 min in
+all, exit 0, its build gave the committed files' numbers to the last digit):
+char 95.8 s and 123.4 s, write 0.3 s, resim 23.3 s and 42.3 s, check 0.5 s;
+the flip-flop's char and resim follow its sign-off, about 2.8 min of the
+run's wall time. The committed files are that run's.
 
 ## Faults (tests/faults/, specification 7)
 Each is a patch that a test applies to a copy of the tracked files; the
