@@ -28,6 +28,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 REGEN = BUILD / "liberty"
 FAULTS = ROOT / "tests" / "faults"
+CASES = ROOT / "tests" / "cases" / "liberty"
 CELLS = ["cml_latch", "cml_dff"]
 CORNERS = ["typical", "slow"]
 PS, FF = 1e-12, 1e-15
@@ -58,10 +59,7 @@ def test_reader_reads_the_committed_files_and_their_tables():
 
 
 def test_table_lookup_is_bilinear_and_extrapolates_linearly():
-    text = """library (t) { lu_table_template (d) { variable_1 : input_net_transition;
-      variable_2 : total_output_net_capacitance; index_1 ("1, 3"); index_2 ("10, 20"); }
-      cell (c) { pin (Q) { timing () { related_pin : "A";
-        cell_rise (d) { values ("1, 2", "3, 5"); } } } } }"""
+    text = (CASES / "lookup.lib").read_text()
     lib = liberty.parse(text)
     tab = liberty.table(lib, liberty.timing(lib, "c", "Q", "A", "combinational"), "cell_rise")
     assert tab.lookup(2, 15) == pytest.approx((1 + 2 + 3 + 5) / 4)
@@ -69,21 +67,18 @@ def test_table_lookup_is_bilinear_and_extrapolates_linearly():
     assert tab.lookup(5, 10) == pytest.approx(5)           # past index_1: linear
 
 
-@pytest.mark.parametrize("text, said", [
-    ("library (t) { cell (c) { area : 1; }", "ends inside library (t)"),
-    ("library (t) { cell (c) { area : 1;", "ends inside cell (c)"),
-    ("library (t) { cell (c) { area : 1; } } }", "without its group"),
-    ("library (t) { area 1; }", "neither an attribute nor a group"),
-    ("""library (t) { lu_table_template (d) { index_1 ("2, 1"); }
-        cell (c) { pin (Q) { timing () { related_pin : "A"; cell_rise (d) { values ("1, 2"); } } } } }""",
-     "index_1 not increasing"),
-    ("""library (t) { lu_table_template (d) { index_1 ("1, 2"); }
-        cell (c) { pin (Q) { timing () { related_pin : "A"; cell_rise (d) { values ("1, 2, 3"); } } } } }""",
-     "the indices want 2 x 1"),
+@pytest.mark.parametrize("case, said", [
+    ("unclosed_library", "ends inside library (t)"),
+    ("unclosed_cell", "ends inside cell (c)"),
+    ("stray_brace", "without its group"),
+    ("no_colon", "neither an attribute nor a group"),
+    ("index_not_increasing", "index_1 not increasing"),
+    ("values_not_the_index", "the indices want 2 x 1"),
 ])
-def test_reader_refuses_what_it_cannot_read(text, said):
+def test_reader_refuses_what_it_cannot_read(case, said):
+    path = CASES / f"bad_{case}.lib"
     with pytest.raises(liberty.LibertyError, match=re.escape(said)):
-        lib = liberty.parse(text, "x.lib")
+        lib = liberty.parse(path.read_text(), str(path))
         liberty.table(lib, liberty.timing(lib, "c", "Q", "A", "combinational"), "cell_rise")
 
 
@@ -360,18 +355,7 @@ def test_a_changed_liberty_entry_moves_the_verilog_delay(tmp_path):
     new = tmp_path / "cml_dff.v"
     new.write_text(model.read_text())
     verilog.update(new, block)
-    tb = tmp_path / "tb.v"
-    tb.write_text("""`timescale 1ps/1fs
-module tb;
-  reg D_P = 1, D_N = 0, CLK_P = 0, CLK_N = 1; wire Q_P, Q_N;
-  cml_dff dut(.D_P(D_P), .D_N(D_N), .CLK_P(CLK_P), .CLK_N(CLK_N), .Q_P(Q_P), .Q_N(Q_N), .VB(1'b1), .GND(), .VEE());
-  initial begin
-    #100 CLK_P = 1; CLK_N = 0;
-    #200 $finish;
-  end
-  always @(Q_P) if (Q_P === 1'b1) $display("RISE %.4f", $realtime);
-endmodule
-""")
+    tb = CASES / "tb_dff_clk_to_q.v"
     exe = tmp_path / "a.vvp"
     subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(new), str(tb)], check=True)
     out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True).stdout

@@ -1,0 +1,1 @@
+library (t) { area 1; }

@@ -1,0 +1,1 @@
+library (t) { cell (c) { area : 1; }
