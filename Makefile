@@ -3,6 +3,8 @@
 
 # the built cells in build order: the list of checks/cells.py (tests/test_array.py)
 CELLS      := cml_latch cml_dff gilbert_gain
+# the cells with timing arcs, in the Liberty files: checks/cells.py LIBERTY
+LIBERTY_CELLS := cml_latch cml_dff
 BUILD      := build
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
@@ -31,10 +33,10 @@ MAKEFLAGS  += -j$(JOBS)
 # time of every step of every cell (`make ci-time` prints them).
 TIMED       = $(PY) -m checks.citime step --log $(BUILD)/times.txt --cell $(1) --step $(2) --
 
-.PHONY: all setup test cells block unmet clean spec ci-time $(CELLS)
+.PHONY: all setup test cells block liberty liberty-update unmet clean spec ci-time $(CELLS)
 .DELETE_ON_ERROR:
 
-all: setup cells block
+all: setup cells liberty block
 	@$(PY) -m checks.unmet --build $(BUILD)
 
 cells: $(CELLS)
@@ -108,6 +110,14 @@ $(BUILD)/$(1)/datasheet.pdf: $(BUILD)/$(1)/signoff.ok checks/datasheet.py checks
 	@mkdir -p $(BUILD)/$(1)/tmp/datasheet
 	TMPDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/datasheet MPLCONFIGDIR=$(CURDIR)/$(BUILD)/$(1)/tmp/datasheet \
 	  $(call TIMED,$(1),datasheet) $(VENV)/bin/python -m checks.datasheet --cell $(1) --build $(BUILD)/$(1) --out $$@
+
+# the Liberty tables of a signed-off cell, on its merged extracted netlist
+$(BUILD)/$(1)/char/char.json: $(BUILD)/$(1)/signoff.ok $(wildcard benches/*.py) readers/spec.py spec/spec.yaml
+	$(call TIMED,$(1),char) $(PY) -m benches.char --cell $(1) --pex $(BUILD)/$(1)/pex/pex.json --out $(BUILD)/$(1)/char --jobs $(JOBS)
+
+# the second bench, on the values of the regenerated Liberty files
+$(BUILD)/$(1)/resim/resim.json: $(BUILD)/liberty/regen.ok $(wildcard benches/*.py) readers/liberty.py
+	$(call TIMED,$(1),resim) $(PY) -m benches.resim --cell $(1) --pex $(BUILD)/$(1)/pex/pex.json --out $(BUILD)/$(1)/resim --liberty $(BUILD)/liberty --jobs $(JOBS)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
@@ -137,6 +147,27 @@ $(BLOCK_DIR)/signoff.ok: $(BLOCK_DIR)/$(BLOCK).gds spec/spec.yaml
 	$(call TIMED,block,signoff) $(PY) -m checks.block signoff --build $(@D) --jobs $(JOBS)
 	@touch $@
 
+# ---- Liberty (specification 6.1, 6.2): written from every built cell's
+# characterisation, then its gates (liberty/check.py): the committed files
+# lib/agil_<corner>.lib against the regenerated ones, the Verilog models'
+# specify blocks against the committed files, OpenSTA, the second bench
+liberty: $(BUILD)/liberty/liberty.ok
+
+$(BUILD)/liberty/regen.ok: $(foreach c,$(LIBERTY_CELLS),$(BUILD)/$(c)/char/char.json) liberty/write.py
+	$(call TIMED,liberty,write) $(PY) -m liberty.write --build $(BUILD) --out $(BUILD)/liberty
+	@touch $@
+
+$(BUILD)/liberty/liberty.ok: $(foreach c,$(LIBERTY_CELLS),$(BUILD)/$(c)/resim/resim.json cells/$(c)/$(c).v) \
+		$(wildcard lib/*.lib liberty/*.py liberty/*.v readers/*.py)
+	$(call TIMED,liberty,check) $(PY) -m liberty.check --build $(BUILD)
+	@touch $@
+
+# accept the regenerated Liberty files: copy them to lib/ and rewrite the
+# Verilog models' specify blocks from them (then commit both)
+liberty-update: $(BUILD)/liberty/regen.ok
+	cp $(BUILD)/liberty/agil_*.lib lib/
+	$(PY) -m liberty.verilog --liberty lib --update
+
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)
 
@@ -152,7 +183,7 @@ spec:
 # The unmet list is printed whatever the tests say; the tests' status is the
 # exit. pytest runs its tests on $(JOBS) workers (pytest-xdist) and writes
 # every test's time to build/pytest.xml for `make ci-time`.
-test: setup cells block
+test: setup cells liberty block
 	@status=0; \
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j $(JOBS) || status=1; \
 	$(VENV)/bin/python -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/pytest.xml || status=1; \
@@ -167,4 +198,4 @@ ci-time:
 	$(PY) -m checks.citime report --build $(BUILD) --out reports/ci-time.md
 
 clean:
-	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BLOCK_DIR) $(BUILD)/cmake $(BUILD)/bin
+	rm -rf $(addprefix $(BUILD)/,$(CELLS)) $(BUILD)/liberty $(BLOCK_DIR) $(BUILD)/cmake $(BUILD)/bin

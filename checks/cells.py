@@ -8,6 +8,11 @@ here, A the earlier cell: so every pair of built cells is checked once, by
 the sign-off of its later cell.
 """
 CELLS = ["cml_latch", "cml_dff", "gilbert_gain"]
+# The cells with timing arcs, characterised into the Liberty files (the
+# Makefile's LIBERTY_CELLS, the same list). The Gilbert gain cell is a linear
+# stage: no bench measures an IN->OUT delay yet, so it has no Liberty view
+# (a row of the unmet list).
+LIBERTY = ["cml_latch", "cml_dff"]
 
 
 def arrays(cell):

@@ -37,19 +37,13 @@ NOT_BUILT = [
      "not measured: the delay bench runs on the extracted netlist only"),
     ("target", "C3_x2 divide-by-2 >= 70 GHz (4.13, typical)", "cml_dff_x2 is not drawn yet (1.5)"),
     ("target", "D1 samples correctly at >= 20 GS/s (4.13, typical)", "D1 is not built yet"),
-    ("fault", "F10 a Liberty delay halved", "no Liberty view is built yet"),
     ("view", "gilbert_gain Liberty (1.4)",
      "not built: C1 is a linear stage with no clock; a Liberty view of it would hold its delay arcs "
      "IN -> OUT, which no bench measures yet"),
-    ("view", "gilbert_gain one-page datasheet (1.4)", "not built: reports/gilbert_gain.md holds the measured table"),
     ("cell", "D1's chain of two C1 stages",
      "C1's inputs sit one V_BE below its outputs (IN high -0.85 V, its output high 0 V), so a C1 "
      "drives a C1 only through a level shift (an emitter follower, as N1 or the paper's first stage "
      "has); the benches load C1 with a second C1 through ideal 0.85 V shifts"),
-    ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
-     "not built: the measured delays are in reports/cml_latch.md only"),
-    ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from Liberty, one arc re-simulated)",
-     "not built: the measured delays are in reports/cml_dff.md only"),
     ("figure", "wire resistance at the temperature of each corner (2.4)",
      "the networks use the process specification's 2.13 sheet resistance at its measuring "
      "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
@@ -66,14 +60,58 @@ NOT_BUILT = [
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
      "with each other); the cells not drawn yet have none"),
-    ("block", "6.2 OpenSTA reads the row cells' Liberty",
-     "no Liberty yet (issue 9); the rest of 6.2, the OpenROAD block cml_shiftreg_div2 of every "
-     "built row cell and its merged GDS through 5.2 and 5.3, is built and signed off by "
-     "checks/block.py: its failed gates and unmet figures are rows of this list"),
-    ("block", "block timing (6.3): needs the Liberty files (issue 9)",
-     "no SDC from spec.yaml 6.3 (clock, derates, limits, corner-RC pairs), no slack per corner; "
-     "checks/block.py timing() is the hook"),
+    ("block", "6.2 OpenSTA reads the Liberty of every row cell",
+     "OpenSTA reads the Liberty files of cml_latch and cml_dff (liberty/sta.py); gilbert_gain has "
+     "none (its row above); the rest of 6.2, the OpenROAD block cml_shiftreg_div2 of every built "
+     "row cell and its merged GDS through 5.2 and 5.3, is built and signed off by checks/block.py"),
+    ("block", "block timing (6.3)",
+     "the block cml_shiftreg_div2 is not timed: the SDC from spec.yaml (liberty/sta.py) times the "
+     "two-cell netlist liberty/block.v only, without routed parasitics (checks/block.py timing() is "
+     "the block's hook); its fast corner-RC pair has no Liberty file: 2.2's figure corners are "
+     "typical and slow"),
 ]
+# Rows that stay on the list until build/liberty/liberty.json (liberty/check.py)
+# holds each gate row named, passing ("Liberty regenerated" at every figure corner).
+LIBERTY_ROWS = [
+    ("fault", "F10 a Liberty delay halved", ["Liberty regenerated"]),
+    ("view", "cml_latch Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from "
+     "Liberty, one arc re-simulated)", ["Liberty regenerated", "Verilog specify (cml_latch)",
+                                        "re-simulation (cml_latch)", "OpenSTA"]),
+    ("view", "cml_dff Liberty (1.4, 6.1: regeneration within 1 %/0.5 ps, Verilog delays from "
+     "Liberty, one arc re-simulated)", ["Liberty regenerated", "Verilog specify (cml_dff)",
+                                        "re-simulation (cml_dff)", "OpenSTA"]),
+]
+
+
+def liberty_rows(build):
+    """The Liberty rows of LIBERTY_ROWS not yet built in this build, with
+    why; and the OpenSTA netlist's negative slacks (figures)."""
+    from readers import spec
+    path = pathlib.Path(build) / "liberty" / "liberty.json"
+    try:
+        gates = {g["name"]: g for g in json.loads(path.read_text())["gates"]}
+    except (OSError, ValueError, KeyError, TypeError):
+        return [(k, what, f"not built in this build (no readable {path})") for k, what, _ in LIBERTY_ROWS]
+    corners = list(spec.section("2 corners")["figure_corners"])
+    rows = []
+    for kind, what, need in LIBERTY_ROWS:
+        names = [n2 for n in need for n2 in
+                 ([f"{n} ({c})" for c in corners] if n == "Liberty regenerated" else [n])]
+        why = [f"{n}: no row" if n not in gates else f"{n}: {gates[n].get('verdict')} {gates[n].get('reason', '')}"
+               for n in names if gates.get(n, {}).get("verdict") != "pass"]
+        if why:
+            rows.append((kind, what, "; ".join(why)))
+    sta = pathlib.Path(build) / "liberty" / "sta" / "sta.json"
+    try:
+        slacks = json.loads(sta.read_text()).get("slacks_ps", {})
+    except (OSError, ValueError):
+        slacks = {}
+    for corner, s in slacks.items():
+        for kind, v in s.items():
+            if v is not None and v < 0:
+                rows.append(("figure", f"OpenSTA {'setup' if kind == 'max' else 'hold'} slack of liberty/block.v "
+                             f"under 6.3 ({corner})", f"{v:g} ps (build/liberty/sta/sta.log)"))
+    return rows
 
 
 def figure_rows(build):
@@ -141,8 +179,8 @@ def block_rows(build):
 
 
 def rows(build):
-    return [*NOT_BUILT, *datasheet_rows(build), *figure_rows(build), *block_rows(build),
-            *ci_time_rows()]
+    return [*NOT_BUILT, *liberty_rows(build), *datasheet_rows(build), *figure_rows(build),
+            *block_rows(build), *ci_time_rows()]
 
 
 def main(argv=None):
