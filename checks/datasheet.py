@@ -37,11 +37,14 @@ from readers import kit, spec, verilog
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PAGE_IN = (297 / 25.4, 210 / 25.4)   # A4 landscape, inches
 TITLE = {"cml_latch": "CML D latch (specification cell C2)",
-         "cml_dff": "CML master-slave D flip-flop of two C2 latches (specification cell C3)"}
+         "cml_dff": "CML master-slave D flip-flop of two C2 latches (specification cell C3)",
+         "gilbert_gain": "Gilbert gain cell (specification cell C1)"}
 FUNCTION = {"cml_latch": "Transparent while CLK_P > CLK_N (Q follows D); holds while CLK_P < CLK_N.",
-            "cml_dff": "Q takes D at the rising edge of CLK (CLK_P - CLK_N going positive)."}
-# a number of the measured table with its unit, or a cell's '-' (no value)
-VALUE = re.compile(r"-?\d+(?:\.\d+)? (?:mV|mA|mW|ps|GHz)|(?<!\S)-(?!\S)")
+            "cml_dff": "Q takes D at the rising edge of CLK (CLK_P - CLK_N going positive).",
+            "gilbert_gain": "A linear gain stage (the comparator's preamplifier); its logic model is "
+                            "a buffer on the sign: OUT_P high when IN_P is above IN_N."}
+# a number of the measured table with its unit if it has one, or a cell's '-' (no value)
+VALUE = re.compile(r"-?\d+(?:\.\d+)?(?: (?:mV|mA|mW|ps|GHz|ohm|dB)\b)?|(?<!\S)-(?!\S)")
 
 
 class DatasheetError(Exception):
@@ -121,14 +124,19 @@ def pin_rows(cell, facts):
     vee = spec.section("2 corners")["vee_range"]   # [HP, LP]
     tails = len(facts["tails"] or [None])
     what = {
-        "D": f"data, high {facts['d_high']:g} V / low {facts['d_low']:g} V",
-        "CLK": f"clock, high {facts['clk_high']:g} V / low {facts['clk_low']:g} V (one V_BE below D)",
-        "Q": f"output, high {facts['d_high']:g} V / low {facts['d_low']:g} V (the levels of D)",
         "VB": f"tail bias: the base of {'the' if tails == 1 else f'each of the {tails}'} tail HBT"
               f"{'' if tails == 1 else 's'}",
         "GND": "0 V, the positive rail (Metal1, top edge)",
         "VEE": f"negative rail, {vee[0]:g} V (HP) to {vee[1]:g} V (LP) (Metal1, bottom edge)",
     }
+    if facts["kind"] == "gain":
+        what["IN"] = (f"input, high {facts['in_high']:g} V / low {facts['in_low']:g} V "
+                      "(the clock levels, one V_BE below D)")
+        what["OUT"] = "output, 0 V less the load drop (its swing: the table); drives a flip-flop's D"
+    else:
+        what["D"] = f"data, high {facts['d_high']:g} V / low {facts['d_low']:g} V"
+        what["CLK"] = f"clock, high {facts['clk_high']:g} V / low {facts['clk_low']:g} V (one V_BE below D)"
+        what["Q"] = f"output, high {facts['d_high']:g} V / low {facts['d_low']:g} V (the levels of D)"
     rows = {}   # base name -> [pins, direction], in the header's order
     for p, d in ports(cell):
         base = re.sub(r"_[PN]$", "", p)
@@ -167,7 +175,8 @@ def write(cell, build, out):
     build = pathlib.Path(build)
     s = json.loads((build / "signoff.json").read_text())
     facts, corners = bench.facts(cell), spec.section("2 corners")["figure_corners"]
-    lines = report.dff_table(s) if cell == "cml_dff" else report.latch_table(s)
+    lines = {"cml_dff": report.dff_table, "gilbert_gain": report.gain_table}.get(
+        cell, report.latch_table)(s)
     header, rows = table_rows("\n".join(lines))
     w, h = report.area(s)
     run = s["run"]
@@ -191,12 +200,19 @@ def write(cell, build, out):
     # bias, supply, area
     tails = len(facts["tails"] or [None])
     t(0.55, 0.875, "Bias, supply and area", size=10, weight="bold")
-    bias = (f"{'One tail' if tails == 1 else f'{tails} tails, one a latch'}, "
-            f"{facts['tail_nominal'] * 1e3:g} mA nominal (an npn13G2, base VB, with an rppd emitter "
-            f"resistor); the loads give {(facts['d_high'] - facts['d_low']) * 1e3:g} mV single-ended "
-            f"swing at that current. VB comes from a mirror reference: {facts['tail_nominal'] * 1e3:g} mA "
-            f"into a diode-connected npn13G2 Nx={facts['ref_nx']} over the same rppd (the benches' "
-            "stand-in for the bias cell C5, not built yet). Power at each corner: the table.")
+    if facts["kind"] == "gain":
+        bias = (f"Two tails of {facts['tail_nominal'] * 1e3:g} mA nominal ({facts['outer_tail']}: the "
+                f"outer pair's I_B; {facts['inner_tail']}: the inner pair's I_E), each an npn13G2 with "
+                f"its base on VB, a half-size replica of the mirror reference: "
+                f"{facts['ref_current'] * 1e3:g} mA into a diode-connected npn13G2 "
+                f"Nx={facts['ref_nx']} (the benches' stand-in for the bias cell C5, not built yet).")
+    else:
+        bias = (f"{'One tail' if tails == 1 else f'{tails} tails, one a latch'}, "
+                f"{facts['tail_nominal'] * 1e3:g} mA nominal (an npn13G2, base VB, with an rppd emitter "
+                f"resistor); the loads give {(facts['d_high'] - facts['d_low']) * 1e3:g} mV single-ended "
+                f"swing at that current. VB comes from a mirror reference: {facts['tail_nominal'] * 1e3:g} mA "
+                f"into a diode-connected npn13G2 Nx={facts['ref_nx']} over the same rppd (the benches' "
+                "stand-in for the bias cell C5, not built yet). Power at each corner: the table.")
     corner_text = "; ".join(f"{n}: {c['hbt']}, {c['res']}, {c['cap']}, {c['temp']:g} C, VEE {c['vee']:g} V"
                             for n, c in corners.items())
     block = [bias, f"Figure corners (specification 2.2): {corner_text}.",
@@ -212,11 +228,12 @@ def write(cell, build, out):
         "checks/report.py from the same signoff.json. What each bench drives, loads and samples: "
         "that report.", 180), size=7.5)
     xs = [0.03, 0.10] + [0.10 + 0.87 * k / (len(header) - 1) for k in range(1, len(header) - 1)]
+    wide = len(header) > 7   # the gain cell's ten columns: a smaller type
     for x, head in zip(xs, header):
-        t(x, 0.6, textwrap.fill(head, 24), weight="bold")
+        t(x, 0.6, textwrap.fill(head, 16 if wide else 24), weight="bold", size=6.5 if wide else 8)
     for k, row in enumerate(rows):
         for x, cell_text in zip(xs, row):
-            t(x, 0.55 - 0.03 * k, cell_text, size=9)
+            t(x, 0.55 - 0.03 * k, cell_text, size=6.5 if wide else 9)
     for yl in (0.607, 0.56, 0.49):
         fig.add_artist(plt.Line2D([0.03, 0.97], [yl, yl], lw=0.5, color="0.5"))
 
@@ -230,15 +247,22 @@ def write(cell, build, out):
                                  f"{h:.2f} um), drawn by KLayout's Python module with the kit's "
                                  "layer colours (sg13g2.lyp), every hierarchy level.", 100), size=7)
 
-    # the transient
-    t(0.53, 0.45, "Transient (the delay bench)", size=10, weight="bold")
+    # the transient: the delay bench's (the gain cell: its function bench's PRBS response)
+    gain = facts["kind"] == "gain"
+    bench_name = "function" if gain else "delay"
+    traces = ((("OUT", "v(qp)", "v(qn)"),) if gain else
+              (("D", "v(dp)", "v(dn)"), ("CLK", "v(cp)", "v(cn)"), ("Q", "v(qp)", "v(qn)")))
+    t(0.53, 0.45, f"Transient (the {bench_name} bench)", size=10, weight="bold")
     axes = [fig.add_axes([0.58, 0.285, 0.39, 0.13]), fig.add_axes([0.58, 0.115, 0.39, 0.13])]
     for ax, corner in zip(axes, ("typical", "slow")):
-        raw = build / "benches" / "delay" / corner / "delay.raw"
+        raw = build / "benches" / bench_name / corner / f"{bench_name}.raw"
         data = sp.read_raw(raw)
         ps = [v * 1e12 for v in sp.vector(data, "time", raw)]
-        for name, p, n in (("D", "v(dp)", "v(dn)"), ("CLK", "v(cp)", "v(cn)"), ("Q", "v(qp)", "v(qn)")):
+        keep = [i for i, v in enumerate(ps) if v <= 2000] if gain else range(len(ps))
+        ps = [ps[i] for i in keep]
+        for name, p, n in traces:
             mv = [(a - b) * 1e3 for a, b in zip(sp.vector(data, p, raw), sp.vector(data, n, raw))]
+            mv = [mv[i] for i in keep]
             ax.plot(ps, mv, lw=0.9, label=f"{name}_P - {name}_N")
         c = corners[corner]   # not a line starting with the corner's name: that is the table's row
         ax.set_title(f"corner {corner}, {c['temp']:g} C, VEE {c['vee']:g} V", loc="left",
@@ -249,11 +273,15 @@ def write(cell, build, out):
     axes[0].legend(loc="lower right", bbox_to_anchor=(1, 1), fontsize=6.5, ncol=3, frameon=False)
     axes[0].tick_params(labelbottom=False)
     axes[1].set_xlabel("time, ps")
-    t(0.53, 0.05, textwrap.fill(
-        f"build/{cell}/benches/delay/typical/delay.raw and slow/delay.raw of the run {run}: "
-        "benches/delay.py on the merged extracted netlist, the stated load, 10 ps input edges; "
-        "its CLK->Q" + (" and D->Q" if cell == "cml_latch" else "") + " are the table's.", 95),
-        size=7)
+    if gain:
+        said = (f"build/{cell}/benches/function/typical/function.raw and slow/function.raw of the run "
+                f"{run}: benches/function.py on the merged extracted netlist, PRBS-7 on IN at the test "
+                "rate, the stated load; its first 2 ns.")
+    else:
+        said = (f"build/{cell}/benches/delay/typical/delay.raw and slow/delay.raw of the run {run}: "
+                "benches/delay.py on the merged extracted netlist, the stated load, 10 ps input edges; "
+                "its CLK->Q" + (" and D->Q" if cell == "cml_latch" else "") + " are the table's.")
+    t(0.53, 0.05, textwrap.fill(said, 95), size=7)
     fig.savefig(out, format="pdf")
     plt.close(fig)
     return "\n".join(lines)
