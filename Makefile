@@ -95,8 +95,9 @@ $(BUILD)/$(1)/signoff.ok: $(BUILD)/$(1)/$(1).gds spec/spec.yaml $(KPEX_VENV)/.ok
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
-# (checks/cells.py), from that cell's GDS and layout.txt.
-$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
+# (checks/cells.py), from that cell's GDS, layout.txt and currents.txt.
+$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt \
+  $(BUILD)/cml_latch/currents/currents.txt
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)

@@ -1,15 +1,22 @@
-"""Electromigration gate (specification 5.7): every rail, route, via and
-device contact of a cell against the current limits of the kit's "SG13G2
-Process Specification" (2.15 lines, contacts and vias; 2.8 rppd heads), the
-currents taken from the DC operating points, the paths from the drawn GDS.
+"""Electromigration gate (specification 5.7): every rail, route, via,
+device contact and terminal metal of a cell, and the rails of its abutment
+arrays, against the current limits of the kit's "SG13G2 Process
+Specification" (2.15 lines, contacts and vias; 2.8 rppd heads), the currents
+taken from the DC operating points, the paths from the drawn GDS.
 
 python3 -m checks.em --gds G --cell C --schematic S --layout L
                      --footprints F --currents I --out-dir D
 (S the hand schematic cells/C/C.spice, L build/C/layout.txt, F
 build/C/footprints.txt, I build/C/currents.txt.) Writes D/em.json
-{gate, verdict, problems, worst, items}; prints the verdict; exits 0 on pass,
-1 on a fail or when it could not run (a missing or garbled input, a line it
-cannot read, a crash: never a pass; the message names the file or net).
+{gate, verdict, problems, worst, items}; prints the verdict and the worst
+ratio; exits 0 on pass, 1 on a fail or when it could not run (a missing or
+garbled input, a line it cannot read, a crash: never a pass; the message
+names the file or net).
+python3 -m checks.em --array-top T --gds G --cell A[,B] --layout LA[,LB]
+                     --currents IA[,IB] --out-dir D
+judges the rails of the abutment array T that klayout/array.py built in G
+from cells A (and B) (rule 6); D/em.json {gate "EM array", verdict,
+problems, worst, rails (their straps), items}, the same exits.
 
 Inputs
 - Limits from spec.yaml "5 layout".electromigration (readers/spec.py): per
@@ -54,15 +61,20 @@ Rules
       joined across it, a zero-length edge of the graph; pieces meeting at
       a corner only are not.
    b. Via arrays: the cuts of one layer whose gap is within the cut spacing
-      s of each other are one element, between a lower and an upper node at
-      the array's bbox centre c; its cut count is the sum of its shapes'
-      counts, a shape of L x W nm counting floor((L+s)/(a+s)) x
-      floor((W+s)/(a+s)) minimum cuts (a 1650 x 160 Cont bar is 5 cuts, a
-      190 x 190 Via1 one). On each of its two metals the array is attached
-      to a terminal whose metal holds c (2c), else to the piece holding c (c
-      on a chord: the piece overlapping the array's bbox most, then the
-      first; no piece holds c: the piece overlapping the bbox most). None:
-      an error naming the array.
+      s of each other are a cluster; clusters that are joined on both of
+      their metals by one piece of that metal within the bounding box of the
+      two (the net's metal there, device metal included, merged: the same
+      pad or wire under and over both) are one array, transitively, whatever
+      the arrangement of their cuts (diagonal cuts in one pad, two arrays on
+      one wire). An array is one element, between a lower and an upper node
+      at its bbox centre c; its cuts share its current evenly; its cut count
+      is the sum of its shapes' counts, a shape of L x W nm counting
+      floor((L+s)/(a+s)) x floor((W+s)/(a+s)) minimum cuts (a 1650 x 160
+      Cont bar is 5 cuts, a 190 x 190 Via1 one). On each of its two metals
+      the array is attached to a terminal whose metal holds c (2c), else to
+      the piece holding c (c on a chord: the piece overlapping the array's
+      bbox most, then the first; no piece holds c: the piece overlapping the
+      bbox most). None: an error naming the array.
    c. Terminals: each terminal (match.terminals: its sub-cell metal merged
       per layer, polygons the sub-cell's vias join) is one node. Per
       terminal and layer, the pieces whose metal touches or overlaps the
@@ -70,8 +82,8 @@ Rules
       grouped by their joins, are joined to it once a group, at the piece of
       the largest overlap (then the longest, then the first), by a contact:
       a zero-length edge that is not judged (the terminal's metal is the
-      device's, judged by rule 5's device items). Wire over a terminal's
-      metal is otherwise wire, judged as such.
+      device's, judged by rule 5's device metal and terminal metal items).
+      Wire over a terminal's metal is otherwise wire, judged as such.
    d. Ports: a signal port's label point is attached like an array's side
       (its terminal, else its piece). A rail is a port whose label lies on a
       top-cell box of its layer that spans the whole cell width (layout.txt's
@@ -97,13 +109,14 @@ Rules
    Two different edges between one pair of nodes, or edges >= nodes in a
    connected piece, is a loop: the net is not judged and the gate fails
    naming the net and the layers of the loop (a resistive solve is issue
-   8's). A ring of metal, two arrays between the same two pieces, two
-   separate wires between two points are loops; the overlapping boxes of one
-   tree of wire are not. A via array whose both sides are one terminal is
-   that terminal's (inside its own stack), not an edge. A terminal the
-   schematic puts on the net that is not on the net's metal, or not in the
-   piece of the port (an inner net: of its first terminal), is an error
-   naming it.
+   8's). A ring of metal, two arrays whose metal joins them only by a
+   detour outside their bounding box, two separate wires between two points
+   are loops; the overlapping boxes of one tree of wire, and the clusters
+   of one array (2b), are not. A via array whose both sides are one
+   terminal is that terminal's (inside its own stack), not an edge. A
+   terminal the schematic puts on the net that is not on the net's metal,
+   or not in the piece of the port (an inner net: of its first terminal),
+   is an error naming it.
 3. Currents per state: every terminal node injects -i (the current into
    the device leaves the net), the port +port. An edge carries the sum of the
    injections on its side away from the port (an inner net: away from its
@@ -149,8 +162,52 @@ Rules
      edge; judged as a line of the terminal metal's width on each layer the
      edges meet it on (the narrower side of the bbox of each terminal
      polygon met there, the smallest).
+   - terminal metal: the PCell's own metal between a terminal's cuts and
+     the net's top-cell metal (a route, a rail; em.json: width, share).
+     Per terminal and layer (Metal1, Metal2, Metal3) its feeding cuts are
+     the Cont, Via1 or Via2 of its PCell instance inside its metal on that
+     layer (the metal of device contacts above), their area merged. Each
+     polygon of that metal not covered by the net's top-cell metal of the
+     layer that holds some of that cut area and meets the top-cell metal
+     (an edge of positive length) carries the terminal's largest |i| times
+     its share of the cut area (the cuts share the current evenly, as an
+     array's do); a part that meets no top-cell metal of the layer gives no
+     item (its current leaves by the PCell's own vias). It is judged as a
+     line (limits as above) of width the least of: the total length of the
+     edges it meets the top-cell metal along, and its least cross-section
+     across the current between its cuts and those edges (sampled as a
+     run's, on the line through the centre of its cuts, from the cuts to the
+     sides of the edges towards them, where the line lies in the metal),
+     the current taken across the longer of its horizontal and vertical
+     meeting edges (equal: the smaller cross-section). So a load's head
+     whose Cont bar lies mostly below the GND rail's edge is judged by the
+     head's Metal1 across the rail's edge with the bar's share below it,
+     and a route covering a whole bar gives no item.
    The worst item is the one of largest ratio (a failing width or a zero
    cut count first); em.json lists every item.
+6. Arrays (specification 5.7: the rails of an abutment array carry the
+   current of every cell between two straps). The array's top cell holds
+   the instances of cells A and B as klayout/array.py places them; each is
+   named r<row>c<column> (row 1 the mirrored one, columns by x). A rail of a
+   cell is a port label of its top level on a top-level box of its metal
+   spanning the cell's width (layout.txt 'cell' line), as in 2d; placed in
+   the array, the rail boxes of one port and metal that touch or overlap
+   are one array rail: GND shared by both rows, VEE and VB along each row.
+   Each cell on a rail draws its largest |port| current over the states
+   (maxport of its currents.txt, read by benches.currents.read), each cell
+   in its own worst state. Straps by the README's row rule ("Rails and the
+   current they carry"): at the rail's two ends, and at the cell edges
+   along it (of either row) where the row rule puts them: walking from the
+   left end, at the last edge before the segment from the previous strap
+   would carry more than its limit. A segment between two straps carries
+   the sum of the currents of every cell whose rail box overlaps it (even
+   if one strap fed them all; a cell across a strap counts on both sides),
+   judged as a line of the least cross-section of the union of the rail
+   boxes along the rail's centre line over the segment (em.json: span,
+   cells). A segment between two neighbouring edges that still carries
+   more fails, naming the rail and the segment. A cell of the array not
+   given, no rail, a currents file without a rail's port line: could not
+   run.
 Lengths are nm (dbu 1 nm; box centres can be half nm), reported in um.
 """
 import argparse
@@ -165,7 +222,7 @@ import klayout.db as db
 
 from benches import currents as bench_currents
 from checks import gate, match, pins
-from checks.gdsnets import METALS, VIAS, GdsError, Nets
+from checks.gdsnets import LABEL_DT, METALS, VIAS, GdsError, Nets
 from readers import kit, netlist, spec
 
 GATE = "electromigration"
@@ -175,6 +232,7 @@ CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0)}
 CUT_RULES = {"Cont": ("Cnt_a", "Cnt_b"), "Via1": ("V1_a", "V1_b"), "Via2": ("Vn_a", "Vn_b")}
 CUT_METALS = {"Cont": ("Metal1",), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 NM = 10 ** 9   # nm per m
+FEED = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}   # the cuts that bring current up into a metal
 
 
 class EmError(Exception):
@@ -364,6 +422,18 @@ def pieces_of(region, what):
             b = t.bbox()
             out.append((b.left, b.bottom, b.right, b.top))
     return sorted(out, key=lambda b: (b[1], b[0], b[3], b[2]))
+
+
+def bbox_of(boxes):
+    """The bounding box of boxes (x0, y0, x1, y1)."""
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+            max(b[3] for b in boxes))
+
+
+def centre(boxes):
+    """The centre of the bounding box of boxes."""
+    x0, y0, x1, y1 = bbox_of(boxes)
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
 
 
 def meet(a, b):
@@ -572,13 +642,24 @@ class NetJob:
                     e = shared_edge(ps[i], ps[j])
                     if e:
                         joins.append((m, e, port(m, i, e, "join"), port(m, j, e, "join")))
-        # via arrays
+        # via arrays (2b): clusters of cuts by their spacing; clusters joined
+        # by one piece of metal on both sides are one array
+        metal_all = {m: ctx.nets.shapes(net, m, True) for m in METALS}
         for via, (_ld, lo, hi) in VIAS.items():
             cuts = match.boxes_of(ctx.nets.shapes(net, via, False), f"{what} {via}")
-            for _bb, arr in groups(cuts, ctx.rules[via][1]):
-                x0, y0 = min(b[0] for b in arr), min(b[1] for b in arr)
-                x1, y1 = max(b[2] for b in arr), max(b[3] for b in arr)
-                c = ((x0 + x1) / 2, (y0 + y1) / 2)
+
+            def same_metal(a, b):
+                box = db.Box(*bbox_of(a + b))
+                for m in (lo, hi):
+                    local = (metal_all[m] & db.Region(box)).merged()
+                    ra, rb = (db.Region([db.Box(*x) for x in cs]) for cs in (a, b))
+                    if not any(local.interacting(ra).interacting(rb).each()):
+                        return False
+                return True
+            clusters = [arr for _bb, arr in groups(cuts, ctx.rules[via][1])]
+            for parts in components(clusters, same_metal):
+                arr = sorted(b for part in parts for b in part)
+                c = centre(arr)
                 n = sum(cut_count(b, ctx.rules[via]) for b in arr)
                 u, v = (via, "lo", *c), (via, "hi", *c)
                 attach(u, lo, c, arr, f"{via} array")
@@ -889,13 +970,6 @@ def device_items(ctx, dev, term, node, pts, fp, inst):
     largest = max(abs(ctx.cur.i[(k, dev, term)]) for k in ctx.cur.states)
     k_at = max(sorted(ctx.cur.states), key=lambda k: abs(ctx.cur.i[(k, dev, term)]))
     where = (sum(p[0] for _l, p in pts) / len(pts), sum(p[1] for _l, p in pts) / len(pts))
-    if pcell == "rppd":
-        try:
-            w = F(str(netlist.number(params["w"])))
-        except (KeyError, ValueError):
-            raise EmError(f"{ctx.layout}:{no}: inst {dev} rppd has no readable w=")
-        return [item(node, "Cont", "rppd head", where, largest, ctx.lim["rppd_head"] * w, k_at,
-                     f"{dev}.{term} rppd head, w = {float(w * 10**6):g} um", width=float(w * 10**6))]
     inst_ = instance_of(ctx.nets, inst, fp)
     if inst_ is None:
         raise EmError(f"{ctx.layout}:{no}: inst {dev}: no such instance in the GDS")
@@ -928,23 +1002,93 @@ def device_items(ctx, dev, term, node, pts, fp, inst):
             mine[lo] = (mine[lo] + metal[lo].interacting(touching)).merged()
             mine[hi] = (mine[hi] + metal[hi].interacting(touching)).merged()
     items = []
-    for c, ms in CUT_METALS.items():
-        shapes = db.Region()
-        for m in ms:
-            shapes += cutr_raw[c].interacting(mine[m])
-        boxes = sorted({(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
-                        for p in shapes.each()})
-        if not boxes:
-            continue
-        n = sum(cut_count(b, ctx.rules[c]) for b in boxes)
-        kind = "contact" if c == "Cont" else "via"
-        items.append(item(node, c, kind, where, largest, ctx.lim[c] * n, k_at,
-                          f"{dev}.{term} {len(boxes)} {c} shape(s) in {pcell}, {n} cut(s)", cuts=n,
-                          fail=None if n else "no whole cut"))
-    if not items:
-        raise EmError(f"net {node}: terminal {dev}.{term}: no Cont or via in its PCell {pcell} "
-                      f"touches its metal")
+    if pcell == "rppd":
+        try:
+            w = F(str(netlist.number(params["w"])))
+        except (KeyError, ValueError):
+            raise EmError(f"{ctx.layout}:{no}: inst {dev} rppd has no readable w=")
+        items.append(item(node, "Cont", "rppd head", where, largest, ctx.lim["rppd_head"] * w, k_at,
+                          f"{dev}.{term} rppd head, w = {float(w * 10**6):g} um",
+                          width=float(w * 10**6)))
+    else:
+        for c, ms in CUT_METALS.items():
+            shapes = db.Region()
+            for m in ms:
+                shapes += cutr_raw[c].interacting(mine[m])
+            boxes = sorted({(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
+                            for p in shapes.each()})
+            if not boxes:
+                continue
+            n = sum(cut_count(b, ctx.rules[c]) for b in boxes)
+            kind = "contact" if c == "Cont" else "via"
+            items.append(item(node, c, kind, where, largest, ctx.lim[c] * n, k_at,
+                              f"{dev}.{term} {len(boxes)} {c} shape(s) in {pcell}, {n} cut(s)", cuts=n,
+                              fail=None if n else "no whole cut"))
+        if not items:
+            raise EmError(f"net {node}: terminal {dev}.{term}: no Cont or via in its PCell {pcell} "
+                          f"touches its metal")
+    layer, pt = pts[0]
+    net = ctx.nets.net_at(layer, match.db_point(*pt))
+    if net is None:
+        raise EmError(f"net {node}: terminal {dev}.{term} at ({um(pt[0])}, {um(pt[1])}) um "
+                      f"{layer} is on no metal")
+    for m in LINES:
+        items += bare_items(ctx, node, f"{dev}.{term} {pcell}", m, mine[m], cutr[FEED[m]],
+                            ctx.nets.shapes(net, m, False).merged(), largest, k_at)
     return items
+
+
+def bare_items(ctx, node, who, m, term_metal, cuts, top, largest, k_at):
+    """Rule 5's terminal metal: each part of a terminal's metal on layer m
+    that the net's top-cell metal does not cover and that holds some of the
+    cuts feeding the layer, with their share of the terminal's current,
+    judged as a line of its least width between those cuts and the top-cell
+    metal; none where it does not meet the top-cell metal."""
+    feed = (cuts & term_metal).merged()
+    total = feed.area()
+    if not total:
+        return []
+    out = []
+    for poly in (term_metal - top).merged().each():
+        bare = db.Region(poly)
+        share = (feed & bare).area()
+        if not share:
+            continue
+        boxes = pieces_of(bare, f"net {node} {who} {m}")
+        f = (feed & bare).bbox()
+        f = (f.left, f.bottom, f.right, f.top)
+        meets = []   # per axis of the current: (length of the edges it crosses, least section)
+        for axis, grown in ((1, bare.sized(0, 1, 2)), (0, bare.sized(1, 0, 2))):
+            edge = (grown & top).merged()   # 1 nm slivers along where it meets the top-cell metal
+            if edge.is_empty():
+                continue
+            e = edge.bbox()   # from the cuts to the slivers' sides towards them
+            e = (e.left, e.bottom, e.right, e.top)
+            meets.append((edge.area(), across(boxes, axis, (f[1 - axis] + f[3 - axis]) / 2,
+                                              min(f[axis], e[axis + 2]), max(f[axis + 2], e[axis]))))
+        if not meets:
+            continue   # its current leaves by the PCell's own vias, not on this layer
+        crossing = sum(length for length, _w in meets)
+        # the current crosses the longer edges (equal: the smaller section)
+        _length, least = max(meets, key=lambda x: (x[0], -(x[1] or crossing)))
+        w = min(crossing, least or crossing)
+        limit, fail = line_limit(ctx.lim[m], w)
+        b = bare.bbox()
+        out.append(item(node, m, "terminal metal", (b.center().x, b.center().y),
+                        largest * F(share, total), limit, k_at,
+                        f"{who} {m} {um(w)} um across, between its {FEED[m]} and the net's "
+                        f"{m}, {float(F(share, total)):.4f} of its {FEED[m]} area",
+                        width=um(w), share=float(F(share, total)), fail=fail))
+    return out
+
+
+def across(boxes, axis, line, a, b):
+    """Least cross-section of the boxes across a current along `axis` on the
+    line `line` from a to b (least_section), taken only where the line lies
+    in them; None if it lies in them nowhere."""
+    cuts = sorted({a, b} | {v for bx in boxes for v in (bx[axis], bx[axis + 2]) if a < v < b})
+    found = [section(boxes, 1 - axis, (u + v) / 2, line) for u, v in zip(cuts, cuts[1:])]
+    return min((w for w in found if w), default=None)
 
 
 # ---------------------------------------------------------------- the gate
@@ -1039,6 +1183,161 @@ def check(gds, cell, schematic, layout, footprints, currents):
     return problems, items
 
 
+# ---------------------------------------------------------------- arrays (rule 6)
+
+def cell_rails(cell, width, what):
+    """{(port, metal): box} of a cell: each port label on a top-level box of
+    its metal spanning the cell's width (rule 2d's rail)."""
+    ly = cell.layout()
+    out = {}
+    for metal, (ln, dt) in METALS.items():
+        li, lt = ly.find_layer(ln, dt), ly.find_layer(ln, LABEL_DT)
+        if li is None or lt is None:
+            continue
+        drawn = db.Region(cell.shapes(li))
+        drawn.merged_semantics = False   # the boxes as drawn, not merged with what touches them
+        boxes = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in drawn.each() if p.is_box())]
+        for t in cell.shapes(lt).each():
+            if not t.is_text():
+                continue
+            pt = (t.text.x, t.text.y)
+            for b in boxes:
+                if inside(pt, b) and b[0] <= 0 and b[2] >= width:
+                    if b[2] - b[0] <= b[3] - b[1]:
+                        raise EmError(f"{what}: rail {t.text.string} box {b} is not horizontal")
+                    out[(t.text.string, metal)] = b
+    return out
+
+
+def array_rails(gds, top, widths):
+    """The array's rails: [(port, metal, [(tag, cell, box)])], a rail the
+    touching or overlapping rail boxes of one port and metal of its
+    instances (tag r<row>c<column>: row 1 the mirrored one, columns by x)."""
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise EmError(f"{gds}: cannot read ({e})")
+    t = ly.cell(top)
+    if t is None:
+        raise EmError(f"{gds}: no top cell {top}")
+    insts = sorted(t.each_inst(), key=lambda i: (i.cell_inst.trans.is_mirror(), i.cell_inst.trans.disp.x))
+    if not insts:
+        raise EmError(f"{gds}: {top} has no instances")
+    placed = collections.defaultdict(list)   # (port, metal) -> [(tag, cell, box)]
+    cols = collections.Counter()
+    for i in insts:
+        name = i.cell.name
+        if name not in widths:
+            raise EmError(f"{gds}: {top} holds cell {name}, not one of {', '.join(widths)}")
+        row = int(i.cell_inst.trans.is_mirror())
+        tag = f"r{row}c{cols[row]}"
+        cols[row] += 1
+        rails = cell_rails(i.cell, widths[name], f"{gds}: cell {name}")
+        if not rails:
+            raise EmError(f"{gds}: cell {name} has no rail (a port label on a box across its width)")
+        for key, b in rails.items():
+            bb = db.Box(*b).transformed(i.cell_inst.trans)
+            placed[key].append((tag, name, (bb.left, bb.bottom, bb.right, bb.top)))
+    out = []
+    for (port, metal), members in sorted(placed.items()):
+        for _bb, boxes in groups([m[2] for m in members]):
+            out.append((port, metal, [m for m in members if m[2] in boxes]))
+    return out
+
+
+def straps(edges, load):
+    """The row rule: straps at the first and last edge and, walking from the
+    first, at the last edge before the segment from the previous strap would
+    carry more than its limit (load(a, b) -> (current, limit))."""
+    out, prev = [edges[0]], edges[0]
+    for e in edges[1:]:
+        current, limit = load(out[-1], e)
+        if current > limit and prev != out[-1]:
+            out.append(prev)
+        prev = e
+    if out[-1] != edges[-1]:
+        out.append(edges[-1])
+    return out
+
+
+def check_array(gds, top, cells, layouts, currents):
+    """(problems, items, rails) of an abutment array (rule 6)."""
+    lim = limits()
+    if not (len(cells) == len(layouts) == len(currents)) or not 1 <= len(cells) <= 2:
+        raise EmError("give one or two cells, each with its layout.txt and currents.txt")
+    widths, worst_i = {}, {}
+    for cell, layout, cur in zip(cells, layouts, currents):
+        (name, w, _h), *_rest = pins.ASM.parse(str(layout))
+        if name != cell:
+            raise EmError(f"{layout}: cell {name}, not {cell}")
+        widths[cell] = w
+        try:
+            data = bench_currents.read(cur)
+        except bench_currents.CurrentsError as e:
+            raise EmError(str(e))
+        if data["cell"] != cell:
+            raise EmError(f"{cur}:{line_of(cur, lambda w: w[0] == 'cell')}: cell {data['cell']}, not {cell}")
+        worst_i[cell] = (cur, {p: exact(a) for p, a in data["maxport"].items()})
+    problems, items, rails = [], [], []
+    for port, metal, members in array_rails(gds, top, widths):
+        for _tag, cell, _b in members:
+            if port not in worst_i[cell][1]:
+                raise EmError(f"{worst_i[cell][0]}: no 'port' lines for {port}, a rail of {cell}")
+        boxes = [m[2] for m in members]
+        y = (min(b[1] for b in boxes) + max(b[3] for b in boxes)) / 2
+        edges = sorted({x for b in boxes for x in (b[0], b[2])})
+
+        def load(a, b):
+            on = [m for m in members if m[2][0] < b and m[2][2] > a]
+            width = least_section(boxes, 0, y, a, b)
+            limit, _fail = line_limit(lim[metal], width)
+            return sum((worst_i[c][1][port] for _t, c, _b in on), F(0)), limit, width, on
+        cuts = straps(edges, lambda a, b: load(a, b)[:2])
+        name = f"{port} ({', '.join(sorted({m[0][:2] for m in members}))})"
+        rails.append({"rail": name, "layer": metal, "straps": [um(x) for x in cuts]})
+        for a, b in zip(cuts, cuts[1:]):
+            current, limit, width, on = load(a, b)
+            _l, fail = line_limit(lim[metal], width)
+            cells_on = ", ".join(f"{t} {c}" for t, c, _b in on)
+            items.append(item(name, metal, "rail segment", ((a + b) / 2, y), current, limit, None,
+                              f"{metal} rail {um(width)} um wide between straps at {um(a)} and "
+                              f"{um(b)} um, cells {cells_on}", width=um(width),
+                              span=[um(a), um(b)], cells=[f"{t} {c}" for t, c, _b in on], fail=fail))
+    if not items:
+        raise EmError(f"{gds}: no rail judged")
+    for x in items:
+        if x["_over"]:
+            problems.append(f"rail {x['net']} segment {x['span'][0]}-{x['span'][1]} um: "
+                            f"{x['current'] * 1e3:.6g} mA, limit {x['limit'] * 1e3:.6g} mA"
+                            + (f", {x['fail']}" if x.get("fail") else f", ratio {x['ratio']:.4f}")
+                            + f" ({x['what']})")
+    return problems, items, rails
+
+
+def run_array(gds, top, cells, layouts, currents, out_dir):
+    out_dir = pathlib.Path(out_dir)
+    result = {"gate": "EM array", "cell": top, "cells": list(cells), "gds": str(gds),
+              "currents": [str(c) for c in currents], "verdict": "fail", "problems": [],
+              "worst": None, "rails": [], "items": []}
+    try:
+        problems, items, rails = check_array(gds, top, cells, layouts, currents)
+        result["problems"], result["rails"] = problems, rails
+        w = worst(items)
+        result["worst"] = {k: w[k] for k in ("ratio", "net", "layer", "kind", "what", "where",
+                                              "current", "limit")}
+        result["items"] = [{k: v for k, v in x.items() if not k.startswith("_")} for x in items]
+    except (EmError, pins.PinsError, spec.SpecError, OSError, RuntimeError) as e:
+        result["problems"].append(f"could not run: {e}")
+    except Exception as e:   # a crash is a failing gate with its message, never a pass
+        result["problems"].append(f"could not run: {type(e).__name__}: {e}")
+    if not result["problems"]:
+        result["verdict"] = "pass"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "em.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
 def run(gds, cell, schematic, layout, footprints, currents, out_dir):
     out_dir = pathlib.Path(out_dir)
     result = {"gate": GATE, "cell": cell, "gds": str(gds), "currents": str(currents),
@@ -1073,14 +1372,24 @@ def run(gds, cell, schematic, layout, footprints, currents, out_dir):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--schematic", required=True, help="the hand schematic cells/C/C.spice")
-    ap.add_argument("--layout", required=True, help="layout.txt written by agil")
-    ap.add_argument("--footprints", required=True, help="footprints.txt of the PCell variants")
-    ap.add_argument("--currents", required=True, help="currents.txt of the DC operating points")
+    ap.add_argument("--cell", required=True, help="the cell; with --array-top: A[,B]")
+    ap.add_argument("--array-top", help="judge the rails of this abutment array (rule 6)")
+    ap.add_argument("--schematic", help="the hand schematic cells/C/C.spice")
+    ap.add_argument("--layout", required=True, help="layout.txt written by agil (A.txt[,B.txt])")
+    ap.add_argument("--footprints", help="footprints.txt of the PCell variants")
+    ap.add_argument("--currents", required=True, help="currents.txt of the DC operating points "
+                    "(A.txt[,B.txt])")
     ap.add_argument("--out-dir", required=True)
     a = ap.parse_args(argv)
-    r = run(a.gds, a.cell, a.schematic, a.layout, a.footprints, a.currents, a.out_dir)
+    if a.array_top:
+        r = run_array(a.gds, a.array_top, a.cell.split(","), a.layout.split(","),
+                      a.currents.split(","), a.out_dir)
+        title = f"{GATE} array {a.array_top}"
+    else:
+        if not a.schematic or not a.footprints:
+            ap.error("--schematic and --footprints are required without --array-top")
+        r = run(a.gds, a.cell, a.schematic, a.layout, a.footprints, a.currents, a.out_dir)
+        title = f"{GATE} {a.cell}"
     details = []
     w = r["worst"]
     if w:
@@ -1090,7 +1399,7 @@ def main(argv=None):
                        f"{w['limit'] * 1e3:.6g} mA ({w['what']})")
         over = sum(1 for x in r["items"] if x.get("fail") or (x["ratio"] or 0) > 1 or x["ratio"] is None)
         details.append(f"{len(r['items'])} items judged, {over} over their limit")
-    return gate.report(f"{GATE} {a.cell}", r, details)
+    return gate.report(title, r, details)
 
 
 if __name__ == "__main__":

@@ -293,6 +293,15 @@ def em(cell, s):
                      f"{len(r.get('items') or [])} items judged")
     else:
         lines.append("- no electromigration result in this run")
+    for name, a in sorted((s.get("results", {}) or {}).items()):   # 5.7: every array's worst ratio too
+        if name.startswith("EM array "):
+            w = (a or {}).get("worst") or {}
+            if w.get("ratio") is None:
+                lines.append(f"- {name}: no result in this run")
+                continue
+            lines.append(f"- {name} (its rails, straps by the row rule): worst ratio {w['ratio']:.3f}, "
+                         f"rail {w.get('net')}, {w['current'] * 1e3:.4g} mA against "
+                         f"{w['limit'] * 1e3:.4g} mA ({w.get('what')}); {a.get('verdict')}")
     before, after = BEFORE_SIZING.get(cell), area(s)
     if before and after:
         lines.append(f"- cell size with every route 200 nm and single vias (commit b7b1edd): "

@@ -2,7 +2,8 @@
 
 python3 -m checks.signoff --cell C --build build/C [--jobs N]
 Runs, each in its own run folder under build/C: DRC of the cell, the
-abutment arrays (DRC and LVS), LVS with the port-order check, the pin-label
+abutment arrays (DRC, LVS and the electromigration of their rails), LVS
+with the port-order check, the pin-label
 check, LEF regeneration and pin check, the kit-cell XOR, the pair match on
 the drawn GDS and the router's own match.txt, electromigration (5.7) on the
 drawn GDS with build/C/currents/currents.txt, klayout-pex extraction; then
@@ -116,8 +117,9 @@ def match_gate(build):
 
 def array_gates(a, b):
     """The gate rows of the abutment array of cells a and b (a == b: the
-    cell with itself): its DRC and its LVS."""
-    return [f"DRC array {a}|{b}", f"LVS array {a}|{b}"]
+    cell with itself): its DRC, its LVS and the electromigration of its
+    rails (5.7)."""
+    return [f"DRC array {a}|{b}", f"LVS array {a}|{b}", f"EM array {a}|{b}"]
 
 
 # The flip-flops' own gate (4.3): their samples against the bit-level C++ model.
@@ -127,7 +129,7 @@ MODEL_CELLS = ["cml_dff"]
 
 def required(cell):
     """Every gate `cell`'s sign-off must hold: REQUIRED, the C++ model rows
-    of a flip-flop, then the DRC and LVS rows of each array its sign-off
+    of a flip-flop, then the DRC, LVS and EM rows of each array its sign-off
     builds (checks/cells.arrays: the cell with itself, and the pair with
     every cell built before it)."""
     return (REQUIRED + (MODEL_GATES if cell in MODEL_CELLS else [])
@@ -177,11 +179,13 @@ class Signoff:
         of the cell with itself, and the pair array (A B / flipped B A) with
         every cell built before it. Each is built by klayout/array.py from
         the cells' GDS as written (plain Python: no PCell re-evaluation)
-        into build/C/array/<top>/, then goes through DRC and through LVS
-        against the array schematic written from the cells' hand schematics.
-        A partner cell B is read from its own build folder beside this one
-        (build/B/B.gds, layout.txt); a missing input fails that array's two
-        rows as could not run."""
+        into build/C/array/<top>/, then goes through DRC, through LVS
+        against the array schematic written from the cells' hand schematics,
+        and through the electromigration of its rails (checks/em.py rule 6,
+        with each cell's currents.txt). A partner cell B is read from its own
+        build folder beside this one (build/B/B.gds, layout.txt,
+        currents/currents.txt); a missing input fails that array's rows as
+        could not run."""
         rows = []
         for a, b in cells.arrays(self.cell):
             names = array_gates(a, b)
@@ -193,13 +197,14 @@ class Signoff:
         return rows
 
     def one_array(self, a, b, names):
-        """DRC and LVS rows (names) of the array of cells a and b."""
+        """DRC, LVS and EM rows (names) of the array of cells a and b."""
         pair = [a] if a == b else [a, b]
-        gdss = [self.gds if c == self.cell else self.build.parent / c / f"{c}.gds" for c in pair]
-        layouts = [self.layout if c == self.cell else self.build.parent / c / "layout.txt"
-                   for c in pair]
+        folder = {c: self.build if c == self.cell else self.build.parent / c for c in pair}
+        gdss = [folder[c] / f"{c}.gds" for c in pair]
+        layouts = [folder[c] / "layout.txt" for c in pair]
+        currents = [folder[c] / "currents" / "currents.txt" for c in pair]
         spices = [ROOT / "cells" / c / f"{c}.spice" for c in pair]
-        missing = [str(p) for p in gdss + layouts if not p.is_file()]
+        missing = [str(p) for p in gdss + layouts + currents if not p.is_file()]
         if missing:
             why = f"could not run: {', '.join(missing)} missing (not built)"
             return [row(n, False, why) for n in names]
@@ -217,7 +222,11 @@ class Signoff:
                                           out / "drc"], out / "drc" / "drc.json"),
                  (names[1], "checks.lvs", ["--array-top", top, "--gds", gds, "--schematic",
                                           ",".join(map(str, spices)), "--cell", ",".join(pair),
-                                          "--run-dir", out / "lvs"], out / "lvs" / "lvs.json")]
+                                          "--run-dir", out / "lvs"], out / "lvs" / "lvs.json"),
+                 (names[2], "checks.em", ["--array-top", top, "--gds", gds, "--cell", ",".join(pair),
+                                         "--layout", ",".join(map(str, layouts)), "--currents",
+                                         ",".join(map(str, currents)), "--out-dir", out / "em"],
+                  out / "em" / "em.json")]
         rows = []
         for name, module, args, result in steps:
             result.unlink(missing_ok=True)   # a stale verdict must not be read as this run's

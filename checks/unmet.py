@@ -57,9 +57,6 @@ NOT_BUILT = [
      "the netlist with D and CLK swapped no longer routes now that wires are sized for their current "
      "(agil: routing failed on a tail net), so that copy never reaches LVS; the built layout against "
      "the swapped schematic does fail LVS naming the D and CLK nets"),
-    ("check", "5.7 rails of the abutment arrays carry the current of every cell between two "
-     "straps (version 3)",
-     "the electromigration gate judges each cell alone; the arrays' rails are not judged yet (issue 17)"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch|cml_latch, cml_latch|cml_dff, cml_dff|cml_dff); "
      "the cells not drawn yet have none"),

@@ -285,17 +285,19 @@ def test_built_cells_are_the_makefile_cells():
 
 
 def test_a_cells_signoff_waits_for_every_cell_before_it():
-    """A cell's sign-off.ok depends on the GDS and layout.txt of every cell
-    its pair arrays read (the earlier cells of CELLS)."""
+    """A cell's sign-off.ok depends on the GDS, layout.txt and currents.txt
+    of every cell its pair arrays read (the earlier cells of CELLS)."""
     deps = {}
-    for line in makefile().splitlines():
+    for line in makefile().replace("\\\n", " ").splitlines():
         target, sep, rest = line.partition(":")
         if sep and target.startswith("$(BUILD)/") and target.endswith("/signoff.ok"):
             deps.setdefault(target.split("/")[1], set()).update(rest.split())
     for i, cell in enumerate(cells.CELLS):
         for a in cells.CELLS[:i]:
-            assert {f"$(BUILD)/{a}/{a}.gds", f"$(BUILD)/{a}/layout.txt"} <= deps.get(cell, set()), \
-                f"Makefile: $(BUILD)/{cell}/signoff.ok does not depend on {a}'s GDS and layout.txt"
+            assert {f"$(BUILD)/{a}/{a}.gds", f"$(BUILD)/{a}/layout.txt",
+                    f"$(BUILD)/{a}/currents/currents.txt"} <= deps.get(cell, set()), \
+                f"Makefile: $(BUILD)/{cell}/signoff.ok does not depend on {a}'s GDS, layout.txt " \
+                f"and currents.txt"
 
 
 def test_each_pair_of_built_cells_is_checked_once():
@@ -312,51 +314,57 @@ def test_each_pair_of_built_cells_is_checked_once():
 def test_required_names_each_array_of_the_cell():
     arrays = {c: [g for g in signoff.required(c) if "array" in g] for c in cells.CELLS}
     assert arrays == {
-        "cml_latch": ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"],
-        "cml_dff": ["DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff",
-                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"]}
+        "cml_latch": ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch",
+                      "EM array cml_latch|cml_latch"],
+        "cml_dff": ["DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff", "EM array cml_dff|cml_dff",
+                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff",
+                    "EM array cml_latch|cml_dff"]}
     for c in cells.CELLS:
         assert signoff.required(c)[:len(signoff.REQUIRED)] == signoff.REQUIRED
 
 
-@pytest.mark.parametrize("gate", ["DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"])
+@pytest.mark.parametrize("gate", ["DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff",
+                                  "EM array cml_latch|cml_dff"])
 def test_rollup_fails_when_the_pair_rows_are_missing(gate):
     need_ = signoff.required(DFF)
     gates = [{"name": n, "verdict": "pass", "reason": ""} for n in need_]
     assert signoff.rollup(gates, need_) == (True, [])
     ok, added = signoff.rollup([g for g in gates if g["name"] != gate], need_)
     assert not ok and [a["name"] for a in added] == [gate] and "never ran" in added[0]["reason"]
-    # the pair's two rows gone, the self-array's there: fails naming both
+    # the pair's rows gone, the self-array's there: fails naming each
     ok, added = signoff.rollup([g for g in gates if "cml_latch|cml_dff" not in g["name"]], need_)
     assert not ok and [a["name"] for a in added] == ["DRC array cml_latch|cml_dff",
-                                                     "LVS array cml_latch|cml_dff"]
+                                                     "LVS array cml_latch|cml_dff",
+                                                     "EM array cml_latch|cml_dff"]
 
 
 def copy_built(tmp_path, names):
-    """build/<cell>/<cell>.gds and layout.txt of each named cell copied to tmp_path/build."""
+    """build/<cell>/<cell>.gds, layout.txt and currents/currents.txt of each
+    named cell copied to tmp_path/build."""
     for c in names:
-        (tmp_path / "build" / c).mkdir(parents=True)
-        for f in (f"{c}.gds", "layout.txt"):
+        (tmp_path / "build" / c / "currents").mkdir(parents=True)
+        for f in (f"{c}.gds", "layout.txt", "currents/currents.txt"):
             shutil.copy2(need(ROOT / "build" / c / f), tmp_path / "build" / c / f)
     return tmp_path / "build"
 
 
-@pytest.mark.parametrize("gone", ["cml_latch.gds", "layout.txt", None])
+@pytest.mark.parametrize("gone", ["cml_latch.gds", "layout.txt", "currents/currents.txt", None])
 def test_a_partner_not_built_fails_the_pair_rows_as_could_not_run(tmp_path, monkeypatch, gone):
-    """cml_dff's sign-off with cml_latch's GDS or layout.txt (or its whole
-    build folder) missing: the pair's two rows fail, could not run, naming
-    the file; never a skip. (The self-array is stubbed out here.)"""
+    """cml_dff's sign-off with cml_latch's GDS, layout.txt or currents.txt
+    (or its whole build folder) missing: the pair's three rows fail, could
+    not run, naming the file; never a skip. (The self-array is stubbed out
+    here.)"""
     build = copy_built(tmp_path, [DFF] + ([CELL] if gone else []))
     if gone:
         (build / CELL / gone).unlink()
     monkeypatch.setattr(cells, "arrays", lambda c: [(CELL, DFF)])
     rows = signoff.Signoff(DFF, build / DFF, 1).array()
-    assert [r["name"] for r in rows] == ["DRC array cml_latch|cml_dff",
-                                         "LVS array cml_latch|cml_dff"]
+    assert [r["name"] for r in rows] == signoff.array_gates(CELL, DFF)
     for r in rows:
         assert r["verdict"] == "fail" and r["reason"].startswith("could not run: ")
-        for f in ([gone] if gone else ["cml_latch.gds", "layout.txt"]):
+        for f in ([gone] if gone else ["cml_latch.gds", "layout.txt", "currents/currents.txt"]):
             assert str(build / CELL / f) in r["reason"]
+        assert str(build / DFF) not in r["reason"]   # its own inputs are there
     assert not (build / DFF / "array").exists()   # nothing was built
 
 
@@ -452,19 +460,63 @@ def test_pair_lvs_fails_on_one_changed_device(pair_gds, tmp_path, change):
     assert s["verdict"] == "pass", s["problems"]
 
 
-def test_dff_signoff_builds_and_passes_its_self_and_pair_arrays(tmp_path):
-    """cml_dff's sign-off step on copies of the built GDS and layout.txt:
-    the self-array and the pair array with cml_latch, each through the
-    gate CLIs (klayout/array.py, checks/drc.py, checks/lvs.py with
-    --schematic A.spice,B.spice --cell A,B), four passing rows named as
-    required("cml_dff") names them."""
+def test_dff_signoff_builds_and_judges_its_self_and_pair_arrays(tmp_path):
+    """cml_dff's sign-off step on copies of the built GDS, layout.txt and
+    currents.txt: the self-array and the pair array with cml_latch, each
+    through the gate CLIs (klayout/array.py, checks/drc.py, checks/lvs.py
+    with --schematic A.spice,B.spice --cell A,B, checks/em.py --array-top),
+    six rows named as required("cml_dff") names them: DRC and LVS pass; each
+    EM row is its em.json's verdict, written in the array's run folder."""
     build = copy_built(tmp_path, [CELL, DFF])
     s = signoff.Signoff(DFF, build / DFF, 1)
     rows = s.array()
     assert [r["name"] for r in rows] == [g for g in signoff.required(DFF) if "array" in g]
-    assert all(r["verdict"] == "pass" for r in rows), rows
-    for top in (f"{DFF}_array", PAIR):
+    assert all(r["verdict"] == "pass" for r in rows if not r["name"].startswith("EM ")), rows
+    for top, name in ((f"{DFF}_array", f"{DFF}|{DFF}"), (PAIR, f"{CELL}|{DFF}")):
         assert (build / DFF / "array" / top / f"{top}.gds").is_file()
         saved = json.loads((build / DFF / "array" / top / "lvs" / "lvs.json").read_text())
         assert saved["cell"] == top
+        em_saved = json.loads((build / DFF / "array" / top / "em" / "em.json").read_text())
+        assert em_saved["cell"] == top and em_saved["items"]
+        row = next(r for r in rows if r["name"] == f"EM array {name}")
+        assert row["verdict"] == em_saved["verdict"]
+        assert (em_saved["verdict"] == "pass") == (em_saved["worst"]["ratio"] <= 1)
+        assert all(p in row["reason"] for p in em_saved["problems"])
     assert s.results["LVS array cml_latch|cml_dff"]["cells"] == [CELL, DFF]
+
+
+@pytest.mark.parametrize("pair", [(CELL,), (DFF,), (CELL, DFF)])
+def test_real_array_rails_carry_the_current_of_their_cells(tmp_path, pair):
+    """The real arrays built from the built cells, their rails judged with
+    the cells' own currents.txt: each GND, VEE and VB segment between the
+    straps carries the sum of the largest |port| current, read here from
+    currents.txt, of every cell it touches (the shared GND rail: both rows);
+    the verdict follows from the segments against the 2.5 um Metal1 rails'
+    2.5 mA and the 0.5 um Metal3 VB rail's 1.0 mA (checked here, whatever
+    it is). The latch's array passes with its straps by the row rule: GND
+    after every column (two latches, one a row), VEE and VB at the ends."""
+    from benches import currents as bench_currents
+    from checks import em
+    cells_ = list(pair)
+    top = f"{CELL}_array" if pair == (CELL,) else f"{DFF}_array" if pair == (DFF,) else PAIR
+    gds = tmp_path / f"{top}.gds"
+    layouts = [need(ROOT / "build" / c / "layout.txt") for c in cells_]
+    currents = [need(ROOT / "build" / c / "currents" / "currents.txt") for c in cells_]
+    p = make_array(ROOT, ",".join(str(need(ROOT / "build" / c / f"{c}.gds")) for c in cells_),
+                   ",".join(map(str, layouts)), gds)
+    assert p.returncode == 0, p.stderr
+    r = em.run_array(gds, top, cells_, layouts, currents, tmp_path / "em")
+    worst = {c: bench_currents.read(f)["maxport"] for c, f in zip(cells_, currents)}
+    rails = {"GND": 2.5e-3, "VEE": 2.5e-3, "VB": 1.0e-3}
+    assert {x["net"].split()[0] for x in r["items"]} == set(rails)
+    for x in r["items"]:
+        port = x["net"].split()[0]
+        assert x["current"] == pytest.approx(sum(worst[c.split()[1]][port] for c in x["cells"]), rel=1e-9)
+        assert x["limit"] == pytest.approx(rails[port])
+    assert r["verdict"] == ("pass" if all(x["ratio"] <= 1 for x in r["items"]) else "fail")
+    assert r["worst"]["ratio"] == max(x["ratio"] for x in r["items"])
+    if pair == (CELL,):
+        assert r["verdict"] == "pass", r["problems"]
+        assert {x["rail"]: x["straps"] for x in r["rails"]} == {
+            "GND (r0, r1)": [0.0, 30.0, 60.0], "VEE (r0)": [0.0, 60.0], "VEE (r1)": [0.0, 60.0],
+            "VB (r0)": [0.0, 60.0], "VB (r1)": [0.0, 60.0]}

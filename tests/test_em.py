@@ -16,12 +16,20 @@ then cross-checked by the gate); the latch run reads the main build
 The synthetic layouts drawn as the current-sized router draws (700 nm wires
 one track off their grid line, 2 x 2 via arrays in pads, node squares,
 stubs covering a terminal bar) check that overlapping shapes of one tree
-give no loop and are judged at the wires' widths, and that a real loop
-(a ring, two arrays between the same pieces, a detour) is still one.
+give no loop and are judged at the wires' widths, that cuts joined by one
+wire or pad on both metals are one array whatever their arrangement
+(diagonal cuts, two arrays on one wire; and in the built latch, each 3-cut
+array that lost its corner cut), and that a real loop (a ring, two arrays
+joined only by a detour, a detour) is still one. A terminal's own metal
+between its cuts and the wire is judged on small cases and on a copy of
+the built latch whose load head is narrowed. The rails of an abutment
+array are judged on stand-in cells that have rails only, put together by
+klayout/array.py.
 """
 import decimal
 import fractions
 import json
+import math
 import pathlib
 import subprocess
 import sys
@@ -133,15 +141,16 @@ def through_r1(i):
     return [({("R1", "1"): i, ("R1", "2"): f"-{i}"}, {"A": i, "B": f"-{i}"})]
 
 
-def base(case, a_width=1400, b_width=1600, w="2u", metal="Metal1", via_cuts=0, m2_width=None):
+def base(case, a_width=1400, b_width=1600, w="2u", metal="Metal1", via_cuts=0, m2_width=None,
+         a_end=11000):
     """R1 (A: lower head, B: upper head). Net A: a Metal1 line a_width wide from
-    x = 2000 into the head, its label at x = 2100; with metal='Metal2' the
+    x = 2000 over the whole head (to a_end), its label at x = 2100; with metal='Metal2' the
     label and a Metal2 line m2_width wide run from x = 2000 to a column of
     via_cuts Via1 cuts at x = 8000 (190 nm at the 410 nm minimum pitch, with
     400 nm pads on both metals) and the Metal1 line runs from there."""
     case.rppd("R1", "A", "B", 10000, 5000, w)
     if metal == "Metal1":
-        case.box(M1, 2000, Y1 - a_width // 2, 10500, Y1 + a_width // 2)
+        case.box(M1, 2000, Y1 - a_width // 2, a_end, Y1 + a_width // 2)
         case.label("Metal1", "A", 2100, Y1)
     else:
         case.box(M2, 2000, Y1 - m2_width // 2, 8000, Y1 + m2_width // 2)
@@ -152,7 +161,7 @@ def base(case, a_width=1400, b_width=1600, w="2u", metal="Metal1", via_cuts=0, m
             case.box(V1, 7905, y0 + 410 * n, 8095, y0 + 410 * n + 190)
         for layer in (M1, M2):
             case.box(layer, 7800, y0 - 100, 8200, y0 + span + 100)
-        case.box(M1, 8000, Y1 - a_width // 2, 10500, Y1 + a_width // 2)
+        case.box(M1, 8000, Y1 - a_width // 2, a_end, Y1 + a_width // 2)
     case.box(M1, 10500 - b_width // 2, Y2, 10500 + b_width // 2, 9000)
     case.label("Metal1", "B", 10500, 8900)
 
@@ -247,13 +256,14 @@ def test_metal2_line_limits(tmp_path, width, amps, verdict):
 
 def test_width_at_a_step_under_the_midpoint_is_the_narrow_side(tmp_path):
     """A 4 um tall pad (x 3815..7245) over A's 0.36 um line: the line's run
-    from the label (2100) to where the pad's pieces join it (6250) lies partly
-    under the pad; its width is the least along it, the line's, not the pad's."""
+    from the label (2100) to where the pad's pieces join it (6500, the middle
+    of the line's piece) lies partly under the pad; its width is the least
+    along it, the line's, not the pad's."""
     c = Case()
     base(c, a_width=360)
     c.box(M1, 3815, 4000, 7245, 8000)
     r = gate(tmp_path, c, currents_file(tmp_path, through_r1("0.3601e-3")))
-    piece = [x for x in loaded(r, "A", "Metal1", "line") if x["span"] == [[2.1, 4.72], [6.25, 4.72]]]
+    piece = [x for x in loaded(r, "A", "Metal1", "line") if x["span"] == [[2.1, 4.72], [6.5, 4.72]]]
     assert [x["width"] for x in piece] == [0.36]
     assert r["verdict"] == "fail"
 
@@ -379,13 +389,32 @@ def test_ring_of_metal2_around_a_hole_is_a_loop(tmp_path):
     assert not judged(r, "A", "Metal2", "line") and judged(r, "B", "Metal1", "line")
 
 
-def test_two_via_arrays_between_the_same_pieces_are_a_loop(tmp_path):
+def test_two_via_arrays_on_one_metal_both_sides_are_one_array(tmp_path):
     """A second Via1 array (two cuts at x = 5500) joins A's Metal2 line to a
-    Metal1 box under it that runs on into the Metal1 of the first array: two
-    arrays between the same Metal1 and Metal2 pieces, a loop."""
+    Metal1 box under it that runs on into the Metal1 of the first array (four
+    cuts at x = 8000): the two clusters are joined by one Metal2 and one
+    Metal1 within their bounding box, so they are one array of six cuts, not
+    a loop (rule 2b)."""
     c = Case()
     base(c, metal="Metal2", m2_width=700, via_cuts=4, a_width=1600)
     c.box(M1, 5000, Y1 - 350, 8000, Y1 + 350)
+    for y in (Y1 - 300, Y1 + 110):
+        c.box(V1, 5405, y, 5595, y + 190)
+    r = gate(tmp_path, c, currents_file(tmp_path, through_r1("0.3e-3")))
+    assert r["verdict"] == "pass", r["problems"]
+    assert [(x["cuts"], x["current"]) for x in judged(r, "A", "Via1", "via")] == [(6, 0.3e-3)]
+
+
+def test_two_via_arrays_joined_by_a_detour_are_a_loop(tmp_path):
+    """The second array's Metal1 box (x 5200..5800) reaches the first array's
+    pad only by a Metal1 detour below A's Metal2 line (y 2600..3200): within
+    the two clusters' bounding box their Metal1 is not one piece, so they are
+    two arrays, and with the Metal2 line over both a loop."""
+    c = Case()
+    base(c, metal="Metal2", m2_width=700, via_cuts=4, a_width=1600)
+    for b in ((5200, Y1 - 350, 5800, Y1 + 350), (5200, 2600, 5800, Y1 - 350), (5200, 2600, 8200, 3200),
+              (7800, 2600, 8200, 3910)):
+        c.box(M1, *b)
     for y in (Y1 - 300, Y1 + 110):
         c.box(V1, 5405, y, 5595, y + 190)
     r = gate(tmp_path, c, currents_file(tmp_path, through_r1("0.3e-3")))
@@ -393,6 +422,77 @@ def test_two_via_arrays_between_the_same_pieces_are_a_loop(tmp_path):
     assert [p for p in r["problems"] if "loop" in p] == \
         ["net A: its wiring has a loop on Metal1, Metal2, Via1; a loop needs a resistive solve "
          "(issue 8), the net is not judged"]
+
+
+def diagonal(case, keep):
+    """A's 1.4 um Metal2 wire (x 2000..8900, label at x 2100) over a 1.4 um
+    Metal1 wire (x 7500..11000) across R1's whole head 1, joined by the Via1
+    cuts k in keep of a diagonal: x 7700 + 410 k, y Y1 - 600 + 410 k (gaps of
+    220 nm in x and in y, more than the cut spacing apart corner to corner)."""
+    case.rppd("R1", "A", "B", 10000, 5000)
+    case.box(M2, 2000, Y1 - 700, 8900, Y1 + 700)
+    case.label("Metal2", "A", 2100, Y1)
+    case.box(M1, 7500, Y1 - 700, 11000, Y1 + 700)
+    for k in keep:
+        case.box(V1, 7700 + 410 * k, Y1 - 600 + 410 * k, 7890 + 410 * k, Y1 - 410 + 410 * k)
+    case.box(M1, 9700, Y2, 11300, 9000)
+    case.label("Metal1", "B", 10500, 8900)
+
+
+@pytest.mark.parametrize("keep, amps, verdict", [
+    ((0, 1, 2), "1.2e-3", "pass"), ((0, 1, 2), "1.2001e-3", "fail"), ((0, 2), "1.2e-3", "fail")])
+def test_diagonal_cuts_between_two_wires_are_one_array(tmp_path, keep, amps, verdict):
+    """Cuts on a diagonal, no two within the cut spacing of each other, all
+    between the same Metal2 and Metal1 wire: one array of their cuts (rule
+    2b). Three carry 1.2 mA (0.4 mA a cut), not 1.2001 mA; with the middle
+    one gone two cuts fail naming the cuts, not a loop."""
+    c = Case()
+    diagonal(c, keep)
+    r = gate(tmp_path, c, currents_file(tmp_path, through_r1(amps)))
+    vias = judged(r, "A", "Via1", "via")
+    assert [(x["cuts"], x["current"], x["limit"]) for x in vias] == \
+        [(len(keep), float(F(amps)), float(F("0.4e-3") * len(keep)))]
+    assert r["verdict"] == verdict, r["problems"]
+    assert not [p for p in r["problems"] if "loop" in p]
+    if verdict == "fail":
+        assert len(r["problems"]) == 1 and r["problems"][0].startswith("net A Via1 via at ") \
+            and f"{len(keep)} cut(s)" in r["problems"][0], r["problems"]
+
+
+def test_a_corner_cut_lost_in_the_built_latch_fails_naming_the_cuts(tmp_path):
+    """Each 3-cut L array of the built latch's top cell (Via1 and Via2) in
+    turn loses its corner cut in a copy of the GDS: the two cuts left lie
+    diagonal in their pads, whose metal chords cut into several pieces. With
+    the latch's own currents the gate fails naming that array of 2 cuts and
+    nothing else: never a loop."""
+    build = ROOT / "build" / "cml_latch"
+    src = need(build / "cml_latch.gds")
+    ly = db.Layout()
+    ly.read(str(src))
+    corners = []
+    for layer in (V1, (29, 0)):
+        shapes = ly.cell("cml_latch").shapes(ly.find_layer(*layer))
+        boxes = [(b.left, b.bottom, b.right, b.top) for b in (x.bbox() for x in shapes.each())]
+        for _bb, arr in em.groups(boxes, 220):
+            for k in arr if len(arr) == 3 else []:
+                a, b = [o for o in arr if o != k]
+                # the corner of an L: in line with each other cut, which are not in line
+                if {k[0] == a[0], k[1] == a[1]} == {k[0] == b[0], k[1] == b[1]} == {True, False} \
+                        and a[0] != b[0] and a[1] != b[1]:
+                    corners.append((layer, k))
+    assert len(corners) >= 10, corners
+    for n, (layer, k) in enumerate(corners):
+        ly = db.Layout()
+        ly.read(str(src))
+        shapes = ly.cell("cml_latch").shapes(ly.find_layer(*layer))
+        shapes.erase(next(x for x in shapes.each() if (x.bbox().left, x.bbox().bottom) == k[:2]))
+        gds = tmp_path / f"corner{n}.gds"
+        ly.write(str(gds))
+        r = em.run(gds, "cml_latch", ROOT / "cells" / "cml_latch" / "cml_latch.spice", build / "layout.txt",
+                   build / "footprints.txt", need(build / "currents" / "currents.txt"), tmp_path / f"em{n}")
+        via = "Via1" if layer == V1 else "Via2"
+        assert r["verdict"] == "fail" and len(r["problems"]) == 1, (k, r["problems"])
+        assert f" {via} via at " in r["problems"][0] and "2 cut(s)" in r["problems"][0], (k, r["problems"])
 
 
 def test_covering_stub_over_a_bar_reaches_the_terminal(tmp_path):
@@ -567,10 +667,10 @@ def test_rppd_head_reads_w_from_the_layout(tmp_path):
 
 @pytest.mark.parametrize("amps, verdict", [("1.5e-3", "pass"), ("1.5001e-3", "fail")])
 def test_contact_bar_counts_as_minimum_cuts(tmp_path, amps, verdict):
-    """A 1650 x 160 Cont bar is 5 cuts: 1.5 mA."""
+    """A 1650 x 160 Cont bar is 5 cuts: 1.5 mA (A's Metal1 covers the whole bar)."""
     c = Case()
     c.ptap("T1", "A", 10000, 4600)
-    c.box(M1, 2000, 4000, 10000, 5600)
+    c.box(M1, 2000, 4000, 11000, 5600)
     c.label("Metal1", "A", 2100, 4800)
     r = gate(tmp_path, c, currents_file(tmp_path, [({("T1", "1"): amps}, {"A": amps})]))
     conts = judged(r, "A", "Cont", "contact")
@@ -578,12 +678,128 @@ def test_contact_bar_counts_as_minimum_cuts(tmp_path, amps, verdict):
     assert r["verdict"] == verdict, r["problems"]
 
 
+# ---------------------------------------------------------------- a terminal's own metal
+
+def terminal_metal(r, net):
+    return judged(r, net, "Metal1", "terminal metal")
+
+
+@pytest.mark.parametrize("amps, verdict", [("1.92e-3", "pass"), ("1.9201e-3", "fail")])
+def test_terminal_metal_between_its_cuts_and_the_wire(tmp_path, amps, verdict):
+    """B's 2 um wide box covers R1's head 2 from its middle (y 6180) up, as
+    the GND rail covers a load's head: the lower half of the head's Cont bar
+    (y 6100..6180 of 6100..6260) lies under the head's own Metal1 only, so
+    half of R1's current crosses that metal, 0.96 um across, into B's box:
+    0.96 mA at 1 mA/um, so the rest of the cell (2 um wires, a 2 um head)
+    passes at 1.92 mA and this item alone fails at 1.9201 mA."""
+    c = Case()
+    base(c, a_width=2000, b_width=2000)
+    r = gate(tmp_path, c, currents_file(tmp_path, through_r1(amps)))
+    items = terminal_metal(r, "B")
+    assert [(x["width"], x["share"], x["current"], x["limit"]) for x in items] == \
+        [(0.96, 0.5, float(F(amps) / 2), 0.96e-3)]
+    assert not terminal_metal(r, "A")   # A's wire covers head 1 whole
+    assert r["verdict"] == verdict, r["problems"]
+    if verdict == "fail":
+        assert len(r["problems"]) == 1 and r["problems"][0].startswith(
+            "net B Metal1 terminal metal at (10.5, 6.105) um: 0.96005 mA, limit 0.96 mA") \
+            and "R1.2 rppd Metal1 0.96 um across" in r["problems"][0], r["problems"]
+    else:
+        assert r["worst"]["kind"] == "terminal metal" and r["worst"]["ratio"] == 1.0
+
+
+@pytest.mark.parametrize("route, width, share", [
+    ((10500, 4800, 11500, 6000), 0.55, 1.0),          # the edges it crosses, 480 + 70 nm, are the least
+    ((10900, 4600, 11500, 6000), 0.3, 830 / 860)])     # the head's 300 nm, across x, is the least
+def test_terminal_metal_width_is_the_least_of_its_edges_and_its_section(tmp_path, route, width, share):
+    """A's wire covers a corner of R1's head 1 (x 10020..10980, y 4570..4870;
+    Cont bar x 10070..10930, y 4640..4800). Wide and low over it, the head's
+    bare metal meets the wire along 480 nm of horizontal and 70 nm of vertical
+    edge: the current crosses the longer ones, in y, where the head is 960 nm
+    across, so the 550 nm of edge are the least. Narrow and tall over it, it
+    meets 270 nm of vertical and 80 nm of horizontal edge: the current runs
+    in x through the head's 300 nm, less than the 350 nm of edge."""
+    c = Case()
+    c.rppd("R1", "A", "B", 10000, 5000)
+    c.box(M1, *route)
+    c.label("Metal1", "A", 11200, 5500)
+    c.box(M1, 9700, Y2, 11300, 9000)
+    c.label("Metal1", "B", 10500, 8900)
+    r = gate(tmp_path, c, currents_file(tmp_path, through_r1("0.3e-3")))
+    assert r["verdict"] == "pass", r["problems"]
+    assert [(x["width"], x["share"], x["current"]) for x in terminal_metal(r, "A")] == \
+        [(width, pytest.approx(share), pytest.approx(0.3e-3 * share))]
+
+
+def narrowed_latch(tmp_path, cut):
+    """A copy of the built latch whose RL1 (only) has its GND head's Metal1
+    `cut` nm narrower on its right side (a copy of the rppd cell, Metal1 and
+    its pin), with footprints.txt narrowed alike; RL2 keeps the full head."""
+    build = ROOT / "build" / "cml_latch"
+    ly = db.Layout()
+    ly.read(str(need(build / "cml_latch.gds")))
+    top = ly.cell("cml_latch")
+    inst = next(i for i in top.each_inst() if i.cell.name.split("$")[0] == "rppd"
+                and i.cell_inst.trans == db.Trans(10750, 18500))
+    new = ly.create_cell("rppd$narrow")
+    for li in ly.layer_indexes():
+        new.shapes(li).insert(inst.cell.shapes(li))
+    for layer in ((8, 0), (8, 2)):
+        shapes = new.shapes(ly.find_layer(*layer))
+        head = next(x for x in shapes.each() if x.bbox() == db.Box(20, 1030, 980, 1330))
+        head.box = db.Box(20, 1030, 980 - cut, 1330)
+    inst.cell_index = new.cell_index()
+    gds = tmp_path / "cml_latch.gds"
+    ly.write(str(gds))
+    fp = need(build / "footprints.txt").read_text()
+    assert fp.count("term 2 Metal1 20 1030 980 1330\n") == 1
+    (tmp_path / "footprints.txt").write_text(fp.replace("term 2 Metal1 20 1030 980 1330\n",
+                                                        f"term 2 Metal1 20 1030 {980 - cut} 1330\n"))
+    return gds
+
+
+def test_rppd_head_metal_below_the_gnd_rail_narrowed_past_its_limit_fails(tmp_path):
+    """The built latch with its own currents: RL1's GND head metal between
+    the rail's edge (y 19.75 um) and the Cont bar (y 19.60..19.76) is judged,
+    its current the largest |i| of RL1.2 in currents.txt times the bar's
+    share below the rail (150 / 160 nm). Narrowed in a copy to the last whole
+    nm under that current at 1 mA/um, it fails naming RL1.2 while RL2.2
+    passes; one nm wider it passes."""
+    from benches import currents as bench_currents
+    build = ROOT / "build" / "cml_latch"
+    cur = need(build / "currents" / "currents.txt")
+    i_max = max(abs(F(repr(a))) for a in bench_currents.read(cur)["i"][("RL1", "2")])
+    crossing = i_max * F(150, 160)
+    r = em.run(need(build / "cml_latch.gds"), "cml_latch", ROOT / "cells" / "cml_latch" / "cml_latch.spice",
+               build / "layout.txt", build / "footprints.txt", cur, tmp_path / "em")
+    heads = [x for x in judged(r, "GND", "Metal1", "terminal metal") if x["what"].startswith("RL")]
+    assert [(x["what"].split()[0], x["width"], x["share"]) for x in heads] == \
+        [("RL1.2", 0.96, 0.9375), ("RL2.2", 0.96, 0.9375)]
+    assert heads[0]["current"] == pytest.approx(float(crossing), rel=1e-9)
+    assert r["verdict"] == "pass" and r["worst"]["ratio"] == pytest.approx(float(crossing / F("0.96e-3")))
+    least = math.ceil(crossing * 10 ** 6)   # nm of Metal1 that carry it at 1 mA/um
+    for width, verdict in ((least - 1, "fail"), (least, "pass")):
+        d = tmp_path / str(width)
+        d.mkdir()
+        gds = narrowed_latch(d, 960 - width)
+        r = em.run(gds, "cml_latch", ROOT / "cells" / "cml_latch" / "cml_latch.spice", build / "layout.txt",
+                   d / "footprints.txt", cur, d / "em")
+        assert r["verdict"] == verdict, (width, r["problems"])
+        heads = {x["what"].split()[0]: x for x in judged(r, "GND", "Metal1", "terminal metal")}
+        assert heads["RL1.2"]["width"] == width / 1000 and heads["RL2.2"]["width"] == 0.96
+        assert heads["RL2.2"]["ratio"] < 1
+        if verdict == "fail":
+            assert len(r["problems"]) == 1 and r["problems"][0].startswith("net GND Metal1 terminal metal") \
+                and "(RL1.2 rppd Metal1" in r["problems"][0], r["problems"]
+
+
 @pytest.mark.parametrize("amps, verdict", [("0.36e-3", "pass"), ("0.3601e-3", "fail")])
 def test_route_through_device_metal(tmp_path, amps, verdict):
     """Port A reaches R1's head 1 and, from it, R2's head 1: R2's current
-    crosses R1's head metal (300 nm tall, so 0.36 mA as a narrow Metal1 line)."""
+    crosses R1's head metal (300 nm tall, so 0.36 mA as a narrow Metal1 line)
+    between A's line (ending at x = 10500) and the box on to R2."""
     c = Case()
-    base(c)
+    base(c, a_end=10500)
     c.rppd("R2", "A", "C", 14000, 5000)
     c.box(M1, 10900, Y1 - 700, 14500, Y1 + 700)
     c.box(M1, 14500 - 800, Y2, 14500 + 800, 9000)
@@ -828,3 +1044,96 @@ def test_built_cells_pass_with_their_currents(tmp_path, cell, net, dev):
     for x in vias:
         assert x["current"] == pytest.approx(i_re, rel=1e-3)
         assert x["ratio"] == pytest.approx(i_re / (x["cuts"] * per_cut), rel=1e-3)
+
+
+# ---------------------------------------------------------------- the rails of an abutment array (rule 6)
+
+def rail_cell(tmp_path, name, width):
+    """A stand-in cell of `width` nm and the slice height 21 um with only its
+    rails, as the template puts them: GND (Metal1, 2.5 um, on the top edge),
+    VEE (Metal1, 2.5 um, on the bottom edge), VB (Metal3, 0.5 um at y = 2 um),
+    each labelled; its GDS and layout.txt 'cell' line."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    for (layer, label), port, y0, y1 in ((((8, 0), (8, 25)), "GND", 19750, 22250),
+                                         (((8, 0), (8, 25)), "VEE", -1250, 1250),
+                                         (((30, 0), (30, 25)), "VB", 1750, 2250)):
+        c.shapes(ly.layer(*layer)).insert(db.Box(0, y0, width, y1))
+        c.shapes(ly.layer(*label)).insert(db.Text(port, db.Trans(width // 2, (y0 + y1) // 2)))
+    ly.write(str(tmp_path / f"{name}.gds"))
+    (tmp_path / f"{name}.txt").write_text(f"cell {name} {width} 21000\n")
+    return tmp_path / f"{name}.gds", tmp_path / f"{name}.txt"
+
+
+def port_currents(tmp_path, name, gnd):
+    """currents.txt of a rails-only cell: two states, GND the given amps into
+    the cell, VEE the same out of it, VB 1 and 2 uA in."""
+    lines = [f"cell {name}", f"netlist {name}.spice", "states 2"]
+    lines += [f"state {k} hbt_typ/res_typ/cap_typ_27C_VEE-3.3V s{k}" for k in (1, 2)]
+    for k, g in enumerate(gnd, 1):
+        lines += [f"port {k} GND {g}", f"port {k} VEE -{g}", f"port {k} VB {k}e-6"]
+    big = max(gnd, key=F)
+    lines += [f"maxport GND {big}", f"maxport VEE {big}", "maxport VB 2e-6", "end"]
+    path = tmp_path / f"{name}.currents.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+@pytest.mark.parametrize("i_b, verdict", [("1.25e-3", "pass"), ("1.2501e-3", "fail")])
+def test_array_rail_segment_between_straps(tmp_path, order, i_b, verdict):
+    """The pair array of stand-in cells A (20 um, GND 0.5 mA at most, in its
+    first state) and B (30 um, i_b at most, in its second state), built by
+    klayout/array.py: row 0 A B, row 1 (flipped) B A, so the two rows share
+    one GND rail, with cell edges at 0, 20, 30 and 50 um. The row rule puts
+    straps at 20 and 30 um: 0-20 and 30-50 carry A and B (1.75 mA), 20-30 the
+    two B above and below it (2 x i_b), against the 2.5 um rail's 2.5 mA:
+    that one segment fails at 1.2501 mA and passes at 1.25 mA, whichever
+    cell comes first."""
+    cells = {"A": rail_cell(tmp_path, "A", 20000), "B": rail_cell(tmp_path, "B", 30000)}
+    cur = {"A": port_currents(tmp_path, "A", ["0.5e-3", "0.4e-3"]),
+           "B": port_currents(tmp_path, "B", ["1.1e-3", i_b])}
+    top = f"{order[0]}_{order[1]}_pair"
+    gds = tmp_path / f"{top}.gds"
+    p = subprocess.run([sys.executable, str(ROOT / "klayout" / "array.py"),
+                        "--gds", ",".join(str(cells[c][0]) for c in order),
+                        "--layout", ",".join(str(cells[c][1]) for c in order), "--out", str(gds)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    r = em.run_array(gds, top, list(order), [cells[c][1] for c in order], [cur[c] for c in order],
+                     tmp_path / "em")
+    assert json.loads((tmp_path / "em" / "em.json").read_text())["verdict"] == r["verdict"] == verdict, \
+        r["problems"]
+    gnd = [x for x in r["items"] if x["net"] == "GND (r0, r1)"]
+    assert [(x["span"], x["current"], x["width"]) for x in gnd] == [
+        ([0.0, 20.0], float(F("0.5e-3") + F(i_b)), 2.5), ([20.0, 30.0], float(2 * F(i_b)), 2.5),
+        ([30.0, 50.0], float(F("0.5e-3") + F(i_b)), 2.5)]
+    assert {x["rail"]: x["straps"] for x in r["rails"]}["GND (r0, r1)"] == [0.0, 20.0, 30.0, 50.0]
+    assert {x["net"] for x in r["items"]} == {"GND (r0, r1)", "VEE (r0)", "VEE (r1)", "VB (r0)", "VB (r1)"}
+    assert r["worst"]["net"] == "GND (r0, r1)" and r["worst"]["what"].startswith(
+        "Metal1 rail 2.5 um wide between straps at 20.0 and 30.0 um")
+    if verdict == "fail":
+        assert len(r["problems"]) == 1 and r["problems"][0].startswith(
+            "rail GND (r0, r1) segment 20.0-30.0 um: 2.5002 mA, limit 2.5 mA, ratio 1.0001"), r["problems"]
+    else:
+        assert r["worst"]["ratio"] == 1.0
+
+
+def test_array_rails_that_cannot_be_judged_fail(tmp_path):
+    """A currents file without the rail's port, a cell the array does not
+    hold, no such array cell: each fails as could not run, naming it."""
+    gds_a, txt_a = rail_cell(tmp_path, "A", 20000)
+    gds = tmp_path / "A_array.gds"
+    p = subprocess.run([sys.executable, str(ROOT / "klayout" / "array.py"), "--gds", str(gds_a),
+                        "--layout", str(txt_a), "--out", str(gds)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    good = port_currents(tmp_path, "A", ["0.5e-3", "0.4e-3"])
+    no_vb = tmp_path / "novb.currents.txt"
+    no_vb.write_text("".join(l for l in good.read_text().splitlines(True) if " VB " not in l))
+    for args, message in (((gds, "A_array", ["A"], [txt_a], [no_vb]), "no 'port' lines for VB"),
+                          ((gds, "B_array", ["A"], [txt_a], [good]), "no top cell B_array"),
+                          ((tmp_path / "none.gds", "A_array", ["A"], [txt_a], [good]), "none.gds")):
+        r = em.run_array(*args, tmp_path / "em")
+        assert r["verdict"] == "fail" and r["items"] == [], r
+        assert r["problems"][0].startswith("could not run: ") and message in r["problems"][0], r["problems"]

@@ -109,7 +109,7 @@ def test_rollup_all_required_passing_passes():
 GATES = ["DRC cell", "LVS", "pin labels", "extraction", "LEF", "kit XOR",
          "match (router)", "match (drawn)", "electromigration", "function (typical)", "function (slow)",
          "swing", "DC proof", "corners applied"]
-ARRAYS = ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch"]
+ARRAYS = ["DRC array cml_latch|cml_latch", "LVS array cml_latch|cml_latch", "EM array cml_latch|cml_latch"]
 
 
 def test_required_gates_are_the_issue_list():
@@ -119,10 +119,12 @@ def test_required_gates_are_the_issue_list():
 
 def test_required_gates_of_the_flip_flop():
     """C3: every gate of C2, its C++ model compare at both corners, and the
-    arrays with itself and with the latch (issue 6, items 2 and 3)."""
+    arrays with itself and with the latch (issue 6, items 2 and 3), the
+    electromigration of their rails included (issue 17)."""
     want = GATES + ["C++ model (typical)", "C++ model (slow)",
-                    "DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff",
-                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff"]
+                    "DRC array cml_dff|cml_dff", "LVS array cml_dff|cml_dff", "EM array cml_dff|cml_dff",
+                    "DRC array cml_latch|cml_dff", "LVS array cml_latch|cml_dff",
+                    "EM array cml_latch|cml_dff"]
     assert sorted(signoff.required("cml_dff")) == sorted(want)
     for name in want:
         gates = [{"name": n, "verdict": "pass", "reason": ""} for n in want if n != name]
@@ -346,21 +348,22 @@ def test_the_real_run_guards_each_step(tmp_path, monkeypatch, boom, gate):
     assert f"Gates that could not run in this run: {gate}" in (tmp_path / "reports" / "cml_dff.md").read_text()
 
 
-def test_the_real_array_step_gives_drc_and_lvs_rows_of_every_array(tmp_path, monkeypatch):
+def test_the_real_array_step_gives_drc_lvs_and_em_rows_of_every_array(tmp_path, monkeypatch):
     """Signoff.array with the tools stubbed: each array of the cell yields
-    its DRC row and its LVS row, exactly the names required(cell) lists."""
+    its DRC row, its LVS row and its EM row, exactly the names required(cell)
+    lists; the EM step gets each cell's currents.txt."""
     from checks import cells
     build = tmp_path / "build"
     for c in ("cml_latch", "cml_dff"):
-        (build / c).mkdir(parents=True)
-        for f in (f"{c}.gds", "layout.txt"):
+        (build / c / "currents").mkdir(parents=True)
+        for f in (f"{c}.gds", "layout.txt", "currents/currents.txt"):
             (build / c / f).write_text("placeholder")
 
     ran = []
 
     def fake_run(cmd, log):
         """klayout/array.py writes its --out; a check writes a passing verdict
-        in its --run-dir (drc.json or lvs.json)."""
+        in its --run-dir (drc.json or lvs.json) or --out-dir (em.json)."""
         cmd = [str(c) for c in cmd]
         ran.append(cmd)
         if "--out" in cmd:
@@ -368,9 +371,11 @@ def test_the_real_array_step_gives_drc_and_lvs_rows_of_every_array(tmp_path, mon
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text("placeholder")
         else:
-            run_dir = pathlib.Path(cmd[cmd.index("--run-dir") + 1])
+            flag = "--out-dir" if "checks.em" in cmd else "--run-dir"
+            run_dir = pathlib.Path(cmd[cmd.index(flag) + 1])
             run_dir.mkdir(parents=True, exist_ok=True)
-            name = "drc.json" if "checks.drc" in cmd else "lvs.json"
+            name = {"checks.drc": "drc.json", "checks.lvs": "lvs.json", "checks.em": "em.json"}[
+                cmd[cmd.index("-m") + 1]]
             (run_dir / name).write_text(json.dumps({"verdict": "pass", "problems": []}))
         return 0
     monkeypatch.setattr(signoff, "run", fake_run)
@@ -380,9 +385,13 @@ def test_the_real_array_step_gives_drc_and_lvs_rows_of_every_array(tmp_path, mon
         want = [g for a, b in cells.arrays(cell) for g in signoff.array_gates(a, b)]
         assert [r["name"] for r in rows] == want
         assert all(r["verdict"] == "pass" for r in rows), rows
-        assert {n.split()[0] for n in want} == {"DRC", "LVS"}
+        assert {n.split()[0] for n in want} == {"DRC", "LVS", "EM"}
         mods = [c[c.index("-m") + 1] for c in ran if "-m" in c]
-        assert sorted(mods) == sorted(["checks.drc", "checks.lvs"] * len(cells.arrays(cell)))
+        assert sorted(mods) == sorted(["checks.drc", "checks.lvs", "checks.em"] * len(cells.arrays(cell)))
+        for c in (c for c in ran if "checks.em" in c):
+            pair = c[c.index("--cell") + 1].split(",")
+            assert c[c.index("--currents") + 1].split(",") == \
+                [str(build / x / "currents" / "currents.txt") for x in pair]
 
 
 @pytest.mark.parametrize("cell, lines", [
@@ -468,3 +477,29 @@ def test_run_id_marks_a_changed_source_but_not_the_reports_the_run_writes(tmp_pa
     assert "uncommitted" not in report.run_id()
     (tmp_path / "src.py").write_text("x = 2\n")
     assert report.run_id().endswith("with uncommitted changes)")
+
+
+def test_report_prints_the_worst_ratio_of_the_cell_and_of_each_array(tmp_path):
+    """5.7: the worst ratio is printed for every cell and array: the
+    report's electromigration lines name the cell's worst item and each EM
+    array row's worst rail segment with its verdict; an array without a
+    result says so."""
+    def worst(ratio, net, what):
+        return {"ratio": ratio, "net": net, "layer": "Metal1", "kind": "rail segment", "where": [1.0, 2.0],
+                "current": ratio * 2.5e-3, "limit": 2.5e-3, "what": what}
+    s = {"run": "make (commit test)", "gates": [], "figures": [], "pairs": [], "benches": {},
+         "results": {"electromigration": {"worst": worst(0.985, "GND", "head"), "items": [1, 2]},
+                     "EM array c|c": {"worst": worst(0.808, "GND (r0, r1)", "between 0 and 30"),
+                                      "verdict": "pass"},
+                     "EM array b|c": {"worst": worst(1.614, "GND (r0, r1)", "between 30 and 60"),
+                                      "verdict": "fail"},
+                     "EM array a|c": None}}
+    out = tmp_path / "r.md"
+    report.write("c", s, out)
+    text = out.read_text()
+    assert "- worst ratio of current to limit 0.985: net GND," in text
+    assert "- EM array c|c (its rails, straps by the row rule): worst ratio 0.808, rail GND (r0, r1), " \
+           "2.02 mA against 2.5 mA (between 0 and 30); pass" in text
+    assert "- EM array b|c (its rails, straps by the row rule): worst ratio 1.614, rail GND (r0, r1), " \
+           "4.035 mA against 2.5 mA (between 30 and 60); fail" in text
+    assert "- EM array a|c: no result in this run" in text

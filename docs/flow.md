@@ -32,7 +32,9 @@ everything a run writes for a cell (never committed).
    DRC and LVS of the cell and of its abutment arrays, pin labels, LEF,
    kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
    router's match.txt, electromigration on the drawn GDS (checks/em.py, with
-   build/C/currents/currents.txt), extraction (klayout-pex 2.5D), then the benches on
+   build/C/currents/currents.txt) and on the rails of each abutment array
+   (checks/em.py --array-top, with the currents.txt of each of its cells,
+   build/C/array/<top>/em/em.json), extraction (klayout-pex 2.5D), then the benches on
    the extracted netlist (they measure; checks/figures.py judges), the DC
    proof and the check that every deck applied its corner; for the
    flip-flop also its samples against the C++ model (`agil dff-model`,
@@ -141,7 +143,8 @@ The router sizes for the template's em_margin_pct (110 %) of each current.
    more to use, so that early nets leave the later ones their way in.
 6. A load resistor's GND head and the tail resistor's and tap's VEE metal
    lie on their rails (the placement's rows put them there): they need no
-   wire.
+   wire. The head's own Metal1 between its Cont bar and the rail's edge is
+   the kit PCell's; the electromigration gate judges it (README, gate 11).
 
 ## Grid and rules the router keeps (SG13G2 layout rules)
 Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm (sized nets: above); via pads 290 x 290
