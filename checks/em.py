@@ -166,15 +166,16 @@ Rules
      the net's top-cell metal (a route, a rail; em.json: width, share).
      Per terminal and layer (Metal1, Metal2, Metal3) its feeding cuts are
      the Cont, Via1 or Via2 of its PCell instance inside its metal on that
-     layer (the metal of device contacts above), their area merged. Each
-     polygon of that metal not covered by the net's top-cell metal of the
-     layer that holds some of that cut area and meets the top-cell metal
-     (an edge of positive length) carries the terminal's largest |i| times
-     its share of the cut area (the cuts share the current evenly, as an
-     array's do); a part that meets no top-cell metal of the layer gives no
-     item (its current leaves by the PCell's own vias). It is judged as a
-     line (limits as above) of width the least of: the total length of the
-     edges it meets the top-cell metal along, and its least cross-section
+     layer (the metal of device contacts above), their area merged; where
+     the current leaves that metal: the net's top-cell metal of the layer
+     and its top-cell Via1/Via2 cuts on the layer. Each polygon of the
+     terminal's metal outside those that holds some of the feeding cut
+     area and meets them (an edge of positive length) carries the
+     terminal's largest |i| times its share of the cut area (the cuts share
+     the current evenly, as an array's do); a part that meets none of them
+     gives no item (its current leaves by the PCell's own vias). It is
+     judged as a line (limits as above) of width the least of: the total
+     length of the edges it meets them along, and its least cross-section
      across the current between its cuts and those edges (sampled as a
      run's, on the line through the centre of its cuts, from the cuts to the
      sides of the edges towards them, where the line lies in the metal),
@@ -1032,18 +1033,22 @@ def device_items(ctx, dev, term, node, pts, fp, inst):
     if net is None:
         raise EmError(f"net {node}: terminal {dev}.{term} at ({um(pt[0])}, {um(pt[1])}) um "
                       f"{layer} is on no metal")
-    for m in LINES:
+    for m in LINES:   # the current leaves the terminal's metal where the net's top-cell metal or cuts are
+        exits = ctx.nets.shapes(net, m, False)
+        for v, (_ld, lo, hi) in VIAS.items():
+            if m in (lo, hi):
+                exits += ctx.nets.shapes(net, v, False)
         items += bare_items(ctx, node, f"{dev}.{term} {pcell}", m, mine[m], cutr[FEED[m]],
-                            ctx.nets.shapes(net, m, False).merged(), largest, k_at)
+                            exits.merged(), largest, k_at)
     return items
 
 
 def bare_items(ctx, node, who, m, term_metal, cuts, top, largest, k_at):
     """Rule 5's terminal metal: each part of a terminal's metal on layer m
-    that the net's top-cell metal does not cover and that holds some of the
-    cuts feeding the layer, with their share of the terminal's current,
-    judged as a line of its least width between those cuts and the top-cell
-    metal; none where it does not meet the top-cell metal."""
+    outside `top` (where the current leaves it: the net's top-cell metal and
+    cuts) that holds some of the cuts feeding the layer, with their share of
+    the terminal's current, judged as a line of its least width between
+    those cuts and `top`; none where it does not meet `top`."""
     feed = (cuts & term_metal).merged()
     total = feed.area()
     if not total:
@@ -1059,7 +1064,7 @@ def bare_items(ctx, node, who, m, term_metal, cuts, top, largest, k_at):
         f = (f.left, f.bottom, f.right, f.top)
         meets = []   # per axis of the current: (length of the edges it crosses, least section)
         for axis, grown in ((1, bare.sized(0, 1, 2)), (0, bare.sized(1, 0, 2))):
-            edge = (grown & top).merged()   # 1 nm slivers along where it meets the top-cell metal
+            edge = (grown & top).merged()   # 1 nm slivers along where it meets `top`
             if edge.is_empty():
                 continue
             e = edge.bbox()   # from the cuts to the slivers' sides towards them
@@ -1077,7 +1082,7 @@ def bare_items(ctx, node, who, m, term_metal, cuts, top, largest, k_at):
         out.append(item(node, m, "terminal metal", (b.center().x, b.center().y),
                         largest * F(share, total), limit, k_at,
                         f"{who} {m} {um(w)} um across, between its {FEED[m]} and the net's "
-                        f"{m}, {float(F(share, total)):.4f} of its {FEED[m]} area",
+                        f"top-cell {m} or cuts, {float(F(share, total)):.4f} of its {FEED[m]} area",
                         width=um(w), share=float(F(share, total)), fail=fail))
     return out
 

@@ -549,7 +549,10 @@ def test_pieces_of_one_wire_touching_a_terminal_are_one_contact(tmp_path):
 def test_via_array_on_a_terminals_metal_is_that_terminal(tmp_path):
     """A's 700 nm Metal2 wire ends over R1's head 1 with two Via1 cuts whose
     centre lies on the head's metal, no top-cell Metal1 there: the array is
-    attached to the terminal on Metal1."""
+    attached to the terminal on Metal1. The head's metal beside the cuts,
+    with the part of its Cont bar (480 of 860 nm) not under them, is its
+    terminal metal, judged at its least section, the 220 nm between the two
+    cuts."""
     c = Case()
     c.rppd("R1", "A", "B", 10000, 5000)
     c.box(M2, 2000, Y1 - 350, 10800, Y1 + 350)
@@ -561,6 +564,8 @@ def test_via_array_on_a_terminals_metal_is_that_terminal(tmp_path):
     r = gate(tmp_path, c, currents_file(tmp_path, through_r1("0.6e-3")))
     assert r["verdict"] == "pass", r["problems"]
     assert [(x["cuts"], x["current"]) for x in judged(r, "A", "Via1", "via")] == [(2, 0.6e-3)]
+    assert [(x["width"], x["share"], x["current"]) for x in terminal_metal(r, "A")] == \
+        [(0.22, pytest.approx(480 / 860), pytest.approx(0.6e-3 * 480 / 860))]
 
 
 def test_via_array_centred_on_a_chord_goes_to_the_piece_it_overlaps_most(tmp_path):

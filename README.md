@@ -98,8 +98,8 @@ Where two rows share a rail, as the GND rail of a row and of its flipped
 neighbour in the abutment arrays, the cells between two straps are those of
 both rows. The electromigration gate judges the rails of every abutment
 array the sign-off builds with straps at the cell edges where this rule
-puts them (checks/em.py rule 6, rows "EM array A|B"). On the cells built
-from this branch (their layout unchanged from 599e950) it found: the
+puts them (checks/em.py rule 6, rows "EM array A|B"). In the sign-off of
+`make test` at fd97010 (the cells' layout as at 599e950) it found: the
 latch's 2 x 2 array passes, GND 2.02 mA between straps after every column
 (the two latches above and below it), VEE 2.02 mA along each row, worst
 ratio 0.808; in the flip-flop's array two flip-flops, one in each row, hang
@@ -170,7 +170,7 @@ continuation that starts from a pulled, known slave state
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
-11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the route's metal does not cover, with its cuts' share of the terminal's current, across the edge it meets the route along): a load's GND head, whose Cont bar lies 150 of its 160 nm below the rail's edge, carries 0.946 mA across its 0.96 um of Metal1 in the latch, ratio 0.985, the worst item of both cells. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file: the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
+11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the net's top-cell metal and via cuts do not cover, with its cuts' share of the terminal's current, across the edges it meets them along or its narrower section): a load's GND head, whose Cont bar lies 150 of its 160 nm below the rail's edge, carries 0.946 mA across its 0.96 um of Metal1 in the latch, ratio 0.985 (in the flip-flop 0.945 mA, 0.984), the worst item of each cell. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file: the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
