@@ -111,8 +111,9 @@ $(BUILD)/$(1)/datasheet.pdf: $(BUILD)/$(1)/signoff.ok checks/datasheet.py checks
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
-# (checks/cells.py), from that cell's GDS and layout.txt.
-$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
+# (checks/cells.py), from that cell's GDS, layout.txt and currents.txt.
+$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt \
+  $(BUILD)/cml_latch/currents/currents.txt
 
 unmet:
 	@$(PY) -m checks.unmet --build $(BUILD)

@@ -39,7 +39,9 @@ everything a run writes for a cell (never committed).
    DRC and LVS of the cell and of its abutment arrays, pin labels, LEF,
    kit-cell XOR, the pair match on the drawn GDS (checks/match.py) and the
    router's match.txt, electromigration on the drawn GDS (checks/em.py, with
-   build/C/currents/currents.txt), extraction (klayout-pex 2.5D, then the
+   build/C/currents/currents.txt) and on the rails of each abutment array
+   (checks/em.py --array-top, with the currents.txt of each of its cells,
+   build/C/array/<top>/em/em.json), extraction (klayout-pex 2.5D, then the
    resistor networks of the drawn metal merged in: checks/rnet.py, "Wire
    resistance" below), then the benches on the merged netlist (they
    measure; checks/figures.py judges) and the figure benches once more on
@@ -170,7 +172,8 @@ The router sizes for the template's em_margin_pct (110 %) of each current.
    more to use, so that early nets leave the later ones their way in.
 6. A load resistor's GND head and the tail resistor's and tap's VEE metal
    lie on their rails (the placement's rows put them there): they need no
-   wire.
+   wire. The head's own Metal1 between its Cont bar and the rail's edge is
+   the kit PCell's; the electromigration gate judges it (README, gate 11).
 
 ## Grid and rules the router keeps (SG13G2 layout rules)
 Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm (sized nets: above); via pads 290 x 290
