@@ -180,10 +180,11 @@ Rules
      run's, on the line through the centre of its cuts, from the cuts to the
      sides of the edges towards them, where the line lies in the metal),
      the current taken across the longer of its horizontal and vertical
-     meeting edges (equal: the smaller cross-section). So a load's head
-     whose Cont bar lies mostly below the GND rail's edge is judged by the
-     head's Metal1 across the rail's edge with the bar's share below it,
-     and a route covering a whole bar gives no item.
+     meeting edges (equal: the smaller cross-section). So a resistor head
+     whose Cont bar lies partly outside its rail (the tail resistor's VEE
+     head, 50 of its 160 nm above the VEE rail's edge) is judged by the
+     head's Metal1 across the rail's edge with the bar's share outside it,
+     and a rail or route covering a whole head or bar gives no item.
    The worst item is the one of largest ratio (a failing width or a zero
    cut count first); em.json lists every item.
 6. Arrays (specification 5.7: the rails of an abutment array carry the

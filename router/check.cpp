@@ -1,6 +1,7 @@
 // Drawing the routes as boxes and centreline segments, and an independent
-// check of the result (spacing between nets, every net connected) over all
-// drawn metal, so a router slip stops the run instead of reaching GDS.
+// check of the result (spacing between nets and between one net's routed
+// cuts, every net connected) over all drawn metal, so a router slip stops
+// the run instead of reaching GDS.
 #include <functional>
 #include <map>
 #include <numeric>
@@ -128,7 +129,9 @@ std::vector<std::string> checkRoutes(const Placed& placed, const RouteResult& r)
     for (size_t j = i + 1; j < all.size(); ++j) {
       const S &a = all[i], &b = all[j];
       if (a.layer != b.layer || (!a.routed && !b.routed)) continue;
-      if (!a.net.empty() && a.net == b.net) continue;
+      // one net's metal may touch; its routed cuts keep V1.b / Vn.b from each other
+      bool ownCuts = metalIndex(a.layer) < 0 && a.routed && b.routed && !(a.box == b.box);
+      if (!a.net.empty() && a.net == b.net && !ownCuts) continue;
       int m = metalIndex(a.layer);
       int s = m >= 0 ? rules::spacing(m, rules::isWide(m, a.box) || rules::isWide(m, b.box)) : rules::kCutSpace;
       if (m < 0 && overlaps(a.box, b.box)) s = 0;  // a cut on a cut is caught as a short below

@@ -125,6 +125,8 @@ void addLine(std::set<std::pair<int, int>>& edges, int a, int b, int step) {
   for (int p = a; p < b; p += step) edges.insert({p, p + step});
 }
 
+}  // namespace
+
 // move the straight run `run` (on metal m, along `step`) by d tracks across;
 // what hangs on the run is reconnected, vias picked by `mask` move along
 bool shiftRun(const NetRoute& t, int m, const std::vector<int>& run, int step, int d, unsigned mask, const GridInfo& g,
@@ -141,6 +143,28 @@ bool shiftRun(const NetRoute& t, int m, const std::vector<int>& run, int step, i
     out.edges[m].erase({std::min(run[k], run[k + 1]), std::max(run[k], run[k + 1])});
     out.edges[m].insert({std::min(sh(run[k]), sh(run[k + 1])), std::max(sh(run[k]), sh(run[k + 1]))});
   }
+  // thinness moves node by node: where a node of the run lands, and on the
+  // line that joins it to its old place, the route is thin where the node was
+  // thin and wide where it was wide (a wide node landing on a thin branch's
+  // node makes that node wide, its current passes there now); a thin node
+  // never turns a node of the route that was wide thin
+  auto nodesOf = [](const NetRoute& r) {
+    std::set<std::pair<int, int>> k;
+    for (int l = 0; l < 3; ++l)
+      for (auto& e : r.edges[l]) k.insert({l, e.first}), k.insert({l, e.second});
+    for (int v = 0; v < 2; ++v)
+      for (int p : r.vias[v]) k.insert({v, p}), k.insert({v + 1, p});
+    return k;
+  };
+  auto old = nodesOf(t);
+  auto carry = [&](int l, int p, bool line) {
+    bool thin = t.thin.count({l, p}) > 0;
+    for (int q = line ? p + (d > 0 ? perp : -perp) : sh(p);; q += d > 0 ? perp : -perp) {
+      if (!thin) out.thin.erase({l, q});
+      else if (!old.count({l, q}) || t.thin.count({l, q})) out.thin.insert({l, q});
+      if (q == sh(p)) break;
+    }
+  };
   int bit = 0;
   for (size_t k = 0; k < run.size(); ++k) {
     int p = run[k];
@@ -157,33 +181,17 @@ bool shiftRun(const NetRoute& t, int m, const std::vector<int>& run, int step, i
         out.vias[v].erase(p);
         out.vias[v].insert(sh(p));
         addLine(out.edges[v == m ? v + 1 : v], p, sh(p), perp);
+        carry(v == m ? v + 1 : v, p, true);
       } else {
         keep = true;
       }
     }
     if (keep) addLine(out.edges[m], p, sh(p), perp);
-  }
-  // what moves with a thin run stays thin
-  bool thin = false;
-  for (int p : run) thin |= t.thin.count({m, p}) > 0;
-  if (thin) {
-    auto nodesOf = [](const NetRoute& r) {
-      std::set<std::pair<int, int>> k;
-      for (int l = 0; l < 3; ++l)
-        for (auto& e : r.edges[l]) k.insert({l, e.first}), k.insert({l, e.second});
-      for (int v = 0; v < 2; ++v)
-        for (int p : r.vias[v]) k.insert({v, p}), k.insert({v + 1, p});
-      return k;
-    };
-    auto old = nodesOf(t);
-    for (auto& k : nodesOf(out))
-      if (!old.count(k)) out.thin.insert(k);
+    carry(m, p, keep);
   }
   pruneRoute(out, g);
   return routeConnected(out, g);
 }
-
-}  // namespace
 
 static bool shapeLess(const std::pair<int, Box>& a, const std::pair<int, Box>& b) {
   return std::make_tuple(a.first, X0(a.second), Y0(a.second), X1(a.second), Y1(a.second)) <

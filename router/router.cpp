@@ -747,7 +747,7 @@ bool Router::routeNet(const std::string& net, NetRoute& out, const std::string* 
     // own end adds but not joined to it (a notch), or joined to it through
     // its own metal while the path goes round on another layer (a loop).
     // Close that via or node and search again, at most kCloses times: each
-    // try is a whole search, and the cells take at most 8.
+    // try is a whole search, and the cells take at most 1.
     const int kCloses = 64;
     for (int closed = 0; found; ++closed) {
       std::vector<std::pair<int, int>> vias;  // (via layer, node)
@@ -840,6 +840,23 @@ std::vector<std::pair<int, int>> Router::badNodes(const NetRoute& t) const {
     thinNow_ = was || s.thin;
     Access a{s.layer, s.node, s.len, s.box, s.x1, s.y1, s.term};
     if (!stubLegal(net, s.target, a)) bad.insert({s.layer, s.node});
+  }
+  // the route's own via arrays of one layer keep the cut spacing from each
+  // other: a leg not yet registered (a moved mirror image) is not among the
+  // obstacles viaLegal looks at
+  for (int v = 0; v < 2; ++v) {
+    std::vector<std::pair<int, Box>> arrays;
+    for (int p : t.vias[v]) {
+      thinNow_ = was || t.thinVia(v, p);
+      const NetClass& c = classOf(net);
+      auto [cx, cy] = arrayCentre(res.grid, c, res.grid.x(p), res.grid.y(p));
+      int a = arrayHalf(c.cuts);
+      arrays.push_back({p, mkbox(cx - a, cy - a, cx + a, cy + a)});
+    }
+    for (size_t i = 0; i < arrays.size(); ++i)
+      for (size_t j = i + 1; j < arrays.size(); ++j)
+        if (overlaps(grown(arrays[i].second, rules::kCutSpace), arrays[j].second))
+          for (int p : {arrays[i].first, arrays[j].first}) bad.insert({v, p}), bad.insert({v + 1, p});
   }
   thinNow_ = was;
   return std::vector<std::pair<int, int>>(bad.begin(), bad.end());

@@ -124,6 +124,8 @@ class Router {
 NetRoute mirrorRoute(const NetRoute& r, const GridInfo& g, const std::map<int, int>& targetMap,
                      const std::vector<std::vector<Access>>& access, bool& ok);
 void pruneRoute(NetRoute& r, const GridInfo& g);
+bool shiftRun(const NetRoute& t, int m, const std::vector<int>& run, int step, int d, unsigned mask, const GridInfo& g,
+              NetRoute& out);
 bool routeConnected(const NetRoute& r, const GridInfo& g);
 
 }  // namespace agil

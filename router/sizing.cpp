@@ -55,7 +55,9 @@ bool joined(const Box& a, const Box& b) {
   return ix >= 0 && iy >= 0 && (ix > 0 || iy > 0);
 }
 
-// the two legs of a pair stay mirror images: each takes the larger size of the two
+// the two legs of a pair stay mirror images: each takes the larger size of
+// the two, where both are routed alike (both thin or both at the class size:
+// a thin part was checked at the template's size only)
 void symmetric(RouteResult& r, const Place& place, bool& again) {
   const GridInfo& g = r.grid;
   for (auto& pr : place.pairs) {
@@ -69,13 +71,13 @@ void symmetric(RouteResult& r, const Place& place, bool& again) {
       for (auto& [e, w] : a->width[m]) {
         int x = g.mirror(e.first), y = g.mirror(e.second);
         auto it = b->width[m].find({std::min(x, y), std::max(x, y)});
-        if (it == b->width[m].end()) continue;
+        if (it == b->width[m].end() || a->thinEdge(m, e) != b->thinEdge(m, it->first)) continue;
         if (w != it->second) w = it->second = std::max(w, it->second), again = true;
       }
     for (int v = 0; v < 2; ++v)
       for (auto& [p, nc] : a->cuts[v]) {
         auto it = b->cuts[v].find(g.mirror(p));
-        if (it == b->cuts[v].end()) continue;
+        if (it == b->cuts[v].end() || a->thinVia(v, p) != b->thinVia(v, it->first)) continue;
         if (nc != it->second) nc = it->second = std::max(nc, it->second), again = true;
       }
   }

@@ -491,12 +491,17 @@ def test_real_array_rails_carry_the_current_of_their_cells(tmp_path, pair):
     the cells' own currents.txt: each GND, VEE and VB segment between the
     straps carries the sum of the largest |port| current, read here from
     currents.txt, of every cell it touches (the shared GND rail: both rows);
-    the verdict follows from the segments against the 2.5 um Metal1 rails'
-    2.5 mA and the 0.5 um Metal3 VB rail's 1.0 mA (checked here, whatever
-    it is). The latch's array passes with its straps by the row rule: GND
-    after every column (two latches, one a row), VEE and VB at the ends."""
+    the verdict follows from the segments against the Metal1 rails' limit at
+    the template's rail width (1 mA/um, 4.5 mA at 4.5 um) and the 0.5 um
+    Metal3 VB rail's 1.0 mA (checked here, whatever it is). Every array
+    passes with the template's margin left (worst ratio at most 100 /
+    em_margin_pct), its straps by the row rule: the latch's GND at the ends
+    (four latches, 4.04 mA), the flip-flop's after every column (two
+    flip-flops, one a row), the pair's at every cell edge; VEE and VB at the
+    ends."""
     from benches import currents as bench_currents
     from checks import em
+    tmpl = lvs.template_numbers(ROOT / "template" / "slice.tmpl")
     cells_ = list(pair)
     top = f"{CELL}_array" if pair == (CELL,) else f"{DFF}_array" if pair == (DFF,) else PAIR
     gds = tmp_path / f"{top}.gds"
@@ -507,7 +512,8 @@ def test_real_array_rails_carry_the_current_of_their_cells(tmp_path, pair):
     assert p.returncode == 0, p.stderr
     r = em.run_array(gds, top, cells_, layouts, currents, tmp_path / "em")
     worst = {c: bench_currents.read(f)["maxport"] for c, f in zip(cells_, currents)}
-    rails = {"GND": 2.5e-3, "VEE": 2.5e-3, "VB": 1.0e-3}
+    supply = float(em.limits()["Metal1"]["j"]) * tmpl["rail_width"] * 1e-9
+    rails = {"GND": supply, "VEE": supply, "VB": 1.0e-3}
     assert {x["net"].split()[0] for x in r["items"]} == set(rails)
     for x in r["items"]:
         port = x["net"].split()[0]
@@ -515,8 +521,10 @@ def test_real_array_rails_carry_the_current_of_their_cells(tmp_path, pair):
         assert x["limit"] == pytest.approx(rails[port])
     assert r["verdict"] == ("pass" if all(x["ratio"] <= 1 for x in r["items"]) else "fail")
     assert r["worst"]["ratio"] == max(x["ratio"] for x in r["items"])
-    if pair == (CELL,):
-        assert r["verdict"] == "pass", r["problems"]
-        assert {x["rail"]: x["straps"] for x in r["rails"]} == {
-            "GND (r0, r1)": [0.0, 30.0, 60.0], "VEE (r0)": [0.0, 60.0], "VEE (r1)": [0.0, 60.0],
-            "VB (r0)": [0.0, 60.0], "VB (r1)": [0.0, 60.0]}
+    assert r["verdict"] == "pass", r["problems"]
+    assert r["worst"]["ratio"] <= 100 / tmpl["em_margin_pct"], r["worst"]
+    ends = {(CELL,): 60.0, (DFF,): 120.0, (CELL, DFF): 90.0}[pair]
+    gnd = {(CELL,): [0.0, 60.0], (DFF,): [0.0, 60.0, 120.0], (CELL, DFF): [0.0, 30.0, 60.0, 90.0]}[pair]
+    assert {x["rail"]: x["straps"] for x in r["rails"]} == {
+        "GND (r0, r1)": gnd, "VEE (r0)": [0.0, ends], "VEE (r1)": [0.0, ends],
+        "VB (r0)": [0.0, ends], "VB (r1)": [0.0, ends]}

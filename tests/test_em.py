@@ -26,16 +26,18 @@ wire or pad on both metals are one array whatever their arrangement
 (diagonal cuts, two arrays on one wire; and in the built latch, each 3-cut
 array that lost its corner cut), and that a real loop (a ring, two arrays
 joined only by a detour, a detour) is still one. A terminal's own metal
-between its cuts and the wire is judged on small cases and on a copy of
-the built latch whose load head is narrowed. The rails of an abutment
+between its cuts and the wire is judged on small cases and on the built
+latch (its tail resistor's VEE head; the load heads lie wholly on the GND
+rail). The rails of an abutment
 array are judged on stand-in cells that have rails only, put together by
 klayout/array.py.
 """
 import decimal
 import fractions
 import json
-import math
 import pathlib
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -125,8 +127,10 @@ class Case:
 
 @pytest.fixture(autouse=True)
 def emcase_states(monkeypatch):
-    """The test cell emcase has the latch's logic states (benches/dcop.py)."""
-    monkeypatch.setitem(bench.FACTS, "emcase", {"name": "emcase", "kind": "latch"})
+    """The test cells emcase and the rails-only A and B have the latch's
+    logic states (benches/dcop.py)."""
+    for name in ("emcase", "A", "B"):
+        monkeypatch.setitem(bench.FACTS, name, {"name": name, "kind": "latch"})
 
 
 def currents_file(tmp_path, states, name="currents.txt"):
@@ -752,66 +756,27 @@ def test_terminal_metal_width_is_the_least_of_its_edges_and_its_section(tmp_path
         [(width, pytest.approx(share), pytest.approx(0.3e-3 * share))]
 
 
-def narrowed_latch(tmp_path, cut):
-    """A copy of the built latch whose RL1 (only) has its GND head's Metal1
-    `cut` nm narrower on its right side (a copy of the rppd cell, Metal1 and
-    its pin), with footprints.txt narrowed alike; RL2 keeps the full head."""
-    build = ROOT / "build" / "cml_latch"
-    ly = db.Layout()
-    ly.read(str(need(build / "cml_latch.gds")))
-    top = ly.cell("cml_latch")
-    inst = next(i for i in top.each_inst() if i.cell.name.split("$")[0] == "rppd"
-                and i.cell_inst.trans == db.Trans(10750, 18500))
-    new = ly.create_cell("rppd$narrow")
-    for li in ly.layer_indexes():
-        new.shapes(li).insert(inst.cell.shapes(li))
-    for layer in ((8, 0), (8, 2)):
-        shapes = new.shapes(ly.find_layer(*layer))
-        head = next(x for x in shapes.each() if x.bbox() == db.Box(20, 1030, 980, 1330))
-        head.box = db.Box(20, 1030, 980 - cut, 1330)
-    inst.cell_index = new.cell_index()
-    gds = tmp_path / "cml_latch.gds"
-    ly.write(str(gds))
-    fp = need(build / "footprints.txt").read_text()
-    assert fp.count("term 2 Metal1 20 1030 980 1330\n") == 1
-    (tmp_path / "footprints.txt").write_text(fp.replace("term 2 Metal1 20 1030 980 1330\n",
-                                                        f"term 2 Metal1 20 1030 {980 - cut} 1330\n"))
-    return gds
-
-
-def test_rppd_head_metal_below_the_gnd_rail_narrowed_past_its_limit_fails(tmp_path):
-    """The built latch with its own currents: RL1's GND head metal between
-    the rail's edge (y 19.75 um) and the Cont bar (y 19.60..19.76) is judged,
-    its current the largest |i| of RL1.2 in currents.txt times the bar's
-    share below the rail (150 / 160 nm). Narrowed in a copy to the last whole
-    nm under that current at 1 mA/um, it fails naming RL1.2 while RL2.2
-    passes; one nm wider it passes."""
+def test_rppd_heads_of_the_built_latch_against_their_rails(tmp_path):
+    """The built latch with its own currents: the loads' GND heads lie
+    wholly on the GND rail (Metal1 from y 18.75 um; the heads' Metal1
+    19.03..19.33 um), so no PCell metal of theirs lies between their Cont
+    and the rail: no terminal-metal item. RE's VEE head reaches 120 nm above
+    the VEE rail's edge (y 2.25 um) and 50 of its Cont bar's 160 nm lie
+    there: judged as terminal metal 0.96 um across with that share of the
+    largest |i| of RE.1 in currents.txt. (The limit at the boundary is held
+    by test_terminal_metal_between_its_cuts_and_the_wire.)"""
     from benches import currents as bench_currents
     build = ROOT / "build" / "cml_latch"
     cur = need(build / "currents" / "currents.txt")
-    i_max = max(abs(F(repr(a))) for a in bench_currents.read(cur)["i"][("RL1", "2")])
-    crossing = i_max * F(150, 160)
+    i_max = max(abs(F(repr(a))) for a in bench_currents.read(cur)["i"][("RE", "1")])
     r = em.run(need(build / "cml_latch.gds"), "cml_latch", ROOT / "cells" / "cml_latch" / "cml_latch.spice",
                build / "layout.txt", build / "footprints.txt", cur, tmp_path / "em")
-    heads = [x for x in judged(r, "GND", "Metal1", "terminal metal") if x["what"].startswith("RL")]
-    assert [(x["what"].split()[0], x["width"], x["share"]) for x in heads] == \
-        [("RL1.2", 0.96, 0.9375), ("RL2.2", 0.96, 0.9375)]
-    assert heads[0]["current"] == pytest.approx(float(crossing), rel=1e-9)
-    assert r["verdict"] == "pass" and r["worst"]["ratio"] == pytest.approx(float(crossing / F("0.96e-3")))
-    least = math.ceil(crossing * 10 ** 6)   # nm of Metal1 that carry it at 1 mA/um
-    for width, verdict in ((least - 1, "fail"), (least, "pass")):
-        d = tmp_path / str(width)
-        d.mkdir()
-        gds = narrowed_latch(d, 960 - width)
-        r = em.run(gds, "cml_latch", ROOT / "cells" / "cml_latch" / "cml_latch.spice", build / "layout.txt",
-                   d / "footprints.txt", cur, d / "em")
-        assert r["verdict"] == verdict, (width, r["problems"])
-        heads = {x["what"].split()[0]: x for x in judged(r, "GND", "Metal1", "terminal metal")}
-        assert heads["RL1.2"]["width"] == width / 1000 and heads["RL2.2"]["width"] == 0.96
-        assert heads["RL2.2"]["ratio"] < 1
-        if verdict == "fail":
-            assert len(r["problems"]) == 1 and r["problems"][0].startswith("net GND Metal1 terminal metal") \
-                and "(RL1.2 rppd Metal1" in r["problems"][0], r["problems"]
+    assert r["verdict"] == "pass", r["problems"]
+    assert [x for x in judged(r, "GND", "Metal1", "terminal metal") if x["what"].startswith("RL")] == []
+    heads = [x for x in judged(r, "VEE", "Metal1", "terminal metal") if x["what"].startswith("RE")]
+    assert [(x["what"].split()[0], x["width"], x["share"]) for x in heads] == [("RE.1", 0.96, 0.3125)]
+    assert heads[0]["current"] == pytest.approx(float(i_max * F(50, 160)), rel=1e-9)
+    assert heads[0]["ratio"] == pytest.approx(float(i_max * F(50, 160) / F("0.96e-3")), rel=1e-9)
 
 
 @pytest.mark.parametrize("amps, verdict", [("0.36e-3", "pass"), ("0.3601e-3", "fail")])
@@ -1076,14 +1041,14 @@ def test_built_cells_pass_with_their_currents(tmp_path, cell, net, dev):
 
 def rail_cell(tmp_path, name, width):
     """A stand-in cell of `width` nm and the slice height 21 um with only its
-    rails, as the template puts them: GND (Metal1, 2.5 um, on the top edge),
-    VEE (Metal1, 2.5 um, on the bottom edge), VB (Metal3, 0.5 um at y = 2 um),
+    rails, as the template puts them: GND (Metal1, 4.5 um, on the top edge),
+    VEE (Metal1, 4.5 um, on the bottom edge), VB (Metal3, 0.5 um at y = 2 um),
     each labelled; its GDS and layout.txt 'cell' line."""
     ly = db.Layout()
     ly.dbu = 0.001
     c = ly.create_cell(name)
-    for (layer, label), port, y0, y1 in ((((8, 0), (8, 25)), "GND", 19750, 22250),
-                                         (((8, 0), (8, 25)), "VEE", -1250, 1250),
+    for (layer, label), port, y0, y1 in ((((8, 0), (8, 25)), "GND", 18750, 23250),
+                                         (((8, 0), (8, 25)), "VEE", -2250, 2250),
                                          (((30, 0), (30, 25)), "VB", 1750, 2250)):
         c.shapes(ly.layer(*layer)).insert(db.Box(0, y0, width, y1))
         c.shapes(ly.layer(*label)).insert(db.Text(port, db.Trans(width // 2, (y0 + y1) // 2)))
@@ -1093,29 +1058,35 @@ def rail_cell(tmp_path, name, width):
 
 
 def port_currents(tmp_path, name, gnd):
-    """currents.txt of a rails-only cell: two states, GND the given amps into
-    the cell, VEE the same out of it, VB 1 and 2 uA in."""
-    lines = [f"cell {name}", f"netlist {name}.spice", "states 2"]
-    lines += [f"state {k} hbt_typ/res_typ/cap_typ_27C_VEE-3.3V s{k}" for k in (1, 2)]
-    for k, g in enumerate(gnd, 1):
-        lines += [f"port {k} GND {g}", f"port {k} VEE -{g}", f"port {k} VB {k}e-6"]
+    """currents.txt of a rails-only cell, with the latch's logic states
+    (benches/dcop.py, as emcase): in its first states GND the given amps into
+    the cell, VEE the same out of it, VB 1, 2, ... uA in; no current in the
+    further states of every proof point x logic state."""
+    points, logic = currents.wanted(name)
+    pairs = [(p, q) for p in points for q in logic]
+    lines = [f"cell {name}", f"netlist {name}.spice", f"points {' '.join(points)}",
+             f"logic {' '.join(logic)}", f"states {len(pairs)}"]
+    lines += [f"state {k} {p} {q}" for k, (p, q) in enumerate(pairs, 1)]
+    for k in range(1, len(pairs) + 1):
+        g, vb = (gnd[k - 1], f"{k}e-6") if k <= len(gnd) else ("0", "0")
+        lines += [f"port {k} GND {g}", f"port {k} VEE {'-' + g if g != '0' else g}", f"port {k} VB {vb}"]
     big = max(gnd, key=F)
-    lines += [f"maxport GND {big}", f"maxport VEE {big}", "maxport VB 2e-6", "end"]
+    lines += [f"maxport GND {big}", f"maxport VEE {big}", f"maxport VB {len(gnd)}e-6", "end"]
     path = tmp_path / f"{name}.currents.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
-@pytest.mark.parametrize("i_b, verdict", [("1.25e-3", "pass"), ("1.2501e-3", "fail")])
+@pytest.mark.parametrize("i_b, verdict", [("2.25e-3", "pass"), ("2.2505e-3", "fail")])
 def test_array_rail_segment_between_straps(tmp_path, order, i_b, verdict):
     """The pair array of stand-in cells A (20 um, GND 0.5 mA at most, in its
     first state) and B (30 um, i_b at most, in its second state), built by
     klayout/array.py: row 0 A B, row 1 (flipped) B A, so the two rows share
     one GND rail, with cell edges at 0, 20, 30 and 50 um. The row rule puts
-    straps at 20 and 30 um: 0-20 and 30-50 carry A and B (1.75 mA), 20-30 the
-    two B above and below it (2 x i_b), against the 2.5 um rail's 2.5 mA:
-    that one segment fails at 1.2501 mA and passes at 1.25 mA, whichever
+    straps at 20 and 30 um: 0-20 and 30-50 carry A and B (2.75 mA), 20-30 the
+    two B above and below it (2 x i_b), against the 4.5 um rail's 4.5 mA:
+    that one segment fails at 2.2505 mA and passes at 2.25 mA, whichever
     cell comes first."""
     cells = {"A": rail_cell(tmp_path, "A", 20000), "B": rail_cell(tmp_path, "B", 30000)}
     cur = {"A": port_currents(tmp_path, "A", ["0.5e-3", "0.4e-3"]),
@@ -1133,15 +1104,15 @@ def test_array_rail_segment_between_straps(tmp_path, order, i_b, verdict):
         r["problems"]
     gnd = [x for x in r["items"] if x["net"] == "GND (r0, r1)"]
     assert [(x["span"], x["current"], x["width"]) for x in gnd] == [
-        ([0.0, 20.0], float(F("0.5e-3") + F(i_b)), 2.5), ([20.0, 30.0], float(2 * F(i_b)), 2.5),
-        ([30.0, 50.0], float(F("0.5e-3") + F(i_b)), 2.5)]
+        ([0.0, 20.0], float(F("0.5e-3") + F(i_b)), 4.5), ([20.0, 30.0], float(2 * F(i_b)), 4.5),
+        ([30.0, 50.0], float(F("0.5e-3") + F(i_b)), 4.5)]
     assert {x["rail"]: x["straps"] for x in r["rails"]}["GND (r0, r1)"] == [0.0, 20.0, 30.0, 50.0]
     assert {x["net"] for x in r["items"]} == {"GND (r0, r1)", "VEE (r0)", "VEE (r1)", "VB (r0)", "VB (r1)"}
     assert r["worst"]["net"] == "GND (r0, r1)" and r["worst"]["what"].startswith(
-        "Metal1 rail 2.5 um wide between straps at 20.0 and 30.0 um")
+        "Metal1 rail 4.5 um wide between straps at 20.0 and 30.0 um")
     if verdict == "fail":
         assert len(r["problems"]) == 1 and r["problems"][0].startswith(
-            "rail GND (r0, r1) segment 20.0-30.0 um: 2.5002 mA, limit 2.5 mA, ratio 1.0001"), r["problems"]
+            "rail GND (r0, r1) segment 20.0-30.0 um: 4.501 mA, limit 4.5 mA, ratio 1.0002"), r["problems"]
     else:
         assert r["worst"]["ratio"] == 1.0
 

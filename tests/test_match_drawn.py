@@ -304,11 +304,11 @@ def router_rows(path=BUILD / "match.txt"):
 
 def test_real_latch_passes_beside_the_routers_match_txt(tmp_path):
     """The KLayout lengths on the drawn latch equal agil's own, exactly, on
-    the pairs routed one track wide (D 1740/1740, CLK 2240/2240 nm in the
+    the pairs routed one track wide (D 2240/2240, CLK 1740/1740 nm in the
     build this was written against). Q carries the load current on two-track
     wires, whose drawn centrelines lie off the router's grid lines and run
-    past their end nodes: drawn longer than the router's (33120 against
-    31310 nm a leg in that build), both legs alike."""
+    past their end nodes: drawn longer than the router's (32145 against
+    30810 nm a leg in that build), both legs alike."""
     place = ROOT / "cells" / CELL / f"{CELL}.place"
     cmd = [sys.executable, "-m", "checks.match", "--gds", str(need(BUILD / f"{CELL}.gds")),
            "--cell", CELL, "--place", str(place), "--out-dir", str(tmp_path)]
@@ -339,9 +339,9 @@ def test_F5b_drawn_detour_fails_the_drawn_match_alone_drc_and_lvs_clean(tmp_path
     assert a.returncode == 0 and gds.is_file(), a.stdout + a.stderr
     r = match.run(gds, CELL, ROOT / "cells" / CELL / f"{CELL}.place", tmp_path / "match")
     assert r["verdict"] == "fail"
-    assert r["problems"] == ["pair D_P D_N: mismatch 180 nm > tolerance 17 nm (legs 1920 1740 nm)"]
+    assert r["problems"] == ["pair D_P D_N: mismatch 180 nm > tolerance 22 nm (legs 2420 2240 nm)"]
     assert {x["p"]: x["mismatch"] for x in r["pairs"]} == {"D_P": 180, "CLK_P": 0, "Q_P": 0}
-    assert router_rows()["D_P"] == ("D_N", 1740, 1740, 17)
+    assert router_rows()["D_P"] == ("D_N", 2240, 2240, 22)
     d = drc.run(gds, CELL, tmp_path / "drc")
     assert d["verdict"] == "pass" and d["items"] == 0, (d["problems"], d["rules"])
     v = lvs.run(gds, ROOT / "cells" / CELL / f"{CELL}.spice", CELL,

@@ -180,7 +180,7 @@ def test_label_not_in_interface_fails(tmp_path):
 def test_wire_cut_between_label_and_terminal_fails(tmp_path):
     # a 200 nm gap across D_P's vertical Metal1 run, between its Via1 (label
     # side) and Q1's base bar
-    run = db.Box(11900, 9900, 12100, 11100)
+    run = db.Box(11900, 9900, 12100, 11600)
     assert run in layout_shapes("D_P", "Metal1")
     gap = db.Box(11800, 10400, 12200, 10600)
     for net in ("D_N", "ED", "Q_N", "Q_P", "CLK_P", "EH", "ET"):
@@ -202,11 +202,11 @@ def test_wire_cut_between_label_and_terminal_fails(tmp_path):
 
 def test_inst_not_in_gds_fails(tmp_path):
     text = need(BUILD / "layout.txt").read_text()
-    assert "inst Q1 npn13G2 11250 12500 R0 " in text
+    assert "inst Q1 npn13G2 11250 13000 R0 " in text
     moved = tmp_path / "layout.txt"
-    moved.write_text(text.replace("inst Q1 npn13G2 11250 12500 R0 ", "inst Q1 npn13G2 11250 12500 MY "))
+    moved.write_text(text.replace("inst Q1 npn13G2 11250 13000 R0 ", "inst Q1 npn13G2 11250 13000 MY "))
     r = check(need(BUILD / f"{CELL}.gds"), tmp_path / "out", layout=moved)
-    failing(r, f"{moved}:", "inst Q1 npn13G2 at 11250 12500 MY", "no such instance")
+    failing(r, f"{moved}:", "inst Q1 npn13G2 at 11250 13000 MY", "no such instance")
 
 
 def test_missing_inputs_fail(tmp_path):

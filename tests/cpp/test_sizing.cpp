@@ -457,6 +457,20 @@ TEST(Settle, AlikeLegsSettleInOnePass) {
   EXPECT_EQ(errorOf([&] { settleSizes(x.r, x.place, 1); }), "");
 }
 
+TEST(Settle, AThinPartKeepsItsSizeBesideAWideMirrorImage) {
+  // P's Via2 routed thin (checked at the template's one cut), N's at its
+  // mirror image at the class size: P keeps its one cut, N its three; both
+  // at the class size, both get the larger count
+  Tree x = viaPair(1, 3);
+  x.r.nets[0].thin = {{1, x.node(4, 5)}, {2, x.node(4, 5)}};
+  EXPECT_EQ(errorOf([&] { settleSizes(x.r, x.place, 2); }), "");
+  EXPECT_EQ(x.r.nets[0].cuts[1].at(x.node(4, 5)), 1);
+  EXPECT_EQ(x.r.nets[1].cuts[1].at(x.node(15, 5)), 3);
+  Tree y = viaPair(1, 3);
+  EXPECT_EQ(errorOf([&] { settleSizes(y.r, y.place, 2); }), "");
+  EXPECT_EQ(y.r.nets[0].cuts[1].at(y.node(4, 5)), 3);
+}
+
 TEST(Settle, BoundFromTheSizedUnitEdges) {
   // 2 + 2 x the unit edges of the sized nets: A (sized) has 3, B (not sized) is not counted
   Tree x;
@@ -833,6 +847,82 @@ TEST(RouterSized, BadNodesFlagAWireOnAMetalKeptForStubsAndPads) {
   t.edges[0].clear();
   t.edges[1].insert({a, b});  // on Metal2 it is not
   EXPECT_TRUE(rt.badNodes(t).empty());
+}
+
+TEST(RouterSized, BadNodesFlagALegsOwnViasTooClose) {
+  // a leg not yet registered (a mirror image with a run moved): P's 3-cut
+  // Via1 arrays one node apart are within V1.b of each other, both bad; two
+  // nodes apart they are not; a thin one-cut via beside a class array is bad too
+  auto x = route(AGIL_CASES, "pairx");
+  Router rt(x->placed, x->p, x->t, &x->c);
+  const GridInfo& g = rt.grid();
+  int a = g.node(6, 10), b = g.node(6, 11), c = g.node(6, 12);
+  NetRoute t;
+  t.net = "P";
+  t.vias[0] = {a, b};
+  t.edges[1].insert({a, b});
+  auto bad = rt.badNodes(t);
+  std::set<std::pair<int, int>> s(bad.begin(), bad.end());
+  for (int p : {a, b}) EXPECT_TRUE(s.count({0, p}) && s.count({1, p})) << g.x(p) << "," << g.y(p);
+  t.vias[0] = {a, c};
+  t.edges[1] = {{a, b}, {b, c}};
+  EXPECT_TRUE(rt.badNodes(t).empty());
+  t.vias[0] = {a, b};
+  t.edges[1] = {{a, b}};
+  t.thin = {{0, b}, {1, b}};
+  bad = rt.badNodes(t);
+  s = std::set<std::pair<int, int>>(bad.begin(), bad.end());
+  EXPECT_TRUE(s.count({0, a}) && s.count({0, b}));
+}
+
+TEST(RouterSized, AMovedRunCarriesItsThinnessNodeByNode) {
+  // N: Metal2 from T0 at (2,5) to T1 at (8,5); a thin branch from (8,5) up to
+  // (8,6) and left to T2 at (5,6). The run moved one track up lands on the
+  // branch: its wide current passes there, so (5..8,6) are wide now. With
+  // (5..8,5) thin instead (and no branch), the moved nodes keep each their
+  // own: (2..4,6) wide, (5..8,6) thin.
+  Tree x;
+  const GridInfo& g = x.r.grid;
+  NetRoute n;
+  n.net = "N";
+  x.run(n, 1, x.node(2, 5), x.node(8, 5));
+  x.run(n, 1, x.node(8, 5), x.node(8, 6));
+  x.run(n, 1, x.node(5, 6), x.node(8, 6));
+  n.stubs = {x.stub(1, x.node(2, 5), x.target("T0", "N")), x.stub(1, x.node(8, 5), x.target("T1", "N")),
+             x.stub(1, x.node(5, 6), x.target("T2", "N"))};
+  for (int ix = 5; ix <= 8; ++ix) n.thin.insert({1, x.node(ix, 6)});
+  std::vector<int> run;
+  for (int ix = 2; ix <= 8; ++ix) run.push_back(x.node(ix, 5));
+  NetRoute out;
+  ASSERT_TRUE(shiftRun(n, 1, run, 1, 1, 0, g, out));
+  for (int ix = 2; ix <= 8; ++ix) EXPECT_FALSE(out.thin.count({1, x.node(ix, 6)})) << ix;
+  NetRoute m;
+  m.net = "N";
+  x.run(m, 1, x.node(2, 5), x.node(8, 5));
+  m.stubs = {n.stubs[0], n.stubs[1]};
+  for (int ix = 5; ix <= 8; ++ix) m.thin.insert({1, x.node(ix, 5)});
+  ASSERT_TRUE(shiftRun(m, 1, run, 1, 1, 0, g, out));
+  for (int ix = 2; ix <= 8; ++ix) EXPECT_EQ(out.thin.count({1, x.node(ix, 6)}), ix >= 5 ? 1u : 0u) << ix;
+}
+
+TEST(RouterSized, CheckFindsOneNetsCutsTooClose) {
+  // a second Via2 of P one node beside one of P's routed Via2 arrays: two
+  // arrays of one net within Vn.b, which the independent check names
+  auto x = route(AGIL_CASES, "pairx");
+  ASSERT_TRUE(checkRoutes(x->placed, x->r).empty());
+  RouteResult r = x->r;
+  const GridInfo& g = r.grid;
+  NetRoute* P = nullptr;
+  for (auto& n : r.nets)
+    if (n.net == "P") P = &n;
+  ASSERT_TRUE(P && !P->vias[1].empty());
+  int p = *P->vias[1].begin(), q = g.node(p % g.NX + 1, p / g.NX);
+  ASSERT_TRUE(g.valid(q) && !P->vias[1].count(q));
+  P->vias[1].insert(q);
+  bool named = false;
+  for (auto& e : checkRoutes(x->placed, r))
+    named |= e.rfind("spacing: Via2 P ", 0) == 0 && e.find(" and Via2 P ") != std::string::npos;
+  EXPECT_TRUE(named);
 }
 
 TEST(RouterSized, LoopCheckerSeesALoop) {

@@ -101,9 +101,9 @@ klayout-pex goes through checks/kitrun.py:
 | number | value | why |
 |---|---|---|
 | routing grid | 500 nm on Metal1-3 | a 200 nm wire and a 290 nm via pad (50 nm enclosure all round) beside another keep Mn.b 210 nm; with a device origin's y on it, the npn13G2 C and B bars sit a 250 nm stub from a grid row, and they and the E plate are wide enough for any x |
-| slice height | 21.0 um, rail centre to rail centre | two npn13G2 rows (7.11 um boxes) plus the load resistors and the VB rail between the rails |
+| slice height | 21.0 um, rail centre to rail centre | two npn13G2 rows (7.11 um boxes) plus the load resistors and the VB rail between the rails; kept with the 4.5 um rails, which reach 2.25 um into the cell: the placements (cells/*/*.place) put the tail row at y = 5.0 um, the pair row at 13.0 um (each 0.5 um higher than with 2.5 um rails) and the loads at 18.0 um (0.5 um lower), so the npn13G2 pSD boxes (1.67-8.78 and 9.67-16.78 um) and the loads' (17.39-19.51 um) stay 0.89 and 0.61 um apart (pSD.b 0.31 um), the loads' GND heads (19.03-19.33 um) lie wholly on the GND rail, and below the tail row's base bars (3.74 um) the grid rows y = 3.0 and 3.5 um stay free of the VEE rail's M1.e spacing (to 2.47 um) for the bases' stubs and vias |
 | column pitch | 7.5 um | one npn13G2 Nx=1 (6.70 um box) a column; the 0.8 um between boxes keeps pSD.b (0.31 um) inside a cell and across abutted cells, which a 7.0 um pitch (0.3 um) broke in DRC |
-| VEE and GND rails | Metal1, 2.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail; 2.5 mA at the process specification's 1 mA/um for Metal1 (2.15): the flip-flop draws 2.02 mA from each rail at its worst proof point (build/cml_dff/currents), more than a 1.5 um rail's 1.5 mA |
+| VEE and GND rails | Metal1, 4.5 um, centred on the bottom (VEE) and top (GND) cell edges | abutted and row-flipped cells share a rail, and a rail two rows share carries the cells of both between two straps: between two neighbouring cell edges the flip-flop arrays' GND carries two flip-flops, 2 x 2.017 = 4.03 mA (build/cml_dff/currents), 4.44 mA with em_margin_pct, which at the process specification's 1 mA/um for Metal1 (2.15) takes 4.44 um: 4.5 um, the next whole 0.5 um step (the routing grid). The 2.5 um rails before carried one flip-flop a rail (2.02 mA) but not the two a shared rail carries (the array gate: 4.03 mA against 2.5 mA, ratio 1.61) |
 | VB rail | its own Metal3 track at y = 2.0 um, 0.5 um wide, full cell width | the bias never shares a supply rail; abutting cells chain it |
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
 | LEF site | AGILSite, 0.5 x 21.0 um | the routing grid by the slice height |
@@ -117,36 +117,48 @@ from the hand schematic; the port lines):
 
 | rail | limit (2.15) | cml_latch | cml_dff |
 |---|---|---|---|
-| GND, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.017 mA |
-| VEE, Metal1 2.5 um | 2.5 mA | 1.010 mA | 2.019 mA |
+| GND, Metal1 4.5 um | 4.5 mA | 1.010 mA | 2.017 mA |
+| VEE, Metal1 4.5 um | 4.5 mA | 1.010 mA | 2.019 mA |
 | VB, Metal3 0.5 um | 1.0 mA | 4.1 uA | 8.1 uA |
 
 Inside a cell the electromigration gate judges each rail fed from either
 cell edge (the whole cell's current at the far edge). In a row the rail
 carries every cell's current towards the nearest strap, so the cells
 between two straps to an upper metal may draw at most what one rail
-carries, 2.5 mA on GND and on VEE (even if one strap fed them all): a strap
-beside every flip-flop, or after every two latches (2.02 mA). VB carries
+carries, 4.5 mA on GND and on VEE (even if one strap fed them all): a strap
+after every two flip-flops, every four latches, or every flip-flop and two
+latches (4.04 mA each, 4.44 mA with the template's 110 % margin). VB carries
 base currents only: 1.0 mA is about 240 latches or 120 flip-flops between
 straps. The straps themselves (TopMetal1, 15 mA/um) belong to the block
 (6.2), which is not built yet.
 
 Where two rows share a rail, as the GND rail of a row and of its flipped
-neighbour in the abutment arrays, the cells between two straps are those of
-both rows. The electromigration gate judges the rails of every abutment
-array the sign-off builds with straps at the cell edges where this rule
-puts them (checks/em.py rule 6, rows "EM array A|B"). In the sign-off of
-`make test` at fd97010 (the cells' layout as at 599e950) it found: the
-latch's 2 x 2 array passes, GND 2.02 mA between straps after every column
-(the two latches above and below it), VEE 2.02 mA along each row, worst
-ratio 0.808; in the flip-flop's array two flip-flops, one in each row, hang
-on the GND rail between any two neighbouring cell edges, 4.03 mA against
-2.5 mA (ratio 1.61), and in the pair cml_latch|cml_dff the GND segments
-carry 3.03 and 4.03 mA (the cell edges of the two rows do not line up). No
-strap at a cell edge brings those within one rail's 2.5 mA, so the rows
-"EM array cml_dff|cml_dff" and "EM array cml_latch|cml_dff" fail: a strap
-beside every flip-flop is not enough where two rows of flip-flops share
-GND.
+neighbour in the abutment arrays (and in a block the VEE rail of two rows
+too), the cells between two straps are those of both rows: a latch counts
+1.01 mA and a flip-flop 2.02 mA, whichever row it sits in, and the cells of
+both rows between two straps may draw at most 4.5 mA: two flip-flops (one
+above, one below the rail), four latches, or a flip-flop and two latches
+(4.04 mA, 4.44 mA with the margin); a segment between two neighbouring cell
+edges holds at most one cell of each row, two flip-flops at most, so a
+strap at every cell edge is always enough. The electromigration gate judges
+the rails of every abutment array the sign-off builds with straps at the
+cell edges where this rule puts them (checks/em.py rule 6, rows "EM array
+A|B").
+
+With the 2.5 um rails of the first template (the sign-off of `make test`
+at fd97010, the cells' layout as at 599e950) the latch's array passed
+(worst ratio 0.808, VEE along a row) and the flip-flop's array and the pair
+cml_latch|cml_dff failed: two flip-flops, one in each row, hang on the GND
+rail between any two neighbouring cell edges, 4.03 mA against 2.5 mA (ratio
+1.61), which no strap at a cell edge helps. With the 4.5 um rails (the
+sign-off of `make test` at RUNCOMMIT) every array passes with the margin
+left (worst ratio at most 1/1.1 = 0.909):
+
+| array | straps on GND (um) | worst segment | ratio |
+|---|---|---|---|
+| cml_latch\|cml_latch | 0, 60 | GND 0-60 um, four latches, 4.039 mA | 0.898 |
+| cml_dff\|cml_dff | 0, 60, 120 | VEE 0-120 um of one row, two flip-flops, 4.038 mA (GND: 4.034 mA between straps at every column) | 0.897 |
+| cml_latch\|cml_dff | 0, 30, 60, 90 | GND 30-60 um, a flip-flop of each row, 4.034 mA | 0.897 |
 
 ## The latch (C2)
 `cells/cml_latch/`: a clocked input pair Q1/Q2 and a cross-coupled hold pair
@@ -180,9 +192,12 @@ each latch symmetric about the axis (master outside in columns 0, 1, 6, 7;
 slave inside in 2 to 5; the two tails either side of the axis), so that
 D, CLK, the master-to-slave pair QM and Q are all mirrored. The width is
 what two latch slices would take (2 x 30.0 um). The master-to-slave pair
-is the longest: 66.79 um a leg on the router's grid and 68.13 um on the
+is the longest: 65.07 um a leg on the router's grid and 66.39 um on the
 drawn GDS (its two-track wires' centrelines lie off the grid lines),
-mismatch 0 in both, in the run of reports/cml_dff.md.
+mismatch 0 in both, in the sign-off of `make test` at RUNCOMMIT. Its CLK
+pins sit at x = 12.5 and 47.5 um on the 3.0 um track: at 13.0 and 47.0 um
+(where they were with the 2.5 um rails) the router cannot free CLK_N's
+mirror image and the legs differ by 10 um.
 
 Its benches (the same bench as the latch's, with X2 a second flip-flop on
 the same clock) and what each samples are stated in reports/cml_dff.md:
@@ -231,7 +246,7 @@ a port, and every figure with and without wire resistance.
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
-11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the net's top-cell metal and via cuts do not cover, with its cuts' share of the terminal's current, across the edges it meets them along or its narrower section): a load's GND head, whose Cont bar lies 150 of its 160 nm below the rail's edge, carries 0.946 mA across its 0.96 um of Metal1 in the latch, ratio 0.985 (in the flip-flop 0.945 mA, 0.984), the worst item of each cell. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
+11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the net's top-cell metal and via cuts do not cover, with its cuts' share of the terminal's current, across the edges it meets them along or its narrower section): the tail resistor's VEE head, whose Cont bar lies 50 of its 160 nm above the VEE rail's edge, carries 0.316 mA across its 0.96 um of Metal1, ratio 0.329 (the loads' GND heads lie wholly on the 4.5 um GND rail and have no such metal). The worst item of each cell is the tail emitter net's 3-cut Via1 array, 1.01 mA against 1.2 mA: ratio 0.842 in the latch (ES), 0.841 in the flip-flop (ESM), in the sign-off of `make test` at RUNCOMMIT. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 

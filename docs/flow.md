@@ -172,8 +172,18 @@ The router sizes for the template's em_margin_pct (110 %) of each current.
    more to use, so that early nets leave the later ones their way in.
 6. A load resistor's GND head and the tail resistor's and tap's VEE metal
    lie on their rails (the placement's rows put them there): they need no
-   wire. The head's own Metal1 between its Cont bar and the rail's edge is
-   the kit PCell's; the electromigration gate judges it (README, gate 11).
+   wire. The loads' GND heads lie wholly on the 4.5 um GND rail; the tail
+   resistor's VEE head reaches 120 nm past the VEE rail's edge, and that
+   Metal1 between its Cont bar and the rail is the kit PCell's, which the
+   electromigration gate judges (README, gate 11).
+7. A pair's N leg is P's mirror image with colliding runs moved (below);
+   a moved node keeps its own size class where it lands (thin where it was
+   thin, at the class size where it was, also on a thin branch's node it
+   lands on), the moved leg's own via arrays keep V1.b / Vn.b from each
+   other, and the two legs are sized alike only where both are routed alike
+   (both thin or both at the class size). The router's own final check
+   names one net's routed cuts closer than V1.b / Vn.b, as it names shapes
+   of two nets too close.
 
 ## Grid and rules the router keeps (SG13G2 layout rules)
 Grid 500 nm on Metal1, Metal2, Metal3; wires 200 nm (sized nets: above); via pads 290 x 290
@@ -222,12 +232,12 @@ budget for a search, the router takes its stated way out.
 - A* (Boost astar_search): at most the routing graph's vertices examined (its
   heuristic is consistent, so each vertex at most once).
 - A connection's path with a via clash or a notch: at most 64 vias and
-  nodes closed, each a new search (the cells close at most 8); past them the
+  nodes closed, each a new search (the cells close at most 1); past them the
   connection fails as an unroutable one ("still a via clash or a notch").
 - A cell's routing passes: at most 12 (the flip-flop takes 8); the best
   complete result is kept, and with none the run stops ("routing failed").
 - A pair's mirror image freed by moving runs: at most 16 rounds (the cells
-  take 2); past them the N leg is routed on its own, with a note.
+  take 3); past them the N leg is routed on its own, with a note.
 - Dead-end pruning: one pass more than the route's unit edges and vias; the
   targets a net reaches through device metal: as many passes as targets; a
   straight run: at most a grid row or column; the walk of a net's tree in
