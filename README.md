@@ -151,7 +151,7 @@ at fd97010, the cells' layout as at 599e950) the latch's array passed
 cml_latch|cml_dff failed: two flip-flops, one in each row, hang on the GND
 rail between any two neighbouring cell edges, 4.03 mA against 2.5 mA (ratio
 1.61), which no strap at a cell edge helps. With the 4.5 um rails (the
-sign-off of `make test` at RUNCOMMIT) every array passes with the margin
+sign-off of `make test` at 7d46d00) every array passes with the margin
 left (worst ratio at most 1/1.1 = 0.909):
 
 | array | straps on GND (um) | worst segment | ratio |
@@ -194,10 +194,11 @@ D, CLK, the master-to-slave pair QM and Q are all mirrored. The width is
 what two latch slices would take (2 x 30.0 um). The master-to-slave pair
 is the longest: 65.07 um a leg on the router's grid and 66.39 um on the
 drawn GDS (its two-track wires' centrelines lie off the grid lines),
-mismatch 0 in both, in the sign-off of `make test` at RUNCOMMIT. Its CLK
+mismatch 0 in both, in the sign-off of `make test` at 7d46d00. Its CLK
 pins sit at x = 12.5 and 47.5 um on the 3.0 um track: at 13.0 and 47.0 um
 (where they were with the 2.5 um rails) the router cannot free CLK_N's
-mirror image and the legs differ by 10 um.
+mirror image: CLK's legs differ by 10 um and Q's by 0.5 um, past the
+tolerance (agil at 7d46d00).
 
 Its benches (the same bench as the latch's, with X2 a second flip-flop on
 the same clock) and what each samples are stated in reports/cml_dff.md:
@@ -246,7 +247,7 @@ a port, and every figure with and without wire resistance.
 8. Match (checks/match.py): each differential pair's leg lengths taken by KLayout from the drawn GDS (the wire centrelines from the pin to every device terminal; a pair without pins, the flip-flop's QM, from the first device terminal the hand schematic puts on the net, found as the pin-label check finds terminals), within the specification's 5.4 tolerance min(500 nm, 1 % of the shorter leg), read from spec.yaml. The router's own check (`agil`'s match.txt, the same tolerance in C++, held to spec.yaml by tests/test_match_tolerance.py) stays as a second witness. The drawn lengths of pairs with two-track wires are longer than the router's grid lengths (docs/flow.md); both are in the reports.
 9. LEF: lef/<cell>.lef equals the regenerated one, and every LEF pin rectangle lies wholly on a same-net pin shape of the GDS.
 10. Kit-cell XOR of Activ, GatPoly and Metal1 against every cell of sg13g2_stdcell: no cell equal.
-11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the net's top-cell metal and via cuts do not cover, with its cuts' share of the terminal's current, across the edges it meets them along or its narrower section): the tail resistor's VEE head, whose Cont bar lies 50 of its 160 nm above the VEE rail's edge, carries 0.316 mA across its 0.96 um of Metal1, ratio 0.329 (the loads' GND heads lie wholly on the 4.5 um GND rail and have no such metal). The worst item of each cell is the tail emitter net's 3-cut Via1 array, 1.01 mA against 1.2 mA: ratio 0.842 in the latch (ES), 0.841 in the flip-flop (ESM), in the sign-off of `make test` at RUNCOMMIT. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
+11. Electromigration (checks/em.py, its docstring has every rule), specification 5.7 on the drawn GDS: each net's wiring from KLayout's connectivity, the currents of build/C/currents/currents.txt in every state, each line's, via array's, device contact's and rppd head's current against the process specification's 2.15 and 2.8 limits from spec.yaml (a line up to the narrow range's upper width against its absolute current, wider ones per um of width; cuts per cut, a contact bar counted as the minimum cuts that fit in it; an rppd head per um of resistor width); rails fed from either cell edge; current through a device's own metal from one branch to another judged as a line of that metal. Cuts joined by one pad or wire on both their metals are one via array, whatever their arrangement (diagonal cuts in a pad, two arrays on one wire). The PCell's own metal between a terminal's cuts and the route or rail is judged too ("terminal metal": the part the net's top-cell metal and via cuts do not cover, with its cuts' share of the terminal's current, across the edges it meets them along or its narrower section): the tail resistor's VEE head, whose Cont bar lies 50 of its 160 nm above the VEE rail's edge, carries 0.316 mA across its 0.96 um of Metal1, ratio 0.329 (the loads' GND heads lie wholly on the 4.5 um GND rail and have no such metal). The worst item of each cell is the tail emitter net's 3-cut Via1 array, 1.01 mA against 1.2 mA: ratio 0.842 in the latch (ES), 0.841 in the flip-flop (ESM), in the sign-off of `make test` at 7d46d00. A ratio of current to limit of exactly 1 passes. A net whose wiring has a loop (no resistive network yet, issue 8), a terminal it does not reach, currents that do not sum to zero on a net, a missing or garbled currents file, one without every proof point of 2.3 times every logic state of the cell (benches/currents.py): the gate fails naming it. The report prints the worst ratio and where. The same gate judges the rails of each abutment array of gate 1 (rows "EM array A|B", em.json in the array's run folder, its worst ratio printed and in the report): each cell on a rail draws its largest port current, the straps stand at the cell edges where the row rule of "Rails and the current they carry" puts them, and each segment between two straps carries every cell on it.
 
 The roll-up fails when any gate of the cell's fixed list (checks/signoff.required(cell): the gates above, the flip-flop's C++ model rows, and the rows of each of its arrays) is missing from the results, has no verdict, raised or could not run; an exception in any step, a missing specification or a report that cannot be written ends as a failing gate with its message, and the report names the gates that could not run.
 
