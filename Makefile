@@ -121,9 +121,12 @@ $(BUILD)/$(1)/resim/resim.json: $(BUILD)/liberty/regen.ok $(wildcard benches/*.p
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # A cell's sign-off builds the pair array with every cell before it in CELLS
-# (checks/cells.py), from that cell's GDS and layout.txt.
-$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt
-$(BUILD)/gilbert_gain/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt $(BUILD)/cml_dff/cml_dff.gds $(BUILD)/cml_dff/layout.txt
+# (checks/cells.py), from that cell's GDS, layout.txt and currents.txt.
+$(BUILD)/cml_dff/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt \
+  $(BUILD)/cml_latch/currents/currents.txt
+$(BUILD)/gilbert_gain/signoff.ok: $(BUILD)/cml_latch/cml_latch.gds $(BUILD)/cml_latch/layout.txt \
+  $(BUILD)/cml_latch/currents/currents.txt $(BUILD)/cml_dff/cml_dff.gds $(BUILD)/cml_dff/layout.txt \
+  $(BUILD)/cml_dff/currents/currents.txt
 
 # ---- the block of specification 6.2 (checks/block.py, blocks/), after every
 # cell's sign-off: OpenROAD places, powers and routes blocks/$(BLOCK).v
