@@ -1,7 +1,7 @@
 /*
  agil_slow: the AGIL CML cells at the slow corner of specification 2.2
  (hbt_wcs, res_wcs, cap_wcs, 125 C, VEE -2.5 V).
- Written by liberty/write.py in make (commit 143535a219cf) from benches/char.py on each cell's
+ Written by liberty/write.py in make (commit 8d5a4e0e02e5 with uncommitted changes) from benches/char.py on each cell's
  extracted netlist (klayout-pex 2.5D with the wire resistance of checks/rnet.py).
  Differential convention: every pin pair X_P/X_N is one logic signal, high when
  X_P is above X_N. Timing arcs, setup and hold are written on the P pins (Q_P, D_P,
@@ -66,7 +66,7 @@ library (agil_slow) {
   }
   cell (cml_latch) {
     area : 630.00;
-    cell_leakage_power : 2395.01;
+    cell_leakage_power : 2396.19;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (agil_slow) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 9.3099;
+      capacitance : 9.3015;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -90,12 +90,12 @@ library (agil_slow) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "8.7891" \
+            "8.9844" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "8.7891" \
+            "8.9844" \
           );
         }
       }
@@ -104,39 +104,39 @@ library (agil_slow) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-2.7344" \
+            "-3.5156" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-2.1484" \
+            "-2.9297" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 9.5267;
+      capacitance : 9.4721;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 8.5085;
+      capacitance : 8.5210;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 8.8166;
+      capacitance : 8.7751;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 11.6040;
+      capacitance : 11.7230;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -152,38 +152,38 @@ library (agil_slow) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "5.8494, 6.5823, 7.8209, 10.2752, 17.3837", \
-            "5.7210, 6.3395, 7.4655, 9.8996, 17.0524", \
-            "6.4194, 7.0171, 8.0069, 9.9770, 16.9500", \
-            "6.8720, 7.5050, 8.5383, 10.5758, 16.9529", \
-            "7.1793, 7.8482, 8.9312, 11.0300, 17.2294" \
+            "5.7953, 6.5278, 7.7634, 10.2066, 17.3017", \
+            "5.6966, 6.3172, 7.4498, 9.8793, 17.0044", \
+            "6.3370, 6.9377, 7.9354, 9.9254, 16.8949", \
+            "6.7337, 7.3662, 8.4023, 10.4527, 16.8709", \
+            "6.9913, 7.6599, 8.7435, 10.8486, 17.1001" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.9843, 6.7042, 7.9222, 10.3553, 17.4505", \
-            "5.9449, 6.5687, 7.6901, 10.0892, 17.2032", \
-            "6.8446, 7.4429, 8.4304, 10.4127, 17.3461", \
-            "7.5171, 8.1489, 9.1816, 11.2175, 17.5953", \
-            "8.0430, 8.7110, 9.7934, 11.8901, 18.0271" \
+            "6.0041, 6.7264, 7.9450, 10.3718, 17.4558", \
+            "6.0045, 6.6412, 7.7774, 10.1843, 17.2789", \
+            "6.9214, 7.5204, 8.5109, 10.5239, 17.4781", \
+            "7.6149, 8.2477, 9.2828, 11.3279, 17.7656", \
+            "8.1666, 8.8354, 9.9189, 12.0218, 18.1957" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "10.5637, 11.9962, 14.3880, 19.1711, 33.1789", \
-            "10.1774, 11.6027, 13.9715, 18.7394, 32.9929", \
-            "10.4007, 11.8109, 14.1311, 18.7272, 32.5532", \
-            "11.5702, 12.5103, 14.6003, 19.1021, 32.5083", \
-            "13.3678, 14.2035, 15.6756, 19.6951, 32.7016" \
+            "10.4411, 11.8817, 14.2857, 19.0862, 33.1081", \
+            "10.1351, 11.5579, 13.9260, 18.6966, 32.9474", \
+            "10.4188, 11.8168, 14.1213, 18.7124, 32.5435", \
+            "11.5849, 12.5385, 14.6279, 19.1049, 32.5137", \
+            "13.3343, 14.1948, 15.7119, 19.7259, 32.7170" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.4335, 11.8611, 14.2403, 19.0060, 33.0059", \
-            "10.1200, 11.5343, 13.8855, 18.6289, 32.8402", \
-            "10.5222, 11.8870, 14.1590, 18.7079, 32.4705", \
-            "11.6291, 12.6477, 14.7440, 19.1561, 32.4745", \
-            "13.4373, 14.2717, 15.7490, 19.8311, 32.7147" \
+            "10.4621, 11.8961, 14.2854, 19.0637, 33.0652", \
+            "10.1977, 11.6100, 13.9650, 18.7187, 32.9292", \
+            "10.6121, 11.9739, 14.2384, 18.7921, 32.5720", \
+            "11.6336, 12.7065, 14.8332, 19.2357, 32.5713", \
+            "13.3981, 14.2551, 15.7856, 19.9196, 32.8041" \
           );
         }
       }
@@ -193,38 +193,38 @@ library (agil_slow) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "9.9688, 10.6468, 11.7951, 14.1411, 21.2236", \
-            "9.5852, 10.2280, 11.3327, 13.6349, 20.6892", \
-            "9.7577, 10.3300, 11.2971, 13.3700, 20.2696", \
-            "10.0048, 10.6306, 11.6539, 13.6634, 20.0668", \
-            "10.0409, 10.7195, 11.8201, 13.9502, 20.1143" \
+            "9.5488, 10.2263, 11.3773, 13.7285, 20.8209", \
+            "9.1818, 9.8170, 10.9194, 13.2260, 20.2941", \
+            "9.3895, 9.9603, 10.9221, 12.9808, 19.8872", \
+            "9.6202, 10.2517, 11.2826, 13.3057, 19.7024", \
+            "9.6537, 10.3404, 11.4513, 13.5978, 19.7799" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "9.9312, 10.6034, 11.7436, 14.0756, 21.1490", \
-            "9.5577, 10.1958, 11.2889, 13.5725, 20.6148", \
-            "9.7239, 10.2984, 11.2651, 13.3245, 20.1957", \
-            "9.9571, 10.5837, 11.6064, 13.6134, 19.9981", \
-            "9.9810, 10.6602, 11.7605, 13.8900, 20.0547" \
+            "9.6534, 10.3258, 11.4704, 13.8112, 20.8975", \
+            "9.2919, 9.9268, 11.0205, 13.3128, 20.3709", \
+            "9.4901, 10.0626, 11.0253, 13.0795, 19.9645", \
+            "9.7159, 10.3461, 11.3754, 13.3957, 19.7819", \
+            "9.7420, 10.4274, 11.5370, 13.6805, 19.8613" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "10.8478, 12.2035, 14.4977, 19.1690, 33.2154", \
-            "10.2915, 11.6624, 13.9907, 18.7428, 32.9813", \
-            "9.7259, 11.0337, 13.3102, 18.0280, 32.3454", \
-            "10.1000, 11.1102, 13.1229, 17.7045, 31.8900", \
-            "11.2165, 12.0971, 13.6534, 17.6606, 31.6628" \
+            "10.6468, 12.0211, 14.3419, 19.0569, 33.1774", \
+            "10.0714, 11.4580, 13.8117, 18.6083, 32.9394", \
+            "9.5689, 10.8796, 13.1661, 17.9128, 32.2978", \
+            "10.0742, 11.0613, 13.0472, 17.6298, 31.8712", \
+            "11.2382, 12.1275, 13.6785, 17.6435, 31.6752" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.7547, 12.0981, 14.3779, 19.0313, 33.0673", \
-            "10.2225, 11.5756, 13.8833, 18.6095, 32.8294", \
-            "9.7065, 10.9824, 13.2271, 17.9145, 32.2056", \
-            "10.1335, 11.1114, 13.0691, 17.6001, 31.7606", \
-            "11.2298, 12.1002, 13.6352, 17.5742, 31.5422" \
+            "10.6691, 12.0358, 14.3484, 19.0505, 33.1565", \
+            "10.1083, 11.4864, 13.8283, 18.6091, 32.9163", \
+            "9.6283, 10.9232, 13.1947, 17.9236, 32.2859", \
+            "10.1372, 11.1186, 13.0847, 17.6458, 31.8665", \
+            "11.2827, 12.1701, 13.7169, 17.6664, 31.6750" \
           );
         }
       }
@@ -238,7 +238,7 @@ library (agil_slow) {
   }
   cell (cml_dff) {
     area : 1260.00;
-    cell_leakage_power : 4761.87;
+    cell_leakage_power : 4767.14;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -253,7 +253,7 @@ library (agil_slow) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 9.2602;
+      capacitance : 9.2265;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -262,12 +262,12 @@ library (agil_slow) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "16.0156" \
+            "17.7734" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "13.2812" \
+            "14.8438" \
           );
         }
       }
@@ -276,39 +276,39 @@ library (agil_slow) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "3.1250" \
+            "2.7344" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "4.1016" \
+            "3.3203" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 9.3552;
+      capacitance : 9.3758;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 26.6361;
+      capacitance : 24.4936;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 27.3676;
+      capacitance : 23.4861;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 25.1549;
+      capacitance : 25.0889;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -324,38 +324,38 @@ library (agil_slow) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "11.6800, 12.3486, 13.4517, 15.6396, 22.2668", \
-            "11.3736, 12.0285, 13.1085, 15.2463, 21.7309", \
-            "11.4513, 12.0592, 13.0693, 15.1027, 21.3433", \
-            "11.7572, 12.3650, 13.3468, 15.2509, 21.1860", \
-            "11.8623, 12.5005, 13.5313, 15.5132, 21.2235" \
+            "11.1578, 11.8350, 12.9614, 15.1971, 21.9178", \
+            "10.9278, 11.5929, 12.6964, 14.8897, 21.4943", \
+            "11.0659, 11.6855, 12.7191, 14.8109, 21.2060", \
+            "11.3203, 11.9546, 12.9811, 14.9586, 21.0572", \
+            "11.3521, 12.0204, 13.0984, 15.1631, 21.0567" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "11.3692, 12.0424, 13.1544, 15.3590, 22.0409", \
-            "11.0410, 11.6966, 12.7781, 14.9270, 21.4689", \
-            "11.1222, 11.7224, 12.7204, 14.7412, 21.0230", \
-            "11.4319, 12.0428, 13.0270, 14.9272, 20.8637", \
-            "11.5319, 12.1792, 13.2206, 15.2142, 20.9371" \
+            "10.9500, 11.6275, 12.7484, 14.9861, 21.7154", \
+            "10.7066, 11.3678, 12.4659, 14.6538, 21.2692", \
+            "10.8531, 11.4654, 12.4863, 14.5542, 20.9455", \
+            "11.1079, 11.7438, 12.7691, 14.7392, 20.8061", \
+            "11.1384, 11.8124, 12.8952, 14.9626, 20.8435" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.5849, 12.7134, 14.7098, 19.0684, 33.1213", \
-            "11.2352, 12.3200, 14.2588, 18.5705, 32.7395", \
-            "10.9726, 11.9195, 13.6633, 17.7260, 31.9708", \
-            "11.2194, 12.0403, 13.5954, 17.3258, 31.2663", \
-            "12.0018, 12.6876, 14.0074, 17.3740, 30.8021" \
+            "11.3326, 12.4958, 14.5256, 18.8865, 32.8895", \
+            "11.0519, 12.1777, 14.1607, 18.4900, 32.5859", \
+            "10.8864, 11.8920, 13.7093, 17.8291, 31.9547", \
+            "11.1669, 12.0478, 13.6950, 17.5405, 31.3976", \
+            "11.9802, 12.7292, 14.1297, 17.6261, 31.0582" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.5048, 12.6534, 14.6805, 19.0797, 33.1357", \
-            "11.0651, 12.1749, 14.1533, 18.5278, 32.7391", \
-            "10.7231, 11.6930, 13.4745, 17.6053, 31.9225", \
-            "11.0607, 11.8762, 13.4377, 17.2041, 31.2121", \
-            "11.9815, 12.6645, 13.9664, 17.3043, 30.7668" \
+            "11.2663, 12.4333, 14.4700, 18.8476, 32.8772", \
+            "10.9236, 12.0558, 14.0536, 18.4086, 32.5573", \
+            "10.7271, 11.7378, 13.5625, 17.7059, 31.8919", \
+            "11.1051, 11.9688, 13.5984, 17.4412, 31.3399", \
+            "12.0265, 12.7695, 14.1432, 17.5895, 31.0218" \
           );
         }
       }

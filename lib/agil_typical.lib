@@ -1,7 +1,7 @@
 /*
  agil_typical: the AGIL CML cells at the typical corner of specification 2.2
  (hbt_typ, res_typ, cap_typ, 27 C, VEE -3.3 V).
- Written by liberty/write.py in make (commit 143535a219cf) from benches/char.py on each cell's
+ Written by liberty/write.py in make (commit 8d5a4e0e02e5 with uncommitted changes) from benches/char.py on each cell's
  extracted netlist (klayout-pex 2.5D with the wire resistance of checks/rnet.py).
  Differential convention: every pin pair X_P/X_N is one logic signal, high when
  X_P is above X_N. Timing arcs, setup and hold are written on the P pins (Q_P, D_P,
@@ -66,7 +66,7 @@ library (agil_typical) {
   }
   cell (cml_latch) {
     area : 630.00;
-    cell_leakage_power : 3202.73;
+    cell_leakage_power : 3204.45;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -81,7 +81,7 @@ library (agil_typical) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 7.7688;
+      capacitance : 7.7609;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -90,12 +90,12 @@ library (agil_typical) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "8.7891" \
+            "8.9844" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "8.5938" \
+            "8.7891" \
           );
         }
       }
@@ -104,39 +104,39 @@ library (agil_typical) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-2.3438" \
+            "-3.1250" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-1.7578" \
+            "-2.5391" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 7.9916;
+      capacitance : 7.9375;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 7.1629;
+      capacitance : 7.1705;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 7.7052;
+      capacitance : 7.6643;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 9.3710;
+      capacitance : 9.4935;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -152,38 +152,38 @@ library (agil_typical) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "4.5251, 5.2304, 6.4167, 8.7142, 15.3698", \
-            "4.5374, 5.0488, 6.0287, 8.3131, 15.0245", \
-            "5.1382, 5.6922, 6.6160, 8.4885, 14.9134", \
-            "5.5040, 6.0838, 7.0366, 8.9379, 14.8539", \
-            "5.7423, 6.3536, 7.3449, 9.2821, 15.1471" \
+            "4.4968, 5.2017, 6.3802, 8.6607, 15.3031", \
+            "4.5250, 5.0430, 6.0384, 8.3206, 15.0001", \
+            "5.0526, 5.6100, 6.5422, 8.4431, 14.8738", \
+            "5.3597, 5.9406, 6.8964, 8.8132, 14.7852", \
+            "5.5478, 6.1590, 7.1516, 9.0971, 15.0128" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.6587, 5.3391, 6.4976, 8.7802, 15.4277", \
-            "4.7632, 5.2870, 6.2782, 8.5272, 15.2049", \
-            "5.6162, 6.1688, 7.0901, 8.9463, 15.3805", \
-            "6.2253, 6.8043, 7.7555, 9.6527, 15.5975", \
-            "6.7049, 7.3161, 8.3069, 10.2420, 16.0763" \
+            "4.6875, 5.3739, 6.5310, 8.8028, 15.4400", \
+            "4.8268, 5.3676, 6.3887, 8.6503, 15.3049", \
+            "5.6983, 6.2532, 7.1825, 9.0575, 15.5318", \
+            "6.3260, 6.9067, 7.8619, 9.7740, 15.7857", \
+            "6.8316, 7.4437, 8.4374, 10.3824, 16.2578" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "8.7233, 10.0926, 12.3752, 16.9192, 30.1522", \
-            "8.3601, 9.7180, 11.9605, 16.4588, 29.9361", \
-            "8.3419, 9.6660, 11.9471, 16.3421, 29.5164", \
-            "9.6485, 10.5255, 12.1294, 16.4857, 29.4000", \
-            "10.9993, 11.8219, 13.3072, 16.7485, 29.4572" \
+            "8.6248, 9.9993, 12.2896, 16.8455, 30.0693", \
+            "8.3537, 9.7035, 11.9412, 16.4350, 29.8900", \
+            "8.3926, 9.7161, 11.9671, 16.3463, 29.5120", \
+            "9.6426, 10.5515, 12.1906, 16.5171, 29.4142", \
+            "10.9539, 11.8018, 13.3276, 16.8180, 29.4852" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.6077, 9.9700, 12.2398, 16.7636, 29.9964", \
-            "8.3402, 9.6833, 11.9052, 16.3725, 29.8111", \
-            "8.4942, 9.8022, 12.0132, 16.3502, 29.4558", \
-            "9.7081, 10.5736, 12.2946, 16.5782, 29.3883", \
-            "11.0550, 11.8776, 13.3642, 16.9437, 29.4927" \
+            "8.6456, 10.0136, 12.2907, 16.8205, 30.0404", \
+            "8.4327, 9.7689, 11.9907, 16.4646, 29.8974", \
+            "8.5881, 9.9128, 12.1047, 16.4387, 29.5541", \
+            "9.6986, 10.5797, 12.3961, 16.6713, 29.4860", \
+            "11.0124, 11.8572, 13.3789, 17.0557, 29.5880" \
           );
         }
       }
@@ -193,38 +193,38 @@ library (agil_typical) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "7.5955, 8.2320, 9.3150, 11.5172, 18.1588", \
-            "7.1958, 7.7644, 8.7790, 10.9444, 17.5802", \
-            "7.5589, 8.0926, 8.9799, 10.8004, 17.2202", \
-            "7.7630, 8.3413, 9.2938, 11.1844, 17.0567", \
-            "7.7884, 8.4130, 9.4293, 11.4111, 17.2477" \
+            "7.2495, 7.8872, 8.9736, 11.1804, 17.8311", \
+            "6.8755, 7.4349, 8.4425, 10.6107, 17.2597", \
+            "7.2512, 7.7869, 8.6802, 10.4977, 16.9122", \
+            "7.4472, 8.0306, 8.9899, 10.8905, 16.7647", \
+            "7.4742, 8.1066, 9.1323, 11.1259, 16.9814" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.5759, 8.2049, 9.2760, 11.4682, 18.1038", \
-            "7.1946, 7.7567, 8.7548, 10.8962, 17.5242", \
-            "7.5436, 8.0760, 8.9590, 10.7738, 17.1647", \
-            "7.7376, 8.3146, 9.2644, 11.1502, 17.0083", \
-            "7.7532, 8.3768, 9.3912, 11.3701, 17.2026" \
+            "7.3520, 7.9821, 9.0591, 11.2585, 17.9045", \
+            "6.9874, 7.5429, 8.5396, 10.6908, 17.3330", \
+            "7.3527, 7.8871, 8.7759, 10.5890, 16.9853", \
+            "7.5437, 8.1242, 9.0806, 10.9770, 16.8415", \
+            "7.5653, 8.1946, 9.2171, 11.2064, 17.0565" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "9.0088, 10.3082, 12.4997, 16.9286, 30.1927", \
-            "8.2969, 9.6197, 11.8569, 16.3981, 29.9622", \
-            "7.7211, 8.9618, 11.1768, 15.7142, 29.3037", \
-            "8.4324, 9.3024, 10.9739, 15.3336, 28.8940", \
-            "9.2828, 10.1810, 11.7367, 15.2068, 28.6275" \
+            "8.8206, 10.1374, 12.3546, 16.8250, 30.1437", \
+            "8.1011, 9.4351, 11.6907, 16.2683, 29.9103", \
+            "7.6149, 8.8360, 11.0551, 15.6142, 29.2571", \
+            "8.4256, 9.3007, 10.9365, 15.2718, 28.8714", \
+            "9.2925, 10.1991, 11.7626, 15.2069, 28.6320" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.9109, 10.2000, 12.3781, 16.7923, 30.0530", \
-            "8.2301, 9.5372, 11.7519, 16.2697, 29.8135", \
-            "7.7103, 8.9021, 11.0839, 15.5954, 29.1679", \
-            "8.4358, 9.2903, 10.9243, 15.2199, 28.7667", \
-            "9.2642, 10.1517, 11.6923, 15.1225, 28.5062" \
+            "8.8377, 10.1479, 12.3562, 16.8129, 30.1266", \
+            "8.1318, 9.4574, 11.7058, 16.2658, 29.8863", \
+            "7.6742, 8.8731, 11.0722, 15.6171, 29.2445", \
+            "8.4663, 9.3333, 10.9660, 15.2780, 28.8650", \
+            "9.3211, 10.2237, 11.7819, 15.2210, 28.6289" \
           );
         }
       }
@@ -238,7 +238,7 @@ library (agil_typical) {
   }
   cell (cml_dff) {
     area : 1260.00;
-    cell_leakage_power : 6382.62;
+    cell_leakage_power : 6390.73;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -253,7 +253,7 @@ library (agil_typical) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 7.7484;
+      capacitance : 7.7158;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -262,12 +262,12 @@ library (agil_typical) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "11.3281" \
+            "12.6953" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "10.1562" \
+            "11.5234" \
           );
         }
       }
@@ -276,39 +276,39 @@ library (agil_typical) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "2.3438" \
+            "2.1484" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "2.9297" \
+            "2.3438" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 7.8262;
+      capacitance : 7.8504;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 23.9239;
+      capacitance : 21.8352;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 24.5487;
+      capacitance : 20.7221;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 20.5716;
+      capacitance : 20.6110;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -324,38 +324,38 @@ library (agil_typical) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "9.0013, 9.6075, 10.6103, 12.6186, 18.8861", \
-            "8.6376, 9.2192, 10.1855, 12.1190, 18.2088", \
-            "8.9115, 9.4251, 10.2711, 12.0134, 17.7815", \
-            "9.2072, 9.7481, 10.6290, 12.3512, 17.6923", \
-            "9.3138, 9.8813, 10.8055, 12.6082, 17.9310" \
+            "8.5288, 9.1451, 10.1691, 12.2233, 18.5619", \
+            "8.2667, 8.8581, 9.8500, 11.8461, 18.0577", \
+            "8.5792, 9.1148, 9.9928, 11.7966, 17.7475", \
+            "8.8002, 9.3663, 10.2911, 12.0970, 17.6480", \
+            "8.8303, 9.4289, 10.4009, 12.2870, 17.8198" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "8.7822, 9.3977, 10.4125, 12.4433, 18.7644", \
-            "8.4096, 8.9900, 9.9589, 11.9077, 18.0607", \
-            "8.7006, 9.2159, 10.0611, 11.7931, 17.5950", \
-            "8.9894, 9.5370, 10.4259, 12.1549, 17.4985", \
-            "9.0852, 9.6631, 10.6005, 12.4180, 17.7540" \
+            "8.4167, 9.0353, 10.0666, 12.1285, 18.4705", \
+            "8.1540, 8.7430, 9.7334, 11.7321, 17.9525", \
+            "8.4733, 9.0113, 9.8908, 11.6847, 17.6259", \
+            "8.6871, 9.2590, 10.1887, 11.9984, 17.5289", \
+            "8.7103, 9.3166, 10.2971, 12.1901, 17.7159" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "9.4226, 10.5270, 12.4955, 16.7728, 30.2035", \
-            "8.8499, 9.8861, 11.7865, 16.0772, 29.7937", \
-            "8.5275, 9.3909, 11.0352, 15.0312, 28.9454", \
-            "8.9456, 9.6131, 10.9816, 14.5627, 28.3086", \
-            "9.7007, 10.4023, 11.6548, 14.6485, 27.8517" \
+            "9.1403, 10.2736, 12.2658, 16.5321, 29.9301", \
+            "8.6757, 9.7575, 11.7020, 15.9887, 29.6228", \
+            "8.4266, 9.3725, 11.1257, 15.1988, 28.9460", \
+            "8.8864, 9.6275, 11.1024, 14.8477, 28.4599", \
+            "9.6387, 10.4170, 11.7806, 14.9426, 28.1288" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.4318, 10.5577, 12.5513, 16.8438, 30.2212", \
-            "8.7739, 9.8365, 11.7764, 16.1083, 29.8012", \
-            "8.4140, 9.2892, 10.9637, 15.0168, 28.9232", \
-            "8.9327, 9.5939, 10.9392, 14.5259, 28.2793", \
-            "9.7354, 10.4322, 11.6737, 14.6190, 27.8163" \
+            "9.1821, 10.3129, 12.2991, 16.5507, 29.9353", \
+            "8.6761, 9.7594, 11.7027, 15.9804, 29.6175", \
+            "8.4326, 9.3669, 11.1138, 15.1769, 28.9286", \
+            "8.9637, 9.6919, 11.1333, 14.8368, 28.4450", \
+            "9.7481, 10.5132, 11.8565, 14.9613, 28.1182" \
           );
         }
       }

@@ -13,15 +13,15 @@ module cml_latch (input D_P, input D_N, input CLK_P, input CLK_N,
   // agil_typical.lib, or agil_slow.lib with `define AGIL_SLOW
   specify
 `ifdef AGIL_SLOW
-    (D_P +=> Q_P) = (8.0069, 8.4304);
-    (D_P -=> Q_N) = (8.4304, 8.0069);
-    (posedge CLK_P => (Q_P +: D_P)) = (11.2971, 11.2651);
-    (posedge CLK_P => (Q_N -: D_P)) = (11.2651, 11.2971);
+    (D_P +=> Q_P) = (7.9354, 8.5109);
+    (D_P -=> Q_N) = (8.5109, 7.9354);
+    (posedge CLK_P => (Q_P +: D_P)) = (10.9221, 11.0253);
+    (posedge CLK_P => (Q_N -: D_P)) = (11.0253, 10.9221);
 `else
-    (D_P +=> Q_P) = (6.6160, 7.0901);
-    (D_P -=> Q_N) = (7.0901, 6.6160);
-    (posedge CLK_P => (Q_P +: D_P)) = (8.9799, 8.9590);
-    (posedge CLK_P => (Q_N -: D_P)) = (8.9590, 8.9799);
+    (D_P +=> Q_P) = (6.5422, 7.1825);
+    (D_P -=> Q_N) = (7.1825, 6.5422);
+    (posedge CLK_P => (Q_P +: D_P)) = (8.6802, 8.7759);
+    (posedge CLK_P => (Q_N -: D_P)) = (8.7759, 8.6802);
 `endif
   endspecify
   // END specify from Liberty
