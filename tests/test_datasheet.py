@@ -49,7 +49,7 @@ def test_planted_datasheet_with_one_number_changed_fails(cell, tmp_path, monkeyp
     """The page drawn from the built cell with the last digit of the typical
     row's first number raised by one: the read-back names that corner."""
     text = report_text(cell, tmp_path)   # before the table function is changed
-    name = "dff_table" if cell == "cml_dff" else "latch_table"
+    name = {"cml_dff": "dff_table", "gilbert_gain": "gain_table"}.get(cell, "latch_table")
     real = getattr(report, name)
 
     def changed(s):
@@ -93,5 +93,5 @@ def test_unmet_names_the_datasheet_of_a_cell_only_while_it_is_missing(tmp_path):
         (tmp_path / cell).mkdir()
     shutil.copy(built.need(BUILD / "cml_latch" / "datasheet.pdf"), tmp_path / "cml_latch")
     named = [what for kind, what, _ in unmet.datasheet_rows(tmp_path)]
-    assert named == ["cml_dff one-page datasheet (1.4)"]
+    assert sorted(named) == sorted(f"{c} one-page datasheet (1.4)" for c in cells.CELLS if c != "cml_latch")
     assert not [w for k, w, _ in unmet.NOT_BUILT if "datasheet" in w]

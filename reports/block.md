@@ -1,16 +1,16 @@
 # Block cml_shiftreg_div2 (specification 6.2)
 
-Run: make (commit 4e7b92afe62a); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
+Run: make (commit 7f3061cc62e2); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
 
 ## Cells, area, wire
 
-| cells used | cml_dff x 2, cml_latch x 1 |
+| cells used | cml_dff x 2, cml_latch x 1, gilbert_gain x 1 |
 |---|---|
-| placement | u_div cml_dff at (25.5, 42) um FS; u_ff cml_dff at (71.5, 21) um N; u_lock cml_latch at (85.5, 42) um FS |
-| die | 145.0 x 84.0 um, 2 rows of AGILSite |
-| cell area | 3150.0 um2, utilisation 60.0 % (OpenROAD's report_design_area) |
-| signal wire length | 851.0 um (the detailed router's total) |
-| OpenROAD run | 29.9 s, one thread |
+| placement | u_div cml_dff at (19, 42) um FS; u_ff cml_dff at (79, 42) um FS; u_gain gilbert_gain at (112.5, 21) um N; u_lock cml_latch at (82.5, 21) um N |
+| die | 175.0 x 84.0 um, 2 rows of AGILSite |
+| cell area | 4253.0 um2, utilisation 65.0 % (OpenROAD's report_design_area) |
+| signal wire length | 994.0 um (the detailed router's total) |
+| OpenROAD run | 14.7 s, one thread |
 
 ## Gates
 
@@ -32,24 +32,25 @@ OpenROAD routes each leg on its own, so the legs differ; a pair over the toleran
 
 | pair | leg P (um) | leg N (um) | mismatch (um) | tolerance (um) | verdict |
 |---|---|---|---|---|---|
-| CLK_P CLK_N | 177.785 | 130.075 | 47.710 | 0.500 | UNMET |
-| DIV_P DIV_N | 75.430 | 90.430 | 15.000 | 0.500 | UNMET |
-| D_P D_N | 44.285 | 76.285 | 32.000 | 0.442 | UNMET |
-| Q_P Q_N | 81.785 | 73.785 | 8.000 | 0.500 | UNMET |
-| S_P S_N | 23.790 | 20.790 | 3.000 | 0.207 | UNMET |
+| CLK_P CLK_N | 158.575 | 134.785 | 23.790 | 0.500 | UNMET |
+| DIV_P DIV_N | 97.430 | 111.930 | 14.500 | 0.500 | UNMET |
+| G_P G_N | 82.790 | 23.290 | 59.500 | 0.232 | UNMET |
+| IN_P IN_N | 76.285 | 89.785 | 13.500 | 0.500 | UNMET |
+| Q_P Q_N | 52.785 | 49.495 | 3.290 | 0.494 | UNMET |
+| S_P S_N | 33.290 | 27.290 | 6.000 | 0.272 | UNMET |
 
 ## Electromigration of the block's power wiring (5.7)
 
-Worst rail stretch between two straps: GND rail y=42 x=97..107, 2.019 mA against 2.500 mA (Metal1 2.5 um), drawn by 2 cell(s) (u_ff, u_lock); at most 2 cells between two straps on any rail.
-Worst item of all: rail GND rail y=42 x=97..107 (Metal1), ratio 0.8075.
+Worst rail stretch between two straps: GND rail y=42 x=117..127, 2.021 mA against 2.500 mA (Metal1 2.5 um), drawn by 2 cell(s) (u_ff, u_gain); at most 2 cells between two straps on any rail.
+Worst item of all: rail GND rail y=42 x=117..127 (Metal1), ratio 0.8085.
 
 | kind | items | worst ratio |
 |---|---|---|
-| rail | 41 | 0.8075 |
-| strap via | 38 | 0.5402 |
-| strap | 25 | 0.0917 |
-| route | 11 | 0.0604 |
+| rail | 50 | 0.8085 |
+| strap via | 47 | 0.541 |
+| strap | 31 | 0.0918 |
+| route | 13 | 0.0613 |
 
 ## Timing (6.3)
 
-Slack per corner: not run: needs the Liberty files (lib/agil_typical.lib, lib/agil_slow.lib, issue 9); no SDC is written yet.
+Slack per corner: not run: needs the Liberty files (lib/, issue 9); no SDC is written yet.
