@@ -31,7 +31,10 @@ make_tracks TopMetal1
 make_tracks TopMetal2
 
 # Power: GND is the power net, VEE the ground net. The cells' Metal1 rails
-# (4.5 um, template rail_width) abut; the followpins fill the gaps between cells.
+# (4.5 um, template rail_width) abut; the followpins, 2.5 um, run along their
+# middle and fill the gaps between cells: the via stacks to the straps land
+# there, clear of the cells' own Via2s near their rails' edges (followpins as
+# wide as the rails put the stacks' Via2s against them: V2.b in the kit DRC).
 # TopMetal1 straps, GND and VEE alternating, 10 um from one strap of a net to
 # the next: a rail then carries, between two straps, the taps of at most one
 # latch's load pair or tail per row (checks/block.py, rails). 2.2 um wide so
@@ -42,7 +45,7 @@ add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -name CORE -power GND -ground VEE
 define_pdn_grid -name rails -voltage_domains CORE -pins {TopMetal1}
-add_pdn_stripe -grid rails -layer Metal1 -width 4.5 -followpins
+add_pdn_stripe -grid rails -layer Metal1 -width 2.5 -followpins
 add_pdn_stripe -grid rails -layer TopMetal1 -width 2.2 -pitch 10.0 -offset 2.0 -extend_to_boundary
 add_pdn_connect -grid rails -layers {Metal1 TopMetal1}
 pdngen

@@ -49,11 +49,6 @@ NOT_BUILT = [
      "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
     ("figure", "5.5 width beside a hand-placed first version",
      "no hand-placed first version of the latch, the flip-flop or the gain cell was drawn"),
-    ("test", "F1 on the flip-flop with its layout generated from the swapped schematic "
-     "(tests/test_faults.py::test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs, xfail)",
-     "the netlist with D and CLK swapped no longer routes now that wires are sized for their current "
-     "(agil: routing failed on a tail net), so that copy never reaches LVS; the built layout against "
-     "the swapped schematic does fail LVS naming the D and CLK nets"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
      "with each other); the cells not drawn yet have none"),

@@ -215,12 +215,12 @@ MACRO cml_dff
       RECT 24.855 3.355 25.145 3.645 ;
       RECT 34.855 3.355 35.145 3.4 ;
       RECT 35.355 3.355 35.645 3.645 ;
-      RECT 41.855 3.355 42.6 3.4 ;
+      RECT 41.355 3.355 42.1 3.4 ;
       RECT 42.855 3.355 43.6 4.1 ;
       RECT 11.4 3.4 15.855 3.6 ;
       RECT 24.355 3.4 24.855 3.6 ;
       RECT 34.855 3.4 35.355 3.6 ;
-      RECT 41.855 3.4 42.855 4.1 ;
+      RECT 41.355 3.4 42.855 4.1 ;
       RECT 24.355 3.6 24.645 3.645 ;
       RECT 34.855 3.6 35.145 3.645 ;
       RECT 2.825 4.215 4.675 5.355 ;
@@ -231,8 +231,8 @@ MACRO cml_dff
       RECT 48.6 4.215 49.675 5.77 ;
       RECT 55.325 4.215 56.1 5.355 ;
       RECT 56.1 4.215 57.175 5.77 ;
-      RECT 41.855 4.355 42.6 5.1 ;
-      RECT 35.65 4.4 41.855 5.1 ;
+      RECT 41.355 4.355 42.1 5.1 ;
+      RECT 35.65 4.4 41.355 5.1 ;
       RECT 35.65 5.1 40.1 5.77 ;
       RECT 2.825 5.355 4.355 5.77 ;
       RECT 4.355 5.355 5.1 6.1 ;
@@ -240,11 +240,14 @@ MACRO cml_dff
       RECT 11.855 5.355 12.6 6.1 ;
       RECT 12.855 5.355 13.6 5.4 ;
       RECT 18.855 5.355 19.6 6.1 ;
+      RECT 24.855 5.355 25.6 5.4 ;
+      RECT 34.355 5.355 35.1 6.1 ;
       RECT 40.855 5.355 41.6 5.4 ;
       RECT 46.355 5.355 47.1 6.1 ;
       RECT 47.355 5.355 48.6 6.1 ;
       RECT 54.855 5.355 56.1 6.1 ;
       RECT 12.855 5.4 18.855 6.1 ;
+      RECT 24.855 5.4 34.355 6.1 ;
       RECT 40.855 5.4 46.355 6.1 ;
       RECT 4.355 6.355 5.1 6.4 ;
       RECT 9.855 6.355 10.6 7.1 ;
@@ -253,6 +256,8 @@ MACRO cml_dff
       RECT 19.855 6.355 20.6 6.4 ;
       RECT 20.855 6.355 21.6 7.1 ;
       RECT 24.355 6.355 25.1 6.4 ;
+      RECT 33.355 6.355 34.1 7.1 ;
+      RECT 34.355 6.355 35.1 6.4 ;
       RECT 38.855 6.355 39.6 6.4 ;
       RECT 40.855 6.355 41.6 7.1 ;
       RECT 42.355 6.355 43.1 6.4 ;
@@ -261,7 +266,8 @@ MACRO cml_dff
       RECT 4.355 6.4 9.855 7.1 ;
       RECT 11.855 6.4 18.355 7.1 ;
       RECT 19.855 6.4 20.855 7.1 ;
-      RECT 24.355 6.4 40.855 7.1 ;
+      RECT 24.355 6.4 33.355 7.1 ;
+      RECT 34.355 6.4 40.855 7.1 ;
       RECT 42.355 6.4 47.855 7.1 ;
       RECT 4.855 7.355 5.6 7.4 ;
       RECT 19.855 7.355 20.6 7.4 ;
@@ -278,7 +284,10 @@ MACRO cml_dff
       RECT 18.355 8.855 19.1 8.9 ;
       RECT 24.855 8.855 25.6 8.9 ;
       RECT 32.355 8.855 33.1 9.6 ;
+      RECT 33.355 8.855 34.1 8.9 ;
+      RECT 57.355 8.855 58.1 9.6 ;
       RECT 18.355 8.9 32.355 9.6 ;
+      RECT 33.355 8.9 57.355 9.6 ;
       RECT 11.855 9.855 12.145 10.145 ;
       RECT 19.855 9.855 20.6 9.9 ;
       RECT 42.355 9.855 43.1 10.6 ;
@@ -286,15 +295,18 @@ MACRO cml_dff
       RECT 12.145 9.9 12.355 10.1 ;
       RECT 19.855 9.9 42.355 10.6 ;
       RECT 47.645 9.9 47.855 10.1 ;
+      RECT 4.855 10.855 5.6 10.9 ;
+      RECT 13.355 10.855 14.1 11.6 ;
       RECT 19.355 10.855 19.645 10.9 ;
       RECT 28.355 10.855 28.645 11.145 ;
       RECT 31.355 10.855 31.645 10.9 ;
       RECT 40.355 10.855 40.645 11.145 ;
+      RECT 4.855 10.9 13.355 11.6 ;
       RECT 19.355 10.9 28.355 11.1 ;
       RECT 31.355 10.9 40.355 11.1 ;
       RECT 19.355 11.1 19.645 11.145 ;
       RECT 31.355 11.1 31.645 11.145 ;
-      RECT 2.825 12.215 4.675 13.355 ;
+      RECT 2.825 12.215 4.675 13.77 ;
       RECT 10.325 12.215 12.175 12.355 ;
       RECT 17.825 12.215 19.675 13.77 ;
       RECT 25.325 12.215 27.175 13.77 ;
@@ -303,6 +315,7 @@ MACRO cml_dff
       RECT 47.825 12.215 48.6 13.355 ;
       RECT 48.6 12.215 49.675 13.77 ;
       RECT 55.325 12.215 57.175 13.77 ;
+      RECT 4.675 12.355 5.1 13.1 ;
       RECT 9.855 12.355 12.6 13.1 ;
       RECT 19.675 12.355 20.1 13.1 ;
       RECT 24.855 12.355 25.325 13.1 ;
@@ -310,8 +323,6 @@ MACRO cml_dff
       RECT 42.175 12.355 42.6 13.1 ;
       RECT 57.175 12.355 57.6 13.1 ;
       RECT 10.325 13.1 12.175 13.77 ;
-      RECT 2.825 13.355 4.355 13.77 ;
-      RECT 4.355 13.355 5.1 14.1 ;
       RECT 47.355 13.355 48.6 14.1 ;
       RECT 3.9 14.355 4.645 14.4 ;
       RECT 10.4 14.355 11.645 15.1 ;
@@ -338,8 +349,11 @@ MACRO cml_dff
       RECT 10.9 15.9 32.355 16.1 ;
       RECT 10.9 16.1 11.1 16.355 ;
       RECT 10.855 16.355 11.145 16.645 ;
+      RECT 13.355 16.355 14.1 16.4 ;
+      RECT 23.855 16.355 24.6 17.1 ;
       RECT 27.355 16.355 27.645 16.4 ;
       RECT 48.855 16.355 49.145 16.645 ;
+      RECT 13.355 16.4 23.855 17.1 ;
       RECT 27.355 16.4 48.855 16.6 ;
       RECT 27.355 16.6 27.645 16.645 ;
       RECT 10.4 17.355 11.645 18.1 ;
@@ -349,9 +363,6 @@ MACRO cml_dff
       RECT 12.355 18.355 13.1 18.4 ;
       RECT 47.355 18.355 48.1 19.1 ;
       RECT 12.355 18.4 47.355 19.1 ;
-      RECT 4.855 19.855 5.6 19.9 ;
-      RECT 57.355 19.855 58.1 20.6 ;
-      RECT 4.855 19.9 57.355 20.6 ;
     LAYER Metal3 ;
       RECT 24.4 2.25 24.6 3.355 ;
       RECT 35.4 2.25 35.6 3.355 ;
@@ -361,64 +372,75 @@ MACRO cml_dff
       RECT 15.855 3.355 16.145 3.645 ;
       RECT 24.355 3.355 24.645 3.645 ;
       RECT 35.355 3.355 35.645 3.645 ;
-      RECT 41.855 3.355 42.6 4.1 ;
+      RECT 41.355 3.355 42.1 4.1 ;
       RECT 20.4 3.6 21.1 4.355 ;
-      RECT 41.9 4.1 42.6 4.355 ;
+      RECT 41.4 4.1 42.1 4.355 ;
       RECT 20.355 4.355 21.1 5.1 ;
-      RECT 41.855 4.355 42.6 5.1 ;
+      RECT 41.355 4.355 42.1 5.1 ;
       RECT 4.355 5.355 5.1 6.1 ;
       RECT 11.855 5.355 12.6 5.4 ;
       RECT 12.855 5.355 13.6 6.1 ;
-      RECT 18.855 5.355 19.6 6.1 ;
+      RECT 18.855 5.355 19.6 5.4 ;
+      RECT 24.855 5.355 25.6 6.1 ;
+      RECT 34.355 5.355 35.1 6.1 ;
       RECT 40.855 5.355 41.6 6.1 ;
       RECT 46.355 5.355 47.1 5.4 ;
       RECT 47.355 5.355 48.1 6.1 ;
       RECT 54.855 5.355 55.6 6.1 ;
       RECT 5.1 5.4 5.6 6.1 ;
       RECT 11.855 5.4 12.855 6.1 ;
-      RECT 19.6 5.4 20.9 6.1 ;
-      RECT 20.9 5.4 21.6 6.9 ;
+      RECT 18.855 5.4 24.855 6.1 ;
       RECT 46.355 5.4 47.355 6.1 ;
       RECT 4.9 6.1 5.6 7.355 ;
+      RECT 34.4 6.1 35.1 6.355 ;
       RECT 40.9 6.1 41.6 6.355 ;
       RECT 54.9 6.1 55.6 7.355 ;
       RECT 9.855 6.355 10.6 7.1 ;
       RECT 18.355 6.355 19.1 7.1 ;
       RECT 19.855 6.355 20.6 7.1 ;
-      RECT 24.355 6.355 25.1 7.6 ;
+      RECT 24.355 6.355 25.1 7.1 ;
+      RECT 33.355 6.355 34.1 7.1 ;
+      RECT 34.355 6.355 35.1 7.1 ;
       RECT 40.855 6.355 41.6 7.1 ;
       RECT 42.355 6.355 43.1 7.1 ;
       RECT 57.355 6.355 58.1 7.1 ;
-      RECT 20.9 6.9 24.355 7.6 ;
       RECT 9.9 7.1 10.6 12.355 ;
       RECT 18.4 7.1 19.1 8.855 ;
       RECT 19.9 7.1 20.6 7.355 ;
+      RECT 24.4 7.1 25.1 8.6 ;
+      RECT 33.4 7.1 34.1 8.855 ;
       RECT 42.4 7.1 43.1 12.355 ;
-      RECT 57.4 7.1 58.1 19.855 ;
+      RECT 57.4 7.1 58.1 12.355 ;
       RECT 4.855 7.355 5.6 8.1 ;
       RECT 19.855 7.355 20.6 8.1 ;
       RECT 54.855 7.355 55.6 8.1 ;
+      RECT 23.9 7.9 24.4 16.355 ;
+      RECT 24.4 8.6 24.6 17.1 ;
       RECT 18.355 8.855 19.1 9.6 ;
       RECT 24.855 8.855 25.6 9.6 ;
       RECT 32.355 8.855 33.1 9.6 ;
+      RECT 33.355 8.855 34.1 9.6 ;
+      RECT 57.355 8.855 57.4 9.6 ;
       RECT 24.9 9.6 25.6 12.355 ;
       RECT 32.4 9.6 33.1 12.355 ;
       RECT 19.855 9.855 20.6 10.6 ;
       RECT 42.355 9.855 42.4 10.6 ;
       RECT 19.9 10.6 20.6 12.355 ;
+      RECT 4.855 10.855 5.6 11.6 ;
+      RECT 13.355 10.855 14.1 11.6 ;
+      RECT 4.9 11.6 5.6 12.355 ;
+      RECT 13.4 11.6 14.1 16.355 ;
+      RECT 4.355 12.355 5.6 13.1 ;
       RECT 9.855 12.355 10.6 13.1 ;
       RECT 11.855 12.355 12.6 13.1 ;
       RECT 19.355 12.355 20.6 13.1 ;
       RECT 24.855 12.355 25.6 13.1 ;
       RECT 32.355 12.355 33.1 13.1 ;
       RECT 41.855 12.355 43.1 13.1 ;
-      RECT 56.855 12.355 57.4 13.1 ;
+      RECT 56.855 12.355 58.1 13.1 ;
       RECT 11.9 13.1 12.6 13.4 ;
-      RECT 4.355 13.355 5.1 14.1 ;
       RECT 47.355 13.355 48.1 14.1 ;
-      RECT 5.1 13.4 5.6 14.1 ;
       RECT 11.9 13.4 13.1 14.1 ;
-      RECT 4.9 14.1 5.6 19.855 ;
       RECT 12.4 14.1 13.1 18.355 ;
       RECT 47.4 14.1 48.1 18.355 ;
       RECT 10.4 14.355 11.145 15.1 ;
@@ -432,6 +454,8 @@ MACRO cml_dff
       RECT 26.1 15.355 26.145 15.645 ;
       RECT 33.855 15.355 33.9 15.645 ;
       RECT 11.1 16.355 11.145 16.645 ;
+      RECT 13.355 16.355 14.1 17.1 ;
+      RECT 23.855 16.355 24.4 17.1 ;
       RECT 48.855 16.355 48.9 16.645 ;
       RECT 10.4 17.355 11.145 18.1 ;
       RECT 25.4 17.355 26.145 18.1 ;
@@ -439,8 +463,6 @@ MACRO cml_dff
       RECT 48.855 17.355 49.6 18.1 ;
       RECT 12.355 18.355 13.1 19.1 ;
       RECT 47.355 18.355 48.1 19.1 ;
-      RECT 4.855 19.855 5.6 20.6 ;
-      RECT 57.355 19.855 58.1 20.6 ;
   END
 END cml_dff
 

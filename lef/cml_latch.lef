@@ -87,11 +87,11 @@ MACRO cml_latch
     LAYER Metal1 ;
       RECT 8.57 2.25 9.53 2.37 ;
       RECT 4.355 2.855 4.645 3.145 ;
-      RECT 14.855 2.855 15.145 3.145 ;
+      RECT 15.855 2.855 16.145 3.145 ;
       RECT 25.355 2.855 25.645 3.145 ;
       RECT 8.4 3.13 9.6 4.33 ;
       RECT 4.4 3.145 4.6 3.74 ;
-      RECT 14.9 3.145 15.1 3.74 ;
+      RECT 15.9 3.145 16.1 3.74 ;
       RECT 25.4 3.145 25.6 3.74 ;
       RECT 2.775 3.74 4.725 3.98 ;
       RECT 13.1 3.74 16.9 3.98 ;
@@ -135,13 +135,13 @@ MACRO cml_latch
       RECT 18.355 17.87 19.1 18.1 ;
     LAYER Metal2 ;
       RECT 4.355 2.855 4.645 3.145 ;
-      RECT 14.355 2.855 14.645 2.9 ;
-      RECT 14.855 2.855 15.145 3.145 ;
+      RECT 15.355 2.855 15.645 2.9 ;
+      RECT 15.855 2.855 16.145 3.145 ;
       RECT 25.355 2.855 25.645 3.145 ;
       RECT 4.645 2.9 5.355 3.1 ;
-      RECT 14.355 2.9 14.855 3.1 ;
+      RECT 15.355 2.9 15.855 3.1 ;
       RECT 24.645 2.9 25.355 3.1 ;
-      RECT 14.355 3.1 14.645 3.145 ;
+      RECT 15.355 3.1 15.645 3.145 ;
       RECT 8.855 3.355 9.6 3.4 ;
       RECT 11.855 3.355 12.6 4.1 ;
       RECT 8.855 3.4 11.855 4.1 ;
@@ -209,8 +209,8 @@ MACRO cml_latch
       RECT 10.4 17.355 11.645 18.1 ;
       RECT 18.355 17.355 19.6 18.1 ;
     LAYER Metal3 ;
-      RECT 14.4 2.25 14.6 2.855 ;
-      RECT 14.355 2.855 14.645 3.145 ;
+      RECT 15.4 2.25 15.6 2.855 ;
+      RECT 15.355 2.855 15.645 3.145 ;
       RECT 11.855 3.355 12.6 4.1 ;
       RECT 12.6 3.4 13.1 4.1 ;
       RECT 12.4 4.1 13.1 5.1 ;

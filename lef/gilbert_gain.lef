@@ -74,13 +74,13 @@ MACRO gilbert_gain
       RECT 28.65 2.65 28.77 3.35 ;
       RECT 28.77 2.65 29.6 3.43 ;
       RECT 11.855 2.855 12.145 3.145 ;
-      RECT 18.355 2.855 18.645 3.145 ;
-      RECT 34.355 2.855 34.645 3.145 ;
+      RECT 18.855 2.855 19.145 3.145 ;
+      RECT 33.855 2.855 34.145 3.145 ;
       RECT 40.355 2.855 40.645 3.145 ;
       RECT 23.27 3.13 24.1 3.85 ;
       RECT 11.9 3.145 12.1 3.74 ;
-      RECT 18.4 3.145 18.6 3.74 ;
-      RECT 34.4 3.145 34.6 3.74 ;
+      RECT 18.9 3.145 19.1 3.74 ;
+      RECT 33.9 3.145 34.1 3.74 ;
       RECT 40.4 3.145 40.6 3.74 ;
       RECT 23.15 3.15 23.27 3.85 ;
       RECT 26.27 3.57 27.1 4.35 ;
@@ -167,19 +167,19 @@ MACRO gilbert_gain
       RECT 12.855 2.855 13.145 3.145 ;
       RECT 18.355 2.855 18.645 2.9 ;
       RECT 18.855 2.855 19.145 3.145 ;
-      RECT 33.855 2.855 34.145 2.9 ;
-      RECT 34.355 2.855 34.645 3.145 ;
+      RECT 33.355 2.855 33.645 2.9 ;
+      RECT 33.855 2.855 34.145 3.145 ;
       RECT 39.355 2.855 39.645 2.9 ;
       RECT 40.355 2.855 40.645 3.145 ;
       RECT 11.855 2.9 12.855 3.1 ;
       RECT 18.355 2.9 18.855 3.1 ;
       RECT 28.65 2.9 32.15 3.1 ;
-      RECT 33.855 2.9 34.355 3.1 ;
+      RECT 33.355 2.9 33.855 3.1 ;
       RECT 39.355 2.9 40.355 3.1 ;
       RECT 11.855 3.1 12.145 3.145 ;
       RECT 18.355 3.1 18.645 3.145 ;
       RECT 28.65 3.1 29.35 3.35 ;
-      RECT 33.855 3.1 34.145 3.145 ;
+      RECT 33.355 3.1 33.645 3.145 ;
       RECT 39.355 3.1 39.645 3.145 ;
       RECT 19.65 3.15 20.35 3.4 ;
       RECT 23.15 3.15 23.85 3.85 ;
@@ -302,12 +302,12 @@ MACRO gilbert_gain
       RECT 6.9 17.4 8.9 18.1 ;
       RECT 42.855 17.4 44.855 18.1 ;
     LAYER Metal3 ;
-      RECT 18.9 2.25 19.1 2.855 ;
-      RECT 33.9 2.25 34.1 2.855 ;
+      RECT 18.4 2.25 18.6 2.855 ;
+      RECT 33.4 2.25 33.6 2.855 ;
       RECT 32.15 2.65 32.85 3.35 ;
       RECT 12.855 2.855 13.145 3.145 ;
-      RECT 18.855 2.855 19.145 3.145 ;
-      RECT 33.855 2.855 34.145 3.145 ;
+      RECT 18.355 2.855 18.645 3.145 ;
+      RECT 33.355 2.855 33.645 3.145 ;
       RECT 39.355 2.855 39.645 3.145 ;
       RECT 12.9 3.145 13.1 7.355 ;
       RECT 39.4 3.145 39.6 7.355 ;

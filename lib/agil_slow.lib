@@ -1,7 +1,7 @@
 /*
  agil_slow: the AGIL CML cells at the slow corner of specification 2.2
  (hbt_wcs, res_wcs, cap_wcs, 125 C, VEE -2.5 V).
- Written by liberty/write.py in make (commit 8d5a4e0e02e5 with uncommitted changes) from benches/char.py on each cell's
+ Written by liberty/write.py in make (commit 7e4a42ff9baa with uncommitted changes) from benches/char.py on each cell's
  extracted netlist (klayout-pex 2.5D with the wire resistance of checks/rnet.py).
  Differential convention: every pin pair X_P/X_N is one logic signal, high when
  X_P is above X_N. Timing arcs, setup and hold are written on the P pins (Q_P, D_P,
@@ -136,7 +136,7 @@ library (agil_slow) {
     }
     pin (VB) {
       direction : input;
-      capacitance : 11.7230;
+      capacitance : 11.7233;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -180,7 +180,7 @@ library (agil_slow) {
         fall_transition (delay_template) {
           values ( \
             "10.4621, 11.8961, 14.2854, 19.0637, 33.0652", \
-            "10.1977, 11.6100, 13.9650, 18.7187, 32.9292", \
+            "10.1977, 11.6100, 13.9650, 18.7187, 32.9293", \
             "10.6121, 11.9739, 14.2384, 18.7921, 32.5720", \
             "11.6336, 12.7065, 14.8332, 19.2357, 32.5713", \
             "13.3981, 14.2551, 15.7856, 19.9196, 32.8041" \
@@ -195,36 +195,36 @@ library (agil_slow) {
           values ( \
             "9.5488, 10.2263, 11.3773, 13.7285, 20.8209", \
             "9.1818, 9.8170, 10.9194, 13.2260, 20.2941", \
-            "9.3895, 9.9603, 10.9221, 12.9808, 19.8872", \
+            "9.3895, 9.9603, 10.9221, 12.9808, 19.8873", \
             "9.6202, 10.2517, 11.2826, 13.3057, 19.7024", \
             "9.6537, 10.3404, 11.4513, 13.5978, 19.7799" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "9.6534, 10.3258, 11.4704, 13.8112, 20.8975", \
-            "9.2919, 9.9268, 11.0205, 13.3128, 20.3709", \
-            "9.4901, 10.0626, 11.0253, 13.0795, 19.9645", \
-            "9.7159, 10.3461, 11.3754, 13.3957, 19.7819", \
-            "9.7420, 10.4274, 11.5370, 13.6805, 19.8613" \
+            "9.6534, 10.3258, 11.4704, 13.8112, 20.8959", \
+            "9.2918, 9.9268, 11.0205, 13.3128, 20.3709", \
+            "9.4901, 10.0626, 11.0253, 13.0795, 19.9646", \
+            "9.7159, 10.3461, 11.3754, 13.3957, 19.7820", \
+            "9.7420, 10.4274, 11.5370, 13.6805, 19.8614" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "10.6468, 12.0211, 14.3419, 19.0569, 33.1774", \
-            "10.0714, 11.4580, 13.8117, 18.6083, 32.9394", \
-            "9.5689, 10.8796, 13.1661, 17.9128, 32.2978", \
-            "10.0742, 11.0613, 13.0472, 17.6298, 31.8712", \
-            "11.2382, 12.1275, 13.6785, 17.6435, 31.6752" \
+            "10.0714, 11.4580, 13.8118, 18.6083, 32.9394", \
+            "9.5690, 10.8797, 13.1662, 17.9129, 32.2978", \
+            "10.0742, 11.0613, 13.0473, 17.6299, 31.8713", \
+            "11.2382, 12.1275, 13.6785, 17.6436, 31.6753" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.6691, 12.0358, 14.3484, 19.0505, 33.1565", \
-            "10.1083, 11.4864, 13.8283, 18.6091, 32.9163", \
-            "9.6283, 10.9232, 13.1947, 17.9236, 32.2859", \
-            "10.1372, 11.1186, 13.0847, 17.6458, 31.8665", \
-            "11.2827, 12.1701, 13.7169, 17.6664, 31.6750" \
+            "10.6691, 12.0358, 14.3484, 19.0506, 33.1566", \
+            "10.1083, 11.4865, 13.8283, 18.6092, 32.9164", \
+            "9.6284, 10.9233, 13.1948, 17.9237, 32.2860", \
+            "10.1372, 11.1186, 13.0848, 17.6459, 31.8665", \
+            "11.2827, 12.1701, 13.7169, 17.6664, 31.6751" \
           );
         }
       }
@@ -238,7 +238,7 @@ library (agil_slow) {
   }
   cell (cml_dff) {
     area : 1260.00;
-    cell_leakage_power : 4767.14;
+    cell_leakage_power : 4767.31;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -253,7 +253,7 @@ library (agil_slow) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 9.2265;
+      capacitance : 9.3402;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -262,12 +262,12 @@ library (agil_slow) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "17.7734" \
+            "16.4062" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "14.8438" \
+            "16.9922" \
           );
         }
       }
@@ -276,39 +276,39 @@ library (agil_slow) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "2.7344" \
+            "3.3203" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "3.3203" \
+            "2.9297" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 9.3758;
+      capacitance : 9.4511;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 24.4936;
+      capacitance : 24.6403;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 23.4861;
+      capacitance : 23.4189;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 25.0889;
+      capacitance : 25.1869;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -324,38 +324,38 @@ library (agil_slow) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "11.1578, 11.8350, 12.9614, 15.1971, 21.9178", \
-            "10.9278, 11.5929, 12.6964, 14.8897, 21.4943", \
-            "11.0659, 11.6855, 12.7191, 14.8109, 21.2060", \
-            "11.3203, 11.9546, 12.9811, 14.9586, 21.0572", \
-            "11.3521, 12.0204, 13.0984, 15.1631, 21.0567" \
+            "11.0687, 11.7338, 12.8458, 15.0770, 21.8685", \
+            "10.8353, 11.4843, 12.5684, 14.7532, 21.4287", \
+            "11.0276, 11.6275, 12.6326, 14.6967, 21.1554", \
+            "11.3544, 11.9738, 12.9775, 14.9271, 21.0546", \
+            "11.4481, 12.1069, 13.1709, 15.2188, 21.1215" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.9500, 11.6275, 12.7484, 14.9861, 21.7154", \
-            "10.7066, 11.3678, 12.4659, 14.6538, 21.2692", \
-            "10.8531, 11.4654, 12.4863, 14.5542, 20.9455", \
-            "11.1079, 11.7438, 12.7691, 14.7392, 20.8061", \
-            "11.1384, 11.8124, 12.8952, 14.9626, 20.8435" \
+            "11.1181, 11.7883, 12.9007, 15.1166, 21.8221", \
+            "10.9020, 11.5559, 12.6407, 14.8038, 21.3916", \
+            "11.1074, 11.7181, 12.7321, 14.7743, 21.1251", \
+            "11.4159, 12.0470, 13.0613, 15.0074, 21.0264", \
+            "11.4970, 12.1660, 13.2391, 15.2830, 21.1062" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.3326, 12.4958, 14.5256, 18.8865, 32.8895", \
-            "11.0519, 12.1777, 14.1607, 18.4900, 32.5859", \
-            "10.8864, 11.8920, 13.7093, 17.8291, 31.9547", \
-            "11.1669, 12.0478, 13.6950, 17.5405, 31.3976", \
-            "11.9802, 12.7292, 14.1297, 17.6261, 31.0582" \
+            "11.0142, 12.2182, 14.3233, 18.8269, 33.0152", \
+            "10.6875, 11.8538, 13.9143, 18.3956, 32.7019", \
+            "10.4680, 11.5146, 13.4067, 17.6872, 32.0522", \
+            "10.7831, 11.6780, 13.3821, 17.3871, 31.4996", \
+            "11.6724, 12.4348, 13.8616, 17.4751, 31.1835" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.2663, 12.4333, 14.4700, 18.8476, 32.8772", \
-            "10.9236, 12.0558, 14.0536, 18.4086, 32.5573", \
-            "10.7271, 11.7378, 13.5625, 17.7059, 31.8919", \
-            "11.1051, 11.9688, 13.5984, 17.4412, 31.3399", \
-            "12.0265, 12.7695, 14.1432, 17.5895, 31.0218" \
+            "11.0689, 12.2260, 14.2582, 18.6653, 32.8274", \
+            "10.7467, 11.8664, 13.8546, 18.2357, 32.5129", \
+            "10.5699, 11.5622, 13.3788, 17.5556, 31.8825", \
+            "10.9386, 11.7797, 13.3877, 17.2638, 31.3386", \
+            "11.8369, 12.5630, 13.9177, 17.3731, 31.0176" \
           );
         }
       }

@@ -1,7 +1,7 @@
 /*
  agil_typical: the AGIL CML cells at the typical corner of specification 2.2
  (hbt_typ, res_typ, cap_typ, 27 C, VEE -3.3 V).
- Written by liberty/write.py in make (commit 8d5a4e0e02e5 with uncommitted changes) from benches/char.py on each cell's
+ Written by liberty/write.py in make (commit 7e4a42ff9baa with uncommitted changes) from benches/char.py on each cell's
  extracted netlist (klayout-pex 2.5D with the wire resistance of checks/rnet.py).
  Differential convention: every pin pair X_P/X_N is one logic signal, high when
  X_P is above X_N. Timing arcs, setup and hold are written on the P pins (Q_P, D_P,
@@ -136,7 +136,7 @@ library (agil_typical) {
     }
     pin (VB) {
       direction : input;
-      capacitance : 9.4935;
+      capacitance : 9.4938;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -170,8 +170,8 @@ library (agil_typical) {
         }
         rise_transition (delay_template) {
           values ( \
-            "8.6248, 9.9993, 12.2896, 16.8455, 30.0693", \
-            "8.3537, 9.7035, 11.9412, 16.4350, 29.8900", \
+            "8.6249, 9.9993, 12.2896, 16.8455, 30.0693", \
+            "8.3538, 9.7035, 11.9412, 16.4350, 29.8900", \
             "8.3926, 9.7161, 11.9671, 16.3463, 29.5120", \
             "9.6426, 10.5515, 12.1906, 16.5171, 29.4142", \
             "10.9539, 11.8018, 13.3276, 16.8180, 29.4852" \
@@ -194,9 +194,9 @@ library (agil_typical) {
         cell_rise (delay_template) {
           values ( \
             "7.2495, 7.8872, 8.9736, 11.1804, 17.8311", \
-            "6.8755, 7.4349, 8.4425, 10.6107, 17.2597", \
+            "6.8755, 7.4349, 8.4425, 10.6108, 17.2597", \
             "7.2512, 7.7869, 8.6802, 10.4977, 16.9122", \
-            "7.4472, 8.0306, 8.9899, 10.8905, 16.7647", \
+            "7.4472, 8.0306, 8.9899, 10.8905, 16.7648", \
             "7.4742, 8.1066, 9.1323, 11.1259, 16.9814" \
           );
         }
@@ -204,26 +204,26 @@ library (agil_typical) {
           values ( \
             "7.3520, 7.9821, 9.0591, 11.2585, 17.9045", \
             "6.9874, 7.5429, 8.5396, 10.6908, 17.3330", \
-            "7.3527, 7.8871, 8.7759, 10.5890, 16.9853", \
-            "7.5437, 8.1242, 9.0806, 10.9770, 16.8415", \
-            "7.5653, 8.1946, 9.2171, 11.2064, 17.0565" \
+            "7.3527, 7.8871, 8.7759, 10.5890, 16.9854", \
+            "7.5437, 8.1242, 9.0806, 10.9770, 16.8416", \
+            "7.5653, 8.1946, 9.2171, 11.2064, 17.0566" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "8.8206, 10.1374, 12.3546, 16.8250, 30.1437", \
-            "8.1011, 9.4351, 11.6907, 16.2683, 29.9103", \
+            "8.1012, 9.4351, 11.6908, 16.2683, 29.9103", \
             "7.6149, 8.8360, 11.0551, 15.6142, 29.2571", \
             "8.4256, 9.3007, 10.9365, 15.2718, 28.8714", \
-            "9.2925, 10.1991, 11.7626, 15.2069, 28.6320" \
+            "9.2925, 10.1991, 11.7626, 15.2069, 28.6321" \
           );
         }
         fall_transition (delay_template) {
           values ( \
             "8.8377, 10.1479, 12.3562, 16.8129, 30.1266", \
-            "8.1318, 9.4574, 11.7058, 16.2658, 29.8863", \
-            "7.6742, 8.8731, 11.0722, 15.6171, 29.2445", \
-            "8.4663, 9.3333, 10.9660, 15.2780, 28.8650", \
+            "8.1318, 9.4574, 11.7059, 16.2658, 29.8863", \
+            "7.6743, 8.8732, 11.0722, 15.6172, 29.2445", \
+            "8.4663, 9.3333, 10.9661, 15.2781, 28.8651", \
             "9.3211, 10.2237, 11.7819, 15.2210, 28.6289" \
           );
         }
@@ -238,7 +238,7 @@ library (agil_typical) {
   }
   cell (cml_dff) {
     area : 1260.00;
-    cell_leakage_power : 6390.73;
+    cell_leakage_power : 6390.93;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -253,7 +253,7 @@ library (agil_typical) {
     }
     pin (D_P) {
       direction : input;
-      capacitance : 7.7158;
+      capacitance : 7.8280;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "D_N";
@@ -262,12 +262,12 @@ library (agil_typical) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "12.6953" \
+            "11.3281" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "11.5234" \
+            "13.6719" \
           );
         }
       }
@@ -276,39 +276,39 @@ library (agil_typical) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "2.1484" \
+            "2.7344" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "2.3438" \
+            "1.9531" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 7.8504;
+      capacitance : 7.9254;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (CLK_P) {
       direction : input;
       clock : true;
-      capacitance : 21.8352;
+      capacitance : 21.9357;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 20.7221;
+      capacitance : 20.6686;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
     pin (VB) {
       direction : input;
-      capacitance : 20.6110;
+      capacitance : 20.6793;
       related_power_pin : "GND";
       related_ground_pin : "VEE";
     }
@@ -324,38 +324,38 @@ library (agil_typical) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.5288, 9.1451, 10.1691, 12.2233, 18.5619", \
-            "8.2667, 8.8581, 9.8500, 11.8461, 18.0577", \
-            "8.5792, 9.1148, 9.9928, 11.7966, 17.7475", \
-            "8.8002, 9.3663, 10.2911, 12.0970, 17.6480", \
-            "8.8303, 9.4289, 10.4009, 12.2870, 17.8198" \
+            "8.4441, 9.0508, 10.0706, 12.1393, 18.5630", \
+            "8.1804, 8.7539, 9.7314, 11.7357, 18.0365", \
+            "8.5617, 9.0825, 9.9394, 11.7200, 17.7454", \
+            "8.8522, 9.4092, 10.3209, 12.1131, 17.6914", \
+            "8.9396, 9.5339, 10.5005, 12.3831, 17.9288" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "8.4167, 9.0353, 10.0666, 12.1285, 18.4705", \
-            "8.1540, 8.7430, 9.7334, 11.7321, 17.9525", \
-            "8.4733, 9.0113, 9.8908, 11.6847, 17.6259", \
-            "8.6871, 9.2590, 10.1887, 11.9984, 17.5289", \
-            "8.7103, 9.3166, 10.2971, 12.1901, 17.7159" \
+            "8.5342, 9.1438, 10.1563, 12.1960, 18.5195", \
+            "8.2998, 8.8764, 9.8433, 11.8084, 18.0078", \
+            "8.6776, 9.2056, 10.0686, 11.8276, 17.7266", \
+            "8.9546, 9.5177, 10.4306, 12.2045, 17.6729", \
+            "9.0307, 9.6292, 10.5961, 12.4606, 17.9209" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "9.1403, 10.2736, 12.2658, 16.5321, 29.9301", \
-            "8.6757, 9.7575, 11.7020, 15.9887, 29.6228", \
-            "8.4266, 9.3725, 11.1257, 15.1988, 28.9460", \
-            "8.8864, 9.6275, 11.1024, 14.8477, 28.4599", \
-            "9.6387, 10.4170, 11.7806, 14.9426, 28.1288" \
+            "8.9422, 10.1206, 12.1883, 16.5785, 30.0797", \
+            "8.4161, 9.5432, 11.5719, 16.0012, 29.7614", \
+            "8.1298, 9.1056, 10.9387, 15.1744, 29.0641", \
+            "8.6634, 9.4077, 10.9109, 14.8100, 28.5861", \
+            "9.4615, 10.2560, 11.6449, 14.8813, 28.2727" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.1821, 10.3129, 12.2991, 16.5507, 29.9353", \
-            "8.6761, 9.7594, 11.7027, 15.9804, 29.6175", \
-            "8.4326, 9.3669, 11.1138, 15.1769, 28.9286", \
-            "8.9637, 9.6919, 11.1333, 14.8368, 28.4450", \
-            "9.7481, 10.5132, 11.8565, 14.9613, 28.1182" \
+            "8.9393, 10.0617, 12.0460, 16.3449, 29.8667", \
+            "8.4459, 9.5153, 11.4583, 15.7813, 29.5469", \
+            "8.2187, 9.1249, 10.8602, 14.9799, 28.8758", \
+            "8.7514, 9.4548, 10.8655, 14.6023, 28.3954", \
+            "9.5329, 10.2862, 11.6115, 14.7127, 28.0789" \
           );
         }
       }

@@ -51,12 +51,13 @@ Template parseTemplate(const std::string& file) {
     else if (k == "wire_width_m3") t.wire_width[2] = num(v, 200, 400);
     else if (k == "em_margin_pct") t.em_margin_pct = num(v, 100, 400);
     else if (k == "centroid_tol") t.centroid_tol = num(v, 0, 10000);
+    else if (k == "strap_band") t.strap_band = num(v, 0, 100000);
     else fail(file, ln, "unknown keyword " + k);
   }
   int last = std::max<int>(1, static_cast<int>(lines.size()));
   for (const char* k : {"grid", "slice_height", "column_pitch", "rail_layer", "rail_width", "vb_layer", "vb_y",
                         "vb_width", "pin_layer", "pin_tracks", "tap_policy", "wire_width_m1", "wire_width_m2",
-                        "wire_width_m3", "em_margin_pct", "centroid_tol"})
+                        "wire_width_m3", "em_margin_pct", "centroid_tol", "strap_band"})
     if (!seen.count(k)) fail(file, last, std::string("missing key ") + k + " (truncated file?)");
   auto onGrid = [&](const char* k, long v) {
     if (v % t.grid) fail(file, seen[k], std::string(k) + " " + std::to_string(v) + " is not a multiple of grid " + std::to_string(t.grid));

@@ -22,6 +22,7 @@ struct Template {
   long wire_width[3] = {0, 0, 0};  // Metal1..Metal3
   long em_margin_pct = 0;          // wires and vias are sized for this % of the operating-point current
   long centroid_tol = 0;           // nm: a common-centroid group's letters may have centroids this far apart
+  long strap_band = 0;             // nm: the middle of GND and VEE a block's strap via stacks land on
 };
 
 Template parseTemplate(const std::string& file);

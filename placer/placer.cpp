@@ -126,6 +126,11 @@ Placed placeCell(const Netlist& n, const Place& pl, const Template& t, const Foo
   int hw = static_cast<int>(t.rail_width / 2);
   P.rails.push_back({t.rail_layer, mkbox(0, P.height - hw, P.width, P.height + hw), "GND", -1, ""});
   P.rails.push_back({t.rail_layer, mkbox(0, -hw, P.width, hw), "VEE", -1, ""});
+  int sb = static_cast<int>(t.strap_band / 2);
+  for (int yc : {P.height, 0})
+    if (sb > 0)
+      for (Layer l : {Layer::Metal2, Layer::Metal3, Layer::Via1, Layer::Via2})
+        P.keepouts.push_back({l, mkbox(0, yc - sb, P.width, yc + sb), "", -1, ""});
   int vw = static_cast<int>(t.vb_width / 2);
   P.rails.push_back({t.vb_layer, mkbox(0, static_cast<int>(t.vb_y) - vw, P.width, static_cast<int>(t.vb_y) + vw), "VB", -1, ""});
   // device metal must clear the rails (wide-metal spacing), the router cannot fix that

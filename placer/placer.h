@@ -47,6 +47,9 @@ struct Placed {
   std::vector<Terminal> terms;      // device terminals (not sub!) and port pins
   std::vector<PlacedShape> rails;   // GND, VEE, VB
   std::vector<PlacedShape> pins;    // port pin boxes
+  // where a block's strap via stacks land on GND and VEE: the middle
+  // strap_band of each rail, kept free of the cell's Metal2/Metal3 and vias
+  std::vector<PlacedShape> keepouts;
 };
 
 Placed placeCell(const Netlist& n, const Place& p, const Template& t, const Footprints& f);

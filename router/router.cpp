@@ -124,6 +124,7 @@ Router::Router(const Placed& placed, const Place& place, const Template& t, cons
   }
   for (auto& r : placed.rails) addObs(layerIdx(r.layer), r.box, netId(r.net), byLabel.at("rail " + r.net));
   for (auto& p : placed.pins) addObs(layerIdx(p.layer), p.box, netId(p.net), byLabel.at("pin " + p.net));
+  for (auto& k : placed.keepouts) addObs(layerIdx(k.layer), k.box, -1, -1);   // no net may use them
 
   // the ways onto each target: nodes on it, or within half a pitch with a straight stub
   access_.resize(res.targets.size());

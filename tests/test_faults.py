@@ -194,13 +194,6 @@ def test_F8_dff_inner_node_cut_fails_lvs_naming_it(tmp_path):
     assert "net QM_P" in said, said
 
 
-# A listed miss (checks/unmet.py), kept as it was written: since the router
-# sizes wires for their current, the flip-flop's netlist with D and CLK
-# swapped no longer routes (agil stops: routing failed on a tail net), so
-# no layout reaches LVS. strict: the day it routes again, this test passes
-# and xfail(strict) fails CI until the mark and the unmet row go.
-@pytest.mark.xfail(strict=True, reason="the swapped flip-flop does not route with sized wires: "
-                   "agil stops before LVS (listed on the unmet list)")
 def test_F1_dff_layout_with_d_and_clk_swapped_fails_lvs(tmp_path):
     """F1 on C3: the layout generated from a schematic with D and CLK swapped."""
     src = fault_copy(tmp_path, "F1_swap_d_clk_dff")

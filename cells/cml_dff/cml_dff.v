@@ -13,11 +13,11 @@ module cml_dff (input D_P, input D_N, input CLK_P, input CLK_N,
   // agil_typical.lib, or agil_slow.lib with `define AGIL_SLOW
   specify
 `ifdef AGIL_SLOW
-    (posedge CLK_P => (Q_P +: D_P)) = (12.7191, 12.4863);
-    (posedge CLK_P => (Q_N -: D_P)) = (12.4863, 12.7191);
+    (posedge CLK_P => (Q_P +: D_P)) = (12.6326, 12.7321);
+    (posedge CLK_P => (Q_N -: D_P)) = (12.7321, 12.6326);
 `else
-    (posedge CLK_P => (Q_P +: D_P)) = (9.9928, 9.8908);
-    (posedge CLK_P => (Q_N -: D_P)) = (9.8908, 9.9928);
+    (posedge CLK_P => (Q_P +: D_P)) = (9.9394, 10.0686);
+    (posedge CLK_P => (Q_N -: D_P)) = (10.0686, 9.9394);
 `endif
   endspecify
   // END specify from Liberty

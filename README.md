@@ -114,6 +114,7 @@ klayout-pex goes through checks/kitrun.py:
 | differential pins | Metal2, on the tracks y = 3.0, 10.0 and 15.5 um | pins of a pair sit on one fixed track, mirrored about the cell axis, so both legs route alike |
 | LEF site | AGILSite, 0.5 x 21.0 um, SYMMETRY X | the routing grid by the slice height; lef/agil_site.lef, written from this template (`python3 -m checks.block site`) and held to it by the block's gate "site LEF"; rows flip about X and share a rail |
 | centroid_tol | 5 nm | a common-centroid group's letters may have their emitter centroids this far apart, on the placer's grid and on the drawn GDS (checks/centroid.py): one 5 nm manufacturing-grid step, more than the placer's snapping moves an origin (2.5 nm) |
+| strap_band | 2.5 um | the middle 2.5 um of the GND and VEE rails carries no Metal2, Metal3, Via1 or Via2 of the cell (the router takes it as an obstacle of every net): a block's power grid lands its via stacks from the rails to its TopMetal1 straps there, on Metal1 followpins 2.5 um wide (blocks/cml_shiftreg_div2.tcl). With the 4.5 um rails and no such band, a cell's own Via2 0.45 um inside its GND edge stood 5 nm from a stack's Via2 (V2.b in the kit's DRC of the block) |
 | em_margin_pct | 110 | wires and vias are sized for 110 % of the largest DC current they carry (docs/flow.md, "Wires sized for their current"): wire resistance, not yet in the extraction, moves the DC currents by a few percent (on the latch's tail by -5 %, ../shared/kit-notes.md), and an array's cuts do not share evenly |
 | substrate taps | one ptap1 in every cell, tied to VEE | the npn13G2 substrate ring has no metal; sub! reaches VEE only through a ptap1 |
 
@@ -213,14 +214,16 @@ cells (u_ff below and u_lock above the shared GND rail), and no stretch of
 any rail has more than two cells.
 
 The pairs: OpenROAD routes every net on its own, so the legs of a pair
-differ (in the run of reports/block.md from 3 um, S inside the shift
-register, to 48 um, the clock); each pair is measured on the block GDS
+differ (reports/block.md has each pair's mismatch and its run); each pair is measured on the block GDS
 (checks/match.py's leg on Metal1-5, from the block pin or the first cell
 pin) and a pair over 5.4's tolerance is an unmet-list figure, not a gate.
 
-Timing (6.3) is not built: it needs the Liberty files (issue 9).
-checks/block.py's timing() is the hook; the unmet list keeps the rows
-'6.2 OpenSTA reads the row cells' Liberty' and 'block timing (6.3)'.
+The block's timing (6.3) is not built: OpenSTA with the SDC from spec.yaml
+times the two-cell netlist liberty/block.v ("Liberty" below), not the
+routed block with its parasitics, and the gain cell has no Liberty view.
+checks/block.py's timing() is the block's hook; the unmet list keeps the
+rows '6.2 OpenSTA reads the Liberty of every row cell' and 'block timing
+(6.3)'.
 
 Cost in the run of reports/block.md (`make test JOBS=4` on six cores
 shared with other work): route 25.4 s, merge 0.7 s, signoff 26.9 s (DRC and
@@ -413,7 +416,10 @@ re-simulates with a second bench (benches/resim.py, build/C/resim/) and runs
 the Liberty gates (liberty/check.py, build/liberty/liberty.json). The
 committed files are lib/agil_typical.lib and lib/agil_slow.lib; `make
 liberty-update` copies the regenerated ones there and rewrites the Verilog
-models' specify blocks from them (commit both).
+models' specify blocks from them (commit both); then `python3
+tests/faults/liberty_patches.py` writes the planted patches that hold
+committed numbers (F10, a rise/fall swap, a missing table) anew from them,
+each edit found by cell, pin and related pin.
 
 What a file holds (units ps, fF, V, mA, uW): `voltage_map (GND, 0)` and
 `voltage_map (VEE, <the corner's VEE>)`, `nom_voltage` and the operating

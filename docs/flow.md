@@ -257,6 +257,9 @@ Device origins: y on the routing grid (the npn13G2 C and B bars then sit a
 stub away from a grid row); x on the 5 nm manufacturing grid with the bbox
 centred in its column, so every column keeps 400 nm to the cell edge and
 abutted cells keep pSD.b (310 nm) between their rings.
+The middle strap_band (template, 2.5 um) of the GND and VEE rails is an
+obstacle of every net on Metal2, Metal3, Via1 and Via2 (placer/placer.cpp's
+keepouts): a block's via stacks from the rails to its straps land there.
 
 ## Differential pairs and the match check
 For `pair P N` the router routes P, then N as P's mirror image about the
