@@ -56,7 +56,15 @@ NOT_BUILT = [
      "the swapped schematic does fail LVS naming the D and CLK nets"),
     ("check", "5.7 rails of the abutment arrays carry the current of every cell between two "
      "straps (version 3)",
-     "the electromigration gate judges each cell alone; the arrays' rails are not judged yet (issue 17)"),
+     "not judged in this build (issue 17, part 6). A gate that judges them, written beside it, "
+     "finds the flip-flop arrays' shared GND rail carrying two flip-flops between neighbouring cell "
+     "edges, 4.03 mA against the 2.5 um rail's 2.5 mA (ratio 1.61): the 2.5 um rails do not carry "
+     "two rows of flip-flops. 4.5 um rails (the cells relaid) passed every cell and array gate there, "
+     "but the block's power grid over them was not DRC and LVS clean yet, so neither is in"),
+    ("check", "5.7 the currents of a net whose wiring has a loop, from its resistor network (issue 8, part 5)",
+     "not built: the electromigration gate fails such a net, naming the loop; no built cell has one"),
+    ("check", "5.7 a terminal's own PCell metal and via arrays by what they join (issue 17, parts 4, 5)",
+     "written and tested beside this build together with the array rails above, not landed with them"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
      "with each other); the cells not drawn yet have none"),

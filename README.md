@@ -139,6 +139,16 @@ straps. The straps themselves (TopMetal1, 15 mA/um) belong to the block
 ("The block" below): its gate judges its rails by the cells' taps, not by
 whole cells.
 
+Where two rows share a rail (a row and its flipped neighbour share GND;
+in a block of more rows, VEE too) the cells between two straps are those
+of both rows, and this rule does not hold: two flip-flops, one in each
+row, hang on the shared GND rail between any two neighbouring cell edges,
+4.03 mA against a 2.5 um rail's 2.5 mA. Specification 5.7 judges the rails
+of abutment arrays; that gate is not in this build (the unmet list has the
+row and what was tried). The block's own gate, which counts the cells'
+taps between its TopMetal1 straps 10 um apart, finds at most two cells'
+taps a stretch there.
+
 ## The block (specification 6.2; checks/block.py, blocks/)
 `blocks/cml_shiftreg_div2.v`, hand-written: the Gilbert gain cell `u_gain`
 (the input IN to G; its clock-level inputs and D-level outputs drive a
