@@ -1,6 +1,6 @@
 # Block cml_shiftreg_div2 (specification 6.2)
 
-Run: make (commit 7f3061cc62e2); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
+Run: make (commit b27c78435e6e); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
 
 ## Cells, area, wire
 
@@ -10,7 +10,7 @@ Run: make (commit 7f3061cc62e2); the block's steps `python3 -m checks.block rout
 | die | 175.0 x 84.0 um, 2 rows of AGILSite |
 | cell area | 4253.0 um2, utilisation 65.0 % (OpenROAD's report_design_area) |
 | signal wire length | 994.0 um (the detailed router's total) |
-| OpenROAD run | 14.7 s, one thread |
+| OpenROAD run | 17.6 s, one thread |
 
 ## Gates
 

@@ -1,6 +1,6 @@
 # cml_dff: measured table
 
-Run: `make (commit 7f3061cc62e2)`, on the merged netlist of the generated layout: klayout-pex 2.5D
+Run: `make (commit b27c78435e6e)`, on the merged netlist of the generated layout: klayout-pex 2.5D
 coupling capacitance and the resistor networks of the drawn metal (checks/rnet.py).
 Written by checks/signoff.py; every number below is from that run.
 
@@ -103,7 +103,7 @@ Electromigration (specification 5.7, checks/em.py on the drawn GDS, currents of 
 Beside the latch, the kit's cells and the source comparator (typical corner):
 
 - this cell: area 60.00 x 21.00 um = 1260 um2 (this run's layout); CLK->Q 9.14 ps / 8.96 ps (rise / fall); power 6.36 mW, i.e. 0.636 pJ a clock cycle at 10 GHz (a CML cell draws its tail current whatever it does, so its energy a transition is its power over the rate).
-- the latch cml_latch (make (commit 7f3061cc62e2)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.86 ps (largest edge); power 3.20 mW.
+- the latch cml_latch (make (commit b27c78435e6e)): area 30.00 x 21.00 um = 630 um2; CLK->Q 7.86 ps (largest edge); power 3.20 mW.
 - the kit's sg13g2_dfrbp_1 flip-flop is 13.92 x 3.78 um = 52.6 um2 with CLK->Q 0.287/0.262 ns and 0.077 pJ internal energy a transition (its typical Liberty at 1.2 V, as the kit notes give it); it is a static CMOS cell at 1.2 V whose energy goes with its transitions, this a current-steering cell whose power does not.
 - the source comparator (Ryman et al., "A SiGe 8-Channel Comparator for Application in a Synthetic Aperture Radiometer", Sec. III.B, Table I) drew 48 mW a channel at 4.5 GS/s (VEE -3.3 V) and 17 mW at 1 GS/s (VEE -2.5 V), output drivers included; the paper gives no figure for its latch or flip-flop alone.
 

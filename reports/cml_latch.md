@@ -1,6 +1,6 @@
 # cml_latch: measured table
 
-Run: `make (commit 7f3061cc62e2)`, on the merged netlist of the generated layout: klayout-pex 2.5D
+Run: `make (commit b27c78435e6e)`, on the merged netlist of the generated layout: klayout-pex 2.5D
 coupling capacitance and the resistor networks of the drawn metal (checks/rnet.py).
 Written by checks/signoff.py; every number below is from that run.
 
