@@ -49,6 +49,8 @@ NOT_BUILT = [
      "temperature for every corner; its temperature coefficients (3400-3500 ppm/K) are not applied"),
     ("figure", "5.5 width beside a hand-placed first version",
      "no hand-placed first version of the latch, the flip-flop or the gain cell was drawn"),
+    ("check", "5.7 the currents of a net whose wiring has a loop, from its resistor network (issue 8, part 5)",
+     "not built: the electromigration gate fails such a net, naming the loop; no built cell has one"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
      "with each other); the cells not drawn yet have none"),
