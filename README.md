@@ -41,7 +41,11 @@ of the last `make test` and writes reports/ci-time.md with the `.ci/run`
 times measured on clean clones (`python3 -m checks.citime clone --cores
 0,1`): a benchmark, not a timed test. The specification's limit is 60
 minutes on two cores (6.4); the newest two-core run is on the unmet list
-when it is over that, failed, or was never measured.
+when it is over that, failed, or was never measured. Measured on clean
+clones of 9c3d543 with an empty HOME (reports/ci-time.md): 14.2 min pinned
+to two cores (`--cores 6,7`), 5.2 min on all eight. The two-core run of
+143535a (19.7 min, a branch's) ran while other builds loaded the same
+machine.
 
 ## What a built cell ships (specification 1.4)
 | view | where | made by |

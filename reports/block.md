@@ -1,16 +1,16 @@
 # Block cml_shiftreg_div2 (specification 6.2)
 
-Run: make (commit 7f3061cc62e2); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
+Run: make (commit 9c3d543b3386); the block's steps `python3 -m checks.block route`, `merge` and `signoff`. Every figure below is from that run.
 
 ## Cells, area, wire
 
 | cells used | cml_dff x 2, cml_latch x 1, gilbert_gain x 1 |
 |---|---|
-| placement | u_div cml_dff at (19, 42) um FS; u_ff cml_dff at (79, 42) um FS; u_gain gilbert_gain at (112.5, 21) um N; u_lock cml_latch at (82.5, 21) um N |
+| placement | u_div cml_dff at (19.5, 42) um FS; u_ff cml_dff at (79.5, 42) um FS; u_gain gilbert_gain at (112.5, 21) um N; u_lock cml_latch at (82.5, 21) um N |
 | die | 175.0 x 84.0 um, 2 rows of AGILSite |
 | cell area | 4253.0 um2, utilisation 65.0 % (OpenROAD's report_design_area) |
-| signal wire length | 994.0 um (the detailed router's total) |
-| OpenROAD run | 14.7 s, one thread |
+| signal wire length | 985.0 um (the detailed router's total) |
+| OpenROAD run | 20.1 s, one thread |
 
 ## Gates
 
@@ -32,12 +32,12 @@ OpenROAD routes each leg on its own, so the legs differ; a pair over the toleran
 
 | pair | leg P (um) | leg N (um) | mismatch (um) | tolerance (um) | verdict |
 |---|---|---|---|---|---|
-| CLK_P CLK_N | 158.575 | 134.785 | 23.790 | 0.500 | UNMET |
-| DIV_P DIV_N | 97.430 | 111.930 | 14.500 | 0.500 | UNMET |
-| G_P G_N | 82.790 | 23.290 | 59.500 | 0.232 | UNMET |
-| IN_P IN_N | 76.285 | 89.785 | 13.500 | 0.500 | UNMET |
-| Q_P Q_N | 52.785 | 49.495 | 3.290 | 0.494 | UNMET |
-| S_P S_N | 33.290 | 27.290 | 6.000 | 0.272 | UNMET |
+| CLK_P CLK_N | 155.285 | 135.075 | 20.210 | 0.500 | UNMET |
+| DIV_P DIV_N | 95.430 | 111.430 | 16.000 | 0.500 | UNMET |
+| G_P G_N | 82.290 | 23.790 | 58.500 | 0.237 | UNMET |
+| IN_P IN_N | 76.285 | 88.785 | 12.500 | 0.500 | UNMET |
+| Q_P Q_N | 52.785 | 49.785 | 3.000 | 0.497 | UNMET |
+| S_P S_N | 33.790 | 23.790 | 10.000 | 0.237 | UNMET |
 
 ## Electromigration of the block's power wiring (5.7)
 
@@ -47,7 +47,7 @@ Worst item of all: rail GND rail y=42 x=117..127 (Metal1), ratio 0.8085.
 | kind | items | worst ratio |
 |---|---|---|
 | rail | 50 | 0.8085 |
-| strap via | 47 | 0.541 |
+| strap via | 47 | 0.5411 |
 | strap | 31 | 0.0918 |
 | route | 13 | 0.0613 |
 
