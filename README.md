@@ -209,13 +209,14 @@ and the tap on VEE, placed by the cell's layout.txt, with their currents in
 every state from the cell's currents file), per cell the largest sum over
 its states, summed over the cells of both rows that share the rail; a tap
 under a strap counts on both sides. The gate judges every such stretch
-(Metal1, 2.5 mA), every strap's via stack, every strap and every signal
+(Metal1 as wide as the narrower of the 2.5 um followpin and the cells'
+4.5 um rails: 2.5 mA), every strap's via stack, every strap and every signal
 route; checks/block.py's rails() has every rule. Straps every 10 um: a
 stretch with the half straps beside it spans 12.2 um, less than the 15 um
 between a flip-flop's master and slave load heads. In the run of
-reports/block.md the worst stretch carries 2.019 mA of 2.5 mA, drawn by two
-cells (u_ff below and u_lock above the shared GND rail), and no stretch of
-any rail has more than two cells.
+reports/block.md (commit 9c3d543) the worst stretch carries 2.021 mA of
+2.5 mA, drawn by two cells (u_ff and u_gain, on the shared GND rail), and
+no stretch of any rail has more than two cells.
 
 The pairs: OpenROAD routes every net on its own, so the legs of a pair
 differ (reports/block.md has each pair's mismatch and its run); each pair is measured on the block GDS
