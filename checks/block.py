@@ -9,9 +9,11 @@ Each step writes its verdict (route.json, signoff.json) and exits 1 on a
 fail; a step that cannot run (a missing tool, file or section, a crash, a
 line it cannot read) fails naming it, never passes.
 
-route: blocks/<TOP>.tcl in `openroad -exit`, one thread, its own session,
-  a watchdog of OPENROAD_S s. Fails when openroad is not on PATH, crashed
-  (a signal), hung, exited non-zero or did not reach the script's last line;
+route: blocks/<TOP>.tcl in `openroad -exit`, one thread, through
+  checks/kitrun.py as the kit's tools run: its own session and TMPDIR, a
+  watchdog of OPENROAD_S s, once more after a hang or a crash. Fails when
+  openroad is not on PATH, crashed or hung in both runs, exited non-zero or
+  did not reach the script's last line;
   on any ERROR line, and on any WARNING line whose code KNOWN_WARNINGS does
   not list (named, with its line); when the detailed router's last count of
   violations is not 0 or its DRC report lists one; when the DEF is missing,
@@ -51,7 +53,7 @@ import subprocess
 import sys
 import time
 
-from checks import cells, drc, kitrun, lvs, match, pins, report
+from checks import cells, drc, em, kitrun, lvs, match, pins, report
 from readers import kit, lefdef, netlist, spec, verilog
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -329,22 +331,13 @@ def route(build, lefs=None, verilog_path=VERILOG, tcl=TCL, openroad="openroad", 
         cmd = [exe, "-exit", str(pathlib.Path(tcl).resolve())]
         result["command"] = " ".join(cmd)
         t0 = time.monotonic()
-        with open(log, "w") as out:
-            proc = subprocess.Popen(cmd, cwd=build, env=env, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, start_new_session=True)
-            try:
-                code = proc.wait(timeout=seconds)
-            except subprocess.TimeoutExpired:
-                kitrun.end_session(proc.pid)
-                proc.wait()
-                raise BlockError(f"openroad hung: no end within its watchdog of {seconds} s "
-                                 f"(its session was ended; {log.name})")
-            kitrun.end_session(proc.pid)
+        r = kitrun.run(cmd, build, seconds, env, "OpenROAD", out_name=log.name, cwd=build,
+                       clean=lambda: [p.unlink() for p in (def_path, rpt) if p.exists()])
         result["seconds"] = round(time.monotonic() - t0, 1)
-        text = log.read_text(errors="replace")
-        if code < 0 or code >= 128:
-            sig = -code if code < 0 else code - 128
-            raise BlockError(f"openroad crashed (signal {sig}; {log.name})")
+        result["notes"] = r["notes"]
+        if r["failure"]:
+            raise BlockError(f"{r['failure']} ({log.name})")
+        text, code = r["output"], r["returncode"]
         if code != 0:
             result["problems"].append(f"openroad exited {code} ({log.name})")
         result["problems"] += log_problems(text)
@@ -361,7 +354,8 @@ def route(build, lefs=None, verilog_path=VERILOG, tcl=TCL, openroad="openroad", 
         result["die_um"] = [(x1 - x0) / 1000, (y1 - y0) / 1000]
         result["rows"] = len(d.rows)
         result["placement"] = {c.name: [c.master, c.x, c.y, c.orient] for c in d.components.values()}
-    except (BlockError, lefdef.DefError, verilog.VerilogError, kit.KitError, OSError) as e:
+    except (BlockError, lefdef.DefError, verilog.VerilogError, kit.KitError, kitrun.KitRunError,
+            OSError) as e:
         result["problems"].append(str(e))
     if not result["problems"]:
         result["verdict"] = "pass"
@@ -426,18 +420,10 @@ LABELS = ((8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25))   # Metal1
 
 def block_labels(gds):
     """The names of the top cell's pin labels (the DEF's pins, drawn by the merge)."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(TOP)
-    if top is None:
-        raise BlockError(f"{gds}: no cell {TOP}")
-    names = set()
-    for ln, dt in LABELS:
-        li = ly.find_layer(ln, dt)
-        if li is not None:
-            names |= {s.text.string for s in top.shapes(li).each() if s.is_text()}
-    return names
+    try:
+        return lvs.layout_pins(gds, TOP, LABELS)
+    except lvs.LvsError as err:
+        raise BlockError(str(err))
 
 
 def lvs_block(gds, run_dir, verilog_path=VERILOG):
@@ -469,34 +455,18 @@ def lvs_block(gds, run_dir, verilog_path=VERILOG):
 
 def em_limits():
     """Lines (Metal1-5: narrow range, its current, A/m), TopMetal1 (A/m) and
-    cuts (Via1-4, TopVia1: A a cut) of spec.yaml 5.7, as exact Fractions."""
-    em = spec.section("5 layout").get("electromigration")
-    if not isinstance(em, dict):
-        raise BlockError('spec "5 layout".electromigration is missing')
-
-    def num(v, what):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
-            raise BlockError(f'spec "5 layout".electromigration.{what} is not a positive number: {v!r}')
-        return F(str(v))
-    out = {}
-    for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-        e = em.get(m)
-        if not isinstance(e, dict) or not isinstance(e.get("narrow_w"), list) or len(e["narrow_w"]) != 2:
-            raise BlockError(f'spec "5 layout".electromigration.{m} has no narrow_w [least, upper]')
-        out[m] = {"w_max": num(e["narrow_w"][1], f"{m}.narrow_w"),
-                  "i_narrow": num(e.get("narrow_i_max"), f"{m}.narrow_i_max"),
-                  "j": num(e.get("j_max"), f"{m}.j_max")}
-    out["TopMetal1"] = {"j": num((em.get("TopMetal1") or {}).get("j_max"), "TopMetal1.j_max")}
-    for c in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
-        out[c] = num(em.get(c), c)
-    return out
+    cuts (Via1-4, TopVia1: A a cut) of spec.yaml 5.7, read by checks/em.py."""
+    try:
+        return em.limits(("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"),
+                         ("Via1", "Via2", "Via3", "Via4", "TopVia1"), ("TopMetal1",))
+    except em.EmError as err:
+        raise BlockError(str(err))
 
 
 def line_limit(lim, width_nm):
-    """A line's limit: its narrow range's current up to that range's upper
-    width, A/m times the width above it."""
-    w = F(width_nm) / 10 ** 9
-    return lim["i_narrow"] if "w_max" in lim and w <= lim["w_max"] else lim["j"] * w
+    """A line's limit (A): its narrow range's current up to that range's
+    upper width, A/m times the width above it (checks/em.py's rule)."""
+    return em.line_limit(lim, width_nm)[0]
 
 
 class Taps:
@@ -873,14 +843,14 @@ def signoff(build, jobs=2, report_path=ROOT / "reports" / "block.md"):
     with cf.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         fut_drc = pool.submit(drc.run, gds, TOP, build / "drc")
         fut_lvs = pool.submit(lvs_block, gds, build / "lvs")
-        em = em_gate(def_path)
+        em_res = em_gate(def_path)
         pr = pairs_gate(gds, def_path)
         d_res, l_res = fut_drc.result(), fut_lvs.result()
     gates.append(row("DRC block", d_res["verdict"] == "pass",
                      "; ".join(d_res["problems"] + [f"{k}: {v}" for k, v in d_res.get("rules", {}).items()])))
     gates.append(row("LVS block", l_res["verdict"] == "pass",
                      "; ".join(l_res["problems"] + l_res.get("mismatches", [])[:10])))
-    gates.append(row("electromigration (block)", em["verdict"] == "pass", "; ".join(em["problems"])))
+    gates.append(row("electromigration (block)", em_res["verdict"] == "pass", "; ".join(em_res["problems"])))
     gates.append(row("pairs measured", pr["verdict"] == "pass", "; ".join(pr["problems"])))
     names = [g["name"] for g in gates]
     for want in REQUIRED:
@@ -888,7 +858,7 @@ def signoff(build, jobs=2, report_path=ROOT / "reports" / "block.md"):
             gates.append(row(want, False, "no result"))
     run = report.run_id()
     data = {"cell": "block", "top": TOP, "run": run, "gates": gates,
-            "figures": pair_figures(pr, run), "route": r, "drc": d_res, "lvs": l_res, "em": em,
+            "figures": pair_figures(pr, run), "route": r, "drc": d_res, "lvs": l_res, "em": em_res,
             "pairs": pr, "timing": timing(), "seconds": round(time.monotonic() - t0, 1)}
     try:
         write_report(data, report_path)
@@ -899,7 +869,7 @@ def signoff(build, jobs=2, report_path=ROOT / "reports" / "block.md"):
 
 
 def write_report(s, path):
-    r, em, pr = s["route"], s["em"], s["pairs"]
+    r, em_res, pr = s["route"], s["em"], s["pairs"]
     counts = {}
     for master, *_rest in r.get("placement", {}).values():
         counts[master] = counts.get(master, 0) + 1
@@ -934,18 +904,18 @@ def write_report(s, path):
                    f"{p['mismatch'] / 1000:.3f} | {p['tol'] / 1000:.3f} | "
                    f"{'met' if p['met'] else 'UNMET'} |")
     out += ["", "## Electromigration of the block's power wiring (5.7)", ""]
-    if em.get("rail_worst"):
-        w = em["rail_worst"]
+    if em_res.get("rail_worst"):
+        w = em_res["rail_worst"]
         out.append(f"Worst rail stretch between two straps: {w['where']}, {w['current_A'] * 1e3:.3f} mA "
                    f"against {w['limit_A'] * 1e3:.3f} mA (Metal1 {w['width_um']} um), drawn by "
                    f"{len(w['cells'])} cell(s) ({', '.join(w['cells'])}); at most "
-                   f"{em['rail_cells_max']} cells between two straps on any rail.")
-    if em.get("worst"):
-        w = em["worst"]
+                   f"{em_res['rail_cells_max']} cells between two straps on any rail.")
+    if em_res.get("worst"):
+        w = em_res["worst"]
         out.append(f"Worst item of all: {w['kind']} {w['where']} ({w['layer']}), ratio {w['ratio']}.")
     out += ["", "| kind | items | worst ratio |", "|---|---|---|"]
     for kind in ("rail", "strap via", "strap", "route"):
-        its = [i for i in em["items"] if i["kind"] == kind]
+        its = [i for i in em_res["items"] if i["kind"] == kind]
         if its:
             out.append(f"| {kind} | {len(its)} | {max(i['ratio'] for i in its)} |")
     out += ["", "## Timing (6.3)", "", f"Slack per corner: {s['timing']['why']}.", ""]

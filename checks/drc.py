@@ -156,7 +156,8 @@ def run(gds, topcell, run_dir):
                     old.unlink()
         for old in run_dir.glob("run_drc.*[0-9].out"):
             old.unlink()   # an earlier sign-off's hang or crash record
-        r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "run_drc.py", clean, "run_drc.out")
+        r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "the kit's run_drc.py", clean,
+                       "run_drc.out")
         result["notes"] += r["notes"]
         if r["failure"]:
             raise DrcError(r["failure"])

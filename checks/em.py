@@ -243,9 +243,10 @@ class EmError(Exception):
 
 # ---------------------------------------------------------------- inputs
 
-def limits():
-    """{metal: {w_min, w_max (m), i_narrow (A), j (A/m)}, 'Cont'/'Via1'/'Via2': A a
-    cut, 'rppd_head': A/m} from spec.yaml, as exact Fractions."""
+def limits(lines=LINES, cuts=tuple(CUTS), tops=()):
+    """{metal: {w_min, w_max (m), i_narrow (A), j (A/m)}, a cut layer: A a cut,
+    a top metal (no narrow range): {j}, 'rppd_head': A/m} from spec.yaml, as
+    exact Fractions; the cell's layers unless told (the block's: checks/block.py)."""
     name = '"5 layout".electromigration'
     em = spec.section("5 layout").get("electromigration")
     if not isinstance(em, dict):
@@ -256,7 +257,7 @@ def limits():
             raise EmError(f"spec {name}.{what} is not a positive number: {v!r}")
         return F(str(v))
     out = {}
-    for m in LINES:
+    for m in lines:
         e = em.get(m)
         if not isinstance(e, dict) or not isinstance(e.get("narrow_w"), list) \
                 or len(e["narrow_w"]) != 2 or "narrow_i_max" not in e or "j_max" not in e:
@@ -267,8 +268,10 @@ def limits():
             raise EmError(f"spec {name}.{m}.narrow_w is not [least, upper]: {e['narrow_w']!r}")
         out[m] = {"w_min": w0, "w_max": w1, "i_narrow": number(e["narrow_i_max"], f"{m}.narrow_i_max"),
                   "j": number(e["j_max"], f"{m}.j_max")}
-    for c in CUTS:
+    for c in cuts:
         out[c] = number(em.get(c), c)
+    for m in tops:
+        out[m] = {"j": number((em.get(m) or {}).get("j_max"), f"{m}.j_max")}
     out["rppd_head"] = number(em.get("rppd_head_j_max"), "rppd_head_j_max")
     return out
 
@@ -520,8 +523,11 @@ def groups(boxes, space=0):
 
 
 def line_limit(lim, width_nm):
-    """(limit in A, failure text or None) of a line of a metal."""
+    """(limit in A, failure text or None) of a line of a metal (a top metal
+    has no narrow range: A/m times its width)."""
     w = F(width_nm) / NM
+    if "w_max" not in lim:
+        return lim["j"] * w, None
     if w <= lim["w_max"]:
         limit = lim["i_narrow"]
     else:

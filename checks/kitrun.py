@@ -1,6 +1,7 @@
-"""One run of a kit tool (run_drc.py, run_lvs.py, klayout-pex) as the kit
-notes say it must run on these machines: one thread, a temporary folder of
-its own, a watchdog, and once more from scratch after a hang or a crash.
+"""One run of a kit tool (run_drc.py, run_lvs.py, klayout-pex; OpenROAD for
+the block runs the same way) as the kit notes say it must run on these
+machines: one thread, a temporary folder of its own, a watchdog, and once
+more from scratch after a hang or a crash.
 
 - One thread. The kit's KLayout 0.30.8 hung (two workers at 100 % for an
   hour, on a GDS that then passed in 18 s) and once crashed freeing its
@@ -122,8 +123,9 @@ def end_session(sid):
     raise KitRunError(f"processes {left} of the kit run's session {sid} would not end")
 
 
-def run(cmd, run_dir, seconds, base_env, tool, clean=lambda: None, out_name=None):
-    """Run `cmd` (the kit tool `tool`, for the notes) in run_dir at most RUNS
+def run(cmd, run_dir, seconds, base_env, tool, clean=lambda: None, out_name=None, cwd=None):
+    """Run `cmd` (`tool` names it in the notes, e.g. "the kit's run_drc.py";
+    its output to run_dir/out_name, its working folder cwd) at most RUNS
     times, each with the watchdog `seconds`, until one neither hangs nor
     crashes. clean() is called before each run (the caller removes stale
     outputs). Returns {returncode, output, notes, failure}: failure is None
@@ -139,7 +141,7 @@ def run(cmd, run_dir, seconds, base_env, tool, clean=lambda: None, out_name=None
         with open(out_path, "w") as out:
             proc = subprocess.Popen([str(c) for c in cmd], env=env(base_env, tmp), stdout=out,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    start_new_session=True)
+                                    start_new_session=True, cwd=cwd)
             try:
                 code, hung = proc.wait(timeout=seconds), False
             except subprocess.TimeoutExpired:
@@ -161,7 +163,7 @@ def run(cmd, run_dir, seconds, base_env, tool, clean=lambda: None, out_name=None
         saved = out_path.with_name(f"{out_path.stem}.{'hang' if hung else 'crash'}{n}.out")
         shutil.copy(out_path, saved)
         what.append(f"run {n} {event}")
-        notes.append(f"run {n}: the kit's {tool} {event} ({saved.name})"
+        notes.append(f"run {n}: {tool} {event} ({saved.name})"
                      + ("; run again from scratch" if n < RUNS else ""))
     return {"returncode": code, "output": output, "notes": notes,
-            "failure": f"the kit's {tool} gave no verdict in {RUNS} runs: {'; '.join(what)}"}
+            "failure": f"{tool} gave no verdict in {RUNS} runs: {'; '.join(what)}"}

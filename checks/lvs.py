@@ -58,8 +58,9 @@ class LvsError(Exception):
     pass
 
 
-def layout_pins(gds, cell):
-    """Names of the pin labels (Metal1-3 text) in the GDS top cell."""
+def layout_pins(gds, cell, layers=LABEL_LAYERS):
+    """Names of the pin labels (text on `layers`, Metal1-3's by default) in
+    the GDS top cell."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -67,7 +68,7 @@ def layout_pins(gds, cell):
     if top is None:
         raise LvsError(f"{gds}: no cell {cell}")
     names = set()
-    for ln, dt in LABEL_LAYERS:
+    for ln, dt in layers:
         li = ly.find_layer(ln, dt)
         if li is not None:
             for s in top.shapes(li).each():
@@ -180,7 +181,8 @@ def kit_lvs(gds, schematic, topcell, run_dir, result, extra=()):
                 old.unlink()
     for old in run_dir.glob("run_lvs.*[0-9].out"):
         old.unlink()   # an earlier run's hang or crash record
-    r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "run_lvs.py", clean, "run_lvs.out")
+    r = kitrun.run(cmd, run_dir, seconds, klayout_env(), "the kit's run_lvs.py", clean,
+                       "run_lvs.out")
     result["notes"] += r["notes"]
     if r["failure"]:
         raise LvsError(r["failure"])

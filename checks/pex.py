@@ -112,7 +112,7 @@ def run(gds, schematic_path, cell, out_dir, layout, footprints):
                "--out-dir", str(work)]
         result["command"] = " ".join(cmd)
         result["watchdog_s"] = seconds = kitrun.watchdog(kitrun.shape_count(gds, cell))
-        r = kitrun.run(cmd, out_dir, seconds, env, "klayout-pex",
+        r = kitrun.run(cmd, out_dir, seconds, env, "the kit's klayout-pex",
                        lambda: shutil.rmtree(work, ignore_errors=True), "kpex.out")
         result["notes"] += r["notes"]
         if r["failure"]:

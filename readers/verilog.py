@@ -10,19 +10,25 @@ class VerilogError(Exception):
     pass
 
 
-def read_ports(path):
-    """The port list of the module header (ANSI style), in order; file:line
-    on anything it cannot read."""
+def header(path, what):
+    """(module name, its header items, the header's line, the text and where
+    its header ends) of the first module of a Verilog file, comments left out."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise VerilogError(f"{path}: no Verilog model")
+        raise VerilogError(f"{path}: no Verilog {what}")
     text = re.sub(r"//[^\n]*", "", path.read_text())
     m = MODULE.search(text)
     if not m:
         raise VerilogError(f"{path}: no 'module NAME (...);' header")
-    line = text[:m.start()].count("\n") + 1
+    return m.group(1), m.group(2).split(","), text[:m.start()].count("\n") + 1, text, m.end()
+
+
+def read_ports(path):
+    """The port list of the module header (ANSI style), in order; file:line
+    on anything it cannot read."""
+    _name, items, line, _text, _end = header(path, "model")
     ports = []
-    for item in m.group(2).split(","):
+    for item in items:
         pm = PORT.match(item.strip())
         if not pm:
             raise VerilogError(f"{path}:{line}: cannot read port '{item.strip()}'")
@@ -49,16 +55,10 @@ def read_structural(path):
     """The one module of a hand-written structural netlist: an ANSI header
     (every port with its direction), `wire` lines and instances with named
     connections only. Anything else is a VerilogError naming file:line."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise VerilogError(f"{path}: no Verilog netlist")
-    text = re.sub(r"//[^\n]*", "", path.read_text())
-    m = MODULE.search(text)
-    if not m:
-        raise VerilogError(f"{path}: no 'module NAME (...);' header")
-    line = text[:m.start()].count("\n") + 1
+    name, items, line, text, pos = header(path, "netlist")
+    body = text[pos:]
     ports = []
-    for item in m.group(2).split(","):
+    for item in items:
         pm = HEADER_PORT.match(" ".join(item.split()))
         if not pm:
             raise VerilogError(f"{path}:{line}: cannot read port '{item.strip()}' "
@@ -66,14 +66,12 @@ def read_structural(path):
         if pm.group(2) in [p for _d, p in ports]:
             raise VerilogError(f"{path}:{line}: port {pm.group(2)} listed twice")
         ports.append((pm.group(1), pm.group(2)))
-    mod = Module(m.group(1), ports)
-    body = text[m.end():]
+    mod = Module(name, ports)
     end = body.find("endmodule")
     if end < 0:
         raise VerilogError(f"{path}: no endmodule (truncated?)")
     if body[end + len("endmodule"):].strip():
         raise VerilogError(f"{path}: text after endmodule (one module a file)")
-    pos = m.end()
     for stmt in body[:end].split(";"):
         no = text[:pos + len(stmt) - len(stmt.lstrip())].count("\n") + 1   # its first word's line
         pos += len(stmt) + 1

@@ -282,6 +282,10 @@ def test_built_cells_are_the_makefile_cells():
              if l.split(":=")[0].strip() == "CELLS"]
     assert found == [cells.CELLS], \
         f"Makefile CELLS {found} differ from checks/cells.py CELLS {cells.CELLS}"
+    lib = [l.split("#")[0].split(":=", 1)[1].split() for l in makefile().splitlines()
+           if l.split(":=")[0].strip() == "LIBERTY_CELLS"]
+    assert lib == [cells.LIBERTY] and set(cells.LIBERTY) <= set(cells.CELLS), \
+        f"Makefile LIBERTY_CELLS {lib} differ from checks/cells.py LIBERTY {cells.LIBERTY}"
 
 
 def test_a_cells_signoff_waits_for_every_cell_before_it():

@@ -164,8 +164,9 @@ def test_openroad_missing_fails(tmp_path, monkeypatch):
     assert r["verdict"] == "fail" and r["problems"] == ["openroad: not on PATH (OpenROAD is needed for the block)"]
 
 
-@pytest.mark.parametrize("what,named", [("crash", "openroad crashed (signal 11"),
-                                        ("hang", "openroad hung"), ("exit3", "openroad exited 3")])
+@pytest.mark.parametrize("what,named", [
+    ("crash", "OpenROAD gave no verdict in 2 runs: run 1 crashed (exit -11); run 2 crashed (exit -11)"),
+    ("hang", "OpenROAD gave no verdict in 2 runs: run 1 hung"), ("exit3", "openroad exited 3")])
 def test_openroad_crash_hang_or_exit_fails(tmp_path, monkeypatch, what, named):
     # the watchdog a few seconds for the hang only: a loaded machine may take that to start python
     r = block.route(tmp_path / "b", openroad=standin(monkeypatch, what),

@@ -158,8 +158,9 @@ the cells' Verilog models). A cell that lands joins the block and the list.
 `make` builds it after every cell's sign-off, in three timed steps (block
 route, merge, signoff in build/times.txt):
 1. route: `openroad -exit blocks/cml_shiftreg_div2.tcl` through
-   `python3 -m checks.block route` (one thread, its own session, a watchdog
-   of 600 s). The script reads the kit's technology LEF where it lies under
+   `python3 -m checks.block route` (one thread, run as the kit's tools run:
+   checks/kitrun.py's session, TMPDIR, a watchdog of 600 s and one more run
+   after a hang or a crash). The script reads the kit's technology LEF where it lies under
    PDK_ROOT, then lef/agil_site.lef, then the cells' LEFs and the Verilog;
    two rows of AGILSite in a 155 x 42 um core (die 175 x 84 um, the core's
    lower edge 21 um up); the template's 0.5 um track grid on Metal1-5;
