@@ -51,6 +51,12 @@ NOT_BUILT = [
      "no hand-placed first version of the latch, the flip-flop or the gain cell was drawn"),
     ("check", "5.7 the currents of a net whose wiring has a loop, from its resistor network (issue 8, part 5)",
      "not built: the electromigration gate fails such a net, naming the loop; no built cell has one"),
+    ("test", "the array LVS fails on Via1s erased inside Q7's PCell (tests/test_array.py::"
+     "test_via_fault_inside_a_pcell_fails_the_array_lvs, xfail, not strict)",
+     "the kit's LVS does not always catch it: an Nx=2 npn13G2 with one emitter finger cut off is "
+     "extracted with either finger as its emitter, so the array matched in the clean-clone run of "
+     "6b562ea and failed in 28 later runs on the same GDS; the check the test asks for is not "
+     "deterministic with the kit deck as installed"),
     ("check", "5.2 abutment arrays of every cell pair",
      "built for the pairs of built cells (cml_latch, cml_dff and gilbert_gain, each with itself and "
      "with each other); the cells not drawn yet have none"),

@@ -611,7 +611,10 @@ patched latch LEF the router lands u_lock's D_P where the cell has no metal
 and the block's LVS fails naming D_P. tests/faults/array_via_removed.patch erases the eight
 Via1s of Q7's second emitter finger inside its PCell cell, the PCell context
 kept, so that a reader with the kit library would bring them back: the
-array built from that GDS fails its LVS (tests/test_array.py). One Via1 of
+array built from that GDS keeps them erased, and its LVS fails as a rule,
+but not always (tests/test_array.py, a listed miss: the kit's extraction
+may take the finger still joined to ES as the HBT's emitter; it did once in
+about thirty runs on one GDS). One Via1 of
 a finger of eight changes no connectivity and breaks no rule, so no DRC or
 LVS sees it; the test for it asserts that the array keeps it erased.
 On the flip-flop cml_dff (tests/test_faults.py): F8 (the inner node between
