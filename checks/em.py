@@ -1327,6 +1327,25 @@ def check_array(gds, top, cells, layouts, currents):
     return problems, items, rails
 
 
+def summarise(result, items, keys):
+    """The worst item's `keys` (and its failure, if any) and every item, into result."""
+    w = worst(items)
+    if w is not None:
+        result["worst"] = {k: w[k] for k in keys}
+        if w.get("fail"):
+            result["worst"]["fail"] = w["fail"]
+    result["items"] = [{k: v for k, v in x.items() if not k.startswith("_")} for x in items]
+
+
+def finish(result, out_dir):
+    """The verdict from the problems; em.json written whatever happened."""
+    if not result["problems"]:
+        result["verdict"] = "pass"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "em.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
 def run_array(gds, top, cells, layouts, currents, out_dir):
     out_dir = pathlib.Path(out_dir)
     result = {"gate": "EM array", "cell": top, "cells": list(cells), "gds": str(gds),
@@ -1335,19 +1354,12 @@ def run_array(gds, top, cells, layouts, currents, out_dir):
     try:
         problems, items, rails = check_array(gds, top, cells, layouts, currents)
         result["problems"], result["rails"] = problems, rails
-        w = worst(items)
-        result["worst"] = {k: w[k] for k in ("ratio", "net", "layer", "kind", "what", "where",
-                                              "current", "limit")}
-        result["items"] = [{k: v for k, v in x.items() if not k.startswith("_")} for x in items]
+        summarise(result, items, ("ratio", "net", "layer", "kind", "what", "where", "current", "limit"))
     except (EmError, pins.PinsError, spec.SpecError, OSError, RuntimeError) as e:
         result["problems"].append(f"could not run: {e}")
     except Exception as e:   # a crash is a failing gate with its message, never a pass
         result["problems"].append(f"could not run: {type(e).__name__}: {e}")
-    if not result["problems"]:
-        result["verdict"] = "pass"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "em.json").write_text(json.dumps(result, indent=1) + "\n")
-    return result
+    return finish(result, out_dir)
 
 
 def run(gds, cell, schematic, layout, footprints, currents, out_dir):
@@ -1360,13 +1372,8 @@ def run(gds, cell, schematic, layout, footprints, currents, out_dir):
                 raise EmError(f"{p}: no {what}")
         problems, items = check(gds, cell, schematic, layout, footprints, currents)
         result["problems"] = problems
-        w = worst(items)
-        if w is not None:
-            result["worst"] = {k: w[k] for k in ("ratio", "net", "layer", "kind", "what", "where",
-                                                  "current", "limit", "state")}
-            if w.get("fail"):
-                result["worst"]["fail"] = w["fail"]
-        result["items"] = [{k: v for k, v in x.items() if not k.startswith("_")} for x in items]
+        summarise(result, items, ("ratio", "net", "layer", "kind", "what", "where", "current",
+                                  "limit", "state"))
         if not items:
             result["problems"].append("no item judged")
     except (EmError, pins.PinsError, GdsError, netlist.NetlistError, spec.SpecError, kit.KitError,
@@ -1374,11 +1381,7 @@ def run(gds, cell, schematic, layout, footprints, currents, out_dir):
         result["problems"].append(f"could not run: {e}")
     except Exception as e:   # a crash is a failing gate with its message, never a pass
         result["problems"].append(f"could not run: {type(e).__name__}: {e}")
-    if not result["problems"]:
-        result["verdict"] = "pass"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "em.json").write_text(json.dumps(result, indent=1) + "\n")
-    return result
+    return finish(result, out_dir)
 
 
 def main(argv=None):
